@@ -1,0 +1,235 @@
+* Self-timed memory control
+.subckt control CLK CE WE CE_Q WE_Q A0_Q A0_QN RBL_DONE CLK_CE GCLK_A GCLK_D ACC BSEL_L BSEL_R
++ PRE_N_L PRE_N_R PRE_N_REP WEN_L WEN_R SAE_L SAE_R VDD VSS
+
+* clock buffer, sized for both clock gates and the latches
+xclkinp CLK_N CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xclkinn CLK_N CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclkbufp CLK_BUF CLK_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xclkbufn CLK_BUF CLK_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* free-running clock for the CE flip-flop
+xclkcep CLK_CE CLK_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xclkcen CLK_CE CLK_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* clock gate A: latch ENA / ENA_N, transparent while CLK is low, minimum devices
+xlatawpa LATAW_MIDP CE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xlatawpe ENA_N CLK_BUF LATAW_MIDP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xlatawne ENA_N CLK_N LATAW_MIDN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+xlatawna LATAW_MIDN CE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+xlataip ENA ENA_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatain ENA ENA_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatakpa LATAK_MIDP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+xlatakpe ENA_N CLK_N LATAK_MIDP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+xlatakne ENA_N CLK_BUF LATAK_MIDN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+xlatakna LATAK_MIDN ENA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+xgateapa GCLK_A_N CLK_BUF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgateapb GCLK_A_N ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgateana GCLK_A_N CLK_BUF GATEA_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
+xgateanb GATEA_MID ENA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+* GCLK_A into 6 dff clocks, 100 um of met2 and the dummy decoder
+xgckap GCLK_A GCLK_A_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xgckan GCLK_A GCLK_A_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* clock gate D: latch END / END_N on CE and WE, transparent while CLK is low
+xwrreqpa WRITE_N CE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwrreqpb WRITE_N WE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwrreqna WRITE_N CE WRREQ_MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+xwrreqnb WRREQ_MID WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+xlatdwpa LATDW_MIDP WRITE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xlatdwpe END CLK_BUF LATDW_MIDP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xlatdwne END CLK_N LATDW_MIDN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+xlatdwna LATDW_MIDN WRITE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+xlatdip END_N END VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatdin END_N END VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatdkpa LATDK_MIDP END_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+xlatdkpe END CLK_N LATDK_MIDP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+xlatdkne END CLK_BUF LATDK_MIDN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+xlatdkna LATDK_MIDN END_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+xgatedpa GCLK_D_N CLK_BUF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgatedpb GCLK_D_N END VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgatedna GCLK_D_N CLK_BUF GATED_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
+xgatednb GATED_MID END VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+* GCLK_D into 8 dff clocks and 150 um of met2
+xgckdp GCLK_D GCLK_D_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xgckdn GCLK_D GCLK_D_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* dummy decoder: dff clock to Q, same sizes as the dff
+xdffc1p DUMMY_CLK_N GCLK_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdffc1n DUMMY_CLK_N GCLK_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdffc2p DUMMY_CLK DUMMY_CLK_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdffc2n DUMMY_CLK DUMMY_CLK_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave transmission gate, held on
+xdfftn DUMMY_CLK VDD DUMMY_SLAVE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdfftp DUMMY_CLK VSS DUMMY_SLAVE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdffqp DUMMY_Q DUMMY_SLAVE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdffqn DUMMY_Q DUMMY_SLAVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Q fans out to two predecoder nands, gate load only
+xqloadp VDD DUMMY_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqloadn VSS DUMMY_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 30 um of met1
+cq DUMMY_Q VSS {30*0.1e-15*sw_fox_cap}
+
+* dummy predecoder, same sizes as the row decoder
+xpdecpa DUMMY_PREDEC_N DUMMY_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpdecpb DUMMY_PREDEC_N VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpdecna DUMMY_PREDEC_N DUMMY_Q PDEC_MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xpdecnb PDEC_MID VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xpdecip DUMMY_PREDEC DUMMY_PREDEC_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpdecin DUMMY_PREDEC DUMMY_PREDEC_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* four GWL nand inputs in all, gate load only
+xpdload1p VDD DUMMY_PREDEC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdload1n VSS DUMMY_PREDEC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdload2p VDD DUMMY_PREDEC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdload2n VSS DUMMY_PREDEC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdload3p VDD DUMMY_PREDEC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdload3n VSS DUMMY_PREDEC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 60 um of met1
+cpdec DUMMY_PREDEC VSS {60*0.1e-15*sw_fox_cap}
+
+* dummy GWL driver into the GWL inputs of both blocks
+xgwlpa DUMMY_GWL_N DUMMY_PREDEC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgwlpb DUMMY_GWL_N VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgwlna DUMMY_GWL_N DUMMY_PREDEC GWL_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
+xgwlnb GWL_MID VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xgwlip DUMMY_GWL DUMMY_GWL_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgwlin DUMMY_GWL DUMMY_GWL_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgwlload1 DUMMY_GWL VSS VSS VDD VSS lwl_driver
+xgwlload2 DUMMY_GWL VSS VSS VDD VSS lwl_driver
+* 100 um of met2
+cgwl DUMMY_GWL VSS {100*0.1e-15*sw_fox_cap}
+
+* about 0.1 ns of margin over the real GWL
+xmrg1p MARGIN1 DUMMY_GWL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmrg1n MARGIN1 DUMMY_GWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrg2p MARGIN2 MARGIN1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmrg2n MARGIN2 MARGIN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrg3p DEC_DONE MARGIN2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmrg3n DEC_DONE MARGIN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ACT = DEC_DONE and CE_Q, into six gates
+xactpa ACT_N DEC_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xactpb ACT_N CE_Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xactna ACT_N DEC_DONE ACT_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
+xactnb ACT_MID CE_Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xactip ACT ACT_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xactin ACT ACT_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xweqip WE_Q_N WE_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xweqin WE_Q_N WE_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* access pulse: PULSE = ACT and (not RBL_DONE or WE_Q), so a write holds it for all of ACT
+* RBL_DONE is on the device next to the output because it carries the critical edge.
+* wide pull-up, since the pulse drives three nand inputs
+xpulsepb PULSE_MIDP ACT_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.6 as=1.16 pd=8.3 ps=8.58
+xpulsepa1 PULSE RBL_DONE PULSE_MIDP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=8.3
+xpulsepa2 PULSE WE_Q_N PULSE_MIDP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=8.3
+xpulsena1 PULSE RBL_DONE PULSE_MIDN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3
+xpulsena2 PULSE_MIDN WE_Q_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
+xpulsenb PULSE ACT_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* block selects, sized for a 100 to 150 ps edge into 16 lwl_driver inputs and 100 um of met2
+xbsellpa BSEL_L_N PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbsellpb BSEL_L_N A0_QN VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbsellna BSEL_L_N PULSE BSELL_MID VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3
+xbsellnb BSELL_MID A0_QN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3 ps=3.58
+xbselldp BSEL_L BSEL_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbselldn BSEL_L BSEL_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbselrpa BSEL_R_N PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbselrpb BSEL_R_N A0_Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbselrna BSEL_R_N PULSE BSELR_MID VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3
+xbselrnb BSELR_MID A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3 ps=3.58
+xbselrdp BSEL_R BSEL_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbselrdn BSEL_R BSEL_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ACC: a copy of the block select driver and of its load, so RWL and LWL rise together
+xaccdpa ACC_N PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xaccdpb ACC_N VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xaccdna ACC_N PULSE ACCD_MID VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3
+xaccdnb ACCD_MID VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3 ps=3.58
+xaccdip ACC ACC_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xaccdin ACC ACC_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 15 lwl_driver inputs, the replica's RWL driver is the sixteenth
+xaccload1 VSS ACC VSS VDD VSS lwl_driver
+xaccload2 VSS ACC VSS VDD VSS lwl_driver
+xaccload3 VSS ACC VSS VDD VSS lwl_driver
+xaccload4 VSS ACC VSS VDD VSS lwl_driver
+xaccload5 VSS ACC VSS VDD VSS lwl_driver
+xaccload6 VSS ACC VSS VDD VSS lwl_driver
+xaccload7 VSS ACC VSS VDD VSS lwl_driver
+xaccload8 VSS ACC VSS VDD VSS lwl_driver
+xaccload9 VSS ACC VSS VDD VSS lwl_driver
+xaccload10 VSS ACC VSS VDD VSS lwl_driver
+xaccload11 VSS ACC VSS VDD VSS lwl_driver
+xaccload12 VSS ACC VSS VDD VSS lwl_driver
+xaccload13 VSS ACC VSS VDD VSS lwl_driver
+xaccload14 VSS ACC VSS VDD VSS lwl_driver
+xaccload15 VSS ACC VSS VDD VSS lwl_driver
+* 100 um of met2
+cacc ACC VSS {100*0.1e-15*sw_fox_cap}
+
+* Precharge is on while PRE_N is low, so PRE_N_L and PRE_N_R are ACT and the block bit.
+* Each drives 8 precharge cells and 50 um of met2, and rises two stages ahead of the LWL.
+xprelpa PRE_L_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprelpb PRE_L_N A0_QN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprelna PRE_L_N ACT PREL_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
+xprelnb PREL_MID A0_QN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xpreldp PRE_N_L PRE_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpreldn PRE_N_L PRE_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprerpa PRE_R_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprerpb PRE_R_N A0_Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprerna PRE_R_N ACT PRER_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
+xprernb PRER_MID A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xprerdp PRE_N_R PRE_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprerdn PRE_N_R PRE_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica precharge, released on every access
+xprerepp PRE_N_REP ACT_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xprerepn PRE_N_REP ACT_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* write enables into 8 write drivers and 50 um of met2, two stages ahead of the LWL
+xwenlpa WEN_L_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwenlpb WEN_L_N WE_Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwenlpc WEN_L_N A0_QN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwenlna WEN_L_N ACT WENL_MID1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
+xwenlnb WENL_MID1 WE_Q WENL_MID2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.15 pd=2.3 ps=2.3
+xwenlnc WENL_MID2 A0_QN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xwenldp WEN_L WEN_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xwenldn WEN_L WEN_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwenrpa WEN_R_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwenrpb WEN_R_N WE_Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwenrpc WEN_R_N A0_Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwenrna WEN_R_N ACT WENR_MID1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
+xwenrnb WENR_MID1 WE_Q WENR_MID2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.15 pd=2.3 ps=2.3
+xwenrnc WENR_MID2 A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xwenrdp WEN_R WEN_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xwenrdn WEN_R WEN_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* sense enables into 8 sense amplifiers and 50 um of met2
+* The read qualifier settles with ACT, so RBL_DONE passes two gates only.
+xrdlpa READ_L_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdlpb READ_L_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdlpc READ_L_N A0_QN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdlna READ_L_N ACT RDL_MID1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xrdlnb RDL_MID1 WE_Q_N RDL_MID2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=1.98 ps=1.98
+xrdlnc RDL_MID2 A0_QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xrdlip READ_L READ_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrdlin READ_L READ_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsaelpa SAE_L_N RBL_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsaelpb SAE_L_N READ_L VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsaelna SAE_L_N RBL_DONE SAEL_MID VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3
+xsaelnb SAEL_MID READ_L VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=6.3 ps=6.58
+xsaeldp SAE_L SAE_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsaeldn SAE_L SAE_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrdrpa READ_R_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrpb READ_R_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrpc READ_R_N A0_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrna READ_R_N ACT RDR_MID1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xrdrnb RDR_MID1 WE_Q_N RDR_MID2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=1.98 ps=1.98
+xrdrnc RDR_MID2 A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xrdrip READ_R READ_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrdrin READ_R READ_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsaerpa SAE_R_N RBL_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsaerpb SAE_R_N READ_R VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsaerna SAE_R_N RBL_DONE SAER_MID VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3
+xsaernb SAER_MID READ_R VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=6.3 ps=6.58
+xsaerdp SAE_R SAE_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsaerdn SAE_R SAE_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends control

@@ -1,0 +1,53 @@
+* Replica word line and bitline that time the read
+.subckt replica ACC LVMODE PRE_N_REP RBL_DONE VDD VSS
+
+* RWL driver, an LWL driver on a selected row
+xrwl VDD ACC RWL VDD VSS lwl_driver
+* 45 um of met1
+crwl RWL VSS {45*0.1e-15*sw_fox_cap}
+
+* mode select, drives only the tap inputs
+xlvmp LVMODE_N LVMODE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlvmn LVMODE_N LVMODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* 2 taps pull in both modes
+xtap0 VDD TAP0 RBL RWL VDD VSS bitcell_half
+xtap1 VDD TAP1 RBL RWL VDD VSS bitcell_half
+* 12 more taps in fast mode only. With LVMODE = 1 their output sits high and they do not pull.
+xtap2 LVMODE_N TAP2 RBL RWL VDD VSS bitcell_half
+xtap3 LVMODE_N TAP3 RBL RWL VDD VSS bitcell_half
+xtap4 LVMODE_N TAP4 RBL RWL VDD VSS bitcell_half
+xtap5 LVMODE_N TAP5 RBL RWL VDD VSS bitcell_half
+xtap6 LVMODE_N TAP6 RBL RWL VDD VSS bitcell_half
+xtap7 LVMODE_N TAP7 RBL RWL VDD VSS bitcell_half
+xtap8 LVMODE_N TAP8 RBL RWL VDD VSS bitcell_half
+xtap9 LVMODE_N TAP9 RBL RWL VDD VSS bitcell_half
+xtap10 LVMODE_N TAP10 RBL RWL VDD VSS bitcell_half
+xtap11 LVMODE_N TAP11 RBL RWL VDD VSS bitcell_half
+xtap12 LVMODE_N TAP12 RBL RWL VDD VSS bitcell_half
+xtap13 LVMODE_N TAP13 RBL RWL VDD VSS bitcell_half
+* the other 2 access gates of a row, as RWL load only
+* Their bit side is tied to VDD and their output held high, so they draw no current.
+xgate0 VSS GATE0 VDD RWL VDD VSS bitcell_half
+xgate1 VSS GATE1 VDD RWL VDD VSS bitcell_half
+
+* 2 unselected cell positions complete the column
+xpos0 VSS POS0 RBL VSS VDD VSS bitcell_half
+xpos1 VSS POS1 RBL VSS VDD VSS bitcell_half
+* 300 um of met1, a real bitline run and the extra load
+* RBL is loaded beyond a real bitline, so that 14 taps give fast-mode timing and 2 taps are 1.6 times slower.
+crbl RBL VSS {300*0.1e-15*sw_fox_cap}
+
+* precharge pair, the devices of a real column
+xprea RBL PRE_N_REP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreb RBL PRE_N_REP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* detector: the pull-up is four times the pull-down to lift the trip point to VDD/2
+xdetp RBL_LOW RBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdetn RBL_LOW RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetb1p RBL_HIGH RBL_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdetb1n RBL_HIGH RBL_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* buffer into the pulse gate and both sense enable gates
+xdetb2p RBL_DONE RBL_HIGH VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdetb2n RBL_DONE RBL_HIGH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends replica

@@ -1,0 +1,255 @@
+Design notes
+============
+
+These notes keep each design failure met so far, with its symptom, cause and fix, and the
+timing and energy records that the first cut was asked to make. Figures are from the
+schematic; each names the bench and corner that made it.
+
+Design failures
+---------------
+
+Bitline split far above its budget
+   *Symptom.* The first timing slice (control, replica, one column) read a split of 1.4 to
+   1.9 V at sense enable, where the plan budgets 150 to 300 mV in fast mode and 250 to 450 mV
+   in low-voltage mode.
+
+   *Cause.* A 0.84/0.15 access device in series with a 1.26/0.15 pull-down reads 285 uA at
+   tt, 1.8 V (130 uA at ss, 1.40 V). Into 25 fF of bitline that is 11 mV/ps, so the bitline
+   falls 300 mV within 60 ps of the LWL edge, while the shortest path from RWL through the
+   replica, the detector and the SAE gates is about 225 ps at tt. The split budget assumed a
+   cell current about ten times lower.
+
+   *Fix.* The access device went to 0.42/0.3 and the pull-down to 0.84/0.15, which halves
+   the read current (124 uA at tt, 1.8 V) and still meets both cell margins at every corner
+   (see below). The split is still near full swing (about 1.5 V at tt, 1.62 V in the
+   sense_margin slice), because no gate path closes the LWL within the 20 to 40 ps that a
+   300 mV split of a 16-cell bitline would need. The sense margin gains from this; read
+   energy pays for it and is held by the read_energy row. Bringing the split down needs a
+   longer bitline or a swing limiter, and stays open for the second stage.
+
+Precharge polarity in the control equations
+   *Symptom.* The equations first given for the control, PRE_N_L = NOT(ACT AND A0_QN) and
+   PRE_N_REP = NOT ACT, would have held the precharge on through every access.
+
+   *Cause.* The precharge cell pulls up while PRE_N is low, so PRE_N must be high (released)
+   during ACT.
+
+   *Fix.* PRE_N_L = ACT AND A0_QN, PRE_N_R = ACT AND A0_Q and PRE_N_REP = ACT.
+
+Low-voltage mode with too little authority
+   *Symptom.* With 6 replica taps in fast mode and 2 in low-voltage mode on 135 um of RBL,
+   the SAE delay after RWL was only 1.23 times longer in low-voltage mode.
+
+   *Cause.* The detector and SAE chain dominated the delay, and the tap count moves only the
+   RBL part of it.
+
+   *Fix.* 14 taps in fast mode, 2 in low-voltage mode, and 300 um of metal on RBL. The ratio
+   is 1.63 at tt, 1.8 V and 1.89 at ss, 1.62 V (timing_unit bench, first cell sizes).
+
+Slow sense-enable chain and late DEC_DONE
+   *Symptom.* RBL_DONE to SAE took 128 ps, and DEC_DONE came 160 ps after the dummy GWL.
+
+   *Cause.* Minimum-size SAE gate and driver into eight amplifiers, and gate loads on the
+   margin inverters of the dummy decoder.
+
+   *Fix.* Wider SAE NAND and driver and detector buffer (RBL_DONE to SAE about 88 ps), and
+   unloaded margin inverters (DEC_DONE 104 ps after the dummy GWL).
+
+Macro transients ten times slower than needed
+   *Symptom.* The first march at tt took more than 12 minutes for 60 ns of simulated time.
+
+   *Cause.* A .tran step of 20 ps caps ngspice's maximum step at 20 ps, so every ns cost 50
+   time points whether the macro was busy or idle.
+
+   *Fix.* The macro decks step at 100 ps with a 200 ps maximum and leave the rest to the
+   truncation-error control. KLU was tried and was slower on this circuit (6.0 against 4.4
+   minutes for 60 ns). Device bypass and looser tolerances gained under 10%.
+
+Sense-margin offset search outside its ramp
+   *Symptom.* The first sense_margin slice found no offset in one of two samples, because
+   its ramp of plus and minus 24 mV was smaller than the amplifier's offset spread
+   (sigma about 9 mV, from the amplifier bench).
+
+   *Cause.* The ramp ran on the slice's own amplifier, strobed once a clock cycle, so every
+   extra millivolt of range cost a whole macro cycle of simulation.
+
+   *Fix.* The offset is found on a second amplifier of the same sample, strobed every
+   3 ns on its own bitline loads while the slice runs, over plus and minus 40 mV in 2 mV
+   steps. Because the two amplifiers of a sample take separate mismatch draws, the figure is
+   the offset of an amplifier of this design over the split of this sample's column, which
+   has the same spread across samples as the offset of the slice's own amplifier.
+
+Cell margins
+------------
+
+The snm and write_margin benches ran at all five corners, at -40 and 85 C, 1.40 V, 30
+samples each (``signoff sim signoff/sram.toml snm write_margin``, schematic).
+
+.. list-table:: Cell margins at 1.40 V, 30 samples (mV)
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Read SNM mean
+     - sigma
+     - mean - 3 sigma
+     - Write margin mean
+     - sigma
+     - mean - 3 sigma
+   * - tt
+     - -40
+     - 315
+     - 12.2
+     - 278
+     - 510
+     - 20.8
+     - 447
+   * - tt
+     - 85
+     - 325
+     - 13.6
+     - 285
+     - 492
+     - 20.8
+     - 430
+   * - ss
+     - -40
+     - 321
+     - 12.4
+     - 283
+     - 478
+     - 21.0
+     - 415
+   * - ss
+     - 85
+     - 336
+     - 13.4
+     - 296
+     - 462
+     - 21.0
+     - 399
+   * - ff
+     - -40
+     - 307
+     - 12.1
+     - 271
+     - 540
+     - 20.8
+     - 478
+   * - ff
+     - 85
+     - 313
+     - 13.7
+     - 272
+     - 521
+     - 20.6
+     - 459
+   * - sf
+     - -40
+     - 277
+     - 12.3
+     - 240
+     - 608
+     - 20.9
+     - 546
+   * - sf
+     - 85
+     - 285
+     - 13.7
+     - 244
+     - 586
+     - 20.7
+     - 524
+   * - fs
+     - -40
+     - 336
+     - 12.6
+     - 298
+     - 419
+     - 21.1
+     - 356
+   * - fs
+     - 85
+     - 349
+     - 13.8
+     - 308
+     - 405
+     - 21.0
+     - 342
+
+The worst read SNM is at sf (fast nfet, slow pfet), where the pull-down loses most against
+the access device, and the worst write margin at fs, where the pull-up is strongest. Both
+limits of the specification (50 mV and 150 mV at mean minus 3 sigma) hold with a wide margin,
+so the cell could shrink in the second stage. The first sizes (access 0.84/0.15, pull-down
+1.26/0.15) gave 175 mV and 404 mV at their worst corners, and were dropped for the read
+current, not for the margins.
+
+
+Read energy by block group
+--------------------------
+
+The energy bench was run once outside CI with each block group of the macro on its own
+supply source (``make energy-split``, tt, 1.8 V, 27 C, fast mode, schematic). Each figure is
+the group's charge over eight reads, each the complement of the one before, times VDD, per
+read. The bench's own total on the single supply was 4.97 pJ in the same conditions.
+
+.. list-table:: Read energy per access against the plan's budget (pJ)
+   :header-rows: 1
+
+   * - Block group
+     - Measured
+     - Budget
+     - Budget items
+   * - control (clock gates, dummy decoder, ACC copy, BSEL, PRE_N, WEN, SAE drivers)
+     - 1.54
+     - 0.62
+     - clock and gates 0.08, BSEL 0.16, precharge gates 0.10, SAE 0.13, control 0.15
+   * - sense amplifiers
+     - 1.48
+     - 0.21
+     - sense amplifiers
+   * - output latches and DOUT loads
+     - 0.56
+     - 0.30
+     - DOUT latches and loads
+   * - flip-flops
+     - 0.43
+     - 0.21
+     - seven clocked flip-flops
+   * - precharge (bitline restore)
+     - 0.36
+     - 0.20
+     - bitlines
+   * - replica
+     - 0.34
+     - 0.12
+     - RBL
+   * - decoder
+     - 0.21
+     - 0.10
+     - predecode and GWL
+   * - array (LWL drivers and word lines)
+     - 0.09
+     - 0.13
+     - LWL and RWL
+   * - write drivers
+     - 0.00
+     - 0
+     -
+   * - total
+     - 5.01
+     - 1.85
+     -
+
+The sense amplifiers and the control together take 3 pJ. The amplifier reached its 9 mV
+offset target with 6/0.3 latch nfets, 6/0.15 latch pfets and 2 um reset devices, whose
+nodes swing fully on every strobe, and SAE drives the tail and four reset gates of eight
+such amplifiers through an 8 um driver. In the control, ACC drives a full copy of a BSEL load
+(15 LWL driver inputs and 100 um of wire), so the block-select energy is paid twice. The
+bitline share is above its budget because the split is near full swing (see above). These
+are the first items for the energy attempts of the second stage.
+
+Timing and CPU time
+-------------------
+
+CPU_TABLE

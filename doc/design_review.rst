@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan of the macro was reviewed before design work by readers who had only the
+requirements and the plan. Each finding below came with a worked failing case. The table
+keeps the case, its severity, the fix taken into the design, the test or run that covers it,
+and what the first transistor cut shows. A second reading of the plan added cases 11 to 13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 22 18 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - The replica word line skipped the decoder and BSEL hung on the A0 flip-flop, so at
+       ss, -40 C the real LWL could lag RWL by up to 0.75 ns and the split collapsed on
+       block switches.
+     - blocker
+     - GWL is a static decode. BSEL_L and BSEL_R are timed pulses that rise after a dummy
+       decoder path, and RWL comes from the same pulse through a copy of lwl_driver with a
+       matched load (ACC).
+     - access bench: lwl_skew_ps and split_mv on reads that change the row and the block,
+       both modes, at every corner.
+     - STATUS_1
+   * - 2
+     - The LWL closed five gates after the detector, so the split came from gate delays and
+       LVMODE moved sense enable by tens of ps only.
+     - major
+     - The access pulse ends at the detector and closes the LWL within two gates. RBL is
+       loaded beyond a real bitline, and low-voltage mode uses 2 taps against 14.
+     - access bench: t_sae_ns and bl_min_v per mode. SAE delay after RWL at least 1.5
+       times longer in low-voltage mode.
+     - STATUS_2
+   * - 3
+     - Read energy summed to 2.1 to 2.8 pJ with every flip-flop clocked, WLEN into 16
+       NAND3 inputs and near full-swing bitlines.
+     - blocker
+     - Clock gates on the address and data flip-flops, static GWL, budget rebuilt per node.
+     - read_energy row, and one run outside CI with each block group on its own supply.
+     - STATUS_3
+   * - 4
+     - Reading words 2r and 2r+1 back to back, which hold the same byte, let 9 of 16 reads
+       pass without working, and a dead right block still scored 128.
+     - major
+     - Every read expects the complement of the read before, with one complement read
+       first.
+     - march bench (function_tt, checkerboard_fast, checkerboard_lv). A planted fault that
+       holds SAE_R low must bring function_tt to 64 bits or fewer.
+     - STATUS_4
+   * - 5
+     - With no initial state, ngspice's operating point leaves every cell and latch at its
+       trip point, giving about 35 pJ a read and mA of standby current.
+     - major
+     - cells/sram32x8.ic, typed out with the array, sets every cell, flip-flop, output
+       latch and clock-gate latch. The energy bench checks the idle current before the
+       first read and the leakage bench writes a pattern first.
+     - energy bench voids its figure above 10 uA of idle current. One run with and one
+       without the start-up file, outside CI.
+     - STATUS_5
+   * - 6
+     - The replica shared a block's PRE_N, so on accesses to the other block its precharge
+       fought the tap cells and RBL_DONE could fail to fire.
+     - blocker
+     - The control drives PRE_N_REP, released on every access.
+     - march reads both blocks; access reads both blocks in both modes.
+     - STATUS_6
+   * - 7
+     - The offset budget left out the kit's mismatch size factor: a 1 x 0.3 um input pair
+       gives about 18 mV of offset sigma with its latch.
+     - major
+     - Input pair 2 x 0.5 um and latch nfets of at least 1 x 0.3 um (now 6 x 0.3 um), offset
+       sigma target 9 mV.
+     - sense_margin_fast and sense_margin_lv rows.
+     - STATUS_7
+   * - 8
+     - Cell margins were budgeted at typical. A minimum access device moves 112 mV at a skew
+       corner, and write margin at fs, -40 C, 1.40 V came to about 80 mV at mean minus
+       3 sigma.
+     - major
+     - Access device 0.42 x 0.3 um, pull-down 0.84 x 0.15 um, long pull-up 0.42 x 0.3 um.
+       Corners are set so that sf is hot and fs is cold.
+     - snm and write_margin benches at all five corners, both temperatures, 30 samples.
+     - STATUS_8
+   * - 9
+     - A sense_margin bench of one bare column measured a split about 20 times the macro's at
+       ss, -40 C, 1.40 V.
+     - major
+     - The bench is a row slice with the real control, replica, flip-flops, decoder, full
+       BSEL and SAE loads, and its measured read changes row and block.
+     - With mismatch off, the slice's split within 10% of the access bench's split_mv at tt
+       and ss.
+     - STATUS_9
+   * - 10
+     - CI came to 250 to 600 CPU minutes, mostly the 1.40 V march and a bisection offset
+       search per sense sample.
+     - major
+     - Offset found in one transient of repeated strobes on a ramp, explicit steps and
+       breakpoints, a 20 ns low-voltage clock, CI budget kept per bench.
+     - One 1.40 V march at ss and one sense sample timed; a whole CI run timed.
+     - STATUS_10
+   * - 11
+     - The march uses rows 0, 1, 14 and 15 only, and aliased words hold equal data, so a
+       decoder that ignores A[4:2], or two swapped GWL drivers, still scores 128 bits.
+     - major
+     - A second macro bench writes distinct data, (word x 0x9D) xor 0x5A, to all 32 words
+       and reads them all back.
+     - address bench, own row address_tt (32 words) at tt.
+     - STATUS_11
+   * - 12
+     - The access bench read word 31 after word 30, both in row 15, so GWL never moved in a
+       measured read and a late GWL after a row change went unseen.
+     - major
+     - The measured reads are word 31 after word 0 and word 30 after word 1, with
+       complementary data, so every row bit and the block change. The sense_margin slice
+       reads row 0 of the other block before its measured read of row 15.
+     - access bench and sense_margin slice.
+     - STATUS_12
+   * - 13
+     - The extracted-array requirements (checkerboard and both access times) are judged only
+       in a configuration of kind models, and the array schematic loses its wire loads once
+       drawn, so access and energy would improve on paper.
+     - major
+     - A configuration of kind analog will run march and access on the macro with the
+       extracted array, to the same limits, and schematic runs keep the wire loads in a
+       wrapper.
+     - Not built yet: the array is not drawn. Listed in signoff/pending.
+     - STATUS_13

@@ -1,0 +1,55 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import gen_benches  # noqa: E402
+
+
+def reads(cycles):
+    return [cycle for cycle in cycles if cycle.op == "read"]
+
+
+def test_every_march_read_is_the_complement_of_the_one_before():
+    cycles, counted = gen_benches.march_sequence()
+    data = [cycle.data for cycle in reads(cycles)]
+    assert len(data) == 17
+    assert all(after == before ^ 0xFF for before, after in zip(data, data[1:]))
+    assert len(counted) == 16 and all(cycles[index].op == "read" for index in counted)
+    # the first read is the uncounted complement read
+    assert cycles.index(reads(cycles)[0]) not in counted
+
+
+def test_march_deck_counts_128_bits_of_both_blocks():
+    deck = gen_benches.march()
+    assert deck.count(".meas tran v_c") == 128
+    assert "bits_ok param=" in deck
+    # both blocks: A0 switches while reading
+    assert "va0 a0_in 0 pwl(" in deck and deck.split("va0 a0_in 0 pwl(")[1].split(")")[0].count("{1*vdd}") > 4
+
+
+def test_read_data_follows_the_last_write():
+    cycles = gen_benches.with_data([gen_benches.write(5, 0x12), gen_benches.write(5, 0x34), gen_benches.read(5)])
+    assert cycles[-1].data == 0x34
+
+
+def test_address_data_is_distinct_for_all_32_words():
+    data = {((word * 0x9D) ^ 0x5A) & 0xFF for word in range(32)}
+    assert len(data) == 32
+    deck = gen_benches.address()
+    assert "words_ok param=" in deck
+    assert deck.count(".meas tran v_c") == 256
+
+
+def test_input_levels_change_half_a_period_before_the_edge():
+    levels = [0, 1, 1, 0]
+    text = gen_benches.pwl(levels)
+    assert "{1.5*per}" in text and "{3.5*per}" in text
+    assert "{2.5*per}" not in text
+
+
+def test_access_reads_change_row_and_block():
+    deck = gen_benches.access()
+    # word 0 then 31 and word 1 then 30: A0 to A4 all change on both measured reads
+    assert "t_rise_b7" in deck and "t_fall_b7" in deck
+    assert "lwl_r15" in deck and "lwl_l15" in deck
