@@ -74,7 +74,7 @@ Sense-margin offset search outside its ramp
    extra millivolt of range cost a whole macro cycle of simulation.
 
    *Fix.* The offset is found on a second amplifier of the same sample, strobed every
-   3 ns on its own bitline loads while the slice runs, over plus and minus 40 mV in 2 mV
+   2 ns on its own bitline loads while the slice runs, over plus and minus 40 mV in 2.7 mV
    steps. Because the two amplifiers of a sample take separate mismatch draws, the figure is
    the offset of an amplifier of this design over the split of this sample's column, which
    has the same spread across samples as the offset of the slice's own amplifier.

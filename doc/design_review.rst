@@ -26,7 +26,7 @@ and what the first transistor cut shows. A second reading of the plan added case
        matched load (ACC).
      - access bench: lwl_skew_ps and split_mv on reads that change the row and the block,
        both modes, at every corner.
-     - STATUS_1
+     - Met at tt and ss (access bench, schematic, ss 1.62 V): the LWL leads RWL by 16 to 29 ps, not the 0.25 to 0.75 ns lag of the case, and the split is 1.3 to 1.6 V. Other corners in the CI run.
    * - 2
      - The LWL closed five gates after the detector, so the split came from gate delays and
        LVMODE moved sense enable by tens of ps only.
@@ -35,14 +35,14 @@ and what the first transistor cut shows. A second reading of the plan added case
        loaded beyond a real bitline, and low-voltage mode uses 2 taps against 14.
      - access bench: t_sae_ns and bl_min_v per mode. SAE delay after RWL at least 1.5
        times longer in low-voltage mode.
-     - STATUS_2
+     - Partly. The LWL closes two gates after the detector and low-voltage mode delays SAE after RWL by 1.63 times at tt, 1.8 V and 1.89 times at ss, 1.62 V (timing_unit bench, first cell). The split is still near full swing because a 16-cell bitline falls faster than any gate path (design notes).
    * - 3
      - Read energy summed to 2.1 to 2.8 pJ with every flip-flop clocked, WLEN into 16
        NAND3 inputs and near full-swing bitlines.
      - blocker
      - Clock gates on the address and data flip-flops, static GWL, budget rebuilt per node.
      - read_energy row, and one run outside CI with each block group on its own supply.
-     - STATUS_3
+     - Open. read_energy is 4.97 pJ at tt against 2 pJ; the per-group run puts 1.54 pJ in the control and 1.48 pJ in the sense amplifiers (design notes). Listed in signoff/pending.
    * - 4
      - Reading words 2r and 2r+1 back to back, which hold the same byte, let 9 of 16 reads
        pass without working, and a dead right block still scored 128.
@@ -51,7 +51,7 @@ and what the first transistor cut shows. A second reading of the plan added case
        first.
      - march bench (function_tt, checkerboard_fast, checkerboard_lv). A planted fault that
        holds SAE_R low must bring function_tt to 64 bits or fewer.
-     - STATUS_4
+     - function_tt reads 128 of 128 at tt, and the march reads 128 at every corner in both modes (CI run). The planted fault sae_r_wrong_block (right-block read qualifier on A0_QN) is a [[fault]] entry that must fail function_tt.
    * - 5
      - With no initial state, ngspice's operating point leaves every cell and latch at its
        trip point, giving about 35 pJ a read and mA of standby current.
@@ -61,14 +61,14 @@ and what the first transistor cut shows. A second reading of the plan added case
        first read and the leakage bench writes a pattern first.
      - energy bench voids its figure above 10 uA of idle current. One run with and one
        without the start-up file, outside CI.
-     - STATUS_5
+     - Idle current before the first read is 0.099 uA at tt. The run without the start-up file gave 0.0995 uA and 5.02 pJ against 4.97 pJ: here ngspice's operating point settled every latch, so the file guards a case that did not occur in this run. It stays, since that is not guaranteed.
    * - 6
      - The replica shared a block's PRE_N, so on accesses to the other block its precharge
        fought the tap cells and RBL_DONE could fail to fire.
      - blocker
      - The control drives PRE_N_REP, released on every access.
      - march reads both blocks; access reads both blocks in both modes.
-     - STATUS_6
+     - The march reads both blocks at every corner in both modes, and the access bench reads both blocks at every corner in both modes (CI run).
    * - 7
      - The offset budget left out the kit's mismatch size factor: a 1 x 0.3 um input pair
        gives about 18 mV of offset sigma with its latch.
@@ -76,7 +76,7 @@ and what the first transistor cut shows. A second reading of the plan added case
      - Input pair 2 x 0.5 um and latch nfets of at least 1 x 0.3 um (now 6 x 0.3 um), offset
        sigma target 9 mV.
      - sense_margin_fast and sense_margin_lv rows.
-     - STATUS_7
+     - Offset sigma 8.3 mV at tt, 1.8 V and 7.7 mV at tt, 1.40 V over 30 samples (sa_offset block bench) with a 2.4/0.5 input pair and 6/0.3 latch nfets. With the near full-swing split, offset over split stays near 0.01 (sense_margin rows).
    * - 8
      - Cell margins were budgeted at typical. A minimum access device moves 112 mV at a skew
        corner, and write margin at fs, -40 C, 1.40 V came to about 80 mV at mean minus
@@ -85,7 +85,7 @@ and what the first transistor cut shows. A second reading of the plan added case
      - Access device 0.42 x 0.3 um, pull-down 0.84 x 0.15 um, long pull-up 0.42 x 0.3 um.
        Corners are set so that sf is hot and fs is cold.
      - snm and write_margin benches at all five corners, both temperatures, 30 samples.
-     - STATUS_8
+     - Met. Worst read SNM mean - 3 sigma 240 mV (sf, -40 C) and worst write margin 342 mV (fs, 85 C) at 1.40 V, 30 samples, every corner and both temperatures (design notes).
    * - 9
      - A sense_margin bench of one bare column measured a split about 20 times the macro's at
        ss, -40 C, 1.40 V.
@@ -94,7 +94,7 @@ and what the first transistor cut shows. A second reading of the plan added case
        BSEL and SAE loads, and its measured read changes row and block.
      - With mismatch off, the slice's split within 10% of the access bench's split_mv at tt
        and ss.
-     - STATUS_9
+     - The slice is built with the real timing path and its measured read follows a row and block change. The comparison with the macro at tt and ss with mismatch off is not run yet (listed under corner_closure). At tt, 1.62 V the slice's split with mismatch is 1.51 to 1.53 V and the macro's 1.37 to 1.56 V at 85 and -40 C.
    * - 10
      - CI came to 250 to 600 CPU minutes, mostly the 1.40 V march and a bisection offset
        search per sense sample.
@@ -102,7 +102,7 @@ and what the first transistor cut shows. A second reading of the plan added case
      - Offset found in one transient of repeated strobes on a ramp, explicit steps and
        breakpoints, a 20 ns low-voltage clock, CI budget kept per bench.
      - One 1.40 V march at ss and one sense sample timed; a whole CI run timed.
-     - STATUS_10
+     - Open. A march takes 15 to 20 CPU minutes, an access run 4 to 5, the 32-word address run 27 and a sense_margin sample about 1; CI needs about 600 CPU minutes (design notes). Listed as ci_budget.
    * - 11
      - The march uses rows 0, 1, 14 and 15 only, and aliased words hold equal data, so a
        decoder that ignores A[4:2], or two swapped GWL drivers, still scores 128 bits.
@@ -110,7 +110,7 @@ and what the first transistor cut shows. A second reading of the plan added case
      - A second macro bench writes distinct data, (word x 0x9D) xor 0x5A, to all 32 words
        and reads them all back.
      - address bench, own row address_tt (32 words) at tt.
-     - STATUS_11
+     - Met: address_tt reads 32 of 32 words at tt (schematic).
    * - 12
      - The access bench read word 31 after word 30, both in row 15, so GWL never moved in a
        measured read and a late GWL after a row change went unseen.
@@ -119,7 +119,7 @@ and what the first transistor cut shows. A second reading of the plan added case
        complementary data, so every row bit and the block change. The sense_margin slice
        reads row 0 of the other block before its measured read of row 15.
      - access bench and sense_margin slice.
-     - STATUS_12
+     - Built. The access figures above come from reads that change every row bit and the block.
    * - 13
      - The extracted-array requirements (checkerboard and both access times) are judged only
        in a configuration of kind models, and the array schematic loses its wire loads once
@@ -129,4 +129,4 @@ and what the first transistor cut shows. A second reading of the plan added case
        extracted array, to the same limits, and schematic runs keep the wire loads in a
        wrapper.
      - Not built yet: the array is not drawn. Listed in signoff/pending.
-     - STATUS_13
+     - Not built yet (array_layout and extracted_configuration in signoff/pending). The array schematic keeps its wire loads until then.
