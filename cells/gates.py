@@ -67,3 +67,14 @@ def gate_load(name, g, wn, wp):
 
 def wire(name, net, length, layer):
     return [f"c{name} {net} VSS {{{num(length)}*0.1e-15*sw_fox_cap}}", ]
+
+
+class Lines(list):
+    """A netlist being typed out: add takes lines or lists of lines."""
+
+    def add(self, *items):
+        for item in items:
+            if isinstance(item, list):
+                self.extend(item)
+            else:
+                self.append(item)
