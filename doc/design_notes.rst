@@ -79,6 +79,17 @@ Sense-margin offset search outside its ramp
    the offset of an amplifier of this design over the split of this sample's column, which
    has the same spread across samples as the offset of the slice's own amplifier.
 
+Offset amplifier stuck at 0 at ss, -40 C, 1.40 V
+   *Symptom.* In low-voltage mode at ss the offset search found no flip in either sample:
+   the strobed amplifier read 0 even with the bitlines 28 mV apart the other way.
+
+   *Cause.* The strobe left only 0.7 ns of reset between decisions. At ss, -40 C and
+   1.40 V the reset devices did not restore the latch and foot nodes in that time, so each
+   decision started from the last one and the amplifier kept its first answer.
+
+   *Fix.* The strobe period is 4 ns in low-voltage mode (2.3 ns high, 1.7 ns reset) and
+   stays 2 ns in fast mode. Two samples at ss, 1.40 V then gave offsets of 1.9 and 9.6 mV.
+
 Cell margins
 ------------
 
