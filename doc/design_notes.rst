@@ -20,7 +20,7 @@ Bitline split far above its budget
    cell current about ten times lower.
 
    *Fix.* The access device went to 0.42/0.3 and the pull-down to 0.84/0.15, which halves
-   the read current (124 uA at tt, 1.8 V) and still meets both cell margins at every corner
+   the read current (115 uA at tt, 1.8 V, 55 uA at ss, 1.40 V) and still meets both cell margins at every corner
    (see below). The split is still near full swing (about 1.5 V at tt, 1.62 V in the
    sense_margin slice), because no gate path closes the LWL within the 20 to 40 ps that a
    300 mV split of a 16-cell bitline would need. The sense margin gains from this; read

@@ -57,7 +57,9 @@ Pass the tests (the command that CI runs):
 
     make check
 
-`make check` regenerates the typed-out netlists and decks and checks that they equal the committed ones, runs the pytest tests of the measurement scripts, then runs `signoff run` on each configuration in `signoff/` and prints the open items.
+`make check` regenerates the typed-out netlists and decks and checks that they equal the committed ones, runs the pytest tests of the measurement scripts, then runs `signoff run` on each configuration in `signoff/` and prints the open items. It takes about CI_MINUTES minutes on 8 cores.
+
+Two more targets run outside CI: `make units` runs the block benches (sense amplifier offset, flip-flop, decoder, timing slice) at tt, and `make energy-split` puts each block group of the macro on its own supply and reports the read energy of each.
 
 ## Layout of the repository
 
