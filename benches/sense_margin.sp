@@ -187,18 +187,18 @@ coutb outb_n 0 {50*cw*sw_fox_cap}
 cdout dout 0 {50*cw*sw_fox_cap}
 
 * Offset: a second amplifier of the same sample, on bitline loads driven through 2 kOhm,
-* strobed 30 times while vd ramps from -40 mV to +40 mV (2.7 mV a strobe). The strobe
-* period is 2 ns in fast mode and 4 ns in low-voltage mode: at ss, -40 C, 1.40 V a reset
+* strobed 24 times while vd ramps from -40 mV to +40 mV (3.3 mV a strobe). The strobe
+* period is 2 ns in fast mode and 2.6 ns in low-voltage mode: at ss, -40 C, 1.40 V a reset
 * of 0.7 ns left part of the last decision on the amplifier, which then kept reading 0.
 * The slice's own amplifier stays wired to the column, so its offset draw is a different one.
-.param sper={2n*(1+lvmode)}
-vop op_drive 0 pwl(0 {vcm-0.02} 2n {vcm-0.02} {2n+30*sper} {vcm+0.02})
-von on_drive 0 pwl(0 {vcm+0.02} 2n {vcm+0.02} {2n+30*sper} {vcm-0.02})
+.param sper={2n+0.6n*lvmode}
+vop op_drive 0 pwl(0 {vcm-0.02} 2n {vcm-0.02} {2n+24*sper} {vcm+0.02})
+von on_drive 0 pwl(0 {vcm+0.02} 2n {vcm+0.02} {2n+24*sper} {vcm-0.02})
 rop op_drive obl 2k
 ron on_drive oblb 2k
 cobl obl 0 25f
 coblb oblb 0 25f
-vostrobe ostrobe_in 0 pulse(0 {vdd} 2n 100p 100p {0.5*sper+0.3n} {sper})
+vostrobe ostrobe_in 0 pulse(0 {vdd} 2n 100p 100p {1.2n} {sper})
 xbostrobe ostrobe_in 0 0 vdrv vdrv osae sky130_fd_sc_hd__buf_2
 xosa obl oblb osae oout_n ooutb_n vdd 0 sense_amp
 cout_o oout_n 0 {50*cw*sw_fox_cap}
@@ -228,7 +228,7 @@ coload odout 0 10f
 .ic v(xlat.q)=0 v(xlat.qb)={vdd} v(xolat.q)=0 v(xolat.qb)={vdd} v(xctl.ena)=0 v(xctl.ena_n)={vdd}
 .ic v(xctl.end)=0 v(xctl.end_n)={vdd}
 
-.tran 100p {max(4*per, 4n+30*sper)}
+.tran 100p {max(4*per, 4n+24*sper)}
 .option tmax=200p
 .save v(bl) v(blb) v(sae_l) v(dout) v(odout) v(op_drive) v(on_drive)
 

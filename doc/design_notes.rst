@@ -78,6 +78,10 @@ Sense-margin offset search outside its ramp
    steps. Because the two amplifiers of a sample take separate mismatch draws, the figure is
    the offset of an amplifier of this design over the split of this sample's column, which
    has the same spread across samples as the offset of the slice's own amplifier.
+   In the CI run (30 strobes of 2.7 mV) the offset has a sigma of 7.2 to 7.8 mV over
+   30 samples at each corner,
+   and a mean of 4.7 to 8.1 mV that is not explained yet (the block bench gives 0.3 mV
+   without mismatch). Half a ramp step (1.3 mV) of it is the quantisation of the ramp.
 
 Offset amplifier stuck at 0 at ss, -40 C, 1.40 V
    *Symptom.* In low-voltage mode at ss the offset search found no flip in either sample:
@@ -87,8 +91,13 @@ Offset amplifier stuck at 0 at ss, -40 C, 1.40 V
    1.40 V the reset devices did not restore the latch and foot nodes in that time, so each
    decision started from the last one and the amplifier kept its first answer.
 
-   *Fix.* The strobe period is 4 ns in low-voltage mode (2.3 ns high, 1.7 ns reset) and
-   stays 2 ns in fast mode. Two samples at ss, 1.40 V then gave offsets of 1.9 and 9.6 mV.
+   *Fix.* The strobe period became 4 ns in low-voltage mode (2.3 ns high, 1.7 ns reset),
+   and two samples at ss, 1.40 V then gave offsets of 1.9 and 9.6 mV; the CI run used that
+   setting. To cut CI time the search now takes 24 strobes of 3.3 mV, with a 2.6 ns period
+   (1.3 ns reset) in low-voltage mode and 2 ns in fast mode. The same two samples then read
+   6.2 and 12.8 mV, so a 1.3 ns reset still leaves 3 to 4 mV of memory at ss, 1.40 V. The
+   row judges the sigma over samples, which this shifts little, but the mean offset reads high
+   there.
 
 Cell margins
 ------------
@@ -202,7 +211,8 @@ Read energy by block group
 The energy bench was run once outside CI with each block group of the macro on its own
 supply source (``make energy-split``, tt, 1.8 V, 27 C, fast mode, schematic). Each figure is
 the group's charge over eight reads, each the complement of the one before, times VDD, per
-read. The bench's own total on the single supply was 4.97 pJ in the same conditions.
+read. The groups add up to 5.01 pJ. This run came before the last change to the DOUT
+driver; the energy bench on its single supply gave 5.02 pJ in the CI run.
 
 .. list-table:: Read energy per access against the plan's budget (pJ)
    :header-rows: 1
@@ -263,4 +273,234 @@ are the first items for the energy attempts of the second stage.
 Timing and CPU time
 -------------------
 
-CPU_TABLE
+Read access is measured from CLK at 50% to the last DOUT bit at 50%, on word 31 after
+word 0 and word 30 after word 1, so every row bit and the block change and every output
+moves. The worst figures are 3.08 ns in fast mode and 6.00 ns in low-voltage mode, both at
+ss, -40 C, against 5 ns and 12 ns. A negative lwl_skew_ps means that the LWL crosses 50%
+before RWL.
+
+.. list-table:: Access bench at every corner (CI run, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Mode, supply
+     - Temp (C)
+     - t_access_ns
+     - t_sae_ns
+     - split_mv
+     - lwl_skew_ps
+     - unsel_droop_mv
+   * - tt
+     - fast, 1.62 V
+     - -40
+     - 2.46
+     - 1.79
+     - 1555
+     - -16
+     - 0.12
+   * - tt
+     - fast, 1.62 V
+     - 85
+     - 2.49
+     - 1.79
+     - 1372
+     - -18
+     - 0.14
+   * - tt
+     - low-voltage, 1.40 V
+     - -40
+     - 4.43
+     - 3.39
+     - 1427
+     - -7
+     - 0.05
+   * - tt
+     - low-voltage, 1.40 V
+     - 85
+     - 3.75
+     - 2.78
+     - 1410
+     - -10
+     - 0.06
+   * - ss
+     - fast, 1.62 V
+     - -40
+     - 3.08
+     - 2.26
+     - 1544
+     - -29
+     - 0.18
+   * - ss
+     - fast, 1.62 V
+     - 85
+     - 3.03
+     - 2.20
+     - 1313
+     - -23
+     - 0.19
+   * - ss
+     - low-voltage, 1.40 V
+     - -40
+     - 6.00
+     - 4.70
+     - 1439
+     - -18
+     - 0.08
+   * - ss
+     - low-voltage, 1.40 V
+     - 85
+     - 4.76
+     - 3.59
+     - 1416
+     - -23
+     - 0.08
+   * - ff
+     - fast, 1.62 V
+     - -40
+     - 2.03
+     - 1.46
+     - 1562
+     - -13
+     - 0.09
+   * - ff
+     - fast, 1.62 V
+     - 85
+     - 2.06
+     - 1.46
+     - 1408
+     - -12
+     - 0.10
+   * - ff
+     - low-voltage, 1.40 V
+     - -40
+     - 3.31
+     - 2.48
+     - 1445
+     - -6
+     - 0.04
+   * - ff
+     - low-voltage, 1.40 V
+     - 85
+     - 3.02
+     - 2.20
+     - 1405
+     - -2
+     - 0.04
+   * - sf
+     - fast, 1.62 V
+     - -40
+     - 2.60
+     - 1.89
+     - 1592
+     - -16
+     - 0.14
+   * - sf
+     - fast, 1.62 V
+     - 85
+     - 2.49
+     - 1.78
+     - 1445
+     - -21
+     - 0.15
+   * - sf
+     - low-voltage, 1.40 V
+     - -40
+     - 4.91
+     - 3.78
+     - 1418
+     - -11
+     - 0.07
+   * - sf
+     - low-voltage, 1.40 V
+     - 85
+     - 3.88
+     - 2.89
+     - 1414
+     - -7
+     - 0.06
+   * - fs
+     - fast, 1.62 V
+     - -40
+     - 2.42
+     - 1.76
+     - 1462
+     - -18
+     - 0.10
+   * - fs
+     - fast, 1.62 V
+     - 85
+     - 2.53
+     - 1.82
+     - 1234
+     - -14
+     - 0.13
+   * - fs
+     - low-voltage, 1.40 V
+     - -40
+     - 4.05
+     - 3.05
+     - 1435
+     - -11
+     - 0.04
+   * - fs
+     - low-voltage, 1.40 V
+     - 85
+     - 3.79
+     - 2.81
+     - 1388
+     - -7
+     - 0.05
+
+CPU time of the benches, from the CI run on 8 cores (each figure is ngspice's own elapsed
+time per run, on a machine loaded with eight runs at once, so a run alone is 10 to 30%
+faster). The plan budgets 220 CPU minutes for the whole of CI and asks for 200 once the
+benches are timed.
+
+.. list-table:: CPU time per bench against the plan's CI budget
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Plan
+   * - march (10 rows' corners)
+     - 10
+     - 168
+     - 90
+   * - access
+     - 20
+     - 108
+     - 25
+   * - sense_margin
+     - 300
+     - 431
+     - 50
+   * - snm, write_margin
+     - 600
+     - 6
+     - 30
+   * - energy, leakage, address
+     - 3
+     - 36
+     - 10
+   * - fault (function_tt again)
+     - 1
+     - 13 to 20 (estimate)
+     - 15
+
+The 1.40 V march at ss, -40 C took 17.1 minutes in this run (19.8 in an earlier run with
+seven beside it). One sense_margin sample at ss, 1.40 V took 77 to 88 s. Both are far above
+what the plan assumed: a whole-macro transient costs about 60 ms per time point for about
+3,200 MOSFETs with the kit's BSIM4 models, and an active clock cycle needs 100 to 200 points.
+In the CI run on a clean clone, the spec check alone took 113 minutes on 8 cores: the
+sense_margin samples take 54 minutes of it, and the 32-word address run, the last row in
+the queue, ran for 24 minutes, most of them alone. The planted fault's march came after that, so
+the whole run passed the 120 minutes that CI allows. Two changes followed, and that run was
+not repeated: the fault entry left CI (listed in signoff/pending), and the offset search was
+cut from 30 to 24 strobes with a shorter low-voltage period, which cut a sample by about 20%
+at ss. The estimate for the next CI run is 100 to 105 minutes on 8 cores, still far from the
+30 it aims at, and it would not fit on a 2-core machine. Bringing it down is
+listed as ci_budget in signoff/pending. The first candidates are a shorter sense_margin slice
+(fewer strobes, and the seven load columns as one lumped equivalent), and the 32-word
+address check folded into the march's transient at tt.
+

@@ -26,7 +26,7 @@ and what the first transistor cut shows. A second reading of the plan added case
        matched load (ACC).
      - access bench: lwl_skew_ps and split_mv on reads that change the row and the block,
        both modes, at every corner.
-     - Met at tt and ss (access bench, schematic, ss 1.62 V): the LWL leads RWL by 16 to 29 ps, not the 0.25 to 0.75 ns lag of the case, and the split is 1.3 to 1.6 V. Other corners in the CI run.
+     - Met at every corner in both modes, both temperatures (access bench, CI run, schematic): the LWL leads RWL by 2 to 29 ps instead of lagging it, and the split at SAE is 1.23 to 1.59 V.
    * - 2
      - The LWL closed five gates after the detector, so the split came from gate delays and
        LVMODE moved sense enable by tens of ps only.
@@ -42,7 +42,7 @@ and what the first transistor cut shows. A second reading of the plan added case
      - blocker
      - Clock gates on the address and data flip-flops, static GWL, budget rebuilt per node.
      - read_energy row, and one run outside CI with each block group on its own supply.
-     - Open. read_energy is 4.97 pJ at tt against 2 pJ; the per-group run puts 1.54 pJ in the control and 1.48 pJ in the sense amplifiers (design notes). Listed in signoff/pending.
+     - Open. read_energy is 5.02 pJ at tt against 2 pJ; the per-group run puts 1.54 pJ in the control and 1.48 pJ in the sense amplifiers (design notes). Listed in signoff/pending.
    * - 4
      - Reading words 2r and 2r+1 back to back, which hold the same byte, let 9 of 16 reads
        pass without working, and a dead right block still scored 128.
@@ -51,7 +51,7 @@ and what the first transistor cut shows. A second reading of the plan added case
        first.
      - march bench (function_tt, checkerboard_fast, checkerboard_lv). A planted fault that
        holds SAE_R low must bring function_tt to 64 bits or fewer.
-     - function_tt reads 128 of 128 at tt, and the march reads 128 at every corner in both modes (CI run). The planted fault sae_r_wrong_block (right-block read qualifier on A0_QN) is a [[fault]] entry that must fail function_tt.
+     - function_tt reads 128 of 128 at tt, and the march reads 128 at every corner in both modes (CI run). The planted fault sae_r_wrong_block (right-block read qualifier on A0_QN) is written as a patch, but its [[fault]] entry is out of CI for time, so it is not shown yet to bring function_tt to 64 bits or fewer.
    * - 5
      - With no initial state, ngspice's operating point leaves every cell and latch at its
        trip point, giving about 35 pJ a read and mA of standby current.
@@ -61,7 +61,7 @@ and what the first transistor cut shows. A second reading of the plan added case
        first read and the leakage bench writes a pattern first.
      - energy bench voids its figure above 10 uA of idle current. One run with and one
        without the start-up file, outside CI.
-     - Idle current before the first read is 0.099 uA at tt. The run without the start-up file gave 0.0995 uA and 5.02 pJ against 4.97 pJ: here ngspice's operating point settled every latch, so the file guards a case that did not occur in this run. It stays, since that is not guaranteed.
+     - Idle current before the first read is 0.0995 uA at tt (CI run). A run without the start-up file, outside CI, gave the same 0.0995 uA and 5.02 pJ: here ngspice's operating point settled every latch, so the file guards a case that did not occur in this run. It stays, since that is not guaranteed.
    * - 6
      - The replica shared a block's PRE_N, so on accesses to the other block its precharge
        fought the tap cells and RBL_DONE could fail to fire.
@@ -76,7 +76,7 @@ and what the first transistor cut shows. A second reading of the plan added case
      - Input pair 2 x 0.5 um and latch nfets of at least 1 x 0.3 um (now 6 x 0.3 um), offset
        sigma target 9 mV.
      - sense_margin_fast and sense_margin_lv rows.
-     - Offset sigma 8.3 mV at tt, 1.8 V and 7.7 mV at tt, 1.40 V over 30 samples (sa_offset block bench) with a 2.4/0.5 input pair and 6/0.3 latch nfets. With the near full-swing split, offset over split stays near 0.01 (sense_margin rows).
+     - Offset sigma 8.3 mV at tt, 1.8 V and 7.7 mV at tt, 1.40 V over 30 samples (sa_offset block bench) with a 2.4/0.5 input pair and 6/0.3 latch nfets. With the near full-swing split, the sigma of offset over split is 0.005 at every corner in both modes (sense_margin rows, 30 samples, CI run), where the row allows 0.2.
    * - 8
      - Cell margins were budgeted at typical. A minimum access device moves 112 mV at a skew
        corner, and write margin at fs, -40 C, 1.40 V came to about 80 mV at mean minus
@@ -102,7 +102,7 @@ and what the first transistor cut shows. A second reading of the plan added case
      - Offset found in one transient of repeated strobes on a ramp, explicit steps and
        breakpoints, a 20 ns low-voltage clock, CI budget kept per bench.
      - One 1.40 V march at ss and one sense sample timed; a whole CI run timed.
-     - Open. A march takes 15 to 20 CPU minutes, an access run 4 to 5, the 32-word address run 27 and a sense_margin sample about 1; CI needs about 600 CPU minutes (design notes). Listed as ci_budget.
+     - Open. A march takes 15 to 20 CPU minutes, an access run 4 to 10, the 32-word address run 22 to 27 and a sense_margin sample about 1.4; CI needed about 720 CPU minutes and 113 minutes for the spec check on 8 cores (design notes). Listed as ci_budget.
    * - 11
      - The march uses rows 0, 1, 14 and 15 only, and aliased words hold equal data, so a
        decoder that ignores A[4:2], or two swapped GWL drivers, still scores 128 bits.

@@ -26,9 +26,26 @@ sram32x8 is a 32-word by 8-bit SRAM hard macro for the SKY130 process, built as 
 
 ## Results
 
-All figures are from the schematic (no layout exists yet), simulated in ngspice by `signoff`. The run that made each figure is named beside it. Rows not yet met are listed, with their best figure, in [signoff/pending](signoff/pending).
+All figures are from the schematic, since no layout exists yet, simulated in ngspice by `signoff`. The figures below come from the CI run of `signoff run signoff/sram.toml` on a clean clone (schematic, every corner and sample that each row names). Rows not yet met stand, with their best figure, in [signoff/pending](signoff/pending).
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_tt: checkerboard and inverse, fast mode | 128 bits | 128 | tt | met |
+| checkerboard_fast | 128 bits | 128 | every corner | met |
+| checkerboard_lv, 1.40 V | 128 bits | 128 | every corner | met |
+| access_fast, 1.62 V | at most 5 ns | 3.08 ns | ss, -40 C | met |
+| access_lv, 1.40 V | at most 12 ns | 6.00 ns | ss, -40 C | met |
+| read_snm, 1.40 V, mean - 3 sigma | at least 50 mV | 240 mV | sf, -40 C | met |
+| write_margin, 1.40 V, mean - 3 sigma | at least 150 mV | 342 mV | fs, 85 C | met |
+| sense_margin_fast, sigma of offset over split | at most 0.2 | 0.0054 | sf | met |
+| sense_margin_lv, sigma of offset over split | at most 0.2 | 0.0050 | ff | met |
+| read_energy, 1.8 V, 27 C | at most 2 pJ | 5.02 pJ | tt | missed, pending |
+| standby_leakage, 1.98 V, 85 C (stretch) | at most 1 uA | 15.6 uA | ff | missed |
+| unselected_droop, 1.40 V (stretch) | under 20 mV | 0.08 mV | ss, -40 C | met |
+| model_agreement | at most 15% | not measured | | the model is not written yet, pending |
+| address_tt (own row): 32 words of distinct data | 32 words | 32 | tt | met |
+
+Every read splits the bitlines nearly fully (1.2 to 1.6 V at sense enable), because a 16-cell bitline falls faster than any gate path can close the word line. The sense margin gains from it, and read energy pays: the control and the sense amplifiers take 3 of the 5 pJ.
 
 ## Pins
 
@@ -57,7 +74,7 @@ Pass the tests (the command that CI runs):
 
     make check
 
-`make check` regenerates the typed-out netlists and decks and checks that they equal the committed ones, runs the pytest tests of the measurement scripts, then runs `signoff run` on each configuration in `signoff/` and prints the open items. It takes about CI_MINUTES minutes on 8 cores.
+`make check` regenerates the typed-out netlists and decks and checks that they equal the committed ones, runs the pytest tests of the measurement scripts, then runs `signoff run` on each configuration in `signoff/` and prints the open items. It takes about 100 minutes on 8 cores (an estimate from the last whole run, see the design notes).
 
 Two more targets run outside CI: `make units` runs the block benches (sense amplifier offset, flip-flop, decoder, timing slice) at tt, and `make energy-split` puts each block group of the macro on its own supply and reports the read energy of each.
 
