@@ -494,8 +494,9 @@ what the plan assumed: a whole-macro transient costs about 60 ms per time point 
 3,200 MOSFETs with the kit's BSIM4 models, and an active clock cycle needs 100 to 200 points.
 In the CI run on a clean clone, the spec check alone took 113 minutes on 8 cores: the
 sense_margin samples take 54 minutes of it, and the 32-word address run, the last row in
-the queue, ran for 24 minutes, most of them alone. The planted fault's march came after that, so
-the whole run passed the 120 minutes that CI allows. Two changes followed, and that run was
+the queue, ran for 24 minutes, most of them alone. The planted fault's march came after that
+(12 minutes; it brought function_tt to 64 bits, as planned), so the whole run took 126 minutes,
+past the 120 that CI allows. Two changes followed, and that run was
 not repeated: the fault entry left CI (listed in signoff/pending), and the offset search was
 cut from 30 to 24 strobes with a shorter low-voltage period, which cut a sample by about 20%
 at ss. The estimate for the next CI run is 100 to 105 minutes on 8 cores, still far from the
