@@ -37,13 +37,6 @@ def nand3(name, a, b, c, y, wn, wp):
             fet(name + "nb", "n", m1, b, m2, wn, dend="s", send="s"),
             fet(name + "nc", "n", m2, c, "VSS", wn, dend="s")]
 
-def nor2(name, a, b, y, wn, wp):
-    mid = name.upper() + "_MID"
-    return [fet(name + "pa", "p", y, a, mid, wp, send="s"),
-            fet(name + "pb", "p", mid, b, "VDD", wp, dend="s"),
-            fet(name + "na", "n", y, a, "VSS", wn),
-            fet(name + "nb", "n", y, b, "VSS", wn)]
-
 def aoi21(name, a1, a2, b, y, wn_stack, wn_b, wp):
     """y = not(a1 a2 + b); a1 nearest the output."""
     mn, mp = name.upper() + "_MIDN", name.upper() + "_MIDP"

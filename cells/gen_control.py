@@ -6,7 +6,7 @@ from gates import *  # noqa: F401,F403
 
 P = dict(bsel_wn=2.0, bsel_wp=4.0, bnand_wn=1.5, bnand_wp=1.5,
          sae_wn=3.0, sae_wp=8.0, snand_wn=3.0, snand_wp=2.0,
-         aoi_n=2.0, aoi_nb=1.0, aoi_p=4.0, margin_wn=0.42, margin_wp=0.84, margin_load=0)
+         aoi_n=2.0, aoi_nb=1.0, aoi_p=4.0, margin_wn=0.42, margin_wp=0.84)
 
 L = Lines()
 add = L.add
@@ -66,11 +66,7 @@ add("* 100 um of met2", wire("gwl", "DUMMY_GWL", 100, "met2"), "")
 
 add("* about 0.1 ns of margin over the real GWL")
 add(inv("mrg1", "DUMMY_GWL", "MARGIN1", P["margin_wn"], P["margin_wp"]))
-if P["margin_load"]:
-    add(gate_load("mrgload1", "MARGIN1", 0.84, 1.68))
 add(inv("mrg2", "MARGIN1", "MARGIN2", P["margin_wn"], P["margin_wp"]))
-if P["margin_load"]:
-    add(gate_load("mrgload2", "MARGIN2", 0.84, 1.68))
 add(inv("mrg3", "MARGIN2", "DEC_DONE", 0.84, 1.68), "")
 
 add("* ACT = DEC_DONE and CE_Q, into six gates")

@@ -35,7 +35,7 @@ add(f"* {nload} unselected cell positions complete the column")
 for i in range(nload):
     add(f"xpos{i} VSS POS{i} RBL VSS VDD VSS bitcell_half")
 add(f"* {num(P['rbl_um'])} um of met1, a real bitline run and the extra load")
-add("* RBL is loaded beyond a real bitline, so that 14 taps give fast-mode timing and 2 taps are 1.6 times slower.")
+add("* RBL is loaded beyond a real bitline, so the replica's own delay is comparable to the detector and SAE chain.")
 add(wire("rbl", "RBL", P["rbl_um"], "met1"), "")
 add("* precharge pair, the devices of a real column")
 add(fet("prea", "p", "RBL", "PRE_N_REP", "VDD", 0.84), fet("preb", "p", "RBL", "PRE_N_REP", "VDD", 0.84), "")
