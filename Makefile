@@ -5,7 +5,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/array.spice cells/sram32x8.ic cells/control.spice cells/replica.spice cells/row_decoder.spice \
   benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp
 
-.PHONY: all netlists generated test march units energy-split signoff check clean
+.PHONY: all netlists generated test march units crossings energy-split signoff check clean
 
 all: netlists
 
@@ -32,6 +32,19 @@ march: netlists
 # block benches at the typical corner, outside CI
 units:
 	$(SIGNOFF) sim benches/units/units.toml sa_offset dff_unit decoder_unit timing_unit --corner tt
+
+# each block's shortest bench where the specification's ranges cross, outside CI
+CROSSING_BENCHES := dff_unit decoder_unit timing_unit sa_offset access
+crossings: netlists
+	mkdir -p build
+	{ for corner in ss_cold_lv ff_hot_lv; do \
+	    $(SIGNOFF) sim benches/units/crossings.toml $(CROSSING_BENCHES) --corner $$corner --at lvmode=1 || exit 1; \
+	  done; \
+	  for corner in ss_cold_fast ss_light_wires ff_heavy_wires; do \
+	    $(SIGNOFF) sim benches/units/crossings.toml $(CROSSING_BENCHES) --corner $$corner --at lvmode=0 || exit 1; \
+	  done; \
+	  $(SIGNOFF) sim benches/units/crossings.toml snm write_margin --samples 30 || exit 1; \
+	} > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # read energy by block group, outside CI
 energy-split: netlists
