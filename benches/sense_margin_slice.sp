@@ -36,8 +36,8 @@ xff_a1 a1 gclk_a a1_q a1_qn vdd 0 dff
 xff_a2 a2 gclk_a a2_q a2_qn vdd 0 dff
 xff_a3 a3 gclk_a a3_q a3_qn vdd 0 dff
 xff_a4 a4 gclk_a a4_q a4_qn vdd 0 dff
-xdec a1_q a2_q a3_q a4_q a1_qn a2_qn a3_qn a4_qn gwl0 gwl1 gwl2 gwl3 gwl4 gwl5 gwl6 gwl7
-+ gwl8 gwl9 gwl10 gwl11 gwl12 gwl13 gwl14 gwl15 vdd 0 row_decoder
+* The row decoder (xdec) comes from the script: the stages of the real cell that drive GWL0
+* and GWL15, with the gates of the other stages as loads on the lines they share.
 
 * word lines of both reads
 xlwl_l15 gwl15 bsel_l lwl_l15 vdd 0 lwl_driver
@@ -112,23 +112,6 @@ ca4_qn a4_qn 0 {30*cw*sw_fox_cap}
 cout out_n 0 {50*cw*sw_fox_cap}
 coutb outb_n 0 {50*cw*sw_fox_cap}
 cdout dout 0 {50*cw*sw_fox_cap}
-
-* GWL1 to GWL14 stay low through both reads, and each drives only its wire here. Their
-* lwl_driver inputs would load nothing on the path of the read.
-cgwl1 gwl1 0 {100*cw*sw_fox_cap}
-cgwl2 gwl2 0 {100*cw*sw_fox_cap}
-cgwl3 gwl3 0 {100*cw*sw_fox_cap}
-cgwl4 gwl4 0 {100*cw*sw_fox_cap}
-cgwl5 gwl5 0 {100*cw*sw_fox_cap}
-cgwl6 gwl6 0 {100*cw*sw_fox_cap}
-cgwl7 gwl7 0 {100*cw*sw_fox_cap}
-cgwl8 gwl8 0 {100*cw*sw_fox_cap}
-cgwl9 gwl9 0 {100*cw*sw_fox_cap}
-cgwl10 gwl10 0 {100*cw*sw_fox_cap}
-cgwl11 gwl11 0 {100*cw*sw_fox_cap}
-cgwl12 gwl12 0 {100*cw*sw_fox_cap}
-cgwl13 gwl13 0 {100*cw*sw_fox_cap}
-cgwl14 gwl14 0 {100*cw*sw_fox_cap}
 
 * start-up state: row 15's cell holds 1, the others 0, flip-flops hold word 1 with CE,
 * DOUT holds 0
