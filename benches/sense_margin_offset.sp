@@ -18,7 +18,7 @@ cblb blb 0 25f
 
 * SAE rises once per transient, from reset, with the slice's own edge
 vsae sae_in 0 pwl(0 0 200p 0 {200p+sae_ramp} {vdd})
-xbsae sae_in 0 0 vdrv vdrv sae sky130_fd_sc_hd__buf_8
+xbsae sae_in 0 0 vdrv vdrv sae sky130_fd_sc_hd__buf_16
 
 xsa bl blb sae out_n outb_n vdd 0 sense_amp
 

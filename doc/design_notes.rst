@@ -99,6 +99,48 @@ Offset amplifier stuck at 0 at ss, -40 C, 1.40 V
    row judges the sigma over samples, which this shifts little, but the mean offset reads high
    there.
 
+Offset read high by a search with memory
+   *Symptom.* The strobed ramp search read a mean offset of 4.7 to 8.1 mV over 30 samples
+   at every corner, and 6.2 and 12.8 mV for two samples at ss, 1.40 V, from an amplifier
+   that reads 0.3 mV without mismatch in its block bench.
+
+   *Cause.* Every strobe started from the state that the one before left. With 0.7 to
+   1.3 ns of reset, the latch and foot nodes were not back at VDD when the next strobe came,
+   so each decision leaned towards the last one. On a ramp that rises through the offset
+   this reads as a positive offset, largest where the reset is slowest (ss, -40 C, 1.40 V).
+   Half a ramp step (1.3 to 1.7 mV) came on top.
+
+   *Fix.* The offset is now found on the amplifier alone, in a deck of its own, by
+   bisection. Each decision is a fresh transient from the DC operating point with SAE low,
+   so nothing is carried from one decision to the next. The known-answer run (mismatch off)
+   reads -0.19 mV in both modes at tt and ss, within half a step (0.31 mV) of zero.
+
+Undecided amplifier read as a decision
+   *Symptom.* The first known-answer run of the bisection read -1.44 mV at ss, -40 C,
+   1.40 V with mismatch off, against -0.19 mV at tt.
+
+   *Cause.* Within 1 mV of balance the amplifier had not resolved at the end of its 4 ns
+   transient. Both outputs were still high, and the sign of their millivolt difference was
+   taken as the decision.
+
+   *Fix.* A decision counts only when OUT_N and OUTB_N are half a supply apart. Otherwise
+   it is run again from reset for twice as long, up to 16 times the first length, and a
+   decision that never resolves voids the figure. With a 12 ns transient the same point
+   reads the other way and the run gives -0.19 mV.
+
+Sense-margin slice over its CPU budget
+   *Symptom.* One sense_margin sample took about 60 s of CPU, 289 CPU minutes for the 300
+   samples of the two rows, against 25.
+
+   *Cause.* The slice held about 1,000 MOSFETs (all 32 LWL drivers, seven load columns, the
+   whole decoder) over four clock cycles, with 24 offset strobes in the same transient.
+   Every sky130 MOSFET expands into its own set of binned models, so devices cost time
+   before the first time point as well as in each one.
+
+   *Fix.* The slice was cut to one read with the loads of the cut blocks as gate loads, and
+   the offset moved to its own short deck (see Sense margin below). A sample now costs 5 to
+   7 s of CPU, so the 300 samples still come to about 30 CPU minutes.
+
 Cell margins
 ------------
 
