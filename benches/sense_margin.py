@@ -77,7 +77,7 @@ def subcircuits(text):
             current = None if words[1] in found else found.setdefault(words[1], (ports, []))
         elif words[0] == ".ends":
             current = None
-        elif current is not None and words[0][0] in "xm":
+        elif current is not None and words[0][0] in "xmc":
             current[1].append(line)
     return found
 
@@ -88,7 +88,7 @@ def transistors(cells, cell, nets=None, path=""):
     its inner name with the path of instances above it (xa.n1)."""
     ports, lines = cells[cell]
     nets = nets or {port: port for port in ports}
-    for line in lines:
+    for line in (line for line in lines if line[0] != "c"):
         words = line.split()
         values = {key: value for key, value in (word.split("=", 1) for word in words if "=" in word)}
         nodes = [word for word in words if "=" not in word]
@@ -98,6 +98,21 @@ def transistors(cells, cell, nets=None, path=""):
             yield {"name": path + instance, "model": name, **dict(zip("dgsb", where)), **values}
         elif name in cells:
             yield from transistors(cells, name, dict(zip(cells[name][0], where)), f"{path}{instance}.")
+
+
+def capacitors(cells, cell, nets=None, path=""):
+    """Every capacitor inside cell, flattened, as (name, net, net, value) with nets named as
+    in transistors."""
+    ports, lines = cells[cell]
+    nets = nets or {port: port for port in ports}
+    for line in lines:
+        words = line.split()
+        if line[0] == "c" and len(words) >= 4:
+            yield (path + words[0], *(nets.get(node, f"{path}{node}") for node in words[1:3]), words[3])
+        elif line[0] != "c" and words[-1] in cells:
+            nodes = [word for word in words[1:-1] if "=" not in word]
+            inner = dict(zip(cells[words[-1]][0], (nets.get(node, f"{path}{node}") for node in nodes)))
+            yield from capacitors(cells, words[-1], inner, f"{path}{words[0]}.")
 
 
 def cone(devices, outputs, rails=("vdd", "vss")):
@@ -133,6 +148,8 @@ def path_cell(cells, cell, outputs, name):
     stages it leaves out as loads. Returns (ports, text); the ports are those still in use."""
     ports = cells[cell][0]
     kept, loads = cone(list(transistors(cells, cell)), [port.lower() for port in outputs])
+    nets = {device[end] for device in kept for end in "dgsb"}
+    wires = [wire for wire in capacitors(cells, cell) if set(wire[1:3]) <= nets | {"vdd", "vss"}]
     used = {device[end] for device in kept + loads for end in "dgsb"}
     keep = [port for port in ports if port in used]
     lines = [f".subckt {name} {' '.join(keep)}"]
@@ -140,6 +157,8 @@ def path_cell(cells, cell, outputs, name):
         nodes = " ".join(device[end].replace(".", "_") for end in "dgsb")
         values = " ".join(f"{key}={value}" for key, value in device.items() if key not in ("name", "model", *"dgsb"))
         lines.append(f"{device['name'].replace('.', '_')} {nodes} {device['model']} {values}")
+    for wire, first, second, value in wires:
+        lines.append(f"{wire.replace('.', '_')} {first.replace('.', '_')} {second.replace('.', '_')} {value}")
     merged = {}
     for device in loads:
         rail = "vss" if "nfet" in device["model"] else "vdd"
@@ -228,13 +247,45 @@ def ratio(offset_mv, split_mv, read_ok):
     return offset_mv / split_mv
 
 
-def search_block(vcm, low, high, bisections, stop, swing):
-    """An ngspice .control block: a decision at each end of the window, then bisections.
-    A decision whose outputs are not half a supply apart at the end is run again from reset
-    for twice as long, up to 16 times the first length. Loop state lives in shell variables
-    and in the const plot, since every other vector goes with the plot of its analysis."""
+def search_block(vcm, low, high, bisections, stop, swing, rise):
+    """An ngspice .control block. It first sets the resistor between the SAE buffer and SAE so
+    that SAE rises (10 to 90%) in the given time, by secant steps on short transients. Then
+    it makes a
+    decision at each end of the window, and bisections. A decision whose outputs are not
+    half a supply apart at the end is run again from reset for twice as long, up to 16 times
+    the first length. Loop state lives in shell variables and in the const plot, since every
+    other vector goes with the plot of its analysis."""
     return f"""
 .control
+set ohms = 10
+set tries = 0
+while $tries < 5
+  destroy all
+  setplot const
+  alter rsae = $ohms
+  tran 50p {0.5e-9 + 4 * rise!r}
+  meas tran rise trig v(sae) val={0.1 * swing!r} rise=1 targ v(sae) val={0.9 * swing!r} rise=1
+  if $tries = 0
+    let next = 200
+  else
+    let next = $ohms
+    if abs(rise - $risen) gt 1e-13
+      let next = $ohms + ({rise!r} - rise) * ($ohms - $before) / (rise - $risen)
+    end
+  end
+  if next lt 1
+    let next = 1
+  end
+  set before = $ohms
+  set risen = "$&rise"
+  set ohms = "$&next"
+  let more = $tries + 1
+  set tries = "$&more"
+end
+destroy all
+setplot const
+alter rsae = $ohms
+echo "sae_ohms = $ohms"
 set low = {low!r}
 set high = {high!r}
 set k = 0
@@ -321,13 +372,11 @@ def main():
     split_mv = found["split_mv"]
 
     vcm = vdd - 0.1
-    # The slice's 10-90% SAE edge becomes the full ramp into the amplifier's SAE buffer.
-    ramp = found["sae_rise"] / 0.8
     offset_deck = folder / "offset.sp"
-    offset_deck.write_text(f"* sense_margin offset\n.include {header}\n.param vcm={vcm!r} sae_ramp={ramp!r}\n"
+    offset_deck.write_text(f"* sense_margin offset\n.include {header}\n.param vcm={vcm!r}\n"
                            f".include {netlist}\n{load_block(cells, OFFSET_LOADS)}"
                            f".include {HERE / 'sense_margin_offset.sp'}\n"
-                           f"{search_block(vcm, SEARCH_LOW, SEARCH_HIGH, BISECTIONS, 3e-9 + 1e-9 * lvmode, vdd)}.end\n")
+                           f"{search_block(vcm, SEARCH_LOW, SEARCH_HIGH, BISECTIONS, 3e-9 + 1e-9 * lvmode, vdd, found['sae_rise'])}.end\n")
     text = run(offset_deck, folder / "offset.log")
     steps = decisions(text)
     if len(steps) != BISECTIONS + 2:

@@ -1,5 +1,5 @@
 * sense_margin offset: one sense amplifier of the sample, alone, one decision a transient
-* Included by benches/sense_margin.py after the models, the cells, vdd, vcm, sae_ramp and the
+* Included by benches/sense_margin.py after the models, the cells, vdd, vcm and the
 * generated SAE gate loads; the script adds the search as a .control block.
 
 * amplifier and drivers on their own supplies
@@ -16,9 +16,11 @@ rblb blb_drive blb 3k
 cbl bl 0 25f
 cblb blb 0 25f
 
-* SAE rises once per transient, from reset, with the slice's own edge
-vsae sae_in 0 pwl(0 0 200p 0 {200p+sae_ramp} {vdd})
-xbsae sae_in 0 0 vdrv vdrv sae sky130_fd_sc_hd__buf_16
+* SAE rises once per transient, from reset. The search sets rsae so that the edge is the
+* slice's own (the kit buffer alone is faster than the control's SAE driver).
+vsae sae_in 0 pwl(0 0 200p 0 300p {vdd})
+xbsae sae_in 0 0 vdrv vdrv sae_drive sky130_fd_sc_hd__buf_16
+rsae sae_drive sae 10
 
 xsa bl blb sae out_n outb_n vdd 0 sense_amp
 

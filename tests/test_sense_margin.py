@@ -128,7 +128,10 @@ def test_gate_load_of_a_missing_cell_or_port_fails(cells):
 
 COMPARATOR = """* comparator with a known offset
 .param vdd=1.62
-vsae sae 0 pwl(0 0 200p 0 400p {{vdd}})
+vsae sae_in 0 pwl(0 0 200p 0 300p {{vdd}})
+* the search sets rsae for the SAE edge, here 2.2 x rsae x 100 fF plus the source's 80 ps
+rsae sae_in sae 10
+csae sae 0 100f
 vbl bl 0 1.5
 vblb blb 0 1.5
 * undecided for {hold} s within 1 mV of its offset, both outputs high, as a latch near balance
@@ -144,10 +147,10 @@ def search(tmp_path, offset, hold=0.0):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     deck.write_text(COMPARATOR.format(offset=offset, hold=hold)
                     + sense_margin.search_block(1.5, sense_margin.SEARCH_LOW, sense_margin.SEARCH_HIGH,
-                                                sense_margin.BISECTIONS, 3e-9, 1.62) + ".end\n")
+                                                sense_margin.BISECTIONS, 3e-9, 1.62, 150e-12) + ".end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                           env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
-    return sense_margin.decisions(done.stdout)
+    return sense_margin.decisions(done.stdout), sense_margin.measures(done.stdout)
 
 
 needs_ngspice = pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not installed")
@@ -156,7 +159,8 @@ needs_ngspice = pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice 
 @needs_ngspice
 @pytest.mark.parametrize("offset", [3.3e-3, -11.7e-3, 0.0])
 def test_search_finds_a_known_offset_within_half_a_step(tmp_path, offset):
-    found = search(tmp_path, offset)
+    found, measured = search(tmp_path, offset)
+    assert measured["sae_rise_amp"] == pytest.approx(150e-12, rel=0.02)
     assert len(found) == sense_margin.BISECTIONS + 2
     value, step = sense_margin.offset_from(found)
     assert step == pytest.approx(0.625e-3)
@@ -166,7 +170,7 @@ def test_search_finds_a_known_offset_within_half_a_step(tmp_path, offset):
 @needs_ngspice
 def test_search_waits_for_an_undecided_comparator(tmp_path):
     # undecided for 20 ns near its offset: the first 3 ns transient is run again for longer
-    found = search(tmp_path, 5e-3, hold=20e-9)
+    found, _ = search(tmp_path, 5e-3, hold=20e-9)
     assert all(resolved for _, _, resolved in found)
     value, step = sense_margin.offset_from(found)
     assert abs(value - 5e-3) <= step / 2
@@ -174,5 +178,32 @@ def test_search_waits_for_an_undecided_comparator(tmp_path):
 
 @needs_ngspice
 def test_search_reports_a_comparator_that_never_decides(tmp_path):
-    found = search(tmp_path, 5e-3, hold=1.0)
+    found, _ = search(tmp_path, 5e-3, hold=1.0)
     assert not all(resolved for _, _, resolved in found)
+
+
+# decoder path
+
+def test_path_keeps_the_driving_stages_and_their_wires(cells):
+    ports, text = sense_margin.path_cell(cells, "dec", ["Y0"], "dec_path")
+    assert ports == ["a", "y0", "vdd", "vss"]
+    lines = text.strip().split("\n")
+    assert lines[0] == ".subckt dec_path a y0 vdd vss" and lines[-1] == ".ends dec_path"
+    names = sorted(line.split()[0] for line in lines[1:-1])
+    assert names == ["cl", "xload0", "xload1", "xn0", "xnl", "xp0", "xpl"]
+
+
+def test_path_turns_the_stage_it_leaves_out_into_gate_loads(cells):
+    _, text = sense_margin.path_cell(cells, "dec", ["Y0"], "dec_path")
+    loads = [line for line in text.split("\n") if line.startswith("xload")]
+    assert loads[0].startswith("xload0 vdd l vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15")
+    assert loads[1].startswith("xload1 vss l vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15")
+    # the gate of xp3 is on B, which the path does not use
+    assert not any(" b " in line for line in loads)
+
+
+def test_path_of_both_outputs_keeps_every_stage_that_drives_one(cells):
+    ports, text = sense_margin.path_cell(cells, "dec", ["Y0", "Y1"], "dec_path")
+    assert ports == ["a", "b", "y0", "y1", "vdd", "vss"]
+    names = {line.split()[0] for line in text.split("\n") if line}
+    assert {"xp1", "xn1", "xp0", "xn0", "xpl", "xnl"} <= names
