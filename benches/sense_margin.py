@@ -41,10 +41,15 @@ SLICE_LOADS = [
 ]
 OFFSET_LOADS = [("sae", "sense_amp", "SAE", 7)]
 
-# decoder outputs that the slice reads, and the slice's nets for the decoder's ports
-DECODER_OUTPUTS = ["GWL0", "GWL15"]
-DECODER_NETS = {"a1": "a1_q", "a2": "a2_q", "a3": "a3_q", "a4": "a4_q",
-                "a1n": "a1_qn", "a2n": "a2_qn", "a3n": "a3_qn", "a4n": "a4_qn", "vss": "0"}
+# Cells that the slice takes in part, as (cell, instance, outputs it reads, the slice's nets
+# for ports named otherwise)
+PATHS = [
+    ("control", "xctl", ["CLK_CE", "GCLK_A", "GCLK_D", "ACC", "BSEL_L", "BSEL_R", "PRE_N_L", "PRE_N_R",
+                         "PRE_N_REP", "WEN_L", "WEN_R", "SAE_L", "SAE_R"], {"we_q": "we", "vss": "0"}),
+    ("row_decoder", "xdec", ["GWL0", "GWL15"], {"a1": "a1_q", "a2": "a2_q", "a3": "a3_q", "a4": "a4_q",
+                                                "a1n": "a1_qn", "a2n": "a2_qn", "a3n": "a3_qn", "a4n": "a4_qn",
+                                                "vss": "0"}),
+]
 
 SUPPLIES = {"vdd": "vdd", "vss": "0", "gnd": "0", "0": "0"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -202,9 +207,12 @@ def load_block(cells, loads):
     return "\n".join(lines) + "\n"
 
 
-def decoder_block(cells):
-    ports, text = path_cell(cells, "row_decoder", DECODER_OUTPUTS, "row_decoder_path")
-    return text + f"xdec {' '.join(DECODER_NETS.get(port, port) for port in ports)} row_decoder_path\n"
+def path_block(cells):
+    text = ""
+    for cell, instance, outputs, nets in PATHS:
+        ports, body = path_cell(cells, cell, outputs, f"{cell}_path")
+        text += body + f"{instance} {' '.join(nets.get(port, port) for port in ports)} {cell}_path\n"
+    return text
 
 
 def measures(text):
@@ -259,7 +267,7 @@ def search_block(vcm, low, high, bisections, stop, swing, rise):
 .control
 set ohms = 10
 set tries = 0
-while $tries < 5
+while $tries < 3
   destroy all
   setplot const
   alter rsae = $ohms
@@ -363,7 +371,7 @@ def main():
 
     slice_deck = folder / "slice.sp"
     slice_deck.write_text(f"* sense_margin slice\n.include {header}\n{params}\n.include {netlist}\n"
-                          f"{load_block(cells, SLICE_LOADS)}{decoder_block(cells)}"
+                          f"{load_block(cells, SLICE_LOADS)}{path_block(cells)}"
                           f".include {HERE / 'sense_margin_slice.sp'}\n.end\n")
     found = measures(run(slice_deck, folder / "slice.log"))
     missing = [name for name in ("split_mv", "dout_v", "sae_rise", "gwl0_v", "a0_q_v") if name not in found]

@@ -14,11 +14,9 @@ vce ce_in 0 {vdd}
 xbce ce_in 0 0 vdrv vdrv ce sky130_fd_sc_hd__buf_2
 va0 a0_in 0 pwl(0 {vdd} {tclk-1.5n} {vdd} {tclk-1.4n} 0)
 xba0 a0_in 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
+* The four row bits switch together, well ahead of the edge, from one driver.
 vrow row_in 0 pwl(0 0 {tclk-1.5n} 0 {tclk-1.4n} {vdd})
-xba1 row_in 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
-xba2 row_in 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
-xba3 row_in 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
-xba4 row_in 0 0 vdrv vdrv a4 sky130_fd_sc_hd__buf_2
+xbrow row_in 0 0 vdrv vdrv row sky130_fd_sc_hd__buf_2
 * WE stays low, so the WE flip-flop is left out: its output is the pin's driver and its
 * clock input is a gate load on GCLK_A
 vlow low_in 0 0
@@ -27,17 +25,17 @@ vlv lvmode_in 0 {lvmode*vdd}
 xblv lvmode_in 0 0 vdrv vdrv lvmode sky130_fd_sc_hd__buf_2
 
 * timing path as in the macro
-xctl clk ce we ce_q we a0_q a0_qn rbl_done clk_ce gclk_a gclk_d acc bsel_l bsel_r
-+ pre_n_l pre_n_r pre_n_rep wen_l wen_r sae_l sae_r vdd 0 control
+* The control (xctl) and the row decoder (xdec) come from the script, built from the cells'
+* own netlists: every stage that drives a net of the slice is kept. The control's lwl_driver
+* copies, which it holds only as loads on ACC and its dummy GWL, and the decoder's stages
+* for rows 1 to 14 become the gates they put on the nets they share.
 xrep acc lvmode pre_n_rep rbl_done vdd 0 replica
 xff_ce ce clk_ce ce_q ce_qn vdd 0 dff
 xff_a0 a0 gclk_a a0_q a0_qn vdd 0 dff
-xff_a1 a1 gclk_a a1_q a1_qn vdd 0 dff
-xff_a2 a2 gclk_a a2_q a2_qn vdd 0 dff
-xff_a3 a3 gclk_a a3_q a3_qn vdd 0 dff
-xff_a4 a4 gclk_a a4_q a4_qn vdd 0 dff
-* The row decoder (xdec) comes from the script: the stages of the real cell that drive GWL0
-* and GWL15, with the gates of the other stages as loads on the lines they share.
+xff_a1 row gclk_a a1_q a1_qn vdd 0 dff
+xff_a2 row gclk_a a2_q a2_qn vdd 0 dff
+xff_a3 row gclk_a a3_q a3_qn vdd 0 dff
+xff_a4 row gclk_a a4_q a4_qn vdd 0 dff
 
 * word lines of both reads
 xlwl_l15 gwl15 bsel_l lwl_l15 vdd 0 lwl_driver
