@@ -138,8 +138,8 @@ Sense-margin slice over its CPU budget
    before the first time point as well as in each one.
 
    *Fix.* The slice was cut to one read with the loads of the cut blocks as gate loads, and
-   the offset moved to its own short deck (see Sense margin below). A sample now costs 5 to
-   7 s of CPU, so the 300 samples still come to about 30 CPU minutes.
+   the offset moved to its own short deck (see Sense margin below). A sample now costs
+   about 5 s of CPU.
 
 Cell margins
 ------------
@@ -547,3 +547,236 @@ listed as ci_budget in signoff/pending. The first candidates are a shorter sense
 (fewer strobes, and the seven load columns as one lumped equivalent), and the 32-word
 address check folded into the march's transient at tt.
 
+Sense margin
+------------
+
+The sense_margin bench is a command bench (``benches/sense_margin.py``) that runs two decks
+on the same mismatch sample and prints offset_over_split, offset_mv and split_mv. The slice
+gives the split at sense enable of one read, and the amplifier deck gives the offset of one
+sense amplifier. Both draw the same mismatch, since the seed is the run's.
+
+The slice (``benches/sense_margin_slice.sp``) reads word 30 (row 15, left block) in fast or
+low-voltage mode. It starts in the second half of a cycle that read word 1 (row 0, right
+block): the flip-flops are preset to word 1 with CE set, the clock is low and GWL0 is high,
+so every row address bit and the block change at the measured edge. The slice checks that
+the preset took (GWL0 and A0_Q high before the edge) and that DOUT reads 1 at 0.45 of a
+period after the edge. Otherwise the figure is void, as it is when the split is not
+positive. It holds 682 MOSFETs and the amplifier deck 90.
+
+.. list-table:: Contents of the slice
+   :header-rows: 1
+
+   * - Block
+     - In the slice
+     - Cut, and what stands for it
+   * - control
+     - every stage that drives a net of the slice
+     - its 17 lwl_driver copies, held as loads on ACC and the dummy GWL, are the gates they put there
+   * - replica
+     - whole cell
+     -
+   * - flip-flops
+     - CE, A0 to A4
+     - WE (the pin's driver stands for its output, its clock input is a gate load on GCLK_A); the 8 DIN flip-flops are a gate load on GCLK_D
+   * - row decoder
+     - the stages that drive GWL0 and GWL15
+     - the stages of rows 1 to 14 are the gates they put on the predecoded lines and address bits
+   * - LWL drivers
+     - rows 0 and 15 of both blocks
+     - rows 1 to 14 of each block are gate loads on BSEL_L and BSEL_R
+   * - column 0, left block
+     - 16 cells, precharge, write driver, sense amplifier, DOUT latch
+     - the right block's amplifier outputs idle high at the latch
+   * - columns 1 to 7, and the right block's columns
+     -
+     - gate loads on the LWLs of rows 0 and 15, SAE, PRE_N and WEN of both blocks
+
+A gate load is one kit device for each gate of the cut cell on that net, as wide as all the
+copies together, with drain and source on the rail it works from. It is generated from the
+cell's own netlist, so it follows a change of size. Wire loads are those of the macro.
+
+The amplifier deck (``benches/sense_margin_offset.sp``) holds one sense amplifier, its DOUT
+latch with the output load, and SAE loaded by the gates of seven more amplifiers. Each
+bitline is driven through 3 kOhm onto 25 fF, so it floats under the kickback of the input
+pair during a decision, at a common mode 100 mV below VDD. SAE comes from a kit buf_16
+through a series resistor, which the search first sets by secant steps so that SAE rises
+(10 to 90%) in the slice's own time (within 2% in the runs below). The offset is then
+found by bisection between -40.5 and +39.5 mV, a decision at each end and seven
+bisections, a step of 0.625 mV. The window's ends are off the grid of zero so that no
+decision sits exactly on the balance point of a symmetric amplifier. Each decision is a
+fresh transient from the DC operating point with SAE low, and it counts only when OUT_N and
+OUTB_N are half a supply apart at its end (see Undecided amplifier read as a decision). The
+offset is the middle of the closest pair of inputs that read 0 and 1. The figure is void
+when the offset lies outside the window, when the decisions disagree or when one never
+resolves.
+
+Known answer
+~~~~~~~~~~~~
+
+With mismatch off the amplifier deck must read its offset within half a step (0.31 mV) of
+zero. signoff runs a bench without mismatch when the row's samples are left out, and the
+slice prints ``mismatch``, the product of MC_MM_SWITCH and mismatch_factor that the header
+set (1 with samples, 0 without). The runs were
+``signoff sim signoff/sram.toml sense_margin --corner tt,ss --samples 0 -j 2 --at lvmode=0 --at vdd=1.62``
+and the same with ``--at lvmode=1 --at vdd=1.4`` (schematic).
+
+.. list-table:: Known-answer runs, mismatch off (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Mode, supply
+     - offset_mv
+     - SAE rise, slice / amplifier deck (ps)
+   * - tt, 27 C
+     - fast, 1.62 V
+     - -0.19
+     - 154 / 154
+   * - ss, -40 C
+     - fast, 1.62 V
+     - -0.19
+     - 176 / 176
+   * - tt, 27 C
+     - low-voltage, 1.40 V
+     - -0.19
+     - 209 / 206
+   * - ss, -40 C
+     - low-voltage, 1.40 V
+     - -0.19
+     - 276 / 279
+
+With mismatch, 30 samples at tt (``signoff sim signoff/sram.toml sense_margin --corner tt
+--samples 30 -j 2``, schematic) gave the figures below, and a second draw of 30 in fast mode
+(``--seed 2 --at lvmode=0 --at vdd=1.62``) gave a mean of -0.58 mV and a sigma of 8.1 mV.
+Over the 60 samples of fast mode the mean is -1.1 mV with a standard error of 0.9 mV, and
+the sigma 7.1 mV, against 8.3 mV at 1.8 V and 7.7 mV at 1.40 V in the amplifier's block
+bench. A sigma from 30 samples is uncertain by about 13%.
+
+.. list-table:: Offset and split over 30 samples at tt (schematic)
+   :header-rows: 1
+
+   * - Mode, supply
+     - offset_mv mean
+     - offset_mv sigma
+     - split_mv mean
+     - split_mv sigma
+     - offset_over_split sigma
+   * - fast, 1.62 V
+     - -1.58
+     - 5.90
+     - 1424
+     - 33
+     - 0.0042
+   * - low-voltage, 1.40 V
+     - -1.48
+     - 5.61
+     - 1444
+     - 4.6
+     - 0.0039
+
+Two samples at each of the five corners in both modes (``--samples 2``) all read the right
+bit, resolved every decision and found the offset inside the window.
+
+Slice against the macro
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With mismatch off, the slice's split must lie within 10% of the macro's split_mv from the
+access bench (CI run, schematic, see Timing and CPU time). The runs add ``--at temp=-40``
+or ``--at temp=85`` to the known-answer commands.
+
+.. list-table:: Split at sense enable, slice against macro, mismatch off (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Mode, supply
+     - Temp (C)
+     - Slice (mV)
+     - Macro (mV)
+     - Difference
+   * - tt
+     - fast, 1.62 V
+     - -40
+     - 1563
+     - 1555
+     - +0.5%
+   * - tt
+     - low-voltage, 1.40 V
+     - -40
+     - 1442
+     - 1427
+     - +1.0%
+   * - ss
+     - fast, 1.62 V
+     - -40
+     - 1526
+     - 1544
+     - -1.2%
+   * - ss
+     - low-voltage, 1.40 V
+     - -40
+     - 1443
+     - 1439
+     - +0.3%
+   * - tt
+     - fast, 1.62 V
+     - 85
+     - 1331
+     - 1372
+     - -3.0%
+   * - tt
+     - low-voltage, 1.40 V
+     - 85
+     - 1419
+     - 1410
+     - +0.7%
+   * - ss
+     - fast, 1.62 V
+     - 85
+     - 1287
+     - 1313
+     - -2.0%
+   * - ss
+     - low-voltage, 1.40 V
+     - 85
+     - 1430
+     - 1416
+     - +1.0%
+
+The split is sensitive to the time from LWL to SAE, since the bitline falls about 4.6 mV/ps
+at tt. When the control was first taken by its driving stages (its ACC load as gate loads,
+like the BSEL loads, and in the same change one driver for the four row bits), SAE came
+9 ps later and the split 44 mV higher at tt, 1.62 V, 27 C. The ss, 1.62 V split moved from
+2.8% to 1.2% below the macro's.
+
+CPU time
+~~~~~~~~
+
+A sample runs two ngspice processes on one thread each. The figures below are user plus
+system time from ``/usr/bin/time`` and from the bench's own count of its children (cpu_s),
+taken while other jobs kept the 8-core machine at a load of 6 to 9, so they are high by
+an unknown share.
+
+.. list-table:: CPU time of one sample (schematic, loaded machine)
+   :header-rows: 1
+
+   * - Corner, mode
+     - Both decks (s)
+     - With signoff's own work (s)
+   * - tt, fast, 1.62 V
+     - 4.9 and 6.2
+     - 6.1
+   * - ss, low-voltage, 1.40 V
+     - 6.3 and 7.2
+     - 7.4
+   * - ff, fast, 1.62 V
+     - 5.9 and 6.0
+     - 6.5
+
+The 60 samples of the tt run above took 361 CPU seconds in all, 6.0 s a sample, so the 300
+samples of the two rows project to about 30 CPU minutes against the 25 of the plan. In one
+run at ss, 1.62 V with mismatch off, at a load of 6, the slice took 3.7 s: 1.8 s to read the
+models and expand its 682 MOSFETs (each sky130 MOSFET expands into its own set of binned
+models) and 1.9 s for 174 time points and 769 Newton iterations. The amplifier deck took
+1.0 to 1.4 s for 90 MOSFETs, three short transients for the SAE edge and nine decisions. The
+old bench took about 60 s a sample. What remains is mostly the devices that the slice must hold: the control (166
+MOSFETs once its load copies are gates), the six flip-flops (144), the column (96 in its
+cells) and the replica (70).

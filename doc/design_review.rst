@@ -94,7 +94,7 @@ and what the first transistor cut shows. A second reading of the plan added case
        BSEL and SAE loads, and its measured read changes row and block.
      - With mismatch off, the slice's split within 10% of the access bench's split_mv at tt
        and ss.
-     - The slice is built with the real timing path and its measured read follows a row and block change. The comparison with the macro at tt and ss with mismatch off is not run yet (listed under corner_closure). At tt, 1.62 V the slice's split with mismatch is 1.51 to 1.53 V and the macro's 1.37 to 1.56 V at 85 and -40 C.
+     - Met. With mismatch off the slice's split lies within 1.2% of the macro's split_mv at tt and ss, -40 C, in both modes (1563 against 1555 mV at tt, 1.62 V, 1443 against 1439 mV at ss, 1.40 V), and within 3% at 85 C (design notes, Sense margin).
    * - 10
      - CI came to 250 to 600 CPU minutes, mostly the 1.40 V march and a bisection offset
        search per sense sample.
