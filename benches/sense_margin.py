@@ -267,7 +267,7 @@ def search_block(vcm, low, high, bisections, stop, swing, rise):
 .control
 set ohms = 10
 set tries = 0
-while $tries < 3
+while $tries < 4
   destroy all
   setplot const
   alter rsae = $ohms

@@ -776,7 +776,7 @@ samples of the two rows project to about 30 CPU minutes against the 25 of the pl
 run at ss, 1.62 V with mismatch off, at a load of 6, the slice took 3.7 s: 1.8 s to read the
 models and expand its 682 MOSFETs (each sky130 MOSFET expands into its own set of binned
 models) and 1.9 s for 174 time points and 769 Newton iterations. The amplifier deck took
-1.0 to 1.4 s for 90 MOSFETs, three short transients for the SAE edge and nine decisions. The
+1.0 to 1.4 s for 90 MOSFETs, four short transients for the SAE edge and nine decisions. The
 old bench took about 60 s a sample. What remains is mostly the devices that the slice must hold: the control (166
 MOSFETs once its load copies are gates), the six flip-flops (144), the column (96 in its
 cells) and the replica (70).
