@@ -15,8 +15,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
-# bisection window (V); its ends are off the grid of 0 so that no decision sits exactly
-# on the balance point of a symmetric amplifier
+# Bisection window (V). Its ends are off the grid of 0, so no decision sits exactly on the
+# balance point of a symmetric amplifier.
 SEARCH_LOW = -0.0405
 SEARCH_HIGH = 0.0395
 BISECTIONS = 7
@@ -258,11 +258,10 @@ def ratio(offset_mv, split_mv, read_ok):
 def search_block(vcm, low, high, bisections, stop, swing, rise):
     """An ngspice .control block. It first sets the resistor between the SAE buffer and SAE so
     that SAE rises (10 to 90%) in the given time, by secant steps on short transients. Then
-    it makes a
-    decision at each end of the window, and bisections. A decision whose outputs are not
-    half a supply apart at the end is run again from reset for twice as long, up to 16 times
-    the first length. Loop state lives in shell variables and in the const plot, since every
-    other vector goes with the plot of its analysis."""
+    it makes a decision at each end of the window, and bisections. A decision whose outputs
+    are not half a supply apart at the end is run again from reset for twice as long, up to
+    16 times the first length. Loop state lives in shell variables and in the const plot,
+    since every other vector goes with the plot of its analysis."""
     return f"""
 .control
 set ohms = 10
@@ -398,6 +397,7 @@ def main():
     print(f"mismatch = {found.get('mismatch', math.nan):g}")
     print(f"preset_ok = {int(preset_ok)}")
     print(f"t_sae_ns = {(found.get('t_sae', math.nan) - edge) * 1e9:.6g}")
+    print(f"lwl_l0_peak_v = {found.get('lwl_l0_max', math.nan):.6g}")
     print(f"sae_rise_ps = {found['sae_rise'] * 1e12:.6g}")
     print(f"sae_rise_amp_ps = {amp.get('sae_rise_amp', math.nan) * 1e12:.6g}")
     print(f"unresolved = {sum(not resolved for _, _, resolved in steps)}")

@@ -17,8 +17,8 @@ xba0 a0_in 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
 * The four row bits switch together, well ahead of the edge, from one driver.
 vrow row_in 0 pwl(0 0 {tclk-1.5n} 0 {tclk-1.4n} {vdd})
 xbrow row_in 0 0 vdrv vdrv row sky130_fd_sc_hd__buf_2
-* WE stays low, so the WE flip-flop is left out: its output is the pin's driver and its
-* clock input is a gate load on GCLK_A
+* WE stays low, so the WE flip-flop is left out. The pin's driver stands for its output,
+* and its clock input is a gate load on GCLK_A.
 vlow low_in 0 0
 xbwe low_in 0 0 vdrv vdrv we sky130_fd_sc_hd__buf_2
 vlv lvmode_in 0 {lvmode*vdd}
@@ -61,7 +61,7 @@ xc12 bl blb 0 vdd 0 bitcell
 xc13 bl blb 0 vdd 0 bitcell
 xc14 bl blb 0 vdd 0 bitcell
 xpre bl blb pre_n_l vdd precharge
-* D is held low: the DIN flip-flop only moves on writes
+* D is held low, since the DIN flip-flop only moves on writes
 xwd 0 bl blb wen_l vdd 0 write_driver
 xsa bl blb sae_l out_n outb_n vdd 0 sense_amp
 
@@ -134,7 +134,7 @@ cdout dout 0 {50*cw*sw_fox_cap}
 * mismatch as the header sets it: 1 with samples, 0 without
 .meas tran mismatch param='MC_MM_SWITCH*mismatch_factor'
 
-* the preset took: row 0 decoded, right block's precharge released by A0
+* the preset took (row 0 decoded, A0 set)
 .meas tran gwl0_v find v(gwl0) at={tclk-1.6n}
 .meas tran a0_q_v find v(a0_q) at={tclk-1.6n}
 
@@ -145,5 +145,5 @@ cdout dout 0 {50*cw*sw_fox_cap}
 .meas tran split_mv param='(bl_sae - blb_sae)*1e3'
 .meas tran sae_rise trig v(sae_l) val={0.1*vdd} rise=1 td={tclk} targ v(sae_l) val={0.9*vdd} rise=1 td={tclk}
 .meas tran dout_v find v(dout) at={tclk+0.45*per-100p}
-* the old row's word line must stay down
+* the old row's word line, which must stay down
 .meas tran lwl_l0_max max v(lwl_l0) from={tclk} to={tclk+0.45*per}

@@ -630,15 +630,15 @@ and the same with ``--at lvmode=1 --at vdd=1.4`` (schematic).
    * - tt, 27 C
      - fast, 1.62 V
      - -0.19
-     - 154 / 154
+     - 154 / 155
    * - ss, -40 C
      - fast, 1.62 V
      - -0.19
-     - 176 / 176
+     - 176 / 177
    * - tt, 27 C
      - low-voltage, 1.40 V
      - -0.19
-     - 209 / 206
+     - 209 / 208
    * - ss, -40 C
      - low-voltage, 1.40 V
      - -0.19
@@ -771,8 +771,11 @@ an unknown share.
      - 5.9 and 6.0
      - 6.5
 
-The 60 samples of the tt run above took 361 CPU seconds in all, 6.0 s a sample, so the 300
-samples of the two rows project to about 30 CPU minutes against the 25 of the plan. In one
+The 60 samples of the tt run above took 297 CPU seconds in all with signoff's own work,
+4.9 s a sample, at a load of 5 to 7 (the bench's own count gave 4.7 and 4.9 s on average in
+fast and low-voltage mode). An earlier run of the same slice at a load of 7 to 9 took 361,
+6.0 s a sample. So the 300 samples of the two rows project to 25 to 30 CPU minutes against
+the 25 of the plan. In one
 run at ss, 1.62 V with mismatch off, at a load of 6, the slice took 3.7 s: 1.8 s to read the
 models and expand its 682 MOSFETs (each sky130 MOSFET expands into its own set of binned
 models) and 1.9 s for 174 time points and 769 Newton iterations. The amplifier deck took
