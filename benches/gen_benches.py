@@ -139,8 +139,7 @@ def march_sequence():
     """The checkerboard cycles and the indices of the counted reads."""
     words = [0, 1, 2, 3, 28, 29, 30, 31]
     checker = {word: 0x55 if (word >> 1) % 2 == 0 else 0xAA for word in words}
-    cycles = [idle()]
-    cycles += [write(word, checker[word]) for word in words]
+    cycles = [write(word, checker[word]) for word in words]
     cycles += [read(3)]
     first = len(cycles)
     cycles += [read(word) for word in (0, 2, 1, 3, 28, 30, 29, 31)]
@@ -169,13 +168,13 @@ def address():
 
     The decoder is shared by reads and writes, so reading distinct presets finds any aliasing; the
     march covers the write path."""
-    cycles = [idle()] + [read(word) for word in range(32)]
-    for cycle in cycles[1:]:
+    cycles = [read(word) for word in range(32)]
+    for cycle in cycles:
         cycle.data = ADDRESS_DATA[cycle.word]
     lines = header("* address: distinct data preset in all 32 words and read back",
                    "Data is (word * 0x9D) xor 0x5A, so no two words hold the same byte.", cycles, len(cycles) + 1,
                    presets=ADDRESS_DATA)
-    checks, terms = bit_checks(cycles, range(1, 33))
+    checks, terms = bit_checks(cycles, range(32))
     words = [f"({' * '.join(terms[index * 8:(index + 1) * 8])})" for index in range(32)]
     lines += ["", ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)", ""]
     lines += checks + summed("words_ok", words, chunk=8) + [".end"]
@@ -186,8 +185,7 @@ def access():
     """Row and block change on each measured read, with every output bit moving."""
     presets = {0: 0x00, 31: 0xFF}
     cycles = with_data([write(word, data) for word, data in presets.items()] + [read(0), read(31), read(0)])[2:]
-    cycles = [idle()] + cycles
-    rise, fall = 2, 3
+    rise, fall = 1, 2
     lines = header("* access: read access time and bitline timing, word 31 after word 0 and word 0 after word 31",
                    "Both measured reads change every row address bit and the block, with complementary data.",
                    cycles, len(cycles) + 1, presets=presets)

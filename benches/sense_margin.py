@@ -41,16 +41,6 @@ SLICE_LOADS = [
 ]
 OFFSET_LOADS = [("sae", "sense_amp", "SAE", 7)]
 
-# Cells that the slice takes in part, as (cell, instance, outputs it reads, the slice's nets
-# for ports named otherwise)
-PATHS = [
-    ("control", "xctl", ["CLK_CE", "GCLK_A", "GCLK_D", "ACC", "BSEL_L", "BSEL_R", "PRE_N_L", "PRE_N_R",
-                         "PRE_N_REP", "WEN_L", "WEN_R", "SAE_L", "SAE_R"], {"we_q": "we", "vss": "0"}),
-    ("row_decoder", "xdec", ["GWL0", "GWL15"], {"a1": "a1_q", "a2": "a2_q", "a3": "a3_q", "a4": "a4_q",
-                                                "a1n": "a1_qn", "a2n": "a2_qn", "a3n": "a3_qn", "a4n": "a4_qn",
-                                                "vss": "0"}),
-]
-
 SUPPLIES = {"vdd": "vdd", "vss": "0", "gnd": "0", "0": "0"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -105,80 +95,6 @@ def transistors(cells, cell, nets=None, path=""):
             yield from transistors(cells, name, dict(zip(cells[name][0], where)), f"{path}{instance}.")
 
 
-def capacitors(cells, cell, nets=None, path=""):
-    """Every capacitor inside cell, flattened, as (name, net, net, value) with nets named as
-    in transistors."""
-    ports, lines = cells[cell]
-    nets = nets or {port: port for port in ports}
-    for line in lines:
-        words = line.split()
-        if line[0] == "c" and len(words) >= 4:
-            yield (path + words[0], *(nets.get(node, f"{path}{node}") for node in words[1:3]), words[3])
-        elif line[0] != "c" and words[-1] in cells:
-            nodes = [word for word in words[1:-1] if "=" not in word]
-            inner = dict(zip(cells[words[-1]][0], (nets.get(node, f"{path}{node}") for node in nodes)))
-            yield from capacitors(cells, words[-1], inner, f"{path}{words[0]}.")
-
-
-def cone(devices, outputs, rails=("vdd", "vss")):
-    """(kept, loads): the devices of the stages that drive outputs, back to the cell's inputs,
-    and the other devices whose gates sit on a net of those stages. A stage is a group of
-    devices joined by drain and source, rails apart."""
-    group = {}
-
-    def root(net):
-        while group.get(net, net) != net:
-            net = group[net]
-        return net
-
-    for device in devices:
-        ends = [net for net in (device["d"], device["s"]) if net not in rails]
-        for net in ends[1:]:
-            group[root(net)] = root(ends[0])
-    needed, kept = set(outputs), []
-    while True:
-        stages = {root(net) for net in needed if net not in rails}
-        more = [device for device in devices if device not in kept
-                and any(root(net) in stages for net in (device["d"], device["s"]) if net not in rails)]
-        if not more:
-            break
-        kept += more
-        needed |= {net for device in more for net in (device["d"], device["g"], device["s"]) if net not in rails}
-    loads = [device for device in devices if device not in kept and device["g"] in needed]
-    return kept, loads
-
-
-def path_cell(cells, cell, outputs, name):
-    """A subcircuit of cell that keeps only the stages driving outputs, with the gates of the
-    stages it leaves out as loads. Returns (ports, text); the ports are those still in use."""
-    ports = cells[cell][0]
-    kept, loads = cone(list(transistors(cells, cell)), [port.lower() for port in outputs])
-    nets = {device[end] for device in kept for end in "dgsb"}
-    wires = [wire for wire in capacitors(cells, cell) if set(wire[1:3]) <= nets | {"vdd", "vss"}]
-    used = {device[end] for device in kept + loads for end in "dgsb"}
-    keep = [port for port in ports if port in used]
-    lines = [f".subckt {name} {' '.join(keep)}"]
-    for device in kept:
-        nodes = " ".join(device[end].replace(".", "_") for end in "dgsb")
-        values = " ".join(f"{key}={value}" for key, value in device.items() if key not in ("name", "model", *"dgsb"))
-        lines.append(f"{device['name'].replace('.', '_')} {nodes} {device['model']} {values}")
-    for wire, first, second, value in wires:
-        lines.append(f"{wire.replace('.', '_')} {first.replace('.', '_')} {second.replace('.', '_')} {value}")
-    merged = {}
-    for device in loads:
-        rail = "vss" if "nfet" in device["model"] else "vdd"
-        tie = next((end for end in (device["s"], device["d"]) if end in ("vdd", "vss")), rail)
-        key = (device["g"], device["model"], device["l"], tie, rail)
-        total = merged.setdefault(key, dict.fromkeys(("w", "ad", "as", "pd", "ps"), 0.0))
-        for part in total:
-            total[part] += number(device[part])
-    for index, ((gate, model, length, tie, rail), size) in enumerate(merged.items()):
-        values = " ".join(f"{part}={value:.6g}" for part, value in size.items())
-        lines.append(f"xload{index} {tie} {gate.replace('.', '_')} {tie} {rail} {model} w={size['w']:.6g} l={length} "
-                     + values.replace(f"w={size['w']:.6g} ", ""))
-    return keep, "\n".join(lines + [f".ends {name}"]) + "\n"
-
-
 def gate_load(cells, net, cell, port, copies, tag):
     """Kit devices that put the gates of `copies` instances of cell's port on net. Each gate
     becomes one device of the same length and copies times the width, with drain and source
@@ -205,14 +121,6 @@ def load_block(cells, loads):
         lines.append(f"* {copies} x {cell} {port} on {net}")
         lines += gate_load(cells, net, cell, port, copies, f"load_{net}")
     return "\n".join(lines) + "\n"
-
-
-def path_block(cells):
-    text = ""
-    for cell, instance, outputs, nets in PATHS:
-        ports, body = path_cell(cells, cell, outputs, f"{cell}_path")
-        text += body + f"{instance} {' '.join(nets.get(port, port) for port in ports)} {cell}_path\n"
-    return text
 
 
 def measures(text):
@@ -370,7 +278,7 @@ def main():
 
     slice_deck = folder / "slice.sp"
     slice_deck.write_text(f"* sense_margin slice\n.include {header}\n{params}\n.include {netlist}\n"
-                          f"{load_block(cells, SLICE_LOADS)}{path_block(cells)}"
+                          f"{load_block(cells, SLICE_LOADS)}"
                           f".include {HERE / 'sense_margin_slice.sp'}\n.end\n")
     found = measures(run(slice_deck, folder / "slice.log"))
     missing = [name for name in ("split_mv", "dout_v", "sae_rise", "gwl0_v", "a0_q_v") if name not in found]

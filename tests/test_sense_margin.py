@@ -180,30 +180,3 @@ def test_search_waits_for_an_undecided_comparator(tmp_path):
 def test_search_reports_a_comparator_that_never_decides(tmp_path):
     found, _ = search(tmp_path, 5e-3, hold=1.0)
     assert not all(resolved for _, _, resolved in found)
-
-
-# decoder path
-
-def test_path_keeps_the_driving_stages_and_their_wires(cells):
-    ports, text = sense_margin.path_cell(cells, "dec", ["Y0"], "dec_path")
-    assert ports == ["a", "y0", "vdd", "vss"]
-    lines = text.strip().split("\n")
-    assert lines[0] == ".subckt dec_path a y0 vdd vss" and lines[-1] == ".ends dec_path"
-    names = sorted(line.split()[0] for line in lines[1:-1])
-    assert names == ["cl", "xload0", "xload1", "xn0", "xnl", "xp0", "xpl"]
-
-
-def test_path_turns_the_stage_it_leaves_out_into_gate_loads(cells):
-    _, text = sense_margin.path_cell(cells, "dec", ["Y0"], "dec_path")
-    loads = [line for line in text.split("\n") if line.startswith("xload")]
-    assert loads[0].startswith("xload0 vdd l vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15")
-    assert loads[1].startswith("xload1 vss l vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15")
-    # the gate of xp3 is on B, which the path does not use
-    assert not any(" b " in line for line in loads)
-
-
-def test_path_of_both_outputs_keeps_every_stage_that_drives_one(cells):
-    ports, text = sense_margin.path_cell(cells, "dec", ["Y0", "Y1"], "dec_path")
-    assert ports == ["a", "b", "y0", "y1", "vdd", "vss"]
-    names = {line.split()[0] for line in text.split("\n") if line}
-    assert {"xp1", "xn1", "xp0", "xn0", "xpl", "xnl"} <= names
