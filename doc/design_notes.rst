@@ -561,7 +561,7 @@ block): the flip-flops are preset to word 1 with CE set, the clock is low and GW
 so every row address bit and the block change at the measured edge. The slice checks that
 the preset took (GWL0 and A0_Q high before the edge) and that DOUT reads 1 at 0.45 of a
 period after the edge. Otherwise the figure is void, as it is when the split is not
-positive. It holds 682 MOSFETs and the amplifier deck 90.
+positive. It holds about 790 MOSFETs and the amplifier deck 90.
 
 .. list-table:: Contents of the slice
    :header-rows: 1
@@ -570,8 +570,8 @@ positive. It holds 682 MOSFETs and the amplifier deck 90.
      - In the slice
      - Cut, and what stands for it
    * - control
-     - every stage that drives a net of the slice
-     - its 17 lwl_driver copies, held as loads on ACC and the dummy GWL, are the gates they put there
+     - whole cell
+     -
    * - replica
      - whole cell
      -
@@ -579,8 +579,8 @@ positive. It holds 682 MOSFETs and the amplifier deck 90.
      - CE, A0 to A4
      - WE (the pin's driver stands for its output, its clock input is a gate load on GCLK_A); the 8 DIN flip-flops are a gate load on GCLK_D
    * - row decoder
-     - the stages that drive GWL0 and GWL15
-     - the stages of rows 1 to 14 are the gates they put on the predecoded lines and address bits
+     - whole cell
+     - the GWL wires and LWL drivers of rows 1 to 14
    * - LWL drivers
      - rows 0 and 15 of both blocks
      - rows 1 to 14 of each block are gate loads on BSEL_L and BSEL_R
@@ -742,10 +742,14 @@ or ``--at temp=85`` to the known-answer commands.
      - +1.0%
 
 The split is sensitive to the time from LWL to SAE, since the bitline falls about 4.6 mV/ps
-at tt. When the control was first taken by its driving stages (its ACC load as gate loads,
-like the BSEL loads, and in the same change one driver for the four row bits), SAE came
-9 ps later and the split 44 mV higher at tt, 1.62 V, 27 C. The ss, 1.62 V split moved from
-2.8% to 1.2% below the macro's.
+at tt. A first cut of the slice held only the control's and the decoder's stages that drive
+its nets, with the control's lwl_driver copies as gate loads. That saved about 100 devices
+(0.5 s a sample) but cut the cells' netlists apart inside the bench, where a later change to
+the control could silently leave a stage out, so the slice now takes both cells whole. The
+table above comes from that first cut. With the whole cells the same runs, mismatch off, gave
+1508, 1492, 1305 and 1253 mV in fast mode (tt -40 C, ss -40 C, tt 85 C, ss 85 C) and 1440,
+1447, 1429 and 1427 mV in low-voltage mode, from 3.4% to 4.9% below the macro in fast mode
+and from 0.5% to 1.3% above it in low-voltage mode.
 
 CPU time
 ~~~~~~~~
@@ -777,7 +781,7 @@ fast and low-voltage mode). An earlier run of the same slice at a load of 7 to 9
 6.0 s a sample. So the 300 samples of the two rows project to 25 to 30 CPU minutes against
 the 25 of the plan. In one
 run at ss, 1.62 V with mismatch off, at a load of 6, the slice took 3.7 s: 1.8 s to read the
-models and expand its 682 MOSFETs (each sky130 MOSFET expands into its own set of binned
+models and expand its 682 MOSFETs (first cut) (each sky130 MOSFET expands into its own set of binned
 models) and 1.9 s for 174 time points and 769 Newton iterations. The amplifier deck took
 1.0 to 1.4 s for 90 MOSFETs, four short transients for the SAE edge and nine decisions. The
 old bench took about 60 s a sample. What remains is mostly the devices that the slice must hold: the control (166
