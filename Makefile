@@ -1,6 +1,10 @@
 # Build, test and sign off the SRAM macro
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# Macro runs share memory bandwidth: with the 8-core machine at a load of 9, a march spent 30 ms
+# on a Newton iteration against 23 ms with it nearly idle. So CI runs half as many jobs as there
+# are cores, and two on a two-core machine.
+JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2)); else echo $$n; fi)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/array.spice cells/sram32x8.ic cells/control.spice cells/replica.spice cells/row_decoder.spice \
   benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp
@@ -53,7 +57,7 @@ energy-split: netlists
 signoff: netlists
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
