@@ -46,8 +46,16 @@ def array():
     return "\n".join(lines) + "\n"
 
 
-def cell_node(top, block, row, column):
-    return f"{top}.xarray.xc_{block}{row}_{column}.q"
+# The macro benches simulate the extracted array, which signoff flattens: the Q of cell
+# xc_L0_0 is then the net xc_L0_0_q of the array. ngspice stops on an .ic path that names
+# no node, so the start-up state is written in one form only, and a run of the schematic
+# (signoff sim --schematic) needs EXTRACTED = False.
+EXTRACTED = False
+
+
+def cell_node(top, block, row, column, extracted=None):
+    cell = f"{top}.xarray.xc_{block}{row}_{column}"
+    return f"{cell}_q" if (EXTRACTED if extracted is None else extracted) else f"{cell}.q"
 
 
 def initial_state(top="xdut", words=None):
@@ -64,8 +72,8 @@ def initial_state(top="xdut", words=None):
         for block in BLOCKS:
             word = 2 * row + BLOCKS.index(block)
             for column in range(COLUMNS):
-                bit = (words.get(word, 0) >> column) & 1
-                nodes.append((cell_node(top, block, row, column), "{vdd}" if bit else "0"))
+                value = "{vdd}" if (words.get(word, 0) >> column) & 1 else "0"
+                nodes.append((cell_node(top, block, row, column), value))
     flops = ["xff_ce", "xff_we"] + [f"xff_a{bit}" for bit in range(5)] + [f"xff_d{bit}" for bit in range(8)]
     for flop in flops:
         nodes += [(f"{top}.{flop}.ma", "0"), (f"{top}.{flop}.sa", "{vdd}")]

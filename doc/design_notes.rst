@@ -61,9 +61,35 @@ Macro transients ten times slower than needed
    *Cause.* A .tran step of 20 ps caps ngspice's maximum step at 20 ps, so every ns cost 50
    time points whether the macro was busy or idle.
 
-   *Fix.* The macro decks step at 100 ps with a 200 ps maximum and leave the rest to the
-   truncation-error control. KLU was tried and was slower on this circuit (6.0 against 4.4
-   minutes for 60 ns). Device bypass and looser tolerances gained under 10%.
+   *Fix.* The macro decks stepped at 100 ps, and KLU was tried and was slower on this circuit
+   (6.0 against 4.4 minutes for 60 ns). The 200 ps maximum they also set never took effect
+   (see below).
+
+Maximum step stuck at the print step
+   *Symptom.* The access bench in low-voltage mode spent exactly 50 time points on every
+   quiet 5 ns of its 20 ns clock, 1,206 points in five cycles.
+
+   *Cause.* The decks gave the maximum step as ``.option tmax=200p``, which ngspice does not
+   read as the step limit. Without the fourth field of ``.tran`` the largest step is the
+   100 ps print step, so idle stretches cost more points than the accesses.
+
+   *Fix.* The macro decks give the limit in ``.tran`` (``.tran 100p STOP 0 1n``). The same
+   access run took 725 points, and its figures moved by 0.3% (access 4.422 against 4.436 ns,
+   split 1436 against 1438 mV, tt, 1.40 V, -40 C). A 500 ps limit gave 781 points and the same
+   figures.
+
+Operating point slowed by the start-up file
+   *Symptom.* A macro run spent 82 s before its first time point, 20 s of it without the
+   start-up file.
+
+   *Cause.* For each .ic node ngspice clears its row of the matrix by searching every node, in
+   every operating-point iteration: 592 nodes (both nodes of every latch) over about 45
+   iterations.
+
+   *Fix.* One node a latch is set (the cell's Q, the flip-flops' master and slave, the output
+   latches' Q, the clock-gate latches); the other node follows from its inverter. That cut
+   the start to 39 s with the same state at the first time point. .nodeset in place of .ic was
+   slower (60 s).
 
 Sense-margin offset search outside its ramp
    *Symptom.* The first sense_margin slice found no offset in one of two samples, because
