@@ -5,7 +5,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/array.spice cells/sram32x8.ic cells/control.spice cells/replica.spice cells/row_decoder.spice \
   benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp
 
-.PHONY: all netlists generated test march units energy-split signoff check clean
+.PHONY: all netlists generated test march units energy-split layout signoff check clean
 
 all: netlists
 
@@ -28,6 +28,10 @@ test:
 # the main job: checkerboard and inverse at the typical corner
 march: netlists
 	$(SIGNOFF) sim signoff/sram.toml march --corner tt
+
+# the drawn array, build/gds/array.gds
+layout:
+	$(PYTHON_EXE) layout/array.py build/gds/array.gds
 
 # block benches at the typical corner, outside CI
 units:
