@@ -1,9 +1,11 @@
 # Build, test and sign off the SRAM macro
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/array.spice cells/sram32x8.ic cells/control.spice cells/replica.spice cells/row_decoder.spice \
-  benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp
+  benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp \
+  benches/array_march.sp
 
 .PHONY: all netlists generated test march units energy-split layout signoff check clean
 
@@ -17,6 +19,7 @@ netlists:
 	$(PYTHON) benches/units/gen_decoder_unit.py
 	$(PYTHON) benches/units/gen_dff_unit.py
 	$(PYTHON) benches/gen_benches.py
+	$(PYTHON) benches/gen_array_march.py
 
 # the committed netlists and decks must be what their scripts type out
 generated: netlists
@@ -31,7 +34,7 @@ march: netlists
 
 # the drawn array, build/gds/array.gds
 layout:
-	$(PYTHON_EXE) layout/array.py build/gds/array.gds
+	$(LAYOUT_PYTHON) layout/array.py build/gds/array.gds
 
 # block benches at the typical corner, outside CI
 units:
@@ -41,7 +44,7 @@ units:
 energy-split: netlists
 	$(PYTHON) benches/energy_split.py
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -33,9 +33,8 @@ BSEL_Y = -1.645
 
 
 class Cell:
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
 
     def box(self, layer, x1, y1, x2, y2):
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(
@@ -65,7 +64,7 @@ class Cell:
 
 
 def bitcell(layout):
-    cell = Cell(layout, "array_bitcell")
+    cell = Cell(layout, layout.create_cell("array_bitcell"))
 
     def mirror(x1, y1, x2, y2):
         return W - x2, y1, W - x1, y2
@@ -137,7 +136,7 @@ def bitcell(layout):
 
 def lwl_driver(layout):
     """NAND2 of GWL and BSEL into an inverter, one row high, pull-ups on the left."""
-    cell = Cell(layout, "array_lwl_driver")
+    cell = Cell(layout, layout.create_cell("array_lwl_driver"))
     cell.box("nwell", 0.2, 0.0, 7.4, H)
     cell.box("psdm", 1.725, -0.27, 7.325, 0.71)
     cell.box("nsdm", 7.725, -0.27, WD, 1.105)
@@ -205,7 +204,7 @@ def lwl_driver(layout):
 
 def tap_row(layout, name, width, nwells, ptaps, implants, ntaps, vss, vdd, bsel=None):
     """Substrate and well ties below a row, with the supply straps on met1."""
-    cell = Cell(layout, name)
+    cell = Cell(layout, layout.create_cell(name))
     for x1, x2 in nwells:
         cell.box("nwell", x1, -1.59, x2, 0.0)
     for x1, x2 in ptaps:
@@ -258,22 +257,20 @@ def build(path):
                          implants=[(7.875, 11.025)], ntaps=[(2.0, 7.0)],
                          vss=[WD], vdd=[0.55], bsel=(1.05, 11.185))
 
-    def place(child, x, y, flip):
-        # flip mirrors about the x axis of the child, then moves it up by y
-        trans = db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0, db.DVector(x, y))
-        top.insert(db.DCellInstArray(child.cell_index(), trans))
+    def put(child, rotation, x, y):
+        top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
 
+    # odd columns are mirrored about a vertical line, odd rows about their row line
     def place_column(child, tap, x, mirrored):
-        base = x + (W if mirrored else 0.0)
-        rotate = db.DTrans.M90 if mirrored else db.DTrans.R0
+        x0 = x + W if mirrored else x
+        plain, flipped = (db.DTrans.M90, db.DTrans.R180) if mirrored else (db.DTrans.R0, db.DTrans.M0)
         for row in range(ROWS):
-            flip = row % 2 == 1
-            y = (row + 1) * H if flip else row * H
-            rot = (db.DTrans.R180 if mirrored else db.DTrans.M0) if flip else rotate
-            top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(rot, db.DVector(base, y))))
-        top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(rotate, db.DVector(base, 0.0))))
-        top_rot = (db.DTrans.R180 if mirrored else db.DTrans.M0)
-        top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(top_rot, db.DVector(base, ROWS * H))))
+            if row % 2:
+                put(child, flipped, x0, (row + 1) * H)
+            else:
+                put(child, plain, x0, row * H)
+        put(tap, plain, x0, 0.0)
+        put(tap, flipped, x0, ROWS * H)
 
     x = 0.0
     origins = {}
@@ -287,8 +284,7 @@ def build(path):
     width = x
 
     # GWL on met3 across both blocks
-    shapes = Cell.__new__(Cell)
-    shapes.layout, shapes.cell = layout, top
+    shapes = Cell(layout, top)
     for row in range(ROWS):
         flip = row % 2 == 1
         low, high = (0.585, 0.915)

@@ -83,7 +83,8 @@ Two more targets run outside CI: `make units` runs the block benches (sense ampl
 | Path | Contents |
 |---|---|
 | cells/ | One block a file, hand-written SPICE; `array.spice` and `sram32x8.ic` are typed out by `gen_array.py` |
-| benches/ | ngspice decks; the macro decks are typed out by `gen_benches.py`, the cell and slice decks are hand-written; `snm.py` computes the read SNM |
-| signoff/ | `sram.limits.toml` (the specification's corners and rows), `sram.toml` (cells, benches, own rows) and `pending` (open items) |
+| layout/ | `array.py` draws the array with its LWL drivers into build/gds/array.gds (`make layout`); `picture.py` renders doc/array_layout.png |
+| benches/ | ngspice decks; the macro decks are typed out by `gen_benches.py`, the array-alone march by `gen_array_march.py`, the cell and slice decks are hand-written; `snm.py` computes the read SNM |
+| signoff/ | `sram.limits.toml` (the specification's corners and rows), `sram.toml` (cells, benches, own rows), `array.limits.toml` and `array.toml` (the drawn array alone) and `pending` (open items) |
 | tests/ | pytest tests of the measurement scripts, with their inputs in tests/cases/ |
-| doc/ | Design notes and the design review table |
+| doc/ | Design notes, the design review table and the array layout |
