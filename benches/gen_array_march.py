@@ -12,13 +12,14 @@ EDGE = 0.1
 # instants so that the simulator meets few breakpoints: the row and the column periphery
 # open together, BSEL rises once GWL has settled, BSEL and WEN fall together, and the
 # precharge returns with GWL falling, where the next write's data changes too.
-PERIOD = 3.5
+PERIOD = 4.0
 OPEN = 0.0
-BSEL_ON, BSEL_OFF = 0.3, 1.8
-CLOSE = 2.1
+BSEL_ON, BSEL_OFF = 0.3, 2.4
+CLOSE = 2.7
 # Read instant after the BSEL source edge, and the smallest split that counts as a read.
-# At fs, -40 C, 1.40 V the buf_2 and the LWL driver bring LWL up about 1 ns after the edge.
-SENSE = 1.3
+# At sf, -40 C, 1.40 V the buf_2 (hvt pull-up) and the LWL driver bring LWL up about
+# 1.5 ns after the edge.
+SENSE = 2.0
 SPLIT = 0.05
 
 
@@ -70,6 +71,10 @@ def deck():
              "* Both blocks open together. Ports only: a precharge and a write driver on every column,",
              "* GWL, BSEL, PRE_N, WEN and data through buf_2, bits read from the bitline difference.",
              ".param vdd=1.4",
+             "",
+             "* column periphery of the bench, not part of the array under test",
+             ".include ../cells/precharge.spice",
+             ".include ../cells/write_driver.spice",
              "",
              "vdd vdd 0 {vdd}",
              "vdrv vdrv 0 {vdd}",

@@ -67,7 +67,7 @@ The figures below are from ``signoff run signoff/array.toml --only drc,lvs,pex``
 Item                              Budget or estimate   Drawn and extracted
 ================================  ===================  =================================
 Bitcell area                      15 um2               7.95 um2
-Array with drivers and tap rows   4,500 um2            108.00 x 27.90 um = 3,013 um2
+Array with drivers and tap rows   4,500 um2            3,022 um2 (108.0 x 27.9 um)
 DRC, KLayout deck and Magic full  zero errors          zero errors
 LVS against cells/array.spice     match                match (1,728 devices)
 Bitline wire capacitance          4.5 fF (45 um)       7.0 fF (BL_L0)
@@ -92,11 +92,21 @@ Array alone
 ``benches/array_march.sp`` (typed out by ``benches/gen_array_march.py``) writes the
 checkerboard (even rows 0x55, odd rows 0xAA in each block) to all 256 cells, reads it back,
 then does the same with the inverse, at 1.40 V. Both blocks open together, one row per
-3.5 ns period. It drives the array through its ports only: a precharge and a write driver of
+4 ns period. It drives the array through its ports only: a precharge and a write driver of
 the project's own on every bitline pair, and GWL, BSEL, PRE_N, WEN and the data through kit
 buf_2 drivers from PWL sources with 100 ps edges. A bit counts when its bitlines have split
-by at least 50 mV the expected way 1.3 ns after the BSEL source edge, so a pair that never
+by at least 50 mV the expected way 2 ns after the BSEL source edge, so a pair that never
 moves counts as a failed read.
+
+The precharge and write drivers are the bench's own fixtures, included from ``cells/`` by
+the deck, and are simulated from their schematics. Only the array is listed in the
+configuration, so the row judges the extracted array and nothing else.
+
+In ``signoff run signoff/array.toml`` (extracted array, -j 2) the row checkerboard_array
+gave 512 of 512 bits at sf and fs, each at -40 and 85 C. At the read instant the bitlines
+of row 0 had split by 1.29 V (sf, -40 C) to 1.45 V (sf, 85 C and fs at both temperatures). The whole run took 14 CPU
+minutes, about 3.3 a simulation, of which about 2 go to ngspice's subcircuit expansion and
+parsing of the 1,900 devices and 8,000 capacitors.
 
 Failures met
 ------------
@@ -127,5 +137,7 @@ edges share four instants, and no maximum step below 500 ps.
 **No reads at fs, -40 C.** Symptom: 0 of 512 bits at fs, -40 C and splits of only 70 mV at
 sf, 85 C, with every sign right. Cause: at 1.40 V the buf_2 drivers and the LWL driver bring
 LWL up about 1 ns after the BSEL source edge, so a read taken 0.9 ns after that edge found
-the bitlines 5 mV apart. Fix: the read is taken 1.3 ns after the edge, BSEL stays high for
-1.5 ns and the period is 3.5 ns.
+the bitlines 5 mV apart. A first fix (read at 1.3 ns, 3.5 ns period) met 512 bits at fs,
+-40 C and sf, 85 C, and then read nothing at sf, -40 C, where the slow hvt pull-ups of the
+buf_2 bring BSEL up over 1.3 ns and LWL rises 1.5 ns after the edge. Fix: the read is
+taken 2 ns after the edge, BSEL stays high for 2.1 ns and the period is 4 ns.

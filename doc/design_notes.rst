@@ -505,3 +505,11 @@ listed as ci_budget in signoff/pending. The first candidates are a shorter sense
 (fewer strobes, and the seven load columns as one lumped equivalent), and the 32-word
 address check folded into the march's transient at tt.
 
+
+Array layout
+------------
+
+The array and its LWL drivers are drawn, and the failures met on the way (implant spacing
+and via enclosure in the tap rows, a BSEL label off its metal, and an array bench that was
+too slow and then read too early) are kept with their figures in the document Array
+layout, section Failures met.

@@ -16,8 +16,9 @@ LAYERS = {
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
-# bitcell: half A on the left (BL side), half B its mirror image; bottom edge holds the
-# supply contacts and the top edge the bitline contacts, both shared with the next row
+# Bitcell, with half A on the left (BL side) and half B its mirror image. The bottom edge
+# holds the supply contacts and the top edge the bitline contacts, both shared with the
+# mirrored row next to it.
 W = 5.30
 H = 1.50
 C = W / 2
