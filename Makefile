@@ -1,5 +1,6 @@
 # Build, test and sign off the SRAM macro
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 # Macro runs share memory bandwidth: with the 8-core machine at a load of 9, a march spent 30 ms
 # on a Newton iteration against 23 ms with it nearly idle. So CI runs half as many jobs as there
@@ -7,9 +8,14 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2)); else echo $$n; fi)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/array.spice cells/sram32x8.ic cells/control.spice cells/replica.spice cells/row_decoder.spice \
-  benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp
+  benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp \
+  benches/array_march.sp
 
+<<<<<<< HEAD
 .PHONY: all netlists generated test march units crossings energy-split signoff check clean
+=======
+.PHONY: all netlists generated test march units energy-split layout signoff check clean
+>>>>>>> layout
 
 all: netlists
 
@@ -21,6 +27,7 @@ netlists:
 	$(PYTHON) benches/units/gen_decoder_unit.py
 	$(PYTHON) benches/units/gen_dff_unit.py
 	$(PYTHON) benches/gen_benches.py
+	$(PYTHON) benches/gen_array_march.py
 
 # the committed netlists and decks must be what their scripts type out
 generated: netlists
@@ -32,6 +39,10 @@ test:
 # the main job: checkerboard and inverse at the typical corner
 march: netlists
 	$(SIGNOFF) sim signoff/sram.toml march --corner tt
+
+# the drawn array, build/gds/array.gds
+layout:
+	$(LAYOUT_PYTHON) layout/array.py build/gds/array.gds
 
 # block benches at the typical corner, outside CI
 units:
@@ -54,7 +65,7 @@ crossings: netlists
 energy-split: netlists
 	$(PYTHON) benches/energy_split.py
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \

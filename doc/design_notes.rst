@@ -813,3 +813,11 @@ models) and 1.9 s for 174 time points and 769 Newton iterations. The amplifier d
 old bench took about 60 s a sample. What remains is mostly the devices that the slice must hold: the control (166
 MOSFETs once its load copies are gates), the six flip-flops (144), the column (96 in its
 cells) and the replica (70).
+
+Array layout
+------------
+
+The array and its LWL drivers are drawn, and the failures met on the way (implant spacing
+and via enclosure in the tap rows, a BSEL label off its metal, and an array bench that was
+too slow and then read too early) are kept with their figures in the document Array
+layout, section Failures met.
