@@ -11,11 +11,7 @@ GENERATED := cells/array.spice cells/sram32x8.ic cells/control.spice cells/repli
   benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp \
   benches/array_march.sp
 
-<<<<<<< HEAD
-.PHONY: all netlists generated test march units crossings energy-split signoff check clean
-=======
-.PHONY: all netlists generated test march units energy-split layout signoff check clean
->>>>>>> layout
+.PHONY: all netlists generated test march units crossings energy-split layout signoff check clean
 
 all: netlists
 
@@ -50,7 +46,7 @@ units:
 
 # each block's shortest bench where the specification's ranges cross, outside CI
 CROSSING_BENCHES := dff_unit decoder_unit timing_unit sa_offset access
-crossings: netlists
+crossings: netlists layout
 	mkdir -p build
 	{ for corner in ss_cold_lv ff_hot_lv; do \
 	    $(SIGNOFF) sim benches/units/crossings.toml $(CROSSING_BENCHES) --corner $$corner --at lvmode=1 || exit 1; \

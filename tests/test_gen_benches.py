@@ -43,8 +43,8 @@ def test_address_data_is_distinct_for_all_32_words():
 def test_presets_set_each_bit_of_a_word_in_its_block_and_row():
     deck = gen_benches.address()
     # word 5 is row 2 of the right block; 0x9D * 5 ^ 0x5A = 0x5B has bit 0 set and bit 2 clear
-    assert "v(xdut.xarray.xc_R2_0.q)={vdd}" in deck
-    assert "v(xdut.xarray.xc_R2_2.q)=0" in deck
+    assert "v(xdut.xarray.xc_R2_0_q)={vdd}" in deck
+    assert "v(xdut.xarray.xc_R2_2_q)=0" in deck
     assert ".include ../cells/sram32x8.ic" not in deck
 
 
@@ -60,7 +60,7 @@ def test_access_reads_change_row_and_block():
     # word 31 after word 0 and word 0 after word 31: A0 to A4 all change on both measured reads
     assert "t_rise_b7" in deck and "t_fall_b7" in deck
     assert "lwl_r15" in deck and "lwl_l0" in deck
-    assert "v(xdut.xarray.xc_R15_7.q)={vdd}" in deck and "v(xdut.xarray.xc_L0_7.q)=0" in deck
+    assert "v(xdut.xarray.xc_R15_7_q)={vdd}" in deck and "v(xdut.xarray.xc_L0_7_q)=0" in deck
     # every figure is void unless both words read back as preset
     assert "t_access_ns param='max(t_rise, t_fall)*1e9 / (read_ok > 15.5)'" in deck
 
@@ -69,3 +69,10 @@ def test_energy_checks_idle_current_and_the_read_data():
     deck = gen_benches.energy()
     assert "/ (i_idle_ua < 10) / (read_ok > 15.5)" in deck
     assert deck.count(".meas tran v_c") == 16
+
+
+def test_start_up_state_names_cells_in_either_form():
+    sys.path.insert(0, str(ROOT / "cells"))
+    import gen_array
+    assert gen_array.cell_node("xdut", "L", 3, 5, extracted=True) == "xdut.xarray.xc_L3_5_q"
+    assert gen_array.cell_node("xdut", "R", 0, 7, extracted=False) == "xdut.xarray.xc_R0_7.q"
