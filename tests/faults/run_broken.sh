@@ -9,4 +9,5 @@ trap 'rm -rf "$copy"' EXIT
 git -C "$root" archive HEAD | tar -x -C "$copy"
 cd "$copy"
 patch -p1 --quiet < "$patch_file"
+make -s layout >/dev/null
 signoff sim signoff/sram.toml "$bench" --corner tt "$@"
