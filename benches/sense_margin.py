@@ -95,6 +95,35 @@ def transistors(cells, cell, nets=None, path=""):
             yield from transistors(cells, name, dict(zip(cells[name][0], where)), f"{path}{instance}.")
 
 
+# Nets of the drawn array that the slice holds, as (slice parameter, array net). Their wire
+# loads come from the extracted array, so the slice's split follows the layout.
+ARRAY_NETS = [("c_bl", "bl_l0"), ("c_blb", "blb_l0"), ("c_lwl_l15", "lwl_l15"), ("c_lwl_r15", "lwl_r15"),
+              ("c_lwl_l0", "lwl_l0"), ("c_lwl_r0", "lwl_r0"), ("c_gwl0", "gwl0"), ("c_gwl15", "gwl15"),
+              ("c_bsel_l", "bsel_l"), ("c_bsel_r", "bsel_r")]
+
+
+def net_capacitance(cells, cell, net):
+    """Sum of the capacitors of cell that touch net, to the supplies and to other nets."""
+    ports, lines = cells[cell]
+    total = 0.0
+    for line in lines:
+        words = line.split()
+        if words[0][0] == "c" and net in words[1:3]:
+            total += number(words[3])
+    return total
+
+
+def array_loads(cells):
+    """.param line of the slice's array wire loads, from the extracted array in the netlist."""
+    if "array" not in cells:
+        raise KeyError("the netlist holds no array")
+    values = {name: net_capacitance(cells, "array", net) for name, net in ARRAY_NETS}
+    empty = [net for (name, net) in ARRAY_NETS if values[name] <= 0]
+    if empty:
+        raise ValueError(f"the array has no capacitance on {', '.join(empty)}: it is not the extracted one")
+    return ".param " + " ".join(f"{name}={value:.6g}" for name, value in values.items()) + "\n"
+
+
 def gate_load(cells, net, cell, port, copies, tag):
     """Kit devices that put the gates of `copies` instances of cell's port on net. Each gate
     becomes one device of the same length and copies times the width, with drain and source
@@ -278,7 +307,7 @@ def main():
 
     slice_deck = folder / "slice.sp"
     slice_deck.write_text(f"* sense_margin slice\n.include {header}\n{params}\n.include {netlist}\n"
-                          f"{load_block(cells, SLICE_LOADS)}"
+                          f"{array_loads(cells)}{load_block(cells, SLICE_LOADS)}"
                           f".include {HERE / 'sense_margin_slice.sp'}\n.end\n")
     found = measures(run(slice_deck, folder / "slice.log"))
     missing = [name for name in ("split_mv", "dout_v", "sae_rise", "gwl0_v", "a0_q_v") if name not in found]

@@ -72,16 +72,18 @@ cload dout 0 10f
 
 * wire loads of the macro and its array, 0.1 fF/um scaled by the kit's cap corner
 .param cw=0.1e-15
-cbl bl 0 {45*cw*sw_fox_cap}
-cblb blb 0 {45*cw*sw_fox_cap}
-clwl_l15 lwl_l15 0 {45*cw*sw_fox_cap}
-clwl_r15 lwl_r15 0 {45*cw*sw_fox_cap}
-clwl_l0 lwl_l0 0 {45*cw*sw_fox_cap}
-clwl_r0 lwl_r0 0 {45*cw*sw_fox_cap}
-cgwl0 gwl0 0 {100*cw*sw_fox_cap}
-cgwl15 gwl15 0 {100*cw*sw_fox_cap}
-cbsel_l bsel_l 0 {105*cw*sw_fox_cap}
-cbsel_r bsel_r 0 {105*cw*sw_fox_cap}
+* inside the array: the extracted wire capacitance of the same nets, coupling taken to ground
+cbl bl 0 {c_bl}
+cblb blb 0 {c_blb}
+clwl_l15 lwl_l15 0 {c_lwl_l15}
+clwl_r15 lwl_r15 0 {c_lwl_r15}
+clwl_l0 lwl_l0 0 {c_lwl_l0}
+clwl_r0 lwl_r0 0 {c_lwl_r0}
+cgwl0 gwl0 0 {c_gwl0}
+cgwl15 gwl15 0 {c_gwl15}
+* BSEL: the array's share and 60 um of met2 from the control, as in the macro
+cbsel_l bsel_l 0 {c_bsel_l+60*cw*sw_fox_cap}
+cbsel_r bsel_r 0 {c_bsel_r+60*cw*sw_fox_cap}
 cacc acc 0 {60*cw*sw_fox_cap}
 crbl_done rbl_done 0 {30*cw*sw_fox_cap}
 cpre_n_l pre_n_l 0 {50*cw*sw_fox_cap}

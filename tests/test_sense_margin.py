@@ -180,3 +180,21 @@ def test_search_waits_for_an_undecided_comparator(tmp_path):
 def test_search_reports_a_comparator_that_never_decides(tmp_path):
     found, _ = search(tmp_path, 5e-3, hold=1.0)
     assert not all(resolved for _, _, resolved in found)
+
+
+# wire loads from the extracted array
+
+def test_net_capacitance_sums_coupling_and_ground_parts():
+    cells = sense_margin.subcircuits((CASES / "extracted_array_snippet.spice").read_text())
+    assert sense_margin.net_capacitance(cells, "array", "bl_l0") == pytest.approx(2.8e-15)
+    assert sense_margin.net_capacitance(cells, "array", "blb_l0") == pytest.approx(1.3e-15)
+    assert sense_margin.net_capacitance(cells, "array", "gwl0") == pytest.approx(4.5e-15)
+
+
+def test_array_loads_refuse_an_array_without_its_wires(cells):
+    # the schematic array holds no wire capacitors, and the snippet lacks most nets
+    with pytest.raises((KeyError, ValueError)):
+        sense_margin.array_loads(cells)
+    snippet = sense_margin.subcircuits((CASES / "extracted_array_snippet.spice").read_text())
+    with pytest.raises(ValueError):
+        sense_margin.array_loads(snippet)
