@@ -167,6 +167,46 @@ Sense-margin slice over its CPU budget
    the offset moved to its own short deck (see Sense margin below). A sample now costs
    about 5 s of CPU.
 
+Broken copies
+-------------
+
+Each bench that was made cheaper in the second stage was run once on a copy of the project
+with a deliberate test bug, outside CI, to show that it still fails when the circuit or its
+preset is wrong (``tests/faults/run_broken.sh PATCH BENCH``, tt). The patches are in
+tests/faults/ and say in their first lines that they are test bugs.
+
+.. list-table:: Broken copies of the reworked benches
+   :header-rows: 1
+
+   * - Patch
+     - Bench, run
+     - Result
+   * - wrong_preset_access: bit 7 of word 31 preset to 0
+     - access, 1.62 V, -40 C (schematic array) and 1.40 V, -40 C (extracted array)
+     - no figure in either run (the rise of DOUT7 is never found)
+   * - schematic_names_access: presets in the schematic's names
+     - access, 1.40 V, -40 C, extracted array
+     - no figure (ngspice stops on an .ic that names no node)
+   * - wrong_preset_energy: bit 7 of word 31 preset to 0
+     - energy, schematic array and extracted array
+     - no figure (read_ok 15 of 16)
+   * - schematic_names_energy: presets in the schematic's names
+     - energy, extracted array
+     - no figure
+   * - swapped_gwl: the GWL drivers of rows 5 and 6 exchanged
+     - address (schematic array)
+     - address_tt missed, 28 of 32 words
+   * - cell_pullup_size: the cell's pull-up drawn at the pull-down's size
+     - write_margin at fs, 30 samples (the [[fault]] entry of CI)
+     - write_margin missed, 62 mV at mean - 3 sigma (85 C) against 150 mV
+   * - sae_r_wrong_block: the right block's read qualifier on A0_QN
+     - march, function_tt (first cut, CI run of the first stage)
+     - function_tt missed, 64 bits
+
+The sense_margin bench's own tests plant a comparator with a known offset and a swapped
+decision sign (tests/test_sense_margin.py). The march deck changed only by losing its idle
+first cycle, so no new broken copy was made for it.
+
 Cell margins
 ------------
 

@@ -4,7 +4,8 @@ Design review
 The plan of the macro was reviewed before design work by readers who had only the
 requirements and the plan. Each finding below came with a worked failing case. The table
 keeps the case, its severity, the fix taken into the design, the test or run that covers it,
-and what the first transistor cut shows. A second reading of the plan added cases 11 to 13.
+and what the design shows now. Cases 11 to 15 come from the review of the first cut and of
+the second-stage plan; cases 16 to 18 from a second reading of the first plan.
 
 .. list-table::
    :header-rows: 1
@@ -102,31 +103,88 @@ and what the first transistor cut shows. A second reading of the plan added case
      - Offset found in one transient of repeated strobes on a ramp, explicit steps and
        breakpoints, a 20 ns low-voltage clock, CI budget kept per bench.
      - One 1.40 V march at ss and one sense sample timed; a whole CI run timed.
-     - Open. A march takes 15 to 20 CPU minutes, an access run 4 to 10, the 32-word address run 22 to 27 and a sense_margin sample about 1.4; CI needed about 720 CPU minutes and 113 minutes for the spec check on 8 cores (design notes). Listed as ci_budget.
+     - Superseded by case 11: the strobed ramp kept memory of its last decision and is gone,
+       and the step limit that the decks set never took effect (design notes).
    * - 11
+     - CI cost 613 CPU minutes, over 5 hours on a 2-core machine against 120 minutes.
+     - blocker
+     - Words under test preset by .ic where only reads are measured (access, energy,
+       address), one .ic node a latch, the step limit given in .tran, device bypass, KLU for
+       the extracted array, a lean sense_margin slice with the offset found on the
+       amplifier alone, and half the cores for signoff.
+     - Whole .ci/run on a clean clone under ``time``, figure and per-bench table in the
+       design notes.
+     - CI_RUN_STATUS
+   * - 12
+     - On the extracted array the cells' storage nodes are flat nets (xc_L0_0_q), so a preset
+       written with schematic names reaches no node and a bench reads whatever the cells
+       settled to.
+     - major
+     - The start-up file and the bench presets name the cells as in the extracted array
+       (cells/gen_array.py, EXTRACTED). Every bench that relies on a preset reads the preset
+       words back and gives no figure otherwise.
+     - One extracted access run and one energy run with a wrong preset, outside CI.
+     - Met. On the extracted array at tt, access (1.40 V, -40 C) and energy gave no figure
+       both with one preset bit wrong and with every preset in the schematic's names, and
+       the same runs with the right presets read back and gave their figures (design notes,
+       Broken copies).
+   * - 13
+     - The array-alone row cannot use buf_2 drivers on the bitlines, and under a layout fault
+       only labelled nets are reachable, so a bench that presets or probes inner nodes
+       crashes, which is no catch.
+     - major
+     - The array bench drives the bitlines through the project's precharge and write
+       drivers, opens both blocks of a row together, writes every cell before reading, and
+       reads the bitline difference 2 ns after BSEL, through the ports only. The layout fault
+       is aimed at LVS.
+     - checkerboard_array at sf and fs, both temperature ends; the layout fault caught by
+       LVS.
+     - Met: 512 of 512 bits at sf and fs, -40 and 85 C, DRC without errors and an LVS match
+       (``signoff run signoff/array.toml``, SIGNOFF PASS), and the planted layout fault
+       (the word-line strap contact left out) fails LVS.
+   * - 14
+     - The sense_margin slice kept schematic bitlines with estimated wire loads after the
+       array was drawn, so its split could stay above the extracted macro's.
+     - major
+     - The slice takes the wire capacitance of its array nets (bitlines, LWLs, GWLs, BSEL)
+       from the extracted array that signoff supplies, and refuses an array without them.
+     - With mismatch off, the slice's split against the extracted macro's split_mv at tt.
+     - SLICE_STATUS
+   * - 15
+     - The read bitline swings fully, the amplifier and its SAE load take 1.5 of the 5.0 pJ
+       of a read, and LVMODE only adds delay.
+     - major
+     - Read energy attempts start from the amplifier, SAE load and replica timing. The fast
+       mode is run at 1.40 V to show what LVMODE buys.
+     - read_energy row; a fast-mode march and access at 1.40 V at ss and sf, outside CI.
+     - ENERGY_STATUS
+   * - 16
      - The march uses rows 0, 1, 14 and 15 only, and aliased words hold equal data, so a
        decoder that ignores A[4:2], or two swapped GWL drivers, still scores 128 bits.
      - major
-     - A second macro bench writes distinct data, (word x 0x9D) xor 0x5A, to all 32 words
-       and reads them all back.
-     - address bench, own row address_tt (32 words) at tt.
-     - Met: address_tt reads 32 of 32 words at tt (schematic).
-   * - 12
+     - A second macro bench reads back distinct data, (word x 0x9D) xor 0x5A, from all 32
+       words. The data is preset in the cells: the decoder is shared by reads and writes, so
+       aliased rows return another word's byte, and the march covers the write path.
+     - address bench, own row address_tt (32 words) at tt; a copy with the GWL drivers of
+       rows 5 and 6 swapped, outside CI.
+     - Met: address_tt reads 32 of 32 words at tt (schematic array). The copy with the GWL
+       drivers of rows 5 and 6 swapped read 28 (design notes, Broken copies).
+   * - 17
      - The access bench read word 31 after word 30, both in row 15, so GWL never moved in a
        measured read and a late GWL after a row change went unseen.
      - major
-     - The measured reads are word 31 after word 0 and word 30 after word 1, with
+     - The measured reads are word 31 after word 0 and word 0 after word 31, with
        complementary data, so every row bit and the block change. The sense_margin slice
-       reads row 0 of the other block before its measured read of row 15.
+       reads word 30 after word 1.
      - access bench and sense_margin slice.
-     - Built. The access figures above come from reads that change every row bit and the block.
-   * - 13
-     - The extracted-array requirements (checkerboard and both access times) are judged only
-       in a configuration of kind models, and the array schematic loses its wire loads once
-       drawn, so access and energy would improve on paper.
+     - Built. The access figures come from reads that change every row bit and the block.
+   * - 18
+     - The extracted-array requirements were judged only in a configuration of kind models,
+       and the array schematic loses its wire loads once drawn, so access and energy would
+       improve on paper.
      - major
-     - A configuration of kind analog will run march and access on the macro with the
-       extracted array, to the same limits, and schematic runs keep the wire loads in a
-       wrapper.
-     - Not built yet: the array is not drawn. Listed in signoff/pending.
-     - Not built yet (array_layout and extracted_configuration in signoff/pending). The array schematic keeps its wire loads until then.
+     - Every macro bench simulates the extracted array through its layout key in
+       signoff/sram.toml, and the array alone has its own configuration of kind analog.
+     - Every macro row in CI; checkerboard_array.
+     - Built. Every macro figure in CI comes from the macro with the extracted array; a
+       bench run confirmed it by its presets, which only reach the flat cell nets.
