@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := cells/array.spice cells/sram32x8.ic cells/control.spice cells/replica.spice cells/row_decoder.spice \
+GENERATED := cells/array.spice cells/sram32x8.ic cells/row_decoder.spice \
   benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp
 
 .PHONY: all netlists generated test march units energy-split signoff check clean
@@ -11,8 +11,6 @@ all: netlists
 
 netlists:
 	$(PYTHON) cells/gen_array.py
-	$(PYTHON) cells/gen_control.py
-	$(PYTHON) cells/gen_replica.py
 	$(PYTHON) cells/gen_row_decoder.py
 	$(PYTHON) benches/units/gen_decoder_unit.py
 	$(PYTHON) benches/units/gen_dff_unit.py
