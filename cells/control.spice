@@ -126,7 +126,7 @@ xweqin WE_Q_N WE_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * access pulse, PULSE = ACT and (not RBL_DONE or WE_Q)
 * A write holds the pulse for all of ACT.
 * RBL_DONE sits next to the output because it carries the critical edge.
-* The pull-up is 4 um because PULSE drives three 1.5 um nand inputs.
+* The pull-up is 4 um because PULSE drives two 1.5 um nand inputs and the ACC nand.
 xpulsepb PULSE_MIDP ACT_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.6 as=1.16 pd=8.3 ps=8.58
 xpulsepa1 PULSE RBL_DONE PULSE_MIDP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=8.3
 xpulsepa2 PULSE WE_Q_N PULSE_MIDP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=8.3
@@ -149,31 +149,18 @@ xbselrnb BSELR_MID A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as
 xbselrdp BSEL_R BSEL_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbselrdn BSEL_R BSEL_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ACC, a copy of a block select with its load, so RWL rises with the LWL
-xaccdpa ACC_N PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xaccdpb ACC_N VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xaccdna ACC_N PULSE ACCD_MID VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3
-xaccdnb ACCD_MID VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3 ps=3.58
-xaccdip ACC ACC_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xaccdin ACC ACC_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 15 lwl_driver inputs, the replica's RWL driver is the sixteenth
+* ACC, a quarter-scale copy of a block select, so that RWL rises with the LWL
+* The load is the replica's RWL driver, two inputs here and 60 um of met2 to the
+* replica, about a quarter of a BSEL load once the wire is counted in driver
+* inputs. The nand sits at its 0.42 floor.
+xaccdpa ACC_N PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xaccdpb ACC_N VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xaccdna ACC_N PULSE ACCD_MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+xaccdnb ACCD_MID VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+xaccdip ACC ACC_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xaccdin ACC ACC_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xaccload1 VSS ACC VSS VDD VSS lwl_driver
 xaccload2 VSS ACC VSS VDD VSS lwl_driver
-xaccload3 VSS ACC VSS VDD VSS lwl_driver
-xaccload4 VSS ACC VSS VDD VSS lwl_driver
-xaccload5 VSS ACC VSS VDD VSS lwl_driver
-xaccload6 VSS ACC VSS VDD VSS lwl_driver
-xaccload7 VSS ACC VSS VDD VSS lwl_driver
-xaccload8 VSS ACC VSS VDD VSS lwl_driver
-xaccload9 VSS ACC VSS VDD VSS lwl_driver
-xaccload10 VSS ACC VSS VDD VSS lwl_driver
-xaccload11 VSS ACC VSS VDD VSS lwl_driver
-xaccload12 VSS ACC VSS VDD VSS lwl_driver
-xaccload13 VSS ACC VSS VDD VSS lwl_driver
-xaccload14 VSS ACC VSS VDD VSS lwl_driver
-xaccload15 VSS ACC VSS VDD VSS lwl_driver
-* 100 um of met2
-cacc ACC VSS {100*0.1e-15*sw_fox_cap}
 
 * precharge releases
 * Precharge is on while PRE_N is low, so PRE_N_L and PRE_N_R are ACT and the
@@ -217,8 +204,8 @@ xwenrdp WEN_R WEN_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87
 xwenrdn WEN_R WEN_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * sense enables
-* 3/8 drivers into 8 sense amplifiers and 50 um of met2. The rising edge is
-* the critical one, so the pull-up is wide.
+* 1/2.7 drivers into 8 sense amplifiers (2.8 um of gate each) and 50 um of
+* met2. The rising edge is the critical one, so the pull-up is wide.
 * The read qualifier settles with ACT, so RBL_DONE passes two gates only.
 xrdlpa READ_L_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdlpb READ_L_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -228,12 +215,12 @@ xrdlnb RDL_MID1 WE_Q_N RDL_MID2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1
 xrdlnc RDL_MID2 A0_QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xrdlip READ_L READ_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xrdlin READ_L READ_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsaelpa SAE_L_N RBL_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsaelpb SAE_L_N READ_L VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsaelna SAE_L_N RBL_DONE SAEL_MID VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3
-xsaelnb SAEL_MID READ_L VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=6.3 ps=6.58
-xsaeldp SAE_L SAE_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsaeldn SAE_L SAE_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsaelpa SAE_L_N RBL_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xsaelpb SAE_L_N READ_L VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xsaelna SAE_L_N RBL_DONE SAEL_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
+xsaelnb SAEL_MID READ_L VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xsaeldp SAE_L SAE_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xsaeldn SAE_L SAE_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrdrpa READ_R_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdrpb READ_R_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdrpc READ_R_N A0_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -242,10 +229,10 @@ xrdrnb RDR_MID1 WE_Q_N RDR_MID2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1
 xrdrnc RDR_MID2 A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xrdrip READ_R READ_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xrdrin READ_R READ_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsaerpa SAE_R_N RBL_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsaerpb SAE_R_N READ_R VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsaerna SAE_R_N RBL_DONE SAER_MID VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3
-xsaernb SAER_MID READ_R VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=6.3 ps=6.58
-xsaerdp SAE_R SAE_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsaerdn SAE_R SAE_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsaerpa SAE_R_N RBL_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xsaerpb SAE_R_N READ_R VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xsaerna SAE_R_N RBL_DONE SAER_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
+xsaernb SAER_MID READ_R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xsaerdp SAE_R SAE_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xsaerdn SAE_R SAE_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends control
