@@ -57,8 +57,9 @@ xgckdp GCLK_D GCLK_D_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 a
 xgckdn GCLK_D GCLK_D_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * dummy decoder
-* Every stage copies the sizes of the dff, predecoder and GWL driver it
-* stands for, so DEC_DONE tracks the real GWL across corners.
+* From the dff output on, this is a half-scale copy of the path to a GWL with
+* half of each load, so DEC_DONE tracks the real GWL across corners at half
+* the energy. The dff clock stages are full size.
 * dff clock to Q
 xdffc1p DUMMY_CLK_N GCLK_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdffc1n DUMMY_CLK_N GCLK_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -67,42 +68,41 @@ xdffc2n DUMMY_CLK DUMMY_CLK_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 * slave transmission gate, held on
 xdfftn DUMMY_CLK VDD DUMMY_SLAVE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdfftp DUMMY_CLK VSS DUMMY_SLAVE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdffqp DUMMY_Q DUMMY_SLAVE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xdffqn DUMMY_Q DUMMY_SLAVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* two predecoder nand inputs
-xqloadp VDD DUMMY_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqloadn VSS DUMMY_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 30 um of met1
-cq DUMMY_Q VSS {30*0.1e-15*sw_fox_cap}
+xdffqp DUMMY_Q DUMMY_SLAVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdffqn DUMMY_Q DUMMY_SLAVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* with the dummy predecoder, half of two predecoder inputs
+xqloadp VDD DUMMY_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqloadn VSS DUMMY_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 15 um of met1
+cq DUMMY_Q VSS {15*0.1e-15*sw_fox_cap}
 
 * predecoder
-xpdecpa DUMMY_PREDEC_N DUMMY_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpdecpb DUMMY_PREDEC_N VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpdecna DUMMY_PREDEC_N DUMMY_Q PDEC_MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
-xpdecnb PDEC_MID VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xpdecip DUMMY_PREDEC DUMMY_PREDEC_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpdecin DUMMY_PREDEC DUMMY_PREDEC_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* the other three GWL nand inputs
-xpdload1p VDD DUMMY_PREDEC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdload1n VSS DUMMY_PREDEC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdload2p VDD DUMMY_PREDEC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdload2n VSS DUMMY_PREDEC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdload3p VDD DUMMY_PREDEC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdload3n VSS DUMMY_PREDEC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 60 um of met1
-cpdec DUMMY_PREDEC VSS {60*0.1e-15*sw_fox_cap}
+xpdecpa DUMMY_PREDEC_N DUMMY_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdecpb DUMMY_PREDEC_N VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdecna DUMMY_PREDEC_N DUMMY_Q PDEC_MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+xpdecnb PDEC_MID VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+xpdecip DUMMY_PREDEC DUMMY_PREDEC_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpdecin DUMMY_PREDEC DUMMY_PREDEC_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* with the dummy GWL nand, half of four GWL nand inputs
+xpdload1p VDD DUMMY_PREDEC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpdload1n VSS DUMMY_PREDEC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpdload2p VDD DUMMY_PREDEC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpdload2n VSS DUMMY_PREDEC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpdload3p VDD DUMMY_PREDEC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpdload3n VSS DUMMY_PREDEC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 30 um of met1
+cpdec DUMMY_PREDEC VSS {30*0.1e-15*sw_fox_cap}
 
-* GWL driver into an LWL driver of each block
-xgwlpa DUMMY_GWL_N DUMMY_PREDEC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgwlpb DUMMY_GWL_N VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgwlna DUMMY_GWL_N DUMMY_PREDEC GWL_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
-xgwlnb GWL_MID VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
-xgwlip DUMMY_GWL DUMMY_GWL_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgwlin DUMMY_GWL DUMMY_GWL_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* GWL driver into one LWL driver
+xgwlpa DUMMY_GWL_N DUMMY_PREDEC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgwlpb DUMMY_GWL_N VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgwlna DUMMY_GWL_N DUMMY_PREDEC GWL_MID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.075 pd=1.58 ps=1.3
+xgwlnb GWL_MID VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.075 as=0.145 pd=1.3 ps=1.58
+xgwlip DUMMY_GWL DUMMY_GWL_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgwlin DUMMY_GWL DUMMY_GWL_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgwlload1 DUMMY_GWL VSS VSS VDD VSS lwl_driver
-xgwlload2 DUMMY_GWL VSS VSS VDD VSS lwl_driver
-* 100 um of met2
-cgwl DUMMY_GWL VSS {100*0.1e-15*sw_fox_cap}
+* 50 um of met2
+cgwl DUMMY_GWL VSS {50*0.1e-15*sw_fox_cap}
 
 * margin over the real GWL, about 0.1 ns
 * Minimum and unloaded, so the delay comes from the stage count.
@@ -126,10 +126,10 @@ xweqin WE_Q_N WE_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * access pulse, PULSE = ACT and (not RBL_DONE or WE_Q)
 * A write holds the pulse for all of ACT.
 * RBL_DONE sits next to the output because it carries the critical edge.
-* The pull-up is 4 um because PULSE drives two 1.5 um nand inputs and the ACC nand.
-xpulsepb PULSE_MIDP ACT_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.6 as=1.16 pd=8.3 ps=8.58
-xpulsepa1 PULSE RBL_DONE PULSE_MIDP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=8.3
-xpulsepa2 PULSE WE_Q_N PULSE_MIDP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=8.3
+* The pull-up is 3 um because PULSE drives two 1.5 um nand inputs and the ACC nand.
+xpulsepb PULSE_MIDP ACT_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=6.3 ps=6.58
+xpulsepa1 PULSE RBL_DONE PULSE_MIDP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3
+xpulsepa2 PULSE WE_Q_N PULSE_MIDP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3
 xpulsena1 PULSE RBL_DONE PULSE_MIDN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3
 xpulsena2 PULSE_MIDN WE_Q_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
 xpulsenb PULSE ACT_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -149,36 +149,38 @@ xbselrnb BSELR_MID A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as
 xbselrdp BSEL_R BSEL_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbselrdn BSEL_R BSEL_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ACC, a quarter-scale copy of a block select, so that RWL rises with the LWL
-* The load is the replica's RWL driver, two inputs here and 60 um of met2 to the
-* replica, about a quarter of a BSEL load once the wire is counted in driver
-* inputs. The nand sits at its 0.42 floor.
-xaccdpa ACC_N PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xaccdpb ACC_N VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xaccdna ACC_N PULSE ACCD_MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
-xaccdnb ACCD_MID VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
-xaccdip ACC ACC_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccdin ACC ACC_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ACC, a scaled copy of a block select, so that RWL rises with the LWL
+* The load is the replica's RWL driver, three inputs here and 60 um of met2 to
+* the replica, about 0.3 of a BSEL load. The nand and inverter are wider than
+* 0.3 of their BSEL twins because narrow devices lose more than their width at
+* ss, -40 C.
+xaccdpa ACC_N PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xaccdpb ACC_N VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xaccdna ACC_N PULSE ACCD_MID VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.09 pd=1.78 ps=1.5
+xaccdnb ACCD_MID VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.09 as=0.174 pd=1.5 ps=1.78
+xaccdip ACC ACC_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xaccdin ACC ACC_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xaccload1 VSS ACC VSS VDD VSS lwl_driver
 xaccload2 VSS ACC VSS VDD VSS lwl_driver
+xaccload3 VSS ACC VSS VDD VSS lwl_driver
 
 * precharge releases
 * Precharge is on while PRE_N is low, so PRE_N_L and PRE_N_R are ACT and the
 * block bit.
-* 1/2 drivers into 8 precharge cells and 50 um of met2, two stages ahead
-* of the LWL
-xprelpa PRE_L_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprelpb PRE_L_N A0_QN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprelna PRE_L_N ACT PREL_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
-xprelnb PREL_MID A0_QN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
-xpreldp PRE_N_L PRE_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpreldn PRE_N_L PRE_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprerpa PRE_R_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprerpb PRE_R_N A0_Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprerna PRE_R_N ACT PRER_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
-xprernb PRER_MID A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
-xprerdp PRE_N_R PRE_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xprerdn PRE_N_R PRE_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.5/1 drivers into 16 precharge gates of 0.42 um and 50 um of met2, two
+* stages ahead of the LWL
+xprelpa PRE_L_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xprelpb PRE_L_N A0_QN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xprelna PRE_L_N ACT PREL_MID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.075 pd=1.58 ps=1.3
+xprelnb PREL_MID A0_QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.075 as=0.145 pd=1.3 ps=1.58
+xpreldp PRE_N_L PRE_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpreldn PRE_N_L PRE_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xprerpa PRE_R_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xprerpb PRE_R_N A0_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xprerna PRE_R_N ACT PRER_MID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.075 pd=1.58 ps=1.3
+xprernb PRER_MID A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.075 as=0.145 pd=1.3 ps=1.58
+xprerdp PRE_N_R PRE_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprerdn PRE_N_R PRE_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * replica precharge, released on every access, one pair of 0.84 gates
 xprerepp PRE_N_REP ACT_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xprerepn PRE_N_REP ACT_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -207,14 +209,15 @@ xwenrdn WEN_R WEN_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0
 * 1/2.7 drivers into 8 sense amplifiers (2.8 um of gate each) and 50 um of
 * met2. The rising edge is the critical one, so the pull-up is wide.
 * The read qualifier settles with ACT, so RBL_DONE passes two gates only.
+* READ_L and READ_R each drive one 1 um nand input.
 xrdlpa READ_L_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdlpb READ_L_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdlpc READ_L_N A0_QN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdlna READ_L_N ACT RDL_MID1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
 xrdlnb RDL_MID1 WE_Q_N RDL_MID2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=1.98 ps=1.98
 xrdlnc RDL_MID2 A0_QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xrdlip READ_L READ_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xrdlin READ_L READ_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdlip READ_L READ_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdlin READ_L READ_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsaelpa SAE_L_N RBL_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xsaelpb SAE_L_N READ_L VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xsaelna SAE_L_N RBL_DONE SAEL_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
@@ -227,8 +230,8 @@ xrdrpc READ_R_N A0_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xrdrna READ_R_N ACT RDR_MID1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
 xrdrnb RDR_MID1 WE_Q_N RDR_MID2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=1.98 ps=1.98
 xrdrnc RDR_MID2 A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xrdrip READ_R READ_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xrdrin READ_R READ_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrip READ_R READ_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrin READ_R READ_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsaerpa SAE_R_N RBL_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xsaerpb SAE_R_N READ_R VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xsaerna SAE_R_N RBL_DONE SAER_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
