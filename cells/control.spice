@@ -58,8 +58,8 @@ xgckdn GCLK_D GCLK_D_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 a
 
 * dummy decoder
 * From the dff output on, this is a half-scale copy of the path to a GWL with
-* half of each load, so DEC_DONE tracks the real GWL across corners at half
-* the energy. The dff clock stages are full size.
+* half of each load, so DEC_DONE tracks the real GWL across corners. The dff
+* clock stages are full size.
 * dff clock to Q
 xdffc1p DUMMY_CLK_N GCLK_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdffc1n DUMMY_CLK_N GCLK_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -135,7 +135,7 @@ xpulsena2 PULSE_MIDN WE_Q_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as
 xpulsenb PULSE ACT_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * block selects
-* 100 to 150 ps edges into 16 lwl_driver inputs and 100 um of met2
+* 100 to 150 ps edges into 16 lwl_driver inputs and 60 um of met2
 xbsellpa BSEL_L_N PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xbsellpb BSEL_L_N A0_QN VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xbsellna BSEL_L_N PULSE BSELL_MID VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3

@@ -10,38 +10,46 @@ crwl RWL VSS {45*0.1e-15*sw_fox_cap}
 xlvmp LVMODE_N LVMODE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlvmn LVMODE_N LVMODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* taps in both modes
-* Two taps set the low-voltage delay, about 1.5 times the fast one at the
+* tap in both modes
+* One tap sets the low-voltage delay, at least 1.5 times the fast one at the
 * same supply.
 xtap0 VDD TAP0 RBL RWL VDD VSS bitcell_half
-xtap1 VDD TAP1 RBL RWL VDD VSS bitcell_half
 * fast-mode taps
 * With LVMODE = 1 their storage side sits high and they do not pull.
+xtap1 LVMODE_N TAP1 RBL RWL VDD VSS bitcell_half
 xtap2 LVMODE_N TAP2 RBL RWL VDD VSS bitcell_half
 xtap3 LVMODE_N TAP3 RBL RWL VDD VSS bitcell_half
 xtap4 LVMODE_N TAP4 RBL RWL VDD VSS bitcell_half
 xtap5 LVMODE_N TAP5 RBL RWL VDD VSS bitcell_half
 xtap6 LVMODE_N TAP6 RBL RWL VDD VSS bitcell_half
 xtap7 LVMODE_N TAP7 RBL RWL VDD VSS bitcell_half
-xtap8 LVMODE_N TAP8 RBL RWL VDD VSS bitcell_half
-xtap9 LVMODE_N TAP9 RBL RWL VDD VSS bitcell_half
-xtap10 LVMODE_N TAP10 RBL RWL VDD VSS bitcell_half
-xtap11 LVMODE_N TAP11 RBL RWL VDD VSS bitcell_half
-xtap12 LVMODE_N TAP12 RBL RWL VDD VSS bitcell_half
-xtap13 LVMODE_N TAP13 RBL RWL VDD VSS bitcell_half
 * rest of the row, RWL load only
 * Their bit side is tied to VDD and their storage side held high, so they
 * draw no current.
 xgate0 VSS GATE0 VDD RWL VDD VSS bitcell_half
 xgate1 VSS GATE1 VDD RWL VDD VSS bitcell_half
+xgate2 VSS GATE2 VDD RWL VDD VSS bitcell_half
+xgate3 VSS GATE3 VDD RWL VDD VSS bitcell_half
+xgate4 VSS GATE4 VDD RWL VDD VSS bitcell_half
+xgate5 VSS GATE5 VDD RWL VDD VSS bitcell_half
+xgate6 VSS GATE6 VDD RWL VDD VSS bitcell_half
+xgate7 VSS GATE7 VDD RWL VDD VSS bitcell_half
 
 * unselected cells completing the column
 xpos0 VSS POS0 RBL VSS VDD VSS bitcell_half
 xpos1 VSS POS1 RBL VSS VDD VSS bitcell_half
-* RBL wire, 300 um of met1
-* RBL is loaded far beyond a real bitline so that the replica's own delay
-* is comparable to the detector and SAE chain and the tap count has authority.
-crbl RBL VSS {300*0.1e-15*sw_fox_cap}
+xpos2 VSS POS2 RBL VSS VDD VSS bitcell_half
+xpos3 VSS POS3 RBL VSS VDD VSS bitcell_half
+xpos4 VSS POS4 RBL VSS VDD VSS bitcell_half
+xpos5 VSS POS5 RBL VSS VDD VSS bitcell_half
+xpos6 VSS POS6 RBL VSS VDD VSS bitcell_half
+xpos7 VSS POS7 RBL VSS VDD VSS bitcell_half
+* RBL wire, 120 um of met1
+* RBL is loaded beyond a real bitline so that the replica's own delay is
+* comparable to the detector and SAE chain and the tap count has authority.
+* RBL swings fully on every read, so its load is kept small and the tap count
+* is scaled with it to hold the delay.
+crbl RBL VSS {120*0.1e-15*sw_fox_cap}
 
 * precharge, the two pull-ups of a real column
 xprea RBL PRE_N_REP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

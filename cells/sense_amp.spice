@@ -11,14 +11,14 @@ xtail TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2
 * latch nfets
 * With the bitlines near VDD the input pair is in triode while the latch
 * regenerates, so the mismatch of these devices reaches the input almost one
-* to one. At 3/0.5 the offset sigma is near 11 mV in the amplifier bench,
-* while the split at SAE is above 1 V.
+* to one. At 3/0.5 the offset sigma is about 10 mV in the amplifier bench,
+* while the split at SAE is above 1.3 V.
 xlatch_n LATCH LATCHB FOOT VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlatch_nb LATCHB LATCH FOOTB VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * latch pfets, minimum length so the latch still regenerates at 1.40 V
-xlatch_p LATCH LATCHB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatch_pb LATCHB LATCH VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatch_p LATCH LATCHB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_pb LATCHB LATCH VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset, feet included
 * A latch node left short of VDD keeps part of the last decision and shows up
