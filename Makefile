@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 # are cores, and two on a two-core machine.
 JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2)); else echo $$n; fi)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := cells/array.spice cells/sram32x8.ic cells/control.spice cells/replica.spice cells/row_decoder.spice \
+GENERATED := cells/array.spice cells/sram32x8.ic cells/row_decoder.spice \
   benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp \
   benches/array_march.sp
 
@@ -17,8 +17,6 @@ all: netlists
 
 netlists:
 	$(PYTHON) cells/gen_array.py
-	$(PYTHON) cells/gen_control.py
-	$(PYTHON) cells/gen_replica.py
 	$(PYTHON) cells/gen_row_decoder.py
 	$(PYTHON) benches/units/gen_decoder_unit.py
 	$(PYTHON) benches/units/gen_dff_unit.py
