@@ -25,7 +25,8 @@ Bitline split far above its budget
    sense_margin slice), because no gate path closes the LWL within the 20 to 40 ps that a
    300 mV split of a 16-cell bitline would need. The sense margin gains from this; read
    energy pays for it and is held by the read_energy row. Bringing the split down needs a
-   longer bitline or a swing limiter, and stays open for the second stage.
+   longer bitline or a swing limiter. In the second stage the split was accepted, and the
+   sense amplifier and its SAE load were sized for it (see Read energy attempts).
 
 Precharge polarity in the control equations
    *Symptom.* The equations first given for the control, PRE_N_L = NOT(ACT AND A0_QN) and
@@ -98,6 +99,55 @@ Offset amplifier stuck at 0 at ss, -40 C, 1.40 V
    6.2 and 12.8 mV, so a 1.3 ns reset still leaves 3 to 4 mV of memory at ss, 1.40 V. The
    row judges the sigma over samples, which this shifts little, but the mean offset reads high
    there.
+
+Sense amplifier offset after a sixfold cut of its latch
+   *Symptom.* With every latch device cut to 1 um (nfets 1/0.3, pfets 1/0.15), the amplifier
+   bench read an offset sigma of 17.9 mV (tt, 30 samples), against 8.3 mV for the first
+   cut's amplifier. Its energy per strobe fell from 227 to 109 fJ in a scratch bench of one
+   amplifier.
+
+   *Cause.* With the bitlines near VDD the input pair is in triode while the latch
+   regenerates, so the mismatch of the latch nfets reaches the input almost one to one, and
+   a sixth of the gate area gives about 2.4 times their share of the sigma. The split at
+   SAE (above 1.3 V) would take it, but the offset search of the sense_margin slice spans
+   only plus and minus 40 mV, about 2.2 sigmas at 17.9 mV, so many samples would find no
+   flip and void the row.
+
+   *Fix.* The latch nfets went to 3/0.5 and the pfets to 2/0.15, which gave 10.2 mV over 30
+   samples at 154 fJ a strobe (the 40 mV search is then about 4 sigmas). The third energy
+   attempt took the pfets to 1/0.15 at 10.4 mV, and 9.9 mV once the resets were widened
+   (see below). Smaller latch nfets need a wider search in the slice first.
+
+Replica word line late behind a scaled ACC copy
+   *Symptom.* After the first energy attempt, lwl_skew_ps at ss came to -59 to -96 ps (the
+   LWL leading RWL), against -18 to -29 ps in the first cut, and access grew by about 0.2 ns.
+
+   *Cause.* ACC had become a quarter-scale copy of a block select: a 0.42 nand and a 0.5/1.0
+   inverter into two lwl_driver inputs, the replica's RWL driver and 60 um of wire. Devices at
+   the 0.42 um floor lose more than their width at ss, -40 C, so the small copy was slower
+   than the BSEL it stands for.
+
+   *Fix.* The copy is now at 0.3 scale with somewhat wider devices: a 0.6 nand and a 0.7/1.4
+   inverter into three lwl_driver inputs besides the replica. In a timing slice with the
+   macro's wire loads the skew is -37 ps at ss and -9 ps at ff (-42 and -15 ps for the first
+   cut), and the access bench at ss reads -5 to -25 ps after attempts 2 and 3.
+
+Offset search of the slice stuck after the amplifier cut
+   *Symptom.* After the third energy attempt, the sense_margin bench at ss (2 samples in
+   each mode) found no flip of its offset amplifier in three of four samples, so both rows
+   had no figure. The fourth sample read 29 mV.
+
+   *Cause.* The first attempt cut the latch resets from 2 to 0.5 um, while the latch nodes
+   kept about half of their capacitance because the 3/0.5 latch nfets stayed for offset.
+   The slice strobes its offset amplifier with 0.8 ns of reset in fast mode and 1.3 ns in
+   low-voltage mode, and at ss, -40 C that no longer restored the latch, so the amplifier
+   kept its first decision (as in Offset amplifier stuck at 0 at ss, -40 C, 1.40 V). The
+   amplifier bench resets for 1 ns at tt and did not show it.
+
+   *Fix.* Latch resets 1 um and foot resets 0.5 um, about the first cut's reset per fF of
+   latch node. The same four samples then gave 12.6 and -0.7 mV in fast mode and 22.9 and
+   9.6 mV in low-voltage mode (offset over split 0.0059 and 0.0067 over 2 samples). The
+   larger gate load on SAE costs 0.04 pJ a read.
 
 Cell margins
 ------------
@@ -269,6 +319,285 @@ such amplifiers through an 8 um driver. In the control, ACC drives a full copy o
 (15 LWL driver inputs and 100 um of wire), so the block-select energy is paid twice. The
 bitline share is above its budget because the split is near full swing (see above). These
 are the first items for the energy attempts of the second stage.
+
+Read energy attempts
+--------------------
+
+Three attempts were made in the second stage, each on top of the one before, and all three
+were kept. The frozen cells (bitcell, bitcell_half, lwl_driver and array) were not changed.
+Each attempt was judged by the energy bench (``signoff sim signoff/sram.toml energy --corner
+tt``) and by the block-group run (``make energy-split``), both at tt, 1.8 V, 27 C, fast mode
+and schematic. After each one the access bench ran at ss in both modes (``signoff sim
+signoff/sram.toml access --corner ss``, four macro runs), and the amplifier bench gave the
+offset sigma (``signoff sim benches/units/units.toml sa_offset --corner tt --samples 30``).
+Widths are in um. A single device is given as W/L, and a gate as nfet/pfet widths.
+
+Attempt 1 sized the sense amplifier for the split the design has, and the loads that
+follow it:
+
+* sense_amp: latch nfets 6/0.3 to 3/0.5, latch pfets 6/0.15 to 2/0.15, input pair 2.4/0.5
+  to 2/0.5, tail 2.5 to 1 um, latch resets 2 to 0.5 um, foot resets 1 to 0.42 um, output
+  drivers 1.26/1.68 to 0.84/0.84. The gate load on SAE falls from 8.5 to 2.8 um an
+  amplifier.
+* control: SAE nand 3/2 to 1/0.7 and SAE driver 3/8 to 1/2.7. ACC loses 13 of its 15
+  lwl_driver loads and its 100 um of wire, with the nand and driver cut to a quarter.
+* dout_latch: nand3 pull-ups 0.84 to 0.42 um and stacks 1.26 to 0.84 um, DRIVE 0.42/0.84 to
+  0.42/0.42, DOUT driver 1.26/3 to 0.64/1.5 (read access had about 2 ns of slack at ss).
+* precharge: pull-ups 0.84 to 0.42 um, equaliser removed, since each pull-up takes its
+  bitline to VDD. PRE_N then carries a third of its gate load.
+
+It read 3.82 pJ, but it left RWL late behind the LWL at ss (see Replica word line late
+behind a scaled ACC copy).
+
+Attempt 2 fixed that skew and trimmed the control:
+
+* ACC at 0.3 scale: a 0.6 nand, a 0.7/1.4 driver and three lwl_driver loads.
+* Dummy decoder at half scale from the dff output on (the dff output stage, predecoder,
+  GWL driver, their gate loads and wires), one lwl_driver load in place of two. The dff
+  clock stages and the margin inverters stay as they were.
+* Pulse gate pull-ups 4 to 3 um, PRE_N drivers 1/2 to 0.5/1 with 0.5 um nands, read
+  qualifier inverters 0.84/1.68 to 0.42/0.84, RBL_DONE buffers 1.26/1.26 and 2/4 to
+  0.84/0.84 and 1/2.
+
+It read 3.68 pJ.
+
+Attempt 3 halved the replica column's swinging load. RBL swings fully on every read in
+fast mode, so its charge is set by its capacitance and not by the timing:
+
+* replica: taps 14 to 8 in fast mode and 2 to 1 in low-voltage mode, RBL wire 300 to 120
+  um, so the load and the pull-down both fall to a little over half. The RWL keeps 16
+  access gates and RBL keeps 16 cell positions.
+* sense_amp: latch pfets 2/0.15 to 1/0.15, and latch resets 0.5 to 1 um and foot resets
+  0.42 to 0.5 um once the slice's offset search had failed (see Offset search of the slice
+  stuck after the amplifier cut).
+
+It read 3.58 pJ before the reset change and 3.62 pJ after it. Before the reset change, the
+timing slice (``timing_unit``, tt, 1.8 V) put the SAE delay after RWL at 0.305 ns in fast
+mode and 0.543 ns in low-voltage mode, 1.78 times, against 1.67 times after attempt 2.
+
+.. list-table:: Read energy by block group per attempt (pJ, ``make energy-split``, tt, schematic, attempt 3 after its reset change)
+   :header-rows: 1
+
+   * - Block group
+     - First cut
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - control
+     - 1.54
+     - 1.08
+     - 0.97
+     - 1.01
+   * - sense amplifiers
+     - 1.48
+     - 0.96
+     - 0.95
+     - 0.93
+   * - output latches and DOUT loads
+     - 0.56
+     - 0.43
+     - 0.42
+     - 0.43
+   * - flip-flops
+     - 0.43
+     - 0.43
+     - 0.42
+     - 0.42
+   * - precharge (bitline restore)
+     - 0.36
+     - 0.32
+     - 0.32
+     - 0.32
+   * - replica
+     - 0.34
+     - 0.32
+     - 0.29
+     - 0.22
+   * - decoder
+     - 0.21
+     - 0.21
+     - 0.21
+     - 0.21
+   * - array (LWL drivers and word lines)
+     - 0.09
+     - 0.08
+     - 0.08
+     - 0.08
+   * - total
+     - 5.01
+     - 3.82
+     - 3.68
+     - 3.62
+   * - energy bench, e_read_pj
+     - 5.02
+     - 3.82
+     - 3.68
+     - 3.62
+
+The read_energy row is still missed (3.62 pJ against 2 pJ). No other row was lost where it
+is tightest. The access bench at ss gave the figures below (first cut from the CI run, attempt 3 after
+its reset change).
+The split at SAE never fell below 1.39 V, which is more than 100 offset sigmas, and the
+low bitline still reaches ground on every read (bl_min_v -0.01 to -0.05 V).
+
+.. list-table:: Access bench at ss per attempt (schematic; t_access_ns / t_sae_ns / split_mv / lwl_skew_ps)
+   :header-rows: 1
+
+   * - Mode, supply, temp
+     - First cut
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - fast, 1.62 V, -40 C
+     - 3.08 / 2.26 / 1544 / -29
+     - 3.28 / 2.29 / 1584 / -77
+     - 3.31 / 2.33 / 1566 / -25
+     - 3.33 / 2.34 / 1572 / -15
+   * - fast, 1.62 V, 85 C
+     - 3.03 / 2.20 / 1313 / -23
+     - 3.23 / 2.23 / 1413 / -59
+     - 3.27 / 2.26 / 1397 / -19
+     - 3.29 / 2.27 / 1411 / -14
+   * - low-voltage, 1.40 V, -40 C
+     - 6.00 / 4.70 / 1439 / -18
+     - 6.33 / 4.76 / 1410 / -96
+     - 6.27 / 4.67 / 1405 / -11
+     - 6.46 / 4.87 / 1408 / -5
+   * - low-voltage, 1.40 V, 85 C
+     - 4.76 / 3.59 / 1416 / -23
+     - 5.06 / 3.62 / 1395 / -62
+     - 5.08 / 3.65 / 1390 / -8
+     - 5.14 / 3.72 / 1395 / -7
+
+Access grew by about 0.25 ns in fast mode and 0.4 ns in low-voltage mode, mostly in
+the smaller sense amplifier and DOUT driver, and stays far inside 5 ns and 12 ns. The
+unselected droop stays below 0.3 mV. The offset sigma in the amplifier bench (tt, 1.8 V,
+30 samples) was 10.2 mV after attempts 1 and 2, 10.4 mV after attempt 3 and 9.9 mV after
+its reset change, with every sample between -19.7 and 21.3 mV. At 1.40 V the same bench gave 10.5 mV
+with a mean of 10.2 mV (attempt 3 before the reset change). The sense_margin bench ran at ss
+with 2 samples in each mode after the reset change, not with the rows' full sample count.
+A march at ss, -40 C, 1.40 V in low-voltage mode read 128 of 128 bits after attempt 3,
+before the reset change (14.2 CPU minutes).
+
+Each macro run was timed alone with ``time`` (user CPU): the energy bench 4.7 to 5.0
+minutes, the block-group run 4.9 to 5.3 minutes, and the access bench at ss 17 to 19
+minutes for its four runs. The macro went from 3,146 to 3,070 MOSFETs. ACC keeps 3 of its 15
+lwl_driver loads, the dummy decoder drops one of its two, the precharge cells lose their
+equalisers, and the replica column gains six half cells.
+
+What remains
+~~~~~~~~~~~~
+
+To see where the energy goes inside the groups, a scratch copy of the energy bench fed each
+group of devices inside the cells through its own zero-volt source (tt, schematic, outside
+the project's benches). It was run on the first cut and on attempt 3 before its reset change,
+and its totals agree with the energy bench (5.02 and 3.58 pJ).
+
+.. list-table:: Read energy inside the groups (pJ, scratch bench, tt, schematic)
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - First cut
+     - Attempt 3
+   * - control
+     - clock buffer and clock gates
+     - 0.19
+     - 0.19
+   * -
+     - dummy decoder
+     - 0.24
+     - 0.15
+   * -
+     - ACT and access pulse
+     - 0.16
+     - 0.14
+   * -
+     - BSEL drivers
+     - 0.19
+     - 0.19
+   * -
+     - ACC copy
+     - 0.20
+     - 0.07
+   * -
+     - PRE_N drivers
+     - 0.14
+     - 0.08
+   * -
+     - read qualifiers
+     - 0.05
+     - 0.03
+   * -
+     - SAE drivers
+     - 0.38
+     - 0.14
+   * - replica
+     - RWL driver
+     - 0.09
+     - 0.08
+   * -
+     - RBL precharge
+     - 0.12
+     - 0.07
+   * -
+     - detector and RBL_DONE buffers
+     - 0.13
+     - 0.08
+   * - sense amplifiers
+     - latch, input pair, tail and resets
+     - 1.14
+     - 0.65
+   * -
+     - output stages
+     - 0.35
+     - 0.27
+   * - output latches
+     - set-reset latch
+     - 0.24
+     - 0.15
+   * -
+     - DOUT buffer and driver
+     - 0.34
+     - 0.28
+   * - flip-flops
+     - local clock
+     - 0.14
+     - 0.14
+   * -
+     - latches and outputs
+     - 0.28
+     - 0.28
+   * - decoder, array, precharge
+     -
+     - 0.65
+     - 0.62
+
+Most of what is left is set by parts that no sizing in this organisation can take away.
+
+* Every read in the bench flips all five address bits (word 31, then word 0), so two GWLs,
+  both predecoders, five flip-flop outputs and both blocks' selects switch. The decoder,
+  the BSEL drivers into 16 frozen lwl_driver inputs each, the LWL and RWL, and the
+  flip-flops' data take about 0.85 pJ.
+* The low bitline reaches ground on every read. The LWL closes eight stages after RBL
+  crosses the detector threshold (detector, two buffers, pulse gate, BSEL nand and driver,
+  and the two stages of the LWL driver), and a cell discharges its bitline at about
+  4.6 mV/ps at tt. The replica cannot end the pulse much earlier, because in fast mode its
+  taps discharge RBL many times faster than a cell discharges a bitline, so the delay is in
+  the gates. A smaller swing needs the word line
+  cut off next to the cells, inside the frozen lwl_driver, or a smaller read current from
+  the frozen cell. The bitline restore costs 0.32 pJ.
+* The latch of the sense amplifier is held by its offset (see Sense amplifier offset after
+  a sixfold cut of its latch). Once the slice's offset search is widened, a 1/0.3 latch
+  would save about a quarter of a pJ by the one-amplifier bench (109 against 154 fJ a
+  strobe).
+* Each DOUT drives a buf_2 input and 10 fF, and all eight toggle on every read, which is
+  most of the 0.28 pJ of the DOUT drivers.
+
+By the estimates above, the remaining levers (a wider offset search with a smaller latch, a
+swing limit in the array, fewer clocked nodes in the input flip-flops) come to well under
+1 pJ together, so 2 pJ is out of reach with this organisation and the frozen array. The
+read_energy row stays open at 3.62 pJ.
 
 Timing and CPU time
 -------------------

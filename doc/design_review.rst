@@ -42,7 +42,7 @@ and what the first transistor cut shows. A second reading of the plan added case
      - blocker
      - Clock gates on the address and data flip-flops, static GWL, budget rebuilt per node.
      - read_energy row, and one run outside CI with each block group on its own supply.
-     - Open. read_energy is 5.02 pJ at tt against 2 pJ; the per-group run puts 1.54 pJ in the control and 1.48 pJ in the sense amplifiers (design notes). Listed in signoff/pending.
+     - Open. read_energy came from 5.02 to 3.62 pJ at tt in three attempts, against 2 pJ. The per-group runs and what remains are in the design notes. Listed in signoff/pending.
    * - 4
      - Reading words 2r and 2r+1 back to back, which hold the same byte, let 9 of 16 reads
        pass without working, and a dead right block still scored 128.
@@ -73,7 +73,7 @@ and what the first transistor cut shows. A second reading of the plan added case
      - The offset budget left out the kit's mismatch size factor: a 1 x 0.3 um input pair
        gives about 18 mV of offset sigma with its latch.
      - major
-     - Input pair 2 x 0.5 um and latch nfets of at least 1 x 0.3 um (now 6 x 0.3 um), offset
+     - Input pair 2 x 0.5 um and latch nfets of at least 1 x 0.3 um (now 3 x 0.5 um), offset
        sigma target 9 mV.
      - sense_margin_fast and sense_margin_lv rows.
      - Offset sigma 8.3 mV at tt, 1.8 V and 7.7 mV at tt, 1.40 V over 30 samples (sa_offset block bench) with a 2.4/0.5 input pair and 6/0.3 latch nfets. With the near full-swing split, the sigma of offset over split is 0.005 at every corner in both modes (sense_margin rows, 30 samples, CI run), where the row allows 0.2.
