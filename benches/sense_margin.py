@@ -17,9 +17,9 @@ HERE = Path(__file__).resolve().parent
 
 # Bisection window (V). Its ends are off the grid of 0, so no decision sits exactly on the
 # balance point of a symmetric amplifier.
-SEARCH_LOW = -0.0405
-SEARCH_HIGH = 0.0395
-BISECTIONS = 7
+SEARCH_LOW = -0.0805
+SEARCH_HIGH = 0.0795
+BISECTIONS = 8
 
 # Loads of the blocks that the slice leaves out, as (net, cell, port, copies). Each stands
 # for the gates of that many cells of the macro on the net.

@@ -168,6 +168,18 @@ Sense-margin slice over its CPU budget
    the offset moved to its own short deck (see Sense margin below). A sample now costs
    about 5 s of CPU.
 
+Offset window of four sigmas
+   *Symptom.* After the energy attempts the amplifier's offset sigma was 9.9 mV, with sample
+   means up to 10 mV at 1.40 V, against a bisection window of plus and minus 40 mV.
+
+   *Cause.* A sample whose offset falls outside the window gives no figure, and one such
+   sample in the 300 of CI fails its row. At 3 sigmas from the upper end that is about one
+   chance in three per CI run.
+
+   *Fix.* The window spans -80.5 to +79.5 mV with one more bisection, the same 0.625 mV step.
+   Two samples at ss in each mode then read -9.6 to -2.7 mV (fast) and -7.1 to -3.3 mV
+   (low-voltage).
+
 Broken copies
 -------------
 
@@ -222,7 +234,8 @@ Sense amplifier offset after a sixfold cut of its latch
    flip and void the row.
 
    *Fix.* The latch nfets went to 3/0.5 and the pfets to 2/0.15, which gave 10.2 mV over 30
-   samples at 154 fJ a strobe (the 40 mV search is then about 4 sigmas). The third energy
+   samples at 154 fJ a strobe (the 40 mV search of the time was then about 4 sigmas; the
+   bisection now spans 80 mV each way, 8 sigmas). The third energy
    attempt took the pfets to 1/0.15 at 10.4 mV, and 9.9 mV once the resets were widened
    (see below). Smaller latch nfets need a wider search in the slice first.
 
@@ -999,7 +1012,7 @@ bitline is driven through 3 kOhm onto 25 fF, so it floats under the kickback of 
 pair during a decision, at a common mode 100 mV below VDD. SAE comes from a kit buf_16
 through a series resistor, which the search first sets by secant steps so that SAE rises
 (10 to 90%) in the slice's own time (within 2% in the runs below). The offset is then
-found by bisection between -40.5 and +39.5 mV, a decision at each end and seven
+found by bisection between -80.5 and +79.5 mV, a decision at each end and eight
 bisections, a step of 0.625 mV. The window's ends are off the grid of zero so that no
 decision sits exactly on the balance point of a symmetric amplifier. Each decision is a
 fresh transient from the DC operating point with SAE low, and it counts only when OUT_N and
