@@ -47,14 +47,16 @@ units:
 CROSSINGS := ss_cold_lv ff_hot_lv ss_cold_fast ss_light_wires ff_heavy_wires
 crossings: netlists layout
 	mkdir -p build
-	{ $(SIGNOFF) sim benches/units/crossings.toml dff_unit decoder_unit sa_offset --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) || exit 1; \
+	{ status=0; \
+	  $(SIGNOFF) sim benches/units/crossings.toml dff_unit decoder_unit sa_offset --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) || status=1; \
 	  for corner in ss_cold_lv ff_hot_lv; do \
-	    $(SIGNOFF) sim benches/units/crossings.toml timing_unit access --corner $$corner --at lvmode=1 || exit 1; \
+	    $(SIGNOFF) sim benches/units/crossings.toml timing_unit access sense_margin --corner $$corner --at lvmode=1 || status=1; \
 	  done; \
 	  for corner in ss_cold_fast ss_light_wires ff_heavy_wires; do \
-	    $(SIGNOFF) sim benches/units/crossings.toml timing_unit access --corner $$corner --at lvmode=0 || exit 1; \
+	    $(SIGNOFF) sim benches/units/crossings.toml timing_unit access sense_margin --corner $$corner --at lvmode=0 || status=1; \
 	  done; \
-	  $(SIGNOFF) sim benches/units/crossings.toml snm write_margin --samples 30 || exit 1; \
+	  $(SIGNOFF) sim benches/units/crossings.toml snm write_margin --samples 30 || status=1; \
+	  exit $$status; \
 	} > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # read energy by block group, outside CI

@@ -180,6 +180,47 @@ Offset window of four sigmas
    Two samples at ss in each mode then read -9.6 to -2.7 mV (fast) and -7.1 to -3.3 mV
    (low-voltage).
 
+What LVMODE buys
+----------------
+
+LVMODE only chooses the replica tap: 8 replica cells pull RBL down in fast mode and one in
+low-voltage mode, so sense enable comes later after RWL and the cell has longer to split its
+bitlines. To see what that buys, the fast mode was run at 1.40 V, below its supply range,
+once outside CI on the macro with the extracted array (``signoff sim signoff/sram.toml access
+march --corner ss --at lvmode=0 --at vdd=1.4 --at temp=-40``, and the same at sf, 85 C), on
+the design of the third energy attempt before its latch resets were widened.
+
+.. list-table:: Fast mode at 1.40 V (macro with the extracted array)
+   :header-rows: 1
+
+   * - Corner
+     - March (bits)
+     - t_access_ns
+     - t_sae_ns
+     - split_mv
+     - lwl_skew_ps
+   * - ss, -40 C
+     - 128 of 128
+     - 5.31
+     - 3.75
+     - 1100
+     - 178
+   * - sf, 85 C
+     - 128 of 128
+     - 3.56
+     - 2.40
+     - 904
+     - 136
+
+So the fast mode still writes and reads at 1.40 V at these corners without mismatch, with a
+split of 0.9 to 1.1 V at sense enable, which is more than 90 amplifier offset sigmas. The
+split is near full swing in both modes, so low-voltage mode does not change whether a
+nominal cell reads. What it buys is time: sense enable comes about LV_SAE_DELAY later at
+1.40 V, which covers a cell weakened by mismatch, a slow corner or a heavier bitline. A user
+who runs below 1.62 V must set LVMODE, since only the low-voltage mode is signed off there;
+it costs access time (LV_ACCESS at ss, -40 C, 1.40 V in the CI run, against 5.31 ns in fast
+mode).
+
 Broken copies
 -------------
 

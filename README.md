@@ -26,26 +26,13 @@ sram32x8 is a 32-word by 8-bit SRAM hard macro for the SKY130 process, built as 
 
 ## Results
 
-All figures are from the schematic, since no layout exists yet, simulated in ngspice by `signoff`. The figures below come from the CI run of `signoff run signoff/sram.toml` on a clean clone (schematic, every corner and sample that each row names). Rows not yet met stand, with their best figure, in [signoff/pending](signoff/pending).
+The figures below come from one run of `.ci/run` on a clean clone (`signoff run` on signoff/sram.toml and signoff/array.toml, every corner and sample that each row names). The macro rows simulate the macro with the extracted array (the 16 x 16 cells and their LWL drivers as drawn, capacitance extracted) and every other block as its schematic. The cell margins come from the bitcell's schematic, and the sense margin from a row slice whose array wire loads are taken from the extracted array. The model is not written yet. Rows not met stand, with their best figure, in [signoff/pending](signoff/pending).
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| function_tt: checkerboard and inverse, fast mode | 128 bits | 128 | tt | met |
-| checkerboard_fast | 128 bits | 128 | every corner | met |
-| checkerboard_lv, 1.40 V | 128 bits | 128 | every corner | met |
-| access_fast, 1.62 V | at most 5 ns | 3.08 ns | ss, -40 C | met |
-| access_lv, 1.40 V | at most 12 ns | 6.00 ns | ss, -40 C | met |
-| read_snm, 1.40 V, mean - 3 sigma | at least 50 mV | 240 mV | sf, -40 C | met |
-| write_margin, 1.40 V, mean - 3 sigma | at least 150 mV | 342 mV | fs, 85 C | met |
-| sense_margin_fast, sigma of offset over split | at most 0.2 | 0.0054 | sf | met |
-| sense_margin_lv, sigma of offset over split | at most 0.2 | 0.0050 | ff | met |
-| read_energy, 1.8 V, 27 C | at most 2 pJ | 5.02 pJ | tt | missed, pending |
-| standby_leakage, 1.98 V, 85 C (stretch) | at most 1 uA | 15.6 uA | ff | missed |
-| unselected_droop, 1.40 V (stretch) | under 20 mV | 0.08 mV | ss, -40 C | met |
-| model_agreement | at most 15% | not measured | | the model is not written yet, pending |
-| address_tt (own row): 32 words of distinct data | 32 words | 32 | tt | met |
+RESULTS_TABLE
 
-Every read splits the bitlines nearly fully (1.2 to 1.6 V at sense enable), because a 16-cell bitline falls faster than any gate path can close the word line. The sense margin gains from it, and read energy pays: the control and the sense amplifiers take 3 of the 5 pJ.
+Every read still splits the bitlines nearly fully (0.8 to 1.6 V at sense enable), because a 16-cell bitline falls faster than the gate path can close the word line. The sense margin gains from it, and read energy pays: three recorded attempts took it from 5.02 to 3.58 pJ on the schematic array (3.86 pJ with the extracted array), and the rest is held by the full-swing bitlines, the flip-flops and the control (doc/design_notes.rst, Read energy attempts).
+
+The drawn array is 108.0 x 27.9 um (3,022 um2 with its LWL drivers and tap rows, 7.95 um2 a cell), clean in DRC and matched by LVS (doc/array_layout.rst).
 
 ## Pins
 
@@ -64,7 +51,7 @@ Bit i of word w sits in column i of block w mod 2, row w div 2. Each access must
 
 ## Set-up and use
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of the specification over corners and mismatch; only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss stands on the pending list.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with numpy and pytest, the klayout Python module (`$PYTHON_EXE` has it) for the layout script, GNU make, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of the specification over corners and mismatch; only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss stands on the pending list.
 
 Run the main job, the checkerboard and its inverse at the typical corner:
 
@@ -74,17 +61,17 @@ Pass the tests (the command that CI runs):
 
     make check
 
-`make check` regenerates the typed-out netlists and decks and checks that they equal the committed ones, runs the pytest tests of the measurement scripts, then runs `signoff run` on each configuration in `signoff/` and prints the open items. It takes about 100 minutes on 8 cores (an estimate from the last whole run, see the design notes).
+`make check` regenerates the typed-out netlists and decks and checks that they equal the committed ones, runs the pytest tests of the measurement scripts, draws the array (`make layout`), then runs `signoff run` on each configuration in `signoff/` on half the cores and prints the open items. CI_TIME_SENTENCE
 
-Two more targets run outside CI: `make units` runs the block benches (sense amplifier offset, flip-flop, decoder, timing slice) at tt, and `make energy-split` puts each block group of the macro on its own supply and reports the read energy of each.
+Three more targets run outside CI: `make units` runs the block benches (sense amplifier offset, flip-flop, decoder, timing slice) at tt, `make crossings` runs each block's shortest bench where the specification's ranges cross (benches/units/crossings.toml), and `make energy-split` puts each block group of the macro on its own supply and reports the read energy of each. `tests/faults/run_broken.sh PATCH BENCH` runs one bench on a copy of the project with a deliberate test bug.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| cells/ | One block a file, hand-written SPICE; `array.spice` and `sram32x8.ic` are typed out by `gen_array.py` |
+| cells/ | One block a file, hand-written SPICE; `array.spice` and `sram32x8.ic` are typed out by `gen_array.py`, `row_decoder.spice` by `gen_row_decoder.py` |
 | layout/ | `array.py` draws the array with its LWL drivers into build/gds/array.gds (`make layout`); `picture.py` renders doc/array_layout.png |
-| benches/ | ngspice decks; the macro decks are typed out by `gen_benches.py`, the array-alone march by `gen_array_march.py`, the cell and slice decks are hand-written; `snm.py` computes the read SNM |
+| benches/ | ngspice decks; the macro decks are typed out by `gen_benches.py`, the array-alone march by `gen_array_march.py`, the cell and slice decks are hand-written; `sense_margin.py` runs the sense-margin slice and offset search, `snm.py` computes the read SNM |
 | signoff/ | `sram.limits.toml` (the specification's corners and rows), `sram.toml` (cells, benches, own rows), `array.limits.toml` and `array.toml` (the drawn array alone) and `pending` (open items) |
 | tests/ | pytest tests of the measurement scripts, with their inputs in tests/cases/ |
 | doc/ | Design notes, the design review table and the array layout |
