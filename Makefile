@@ -55,7 +55,7 @@ crossings: netlists layout
 	  for corner in ss_cold_fast ss_light_wires ff_heavy_wires; do \
 	    $(SIGNOFF) sim benches/units/crossings.toml timing_unit access sense_margin --corner $$corner --at lvmode=0 || status=1; \
 	  done; \
-	  $(SIGNOFF) sim benches/units/crossings.toml snm write_margin --samples 30 || status=1; \
+	  $(SIGNOFF) sim benches/units/crossings.toml snm write_margin --samples 30 --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) || status=1; \
 	  exit $$status; \
 	} > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 

@@ -180,6 +180,84 @@ Offset window of four sigmas
    Two samples at ss in each mode then read -9.6 to -2.7 mV (fast) and -7.1 to -3.3 mV
    (low-voltage).
 
+Crossings
+---------
+
+Each block's shortest bench ran once, outside CI, where the specification's ranges cross in
+ways that no locked corner combines (``make crossings``, benches/units/crossings.toml, final
+design, macro with the extracted array, mismatch off except for the cell margins). The
+crossings are slow and cold at the bottom of each mode's supply (ss, -40 C, high R and C, at
+1.40 V in low-voltage mode and 1.62 V in fast mode), fast and hot at 1.40 V in low-voltage
+mode (ff, 85 C, low R and C), and wires against transistors (ss devices with low R and C at
+1.62 V, -40 C; ff devices with high R and C at 1.98 V, 85 C).
+
+.. list-table:: Crossings (access, timing_unit and sense_margin benches)
+   :header-rows: 1
+
+   * - Crossing
+     - Mode
+     - t_access_ns
+     - t_sae_ns
+     - split_mv (macro)
+     - lwl_skew_ps
+     - split_mv (slice)
+     - unsel_droop_mv
+   * - ss, -40 C, 1.40 V, high RC
+     - low-voltage
+     - 6.50
+     - 4.90
+     - 1405
+     - 190
+     - 1416
+     - 3.0
+   * - ff, 85 C, 1.40 V, low RC
+     - low-voltage
+     - 3.11
+     - 2.20
+     - 1327
+     - 123
+     - 1310
+     - 2.6
+   * - ss, -40 C, 1.62 V, high RC
+     - fast
+     - 3.35
+     - 2.34
+     - 1322
+     - 104
+     - 1233
+     - 4.0
+   * - ss, -40 C, 1.62 V, low RC
+     - fast
+     - 3.20
+     - 2.24
+     - 1142
+     - 128
+     - 1038
+     - 4.3
+   * - ff, 85 C, 1.98 V, high RC
+     - fast
+     - 1.65
+     - 1.15
+     - 1366
+     - 54
+     - 1263
+     - 4.0
+
+Every crossing reads and meets its access limit (5 ns fast, 12 ns low-voltage). The flip-flop
+bench (8 of 8 states), the decoder bench (every GWL alone) and the timing slice worked at all
+five; the timing slice's write reached the cell 304 ps before it flipped at the cold
+low-voltage crossing. The slice's offset search read -0.19 mV at each crossing, as it must
+with mismatch off. The cell margins at the crossings' own supplies, 30 samples, stayed at or
+above 277 mV (read SNM, lowest sample, ff, 85 C, 1.40 V) and 432 mV (write margin, lowest
+sample, ss, -40 C, 1.40 V), with sigmas of 12 to 21 mV.
+
+One bench did not run through: the amplifier block bench (benches/units/sa_offset.sp) gave
+no figure at ss, -40 C, 1.40 V. It counts every strobe that has not resolved 3.95 ns after
+SAE as a fault, and near its own offset an amplifier at that crossing takes longer. This is
+a limit of that bench and not of the amplifier in the macro, which always sees a split of
+more than 0.9 V; the sense_margin bench waits for a slow decision and read the offset there.
+The block bench is outside CI and stays as it is.
+
 What LVMODE buys
 ----------------
 
