@@ -293,10 +293,10 @@ the design of the third energy attempt before its latch resets were widened.
 So the fast mode still writes and reads at 1.40 V at these corners without mismatch, with a
 split of 0.9 to 1.1 V at sense enable, which is more than 90 amplifier offset sigmas. The
 split is near full swing in both modes, so low-voltage mode does not change whether a
-nominal cell reads. What it buys is time: sense enable comes about LV_SAE_DELAY later at
-1.40 V, which covers a cell weakened by mismatch, a slow corner or a heavier bitline. A user
+nominal cell reads. What it buys is time: sense enable comes about 1.15 ns later at ss,
+-40 C, 1.40 V (4.90 against 3.75 ns after the clock), which covers a cell weakened by mismatch, a slow corner or a heavier bitline. A user
 who runs below 1.62 V must set LVMODE, since only the low-voltage mode is signed off there;
-it costs access time (LV_ACCESS at ss, -40 C, 1.40 V in the CI run, against 5.31 ns in fast
+it costs access time (6.50 ns at ss, -40 C, 1.40 V in the CI run, against 5.31 ns in fast
 mode).
 
 Broken copies
@@ -842,16 +842,20 @@ swing limit in the array, fewer clocked nodes in the input flip-flops) come to w
 1 pJ together, so 2 pJ is out of reach with this organisation and the frozen array. The
 read_energy row stays open at 3.62 pJ.
 
-Timing and CPU time
--------------------
+Timing and CI time
+------------------
 
-Read access is measured from CLK at 50% to the last DOUT bit at 50%, on word 31 after
-word 0 and word 30 after word 1, so every row bit and the block change and every output
-moves. The worst figures are 3.08 ns in fast mode and 6.00 ns in low-voltage mode, both at
-ss, -40 C, against 5 ns and 12 ns. A negative lwl_skew_ps means that the LWL crosses 50%
-before RWL.
+Read access is measured from CLK at 50% to the last DOUT bit at 50%, on word 31 after word 0
+and word 0 after word 31, so every row bit and the block change and every output moves. The
+table below is from the CI run on a clean clone (macro with the extracted array, every other
+block schematic). The worst figures are 3.35 ns in fast mode and 6.50 ns in low-voltage mode,
+both at ss, -40 C, against 5 ns and 12 ns. A positive lwl_skew_ps means that the far LWL
+crosses 50% after RWL: the drawn LWL carries 15.8 fF of wire against the 4.5 fF that the
+schematic estimated, so it now lags RWL by 81 to 205 ps instead of leading it by 2 to
+29 ps. The split at sense enable fell with it, from 1.2 to 1.6 V on the schematic array to
+0.9 to 1.4 V, still more than 90 offset sigmas.
 
-.. list-table:: Access bench at every corner (CI run, schematic)
+.. list-table:: Access bench at every corner (CI run, macro with the extracted array)
    :header-rows: 1
 
    * - Corner
@@ -865,217 +869,227 @@ before RWL.
    * - tt
      - fast, 1.62 V
      - -40
-     - 2.46
-     - 1.79
-     - 1555
-     - -16
-     - 0.12
+     - 2.62
+     - 1.83
+     - 1212
+     - 102
+     - 3.5
    * - tt
      - fast, 1.62 V
      - 85
-     - 2.49
-     - 1.79
-     - 1372
-     - -18
-     - 0.14
+     - 2.62
+     - 1.80
+     - 1063
+     - 91
+     - 3.4
    * - tt
      - low-voltage, 1.40 V
      - -40
-     - 4.43
-     - 3.39
-     - 1427
-     - -7
-     - 0.05
-   * - tt
-     - low-voltage, 1.40 V
-     - 85
-     - 3.75
-     - 2.78
+     - 4.69
+     - 3.45
      - 1410
-     - -10
-     - 0.06
+     - 173
+     - 3.0
+   * - tt
+     - low-voltage, 1.40 V
+     - 85
+     - 3.98
+     - 2.83
+     - 1353
+     - 134
+     - 2.7
    * - ss
      - fast, 1.62 V
      - -40
-     - 3.08
-     - 2.26
-     - 1544
-     - -29
-     - 0.18
+     - 3.35
+     - 2.34
+     - 1322
+     - 104
+     - 4.0
    * - ss
      - fast, 1.62 V
      - 85
-     - 3.03
-     - 2.20
-     - 1313
-     - -23
-     - 0.19
+     - 3.28
+     - 2.28
+     - 1080
+     - 94
+     - 3.9
    * - ss
      - low-voltage, 1.40 V
      - -40
-     - 6.00
-     - 4.70
-     - 1439
-     - -18
-     - 0.08
-   * - ss
-     - low-voltage, 1.40 V
-     - 85
-     - 4.76
-     - 3.59
-     - 1416
-     - -23
-     - 0.08
-   * - ff
-     - fast, 1.62 V
-     - -40
-     - 2.03
-     - 1.46
-     - 1562
-     - -13
-     - 0.09
-   * - ff
-     - fast, 1.62 V
-     - 85
-     - 2.06
-     - 1.46
-     - 1408
-     - -12
-     - 0.10
-   * - ff
-     - low-voltage, 1.40 V
-     - -40
-     - 3.31
-     - 2.48
-     - 1445
-     - -6
-     - 0.04
-   * - ff
-     - low-voltage, 1.40 V
-     - 85
-     - 3.02
-     - 2.20
+     - 6.50
+     - 4.90
      - 1405
-     - -2
-     - 0.04
+     - 190
+     - 3.0
+   * - ss
+     - low-voltage, 1.40 V
+     - 85
+     - 5.16
+     - 3.72
+     - 1380
+     - 137
+     - 2.8
+   * - ff
+     - fast, 1.62 V
+     - -40
+     - 2.10
+     - 1.47
+     - 1182
+     - 92
+     - 3.6
+   * - ff
+     - fast, 1.62 V
+     - 85
+     - 2.13
+     - 1.46
+     - 994
+     - 87
+     - 3.0
+   * - ff
+     - low-voltage, 1.40 V
+     - -40
+     - 3.48
+     - 2.54
+     - 1408
+     - 141
+     - 3.0
+   * - ff
+     - low-voltage, 1.40 V
+     - 85
+     - 3.11
+     - 2.20
+     - 1327
+     - 123
+     - 2.6
    * - sf
      - fast, 1.62 V
      - -40
-     - 2.60
-     - 1.89
-     - 1592
-     - -16
-     - 0.14
+     - 2.83
+     - 1.96
+     - 1386
+     - 109
+     - 4.6
    * - sf
      - fast, 1.62 V
      - 85
-     - 2.49
-     - 1.78
-     - 1445
-     - -21
-     - 0.15
+     - 2.62
+     - 1.79
+     - 1136
+     - 96
+     - 3.8
    * - sf
      - low-voltage, 1.40 V
      - -40
-     - 4.91
-     - 3.78
-     - 1418
-     - -11
-     - 0.07
+     - 5.39
+     - 3.95
+     - 1400
+     - 205
+     - 3.5
    * - sf
      - low-voltage, 1.40 V
      - 85
-     - 3.88
-     - 2.89
-     - 1414
-     - -7
-     - 0.06
+     - 4.10
+     - 2.93
+     - 1377
+     - 152
+     - 3.2
    * - fs
      - fast, 1.62 V
      - -40
-     - 2.42
-     - 1.76
-     - 1462
-     - -18
-     - 0.10
-   * - fs
-     - fast, 1.62 V
-     - 85
-     - 2.53
+     - 2.59
      - 1.82
-     - 1234
-     - -14
-     - 0.13
+     - 1121
+     - 87
+     - 3.1
+   * - fs
+     - fast, 1.62 V
+     - 85
+     - 2.69
+     - 1.85
+     - 945
+     - 81
+     - 3.0
    * - fs
      - low-voltage, 1.40 V
      - -40
-     - 4.05
-     - 3.05
-     - 1435
-     - -11
-     - 0.04
+     - 4.39
+     - 3.21
+     - 1410
+     - 138
+     - 2.6
    * - fs
      - low-voltage, 1.40 V
      - 85
-     - 3.79
-     - 2.81
-     - 1388
-     - -7
-     - 0.05
+     - 4.06
+     - 2.89
+     - 1314
+     - 114
+     - 2.4
 
-CPU time of the benches, from the CI run on 8 cores (each figure is ngspice's own elapsed
-time per run, on a machine loaded with eight runs at once, so a run alone is 10 to 30%
-faster). The plan budgets 220 CPU minutes for the whole of CI and asks for 200 once the
-benches are timed.
 
-.. list-table:: CPU time per bench against the plan's CI budget
+The unselected block's bitlines now droop 2.4 to 4.6 mV during a read (0.05 to 0.2 mV on the
+schematic array): the extraction couples them to the selected block's bitlines and to the
+word lines that cross them.
+
+CI ran once, whole, on a clean clone of the final commit (``time bash .ci/run`` with an
+empty HOME, 8 cores, signoff on 4 of them). It took 44.7 minutes and 158 CPU minutes (151.5
+user, 6.6 system), against 220 allowed and 150 aimed at. It ended SIGNOFF PASS on the array
+configuration and SIGNOFF OPEN on the macro, with read_energy and model_agreement on the
+pending list. The CPU minutes of each bench below are the sums of ngspice's own elapsed
+times over its runs (one thread each), taken from the run logs of that CI run; the rest is
+signoff's own work, extraction, DRC and LVS, the faults and the tests.
+
+.. list-table:: CPU time per bench in the CI run against the plan's budget
    :header-rows: 1
 
    * - Bench
      - Runs
      - CPU minutes
      - Plan
-   * - march (10 rows' corners)
+   * - march
      - 10
-     - 168
-     - 90
+     - 65.4
+     - 130 (with the address check)
    * - access
      - 20
-     - 108
-     - 25
-   * - sense_margin
+     - 26.3
+     - 30
+   * - sense_margin (slice and offset decks)
      - 300
-     - 431
-     - 50
+     - 24.0
+     - 25
+   * - address (32 preset words read back)
+     - 1
+     - 6.6
+     - in the march
+   * - energy, leakage
+     - 2
+     - 4.0
+     - 8
    * - snm, write_margin
      - 600
-     - 6
-     - 30
-   * - energy, leakage, address
+     - 3.1
      - 3
-     - 36
-     - 10
-   * - fault (function_tt again)
-     - 1
-     - 13 to 20 (estimate)
+   * - array_march (array configuration)
+     - 4
+     - about 13
      - 15
+   * - faults (cell_pullup_size, wl_strap_contact)
+     - 2
+     - 1.5
+     - 5
 
-The 1.40 V march at ss, -40 C took 17.1 minutes in this run (19.8 in an earlier run with
-seven beside it). One sense_margin sample at ss, 1.40 V took 77 to 88 s. Both are far above
-what the plan assumed: a whole-macro transient costs about 60 ms per time point for about
-3,200 MOSFETs with the kit's BSIM4 models, and an active clock cycle needs 100 to 200 points.
-In the CI run on a clean clone, the spec check alone took 113 minutes on 8 cores: the
-sense_margin samples take 54 minutes of it, and the 32-word address run, the last row in
-the queue, ran for 24 minutes, most of them alone. The planted fault's march came after that
-(12 minutes; it brought function_tt to 64 bits, as planned), so the whole run took 126 minutes,
-past the 120 that CI allows. Two changes followed, and that run was
-not repeated: the fault entry left CI (listed in signoff/pending), and the offset search was
-cut from 30 to 24 strobes with a shorter low-voltage period, which cut a sample by about 20%
-at ss. The estimate for the next CI run is 100 to 105 minutes on 8 cores, still far from the
-30 it aims at, and it would not fit on a 2-core machine. Bringing it down is
-listed as ci_budget in signoff/pending. The first candidates are a shorter sense_margin slice
-(fewer strobes, and the seven load columns as one lumped equivalent), and the 32-word
-address check folded into the march's transient at tt.
+A macro run costs about 40 s before its first time point (14 s to expand its 3,070 sky130
+MOSFETs into their binned models, the rest in the operating point with the start-up file)
+and 7 to 13 s a clock cycle after that. The levers that brought CI from 613 to 158 CPU
+minutes were, in order of their effect: KLU with the extracted array (the default solver
+spent more time factoring the 8,000 coupling capacitors than loading devices), presets in
+place of writes where only reads are measured (access from 10 cycles to 4, energy from 16 to
+11, the address check from 65 to 33), the step limit given in .tran, the lean sense_margin
+slice with the memoryless offset search, one .ic node a latch, and device bypass. On a
+2-core machine signoff runs two jobs at once, so the same work should take about 80 minutes
+there; no 2-core machine was timed.
 
 Sense margin
 ------------
@@ -1280,6 +1294,46 @@ table above comes from that first cut. With the whole cells the same runs, misma
 1508, 1492, 1305 and 1253 mV in fast mode (tt -40 C, ss -40 C, tt 85 C, ss 85 C) and 1440,
 1447, 1429 and 1427 mV in low-voltage mode, from 3.4% to 4.9% below the macro in fast mode
 and from 0.5% to 1.3% above it in low-voltage mode.
+
+Slice against the extracted macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slice now takes the wire capacitance of its array nets (the column's bitlines, the LWLs
+and GWLs of rows 0 and 15, BSEL) from the extracted array that signoff supplies, summing every
+capacitor on each net, and refuses an array without them. With mismatch off and the final
+cells, its split against the extracted macro's split_mv from the CI run:
+
+.. list-table:: Slice split against the extracted macro, mismatch off (mV)
+   :header-rows: 1
+
+   * - Corner, temp
+     - Fast, 1.62 V: slice
+     - macro
+     - Low-voltage, 1.40 V: slice
+     - macro
+   * - tt, -40 C
+     - 1145
+     - 1212 (-5.6%)
+     - 1411
+     - 1410 (+0.1%)
+   * - tt, 85 C
+     - 1003
+     - 1063 (-5.6%)
+     - 1362
+     - 1353 (+0.6%)
+   * - ss, -40 C
+     - 1233
+     - 1322 (-6.7%)
+     - 1416
+     - 1405 (+0.8%)
+   * - ss, 85 C
+     - 1022
+     - 1080 (-5.4%)
+     - 1387
+     - 1380 (+0.5%)
+
+All lie within the 10% that the slice must keep. The slice reads low in fast mode, so its
+sense margin errs on the safe side.
 
 CPU time
 ~~~~~~~~

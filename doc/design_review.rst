@@ -27,7 +27,7 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
        matched load (ACC).
      - access bench: lwl_skew_ps and split_mv on reads that change the row and the block,
        both modes, at every corner.
-     - Met at every corner in both modes, both temperatures (access bench, CI run, schematic): the LWL leads RWL by 2 to 29 ps instead of lagging it, and the split at SAE is 1.23 to 1.59 V.
+     - Met at every corner in both modes, both temperatures (access bench, CI run, macro with the extracted array): the drawn LWL lags RWL by 81 to 205 ps, far inside the 0.25 to 0.75 ns of the failing case, and the split at SAE is 0.95 to 1.41 V.
    * - 2
      - The LWL closed five gates after the detector, so the split came from gate delays and
        LVMODE moved sense enable by tens of ps only.
@@ -43,7 +43,7 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
      - blocker
      - Clock gates on the address and data flip-flops, static GWL, budget rebuilt per node.
      - read_energy row, and one run outside CI with each block group on its own supply.
-     - Open. read_energy came from 5.02 to 3.62 pJ at tt in three attempts, against 2 pJ. The per-group runs and what remains are in the design notes. Listed in signoff/pending.
+     - Open. read_energy came from 5.02 to 3.62 pJ at tt on the schematic array in three attempts, against 2 pJ, and reads 3.90 pJ with the extracted array in the CI run. The per-group runs and what remains are in the design notes. Listed in signoff/pending.
    * - 4
      - Reading words 2r and 2r+1 back to back, which hold the same byte, let 9 of 16 reads
        pass without working, and a dead right block still scored 128.
@@ -114,7 +114,9 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
        amplifier alone, and half the cores for signoff.
      - Whole .ci/run on a clean clone under ``time``, figure and per-bench table in the
        design notes.
-     - CI_RUN_STATUS
+     - Met: the whole .ci/run on a clean clone took 158 CPU minutes (151.5 user, 6.6 system)
+       and 44.7 minutes on 8 cores, march 65, access 26, sense_margin 24 (design notes,
+       Timing and CI time).
    * - 12
      - On the extracted array the cells' storage nodes are flat nets (xc_L0_0_q), so a preset
        written with schematic names reaches no node and a bench reads whatever the cells
@@ -149,7 +151,9 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
      - The slice takes the wire capacitance of its array nets (bitlines, LWLs, GWLs, BSEL)
        from the extracted array that signoff supplies, and refuses an array without them.
      - With mismatch off, the slice's split against the extracted macro's split_mv at tt.
-     - SLICE_STATUS
+     - Met: with mismatch off the slice's split lies 5.4% to 6.7% below the extracted macro's
+       in fast mode and 0.1% to 0.8% above it in low-voltage mode, at tt and ss, -40 and
+       85 C (design notes, Slice against the extracted macro).
    * - 15
      - The read bitline swings fully, the amplifier and its SAE load take 1.5 of the 5.0 pJ
        of a read, and LVMODE only adds delay.
@@ -157,7 +161,10 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
      - Read energy attempts start from the amplifier, SAE load and replica timing. The fast
        mode is run at 1.40 V to show what LVMODE buys.
      - read_energy row; a fast-mode march and access at 1.40 V at ss and sf, outside CI.
-     - ENERGY_STATUS
+     - Open. Three recorded attempts took read energy from 5.02 to 3.62 pJ on the schematic
+       array; the CI run reads 3.90 pJ with the extracted array (listed in signoff/pending).
+       The fast mode at 1.40 V reads and writes at ss, -40 C and sf, 85 C with a split of 0.9
+       to 1.1 V; LVMODE only moves sense enable later (design notes, What LVMODE buys).
    * - 16
      - The march uses rows 0, 1, 14 and 15 only, and aliased words hold equal data, so a
        decoder that ignores A[4:2], or two swapped GWL drivers, still scores 128 bits.

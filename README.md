@@ -26,11 +26,28 @@ sram32x8 is a 32-word by 8-bit SRAM hard macro for the SKY130 process, built as 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (`signoff run` on signoff/sram.toml and signoff/array.toml, every corner and sample that each row names). The macro rows simulate the macro with the extracted array (the 16 x 16 cells and their LWL drivers as drawn, capacitance extracted) and every other block as its schematic. The cell margins come from the bitcell's schematic, and the sense margin from a row slice whose array wire loads are taken from the extracted array. The model is not written yet. Rows not met stand, with their best figure, in [signoff/pending](signoff/pending).
+The figures below come from one run of `.ci/run` on a clean clone of commit 9b5490f (the commits after it change only the outside-CI crossings target and the documents; `signoff run` on signoff/sram.toml and signoff/array.toml, every corner and sample that each row names). The macro rows simulate the macro with the extracted array (the 16 x 16 cells and their LWL drivers as drawn, capacitance extracted) and every other block as its schematic. The cell margins come from the bitcell's schematic, and the sense margin from a row slice whose array wire loads are taken from the extracted array. The model is not written yet. Rows not met stand, with their best figure, in [signoff/pending](signoff/pending).
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_tt: checkerboard and inverse, fast mode | 128 bits | 128 | tt | macro, extracted array | met |
+| checkerboard_fast | 128 bits | 128 | every corner | macro, extracted array | met |
+| checkerboard_lv, 1.40 V | 128 bits | 128 | every corner | macro, extracted array | met |
+| access_fast, 1.62 V | at most 5 ns | 3.35 ns | ss, -40 C | macro, extracted array | met |
+| access_lv, 1.40 V | at most 12 ns | 6.50 ns | ss, -40 C | macro, extracted array | met |
+| read_snm, 1.40 V, mean - 3 sigma | at least 50 mV | 240 mV | sf, -40 C | bitcell schematic | met |
+| write_margin, 1.40 V, mean - 3 sigma | at least 150 mV | 342 mV | fs, 85 C | bitcell schematic | met |
+| sense_margin_fast, sigma of offset over split | at most 0.2 | 0.0094 | ff | row slice schematic, extracted array wire loads | met |
+| sense_margin_lv, sigma of offset over split | at most 0.2 | 0.0060 | ff | row slice schematic, extracted array wire loads | met |
+| read_energy, 1.8 V, 27 C | at most 2 pJ | 3.90 pJ | tt | macro, extracted array | missed after three attempts, pending |
+| standby_leakage, 1.98 V, 85 C (stretch) | at most 1 uA | 12.1 uA | ff | macro, extracted array | missed |
+| unselected_droop, 1.40 V (stretch) | under 20 mV | 3.5 mV | sf, -40 C | macro, extracted array | met |
+| model_agreement | at most 15% | not measured | | | the model is not written yet, pending |
+| address_tt (own row): 32 preset words of distinct data read back | 32 words | 32 | tt | macro, extracted array | met |
+| checkerboard_array: all 256 cells, both phases, 1.40 V | 512 bits | 512 | sf and fs, -40 and 85 C | extracted array alone | met |
+| DRC and LVS of the array | zero errors, match | zero errors, match | | drawn array | met |
 
-Every read still splits the bitlines nearly fully (0.8 to 1.6 V at sense enable), because a 16-cell bitline falls faster than the gate path can close the word line. The sense margin gains from it, and read energy pays: three recorded attempts took it from 5.02 to 3.58 pJ on the schematic array (3.86 pJ with the extracted array), and the rest is held by the full-swing bitlines, the flip-flops and the control (doc/design_notes.rst, Read energy attempts).
+Every read still splits the bitlines nearly fully (0.9 to 1.4 V at sense enable), because a 16-cell bitline falls faster than the gate path can close the word line. The sense margin gains from it, and read energy pays: three recorded attempts took it from 5.02 to 3.62 pJ on the schematic array (3.90 pJ with the extracted array in the CI run), and the rest is held by the full-swing bitlines, the flip-flops and the control (doc/design_notes.rst, Read energy attempts).
 
 The drawn array is 108.0 x 27.9 um (3,022 um2 with its LWL drivers and tap rows, 7.95 um2 a cell), clean in DRC and matched by LVS (doc/array_layout.rst).
 
@@ -61,7 +78,7 @@ Pass the tests (the command that CI runs):
 
     make check
 
-`make check` regenerates the typed-out netlists and decks and checks that they equal the committed ones, runs the pytest tests of the measurement scripts, draws the array (`make layout`), then runs `signoff run` on each configuration in `signoff/` on half the cores and prints the open items. CI_TIME_SENTENCE
+`make check` regenerates the typed-out netlists and decks and checks that they equal the committed ones, runs the pytest tests of the measurement scripts, draws the array (`make layout`), then runs `signoff run` on each configuration in `signoff/` on half the cores and prints the open items. On a clean clone the whole of CI took 44.7 minutes and 158 CPU minutes on 8 cores (design notes, Timing and CI time).
 
 Three more targets run outside CI: `make units` runs the block benches (sense amplifier offset, flip-flop, decoder, timing slice) at tt, `make crossings` runs each block's shortest bench where the specification's ranges cross (benches/units/crossings.toml), and `make energy-split` puts each block group of the macro on its own supply and reports the read energy of each. `tests/faults/run_broken.sh PATCH BENCH` runs one bench on a copy of the project with a deliberate test bug.
 
@@ -73,5 +90,5 @@ Three more targets run outside CI: `make units` runs the block benches (sense am
 | layout/ | `array.py` draws the array with its LWL drivers into build/gds/array.gds (`make layout`); `picture.py` renders doc/array_layout.png |
 | benches/ | ngspice decks; the macro decks are typed out by `gen_benches.py`, the array-alone march by `gen_array_march.py`, the cell and slice decks are hand-written; `sense_margin.py` runs the sense-margin slice and offset search, `snm.py` computes the read SNM |
 | signoff/ | `sram.limits.toml` (the specification's corners and rows), `sram.toml` (cells, benches, own rows), `array.limits.toml` and `array.toml` (the drawn array alone) and `pending` (open items) |
-| tests/ | pytest tests of the measurement scripts, with their inputs in tests/cases/ |
+| tests/ | pytest tests of the measurement scripts, with their inputs in tests/cases/; deliberate test bugs in tests/faults/ |
 | doc/ | Design notes, the design review table and the array layout |
