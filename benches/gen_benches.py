@@ -163,14 +163,20 @@ def march():
 ADDRESS_DATA = {word: ((word * 0x9D) ^ 0x5A) & 0xFF for word in range(32)}
 
 
+def preset_reads(presets, words):
+    """Reads of preset words, each expecting its preset byte."""
+    cycles = [read(word) for word in words]
+    for cycle in cycles:
+        cycle.data = presets[cycle.word]
+    return cycles
+
+
 def address():
     """Distinct data preset in all 32 words and read back, so a decoder that aliases rows loses words.
 
     The decoder is shared by reads and writes, so reading distinct presets finds any aliasing; the
     march covers the write path."""
-    cycles = [read(word) for word in range(32)]
-    for cycle in cycles:
-        cycle.data = ADDRESS_DATA[cycle.word]
+    cycles = preset_reads(ADDRESS_DATA, range(32))
     lines = header("* address: distinct data preset in all 32 words and read back",
                    "Data is (word * 0x9D) xor 0x5A, so no two words hold the same byte.", cycles, len(cycles) + 1,
                    presets=ADDRESS_DATA)
@@ -184,7 +190,7 @@ def address():
 def access():
     """Row and block change on each measured read, with every output bit moving."""
     presets = {0: 0x00, 31: 0xFF}
-    cycles = with_data([write(word, data) for word, data in presets.items()] + [read(0), read(31), read(0)])[2:]
+    cycles = preset_reads(presets, [0, 31, 0])
     rise, fall = 1, 2
     lines = header("* access: read access time and bitline timing, word 31 after word 0 and word 0 after word 31",
                    "Both measured reads change every row address bit and the block, with complementary data.",
@@ -232,9 +238,7 @@ def energy():
     """Eight reads, each the complement of the one before, after an idle check."""
     presets = {0: 0x00, 31: 0xFF}
     first = 2
-    cycles = [idle()] * first + [read(31), read(0)] * 4
-    for cycle in cycles[first:]:
-        cycle.data = presets[cycle.word]
+    cycles = [idle()] * first + preset_reads(presets, [31, 0] * 4)
     lines = header("* energy: read energy over eight reads, each the complement of the one before",
                    "The clock is stopped over the first two cycles to check the idle current before the first read.",
                    cycles, len(cycles) + 1, presets=presets)
