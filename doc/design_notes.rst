@@ -1379,3 +1379,11 @@ The array and its LWL drivers are drawn, and the failures met on the way (implan
 and via enclosure in the tap rows, a BSEL label off its metal, and an array bench that was
 too slow and then read too early) are kept with their figures in the document Array
 layout, section Failures met.
+
+The macro benches simulate the array through its layout key in signoff/sram.toml. This was
+checked once in a run's deck (access, tt, 1.40 V, -40 C): the cells file that ngspice read
+holds the array as extracted by Magic (1,728 devices, 7,953 capacitors, storage nets named
+xc_l0_0_q), and the bench's presets, which name only those flat nets, were read back. The
+extracted wire capacitance of a bitline (7.0 fF), an LWL (15.8 fF) and a GWL (17.6 fF)
+against the schematic's estimates (4.5, 4.5 and 10 fF) is in the document Array layout,
+section Results. The array schematic carries no wire capacitors since it was drawn.
