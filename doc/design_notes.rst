@@ -332,12 +332,17 @@ tests/faults/ and say in their first lines that they are test bugs.
      - write_margin at fs, 30 samples (the [[fault]] entry of CI)
      - write_margin missed, 62 mV at mean - 3 sigma (85 C) against 150 mV
    * - sae_r_wrong_block: the right block's read qualifier on A0_QN
-     - march, function_tt (first cut, CI run of the first stage)
-     - function_tt missed, 64 bits
+     - march, function_tt, fast mode, tt (first cut in the first stage's CI run; this
+       stage's design on the extracted array)
+     - function_tt missed, 64 bits on the first cut and 73 bits now. The review asked for
+       64 or fewer; the nine extra bits are not explained yet. With the fault SAE_R fires on
+       left-block reads too, so the right block's amplifiers also act on the shared output
+       latches.
 
 The sense_margin bench's own tests plant a comparator with a known offset and a swapped
 decision sign (tests/test_sense_margin.py). The march deck changed only by losing its idle
-first cycle, so no new broken copy was made for it.
+first cycle and its one-node start-up state, and the sae_r_wrong_block copy above ran on
+it.
 
 Sense amplifier offset after a sixfold cut of its latch
    *Symptom.* With every latch device cut to 1 um (nfets 1/0.3, pfets 1/0.15), the amplifier
