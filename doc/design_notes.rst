@@ -1037,9 +1037,11 @@ The unselected block's bitlines now droop 2.4 to 4.6 mV during a read (0.05 to 0
 schematic array): the extraction couples them to the selected block's bitlines and to the
 word lines that cross them.
 
-CI ran once, whole, on a clean clone of the final commit (``time bash .ci/run`` with an
-empty HOME, 8 cores, signoff on 4 of them). It took 44.7 minutes and 158 CPU minutes (151.5
-user, 6.6 system), against 220 allowed and 150 aimed at. It ended SIGNOFF PASS on the array
+CI ran whole on a clean clone (``time bash .ci/run`` with an empty HOME, 8 cores, signoff on
+4 of them), first on commit 9b5490f and then on 9fdd2aa, which differs only in a refactor of
+the deck generator (the same decks) and in documents. The first run took 44.7 minutes and
+158 CPU minutes (151.5 user, 6.6 system), the second 44.1 minutes and 156 CPU minutes (148.9
+user, 6.6 system), against 220 allowed and 150 aimed at; both gave the same figures. It ended SIGNOFF PASS on the array
 configuration and SIGNOFF OPEN on the macro, with read_energy and model_agreement on the
 pending list. The CPU minutes of each bench below are the sums of ngspice's own elapsed
 times over its runs (one thread each), taken from the run logs of that CI run; the rest is

@@ -114,8 +114,8 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
        amplifier alone, and half the cores for signoff.
      - Whole .ci/run on a clean clone under ``time``, figure and per-bench table in the
        design notes.
-     - Met: the whole .ci/run on a clean clone took 158 CPU minutes (151.5 user, 6.6 system)
-       and 44.7 minutes on 8 cores, march 65, access 26, sense_margin 24 (design notes,
+     - Met: the whole .ci/run on a clean clone took 156 to 158 CPU minutes in two runs
+       and 44 to 45 minutes on 8 cores, march 65, access 26, sense_margin 24 (design notes,
        Timing and CI time).
    * - 12
      - On the extracted array the cells' storage nodes are flat nets (xc_L0_0_q), so a preset
