@@ -6,7 +6,6 @@ SIGNOFF ?= signoff
 # on a Newton iteration against 23 ms with it nearly idle. So CI runs half as many jobs as there
 # are cores, and two on a two-core machine.
 JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2)); else echo $$n; fi)
-comma := ,
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/array.spice cells/sram32x8.ic cells/row_decoder.spice \
   benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp \
@@ -44,18 +43,18 @@ units:
 	$(SIGNOFF) sim benches/units/units.toml sa_offset dff_unit decoder_unit timing_unit --corner tt
 
 # each block's shortest bench where the specification's ranges cross, outside CI
-CROSSINGS := ss_cold_lv ff_hot_lv ss_cold_fast ss_light_wires ff_heavy_wires
+CROSSINGS := ss_cold_lv,ff_hot_lv,ss_cold_fast,ss_light_wires,ff_heavy_wires
 crossings: netlists layout
 	mkdir -p build
 	{ status=0; \
-	  $(SIGNOFF) sim benches/units/crossings.toml dff_unit decoder_unit sa_offset --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) || status=1; \
+	  $(SIGNOFF) sim benches/units/crossings.toml dff_unit decoder_unit sa_offset --corner $(CROSSINGS) || status=1; \
 	  for corner in ss_cold_lv ff_hot_lv; do \
 	    $(SIGNOFF) sim benches/units/crossings.toml timing_unit access sense_margin --corner $$corner --at lvmode=1 || status=1; \
 	  done; \
 	  for corner in ss_cold_fast ss_light_wires ff_heavy_wires; do \
 	    $(SIGNOFF) sim benches/units/crossings.toml timing_unit access sense_margin --corner $$corner --at lvmode=0 || status=1; \
 	  done; \
-	  $(SIGNOFF) sim benches/units/crossings.toml snm write_margin --samples 30 --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) || status=1; \
+	  $(SIGNOFF) sim benches/units/crossings.toml snm write_margin --samples 30 --corner $(CROSSINGS) || status=1; \
 	  exit $$status; \
 	} > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 

@@ -31,7 +31,7 @@ def array():
 # The macro benches simulate the extracted array, which signoff flattens: the Q of cell
 # xc_L0_0 is then the net xc_L0_0_q of the array. ngspice stops on an .ic path that names
 # no node, so the start-up state is written in one form only, and a run of the schematic
-# (signoff sim --schematic) needs EXTRACTED = True.
+# (signoff sim --schematic) needs EXTRACTED = False.
 EXTRACTED = True
 
 
