@@ -187,17 +187,9 @@ def address():
     return "\n".join(lines) + "\n"
 
 
-def access():
-    """Row and block change on each measured read, with every output bit moving."""
-    presets = {0: 0x00, 31: 0xFF}
-    cycles = preset_reads(presets, [0, 31, 0])
-    rise, fall = 1, 2
-    lines = header("* access: read access time and bitline timing, word 31 after word 0 and word 0 after word 31",
-                   "Both measured reads change every row address bit and the block, with complementary data.",
-                   cycles, len(cycles) + 1, presets=presets)
-    lines += ["", ".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)",
-              "+ v(xdut.sae_l) v(xdut.sae_r) v(xdut.xrep.rwl) v(xdut.xarray.lwl_r15) v(xdut.xarray.lwl_l0)",
-              "+ v(xdut.bl_r0) v(xdut.blb_r0) v(xdut.bl_l0) v(xdut.blb_l0)", ""]
+def access_measures(cycles, rise, fall):
+    """Access time and bitline timing of two reads: word 31 (right block, all ones) in cycle rise
+    and word 0 (left block, all zeros) in cycle fall. Every figure is void unless both read back."""
     measures = []
     for name, index, direction, block, row, line in (("rise", rise, "rise", "r", 15, "blb"), ("fall", fall, "fall", "l", 0, "bl")):
         start = edge(index)
@@ -229,9 +221,44 @@ def access():
         ".meas tran bl_min_v param='min(min_rise, min_fall) / (read_ok > 15.5)'",
         ".meas tran lwl_skew_ps param='max(skew_rise, skew_fall)*1e12 / (read_ok > 15.5)'",
         ".meas tran unsel_droop_mv param='max(max(top_rise - low_rise, topb_rise - lowb_rise), "
-        "max(top_fall - low_fall, topb_fall - lowb_fall))*1e3 / (read_ok > 15.5)'",
-        ".end"]
-    return "\n".join(lines + measures) + "\n"
+        "max(top_fall - low_fall, topb_fall - lowb_fall))*1e3 / (read_ok > 15.5)'"]
+    return measures
+
+
+ACCESS_SAVES = ["", ".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)",
+                "+ v(xdut.sae_l) v(xdut.sae_r) v(xdut.xrep.rwl) v(xdut.xarray.lwl_r15) v(xdut.xarray.lwl_l0)",
+                "+ v(xdut.bl_r0) v(xdut.blb_r0) v(xdut.bl_l0) v(xdut.blb_l0)", ""]
+
+
+def access():
+    """Row and block change on each measured read, with every output bit moving."""
+    presets = {0: 0x00, 31: 0xFF}
+    cycles = preset_reads(presets, [0, 31, 0])
+    lines = header("* access: read access time and bitline timing, word 31 after word 0 and word 0 after word 31",
+                   "Both measured reads change every row address bit and the block, with complementary data.",
+                   cycles, len(cycles) + 1, presets=presets)
+    return "\n".join(lines + ACCESS_SAVES + access_measures(cycles, 1, 2) + [".end"]) + "\n"
+
+
+def model_macro():
+    """The access reads, then a write that flips every cell of word 0 and a read that checks it."""
+    presets = {0: 0x00, 31: 0xFF}
+    cycles = preset_reads(presets, [0, 31, 0]) + [write(0, 0xFF), read(0)]
+    cycles[-1].data = 0xFF
+    lines = header("* model_macro: the macro's access time and energy for the real-number model",
+                   "Included by benches/model.py, which drops the parameter and include lines above.",
+                   cycles, len(cycles) + 1, presets=presets)
+    checks, terms = bit_checks(cycles, [4])
+    lines += [line.replace(".save v(clk)", ".save i(vdd) v(clk)") for line in ACCESS_SAVES]
+    lines += access_measures(cycles, 1, 2)
+    lines += ["* energy of the two measured reads and of the write, each edge at (cycle + 1) periods",
+              ".meas tran q_read integ i(vdd) from={1.5*per} to={3.5*per}",
+              ".meas tran q_write integ i(vdd) from={3.5*per} to={4.5*per}",
+              "* the written word reads back, else no write energy"] + checks + summed("write_ok", terms) + [
+              ".meas tran e_read_pj param='-q_read*vdd/2*1e12 / (read_ok > 15.5)'",
+              ".meas tran e_write_pj param='-q_write*vdd*1e12 / (write_ok > 7.5)'",
+              ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def energy():
@@ -274,5 +301,6 @@ def leakage():
 
 
 if __name__ == "__main__":
-    for name, build in (("march", march), ("address", address), ("access", access), ("energy", energy), ("leakage", leakage)):
+    for name, build in (("march", march), ("address", address), ("access", access), ("energy", energy), ("leakage", leakage),
+                        ("model_macro", model_macro)):
         (HERE / f"{name}.sp").write_text(build())

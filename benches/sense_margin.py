@@ -303,7 +303,8 @@ def main():
     edge = 2e-9
     cells = subcircuits(Path(netlist).read_text())
     # The header sets lvmode where the row does; a second .param would confuse ngspice.
-    params = f".param per={period!r} tclk={edge!r}" + ("" if mode else "\n.param lvmode=0")
+    # word 30 holds a 1, and the clock stays high past the end of the slice
+    params = f".param per={period!r} tclk={edge!r} thigh={period!r} bit=1" + ("" if mode else "\n.param lvmode=0")
 
     slice_deck = folder / "slice.sp"
     slice_deck.write_text(f"* sense_margin slice\n.include {header}\n{params}\n.include {netlist}\n"

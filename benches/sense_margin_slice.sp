@@ -1,6 +1,7 @@
-* sense_margin slice: word 30 (row 15, left block) read after word 1 (row 0, right block)
-* Included by benches/sense_margin.py after the models, the cells, the parameters vdd, lvmode,
-* per and tclk (the rising clock edge of the read) and the generated gate loads.
+* Row slice: word 30 (row 15, left block) read after word 1 (row 0, right block)
+* Included by benches/sense_margin.py and benches/model.py after the models, the cells, the
+* parameters vdd, lvmode, per, tclk (the rising clock edge of the read), thigh (the clock high
+* time), bit (the value that word 30 holds in column 0) and the generated gate loads.
 
 * slice and drivers on their own supplies
 vdd vdd 0 {vdd}
@@ -8,7 +9,7 @@ vdrv vdrv 0 {vdd}
 
 * The slice starts in the second half of the cycle that read word 1, with the clock low and
 * the flip-flops holding word 1 (preset below). Word 30 is set up 1.5 ns before the edge.
-vclk clk_in 0 pwl(0 0 {tclk} 0 {tclk+100p} {vdd})
+vclk clk_in 0 pwl(0 0 {tclk} 0 {tclk+100p} {vdd} {tclk+thigh} {vdd} {tclk+thigh+100p} 0)
 xbclk clk_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 vce ce_in 0 {vdd}
 xbce ce_in 0 0 vdrv vdrv ce sky130_fd_sc_hd__buf_2
@@ -43,7 +44,7 @@ xlwl_r15 gwl15 bsel_r lwl_r15 vdd 0 lwl_driver
 xlwl_l0 gwl0 bsel_l lwl_l0 vdd 0 lwl_driver
 xlwl_r0 gwl0 bsel_r lwl_r0 vdd 0 lwl_driver
 
-* column 0 of the left block: row 15 holds 1, row 0 is the word line that must fall
+* column 0 of the left block: row 15 holds the bit, row 0 is the word line that must fall
 xc15 bl blb lwl_l15 vdd 0 bitcell
 xc0 bl blb lwl_l0 vdd 0 bitcell
 xc1 bl blb 0 vdd 0 bitcell
@@ -113,9 +114,9 @@ cout out_n 0 {50*cw*sw_fox_cap}
 coutb outb_n 0 {50*cw*sw_fox_cap}
 cdout dout 0 {50*cw*sw_fox_cap}
 
-* start-up state: row 15's cell holds 1, the others 0, flip-flops hold word 1 with CE,
-* DOUT holds 0
-.ic v(xc15.q)={vdd} v(xc15.qb)=0 v(xc0.q)=0 v(xc0.qb)={vdd} v(xc1.q)=0 v(xc1.qb)={vdd}
+* start-up state: row 15's cell holds the bit, the others 0, flip-flops hold word 1 with CE,
+* DOUT holds the complement of the bit
+.ic v(xc15.q)={bit*vdd} v(xc15.qb)={(1-bit)*vdd} v(xc0.q)=0 v(xc0.qb)={vdd} v(xc1.q)=0 v(xc1.qb)={vdd}
 .ic v(xc2.q)=0 v(xc2.qb)={vdd} v(xc3.q)=0 v(xc3.qb)={vdd} v(xc4.q)=0 v(xc4.qb)={vdd}
 .ic v(xc5.q)=0 v(xc5.qb)={vdd} v(xc6.q)=0 v(xc6.qb)={vdd} v(xc7.q)=0 v(xc7.qb)={vdd}
 .ic v(xc8.q)=0 v(xc8.qb)={vdd} v(xc9.q)=0 v(xc9.qb)={vdd} v(xc10.q)=0 v(xc10.qb)={vdd}
@@ -127,7 +128,7 @@ cdout dout 0 {50*cw*sw_fox_cap}
 .ic v(xff_a2.ma)=0 v(xff_a2.mb)={vdd} v(xff_a2.sa)={vdd} v(xff_a2.sb)=0
 .ic v(xff_a3.ma)=0 v(xff_a3.mb)={vdd} v(xff_a3.sa)={vdd} v(xff_a3.sb)=0
 .ic v(xff_a4.ma)=0 v(xff_a4.mb)={vdd} v(xff_a4.sa)={vdd} v(xff_a4.sb)=0
-.ic v(xlat.q)=0 v(xlat.qb)={vdd}
+.ic v(xlat.q)={(1-bit)*vdd} v(xlat.qb)={bit*vdd}
 .ic v(xctl.ena)=0 v(xctl.ena_n)={vdd} v(xctl.end)=0 v(xctl.end_n)={vdd}
 
 .tran 100p {tclk+0.45*per}

@@ -1,0 +1,341 @@
+#!/usr/bin/env python3
+"""model: the real-number model's figures from a row slice and the cell margins, its testbenches
+in Icarus, and its read access time against a transistor run of the macro."""
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.stats import norm
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import sense_margin as slice_tools  # noqa: E402
+import snm  # noqa: E402
+
+MODES = {0: "FAST", 1: "LV"}
+# each mode's lowest supply, where its timing line starts and its cells are judged
+VDD_LOW = {0: 1.62, 1: 1.40}
+EDGE = 2e-9
+SAMPLES = 20
+HIGH_STEPS = 6
+HIGH_LOW = 0.1e-9
+NUMBER = slice_tools.NUMBER
+
+
+def period(mode):
+    return 10e-9 * (1 + mode)
+
+
+def header_variant(text, vdd=None, mismatch=None):
+    """The signoff header with its supply or its mismatch switch set; each replaced line must exist once."""
+    for pattern, line in ((r"^\.param vdd=\S+[ \t]*$", vdd is not None and f".param vdd={vdd!r}"),
+                          (r"^\.param MC_MM_SWITCH=\S+[ \t]*$", mismatch is not None and f".param MC_MM_SWITCH={int(mismatch)}")):
+        if line:
+            text, count = re.subn(pattern, line, text, flags=re.M | re.I)
+            if count != 1:
+                raise ValueError(f"the header has {count} lines matching {pattern}")
+    return text
+
+
+def set_point(mode, vdd, bit, thigh):
+    return [f"alterparam vdd = {vdd!r}", f"alterparam lvmode = {mode}", f"alterparam per = {period(mode)!r}",
+            f"alterparam bit = {bit}", f"alterparam thigh = {thigh!r}", "reset"]
+
+
+def read_once(mode, vdd, bit):
+    """One slice transient; leaves t_dout (-1 when DOUT never crossed) and dout_end."""
+    stop = EDGE + 0.45 * period(mode)
+    return [f"tran 100p {stop!r} 0 1n", "let t_dout = -1",
+            f"meas tran t_dout trig v(clk) val={vdd / 2!r} rise=1 targ v(dout) val={vdd / 2!r} {'rise' if bit else 'fall'}=1",
+            f"meas tran dout_end find v(dout) at={stop - 100e-12!r}"]
+
+
+def timing_control(points, searches):
+    """A .control block. Each point (mode, vdd, bit) prints 'timing MODE VDD BIT T_DOUT DOUT_END'
+    with the clock high to the end. Each search (mode, vdd, bit, full) bisects the clock high time
+    between HIGH_LOW and half a period: a step passes when DOUT ends right and has crossed within
+    2% of full, the access time with the clock held high. It prints 'high MODE K THIGH PASS' for
+    each step and 'high_min MODE THIGH', the shortest high time that passed."""
+    lines = [".control"]
+    for mode, vdd, bit in points:
+        lines += ["destroy all"] + set_point(mode, vdd, bit, period(mode)) + read_once(mode, vdd, bit)
+        lines.append(f'echo "timing {mode} {vdd!r} {bit} $&t_dout $&dout_end"')
+    for mode, vdd, bit, full in searches:
+        right = f"(dout_end gt {0.8 * vdd!r})" if bit else f"(dout_end lt {0.2 * vdd!r})"
+        lines += [f"set low = {HIGH_LOW!r}", f"set high = {0.5 * period(mode)!r}", "set k = 0",
+                  f"while $k < {HIGH_STEPS}",
+                  "  destroy all", "  setplot const", "  let mid = ($low + $high) / 2", '  set mid = "$&mid"']
+        lines += ["  " + line for line in set_point(mode, vdd, bit, 0)[:-2]]
+        lines += ["  alterparam thigh = $mid", "  reset"] + ["  " + line for line in read_once(mode, vdd, bit)]
+        lines += [f"  let good = {right} * (t_dout gt 0) * (t_dout lt {1.02 * full!r})",
+                  f'  echo "high {mode} $k $mid $&good"',
+                  "  if good", "    set high = $mid", "  else", "    set low = $mid", "  end",
+                  "  let next = $k + 1", '  set k = "$&next"', "end", f'echo "high_min {mode} $high"']
+    return "\n".join(lines + ["quit", ".endc", ""])
+
+
+def timings(text):
+    """{(mode, vdd, bit): (t_dout, dout_end)} from the 'timing' lines of the slice log."""
+    found = {}
+    for mode, vdd, bit, t_dout, dout_end in re.findall(
+            rf"(?m)^timing (\d) ({NUMBER}) (\d) ({NUMBER}) ({NUMBER})\s*$", text):
+        found[int(mode), float(vdd), int(bit)] = (float(t_dout), float(dout_end))
+    return found
+
+
+def access_time(found, mode, vdd):
+    """Read access of a mode at a supply: the slower of the reads of 1 and of 0, in seconds.
+    Each read must have crossed and ended at its value."""
+    worst = 0.0
+    for bit in (0, 1):
+        if (mode, vdd, bit) not in found:
+            raise ValueError(f"no slice read of {bit} in mode {mode} at {vdd} V")
+        t_dout, dout_end = found[mode, vdd, bit]
+        if not t_dout > 0:
+            raise ValueError(f"DOUT never crossed on the read of {bit} in mode {mode} at {vdd} V")
+        if (dout_end > 0.8 * vdd) != bool(bit) or 0.2 * vdd <= dout_end <= 0.8 * vdd:
+            raise ValueError(f"the read of {bit} in mode {mode} at {vdd} V ended at {dout_end} V")
+        worst = max(worst, t_dout)
+    return worst
+
+
+def high_times(text, steps=HIGH_STEPS):
+    """{mode: shortest passing clock high time} from the search lines. A search whose steps all
+    failed has no figure, and one whose every step passed only bounds it."""
+    found = {}
+    for mode in sorted({int(m) for m in re.findall(r"(?m)^high_min (\d) ", text)}):
+        results = [(int(k), float(t), float(ok) > 0.5) for k, t, ok in
+                   re.findall(rf"(?m)^high {mode} (\d+) ({NUMBER}) ({NUMBER})\s*$", text)]
+        if [k for k, _, _ in results] != list(range(steps)):
+            raise ValueError(f"the clock high search of mode {mode} made {len(results)} steps, not {steps}")
+        passed = [t for _, t, ok in results if ok]
+        if not passed:
+            raise ValueError(f"no clock high time passed in mode {mode}")
+        if all(ok for _, _, ok in results):
+            raise ValueError(f"every clock high time passed in mode {mode}, so the search bounds nothing")
+        found[mode] = min(passed)
+    return found
+
+
+def margin_deck(header, netlist, samples):
+    """Read butterflies and write trips of `samples` cells, each its own mismatch draw. Every
+    cell has its own bitline source, so that one sweep moves one cell: in a shared sweep the
+    first cell to flip sent the solver back to gmin stepping, and the others flipped with it."""
+    lines = [f"* model cell margins\n.include {header}\n.include {netlist}",
+             "vdd vdd 0 {vdd}", "vwl wl 0 {vdd}", "vbit bit 0 {vdd}", "vin in 0 0", "vblb blb 0 {vdd}"]
+    for index in range(samples):
+        lines += [f"xa{index} in out_a{index} bit wl vdd 0 bitcell_half",
+                  f"xb{index} in out_b{index} bit wl vdd 0 bitcell_half",
+                  f"vbl{index} bl{index} 0 {{vdd}}",
+                  f"xw{index} bl{index} blb wl vdd 0 bitcell",
+                  f".nodeset v(xw{index}.q)={{vdd}} v(xw{index}.qb)=0"]
+    return "\n".join(lines) + "\n"
+
+
+def margin_control(supplies, samples):
+    lines = [".control"]
+    for index, vdd in enumerate(supplies):
+        outputs = " ".join(f"v(out_a{k}) v(out_b{k})" for k in range(samples))
+        lines += ["destroy all", f"alterparam vdd = {vdd!r}", "reset",
+                  f"dc vin 0 {vdd!r} 0.002", f"wrdata butterfly_{index}.txt {outputs}"]
+        for k in range(samples):
+            lines += [f"dc vbl{k} {vdd!r} 0 -0.002", f"wrdata trip_{index}_{k}.txt v(xw{k}.q)-v(xw{k}.qb)"]
+    return "\n".join(lines + ["quit", ".endc", ""])
+
+
+def butterflies(path, samples):
+    """Read SNM of each sample (V) from the wrdata file of the butterfly sweeps."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 4 * samples or data.shape[0] < 20:
+        raise ValueError(f"{path} holds {data.shape[1]} columns, not {4 * samples}")
+    return [snm.snm(data[:, 4 * k], data[:, 4 * k + 1], data[:, 4 * k + 3]) for k in range(samples)]
+
+
+def trip(bl, difference):
+    """The bitline voltage at which Q - QB first crosses zero as BL falls; None if the cell never flips."""
+    bl, difference = np.asarray(bl, float), np.asarray(difference, float)
+    if bl.size < 2 or np.any(np.diff(bl) >= 0):
+        raise ValueError("the bitline sweep must fall")
+    if difference[0] <= 0:
+        raise ValueError("the cell does not start holding 1")
+    below = np.nonzero(difference <= 0)[0]
+    if below.size == 0:
+        return None
+    k = below[0]
+    return float(bl[k - 1] + (bl[k] - bl[k - 1]) * difference[k - 1] / (difference[k - 1] - difference[k]))
+
+
+def trips(folder, index, samples):
+    """Write trip of each sample (V), from one wrdata file a cell."""
+    found = []
+    for k in range(samples):
+        path = folder / f"trip_{index}_{k}.txt"
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[1] != 2 or data.shape[0] < 20:
+            raise ValueError(f"{path} holds no bitline sweep")
+        found.append(trip(data[:, 0], data[:, 1]))
+    return found
+
+
+def fail_probability(values):
+    """Probability that a cell's margin is below zero, from the samples' mean and sigma (a cell
+    that failed in the run counts as a sample at zero)."""
+    values = np.array([0.0 if value is None else value for value in values], float)
+    if values.size < 3:
+        raise ValueError("too few margin samples")
+    sigma = values.std(ddof=1)
+    if not sigma > 0:
+        raise ValueError("the margin samples do not differ: mismatch is off")
+    return float(values.mean()), float(sigma), float(norm.cdf(-values.mean() / sigma))
+
+
+def macro_deck(header, netlist, extra=""):
+    """The generated macro deck behind the signoff header and netlist: its own parameter and
+    include lines go, since the header sets vdd and lvmode and the netlist holds the cells."""
+    text = (HERE / "model_macro.sp").read_text()
+    kept, dropped = [], 0
+    for line in text.split("\n"):
+        if re.match(r"\.param vdd=", line):
+            dropped += 1
+            continue
+        if line.strip() == ".include ../cells/sram32x8.spice":
+            line = f".include {ROOT / 'cells' / 'sram32x8.spice'}"
+            dropped += 1
+        kept.append(line)
+    if dropped != 2:
+        raise ValueError("benches/model_macro.sp lost its parameter or include line")
+    title, rest = kept[0], "\n".join(kept[1:])
+    return f"{title}\n.include {header}{extra}\n.include {netlist}\n{rest}"
+
+
+def icarus(folder, top, sources, parameters):
+    """Compile and run one testbench; returns its output, or exits when it fails."""
+    binary = folder / f"{top}.vvp"
+    options = [f"-P{top}.{name}={value}" for name, value in parameters.items()]
+    built = subprocess.run(["iverilog", "-g2012", "-s", top, *options, "-o", str(binary), *map(str, sources)],
+                           capture_output=True, text=True)
+    if built.returncode:
+        sys.exit(f"iverilog failed on {top}: {built.stderr.strip()[:500]}")
+    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
+    text = done.stdout + done.stderr
+    (folder / f"{top}.log").write_text(text)
+    if done.returncode or not re.search(rf"(?m)^{top}: PASS\s*$", text):
+        sys.exit(f"{top} failed; see {top}.log")
+    return text
+
+
+def error_pct(model, transistors):
+    """Distance of the model's access time from the transistors', in percent of the latter."""
+    if not transistors > 0 or not model > 0:
+        raise ValueError("an access time is missing")
+    return abs(model - transistors) / transistors * 100
+
+
+def run(deck, log, expected=()):
+    """ngspice on one deck. A failed measure is expected in the searches; a crash, a step that
+    got too small or a missing output line is not."""
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    fatal = [line for line in text.split("\n") if re.search(r"Timestep too small|simulation\(s\) aborted|Fatal|no such vector as 'v\(", line)]
+    missing = [pattern for pattern in expected if not re.search(pattern, text, flags=re.M)]
+    if done.returncode or fatal or missing:
+        sys.exit(f"ngspice failed on {deck.name}: {(fatal or missing or [f'exit code {done.returncode}'])[0]}")
+    return text
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    lvmode = int(float(os.environ.get("SIGNOFF_LVMODE") or 0))
+    if any(vdd <= low for low in VDD_LOW.values()):
+        sys.exit(f"the corner's supply {vdd} V must lie above both modes' lowest supplies")
+    cells = slice_tools.subcircuits(netlist.read_text())
+    header_text = header.read_text()
+    figures = {}
+
+    # timing slice: both modes at their lowest supply and at the corner's, reads of 1 and of 0
+    points = [(mode, supply, bit) for mode in MODES for supply in (VDD_LOW[mode], vdd) for bit in (1, 0)]
+    lvmode_line = "" if re.search(r"(?mi)^\.param lvmode=", header_text) else "\n.param lvmode=0"
+    params = f".param per={period(0)!r} tclk={EDGE!r} thigh={period(0)!r} bit=1{lvmode_line}"
+    body = (f".include {header}\n{params}\n.include {netlist}\n{slice_tools.array_loads(cells)}"
+            f"{slice_tools.load_block(cells, slice_tools.SLICE_LOADS)}.include {HERE / 'sense_margin_slice.sp'}\n"
+            ".save v(clk) v(dout)\n")
+    deck = folder / "slice_timing.sp"
+    deck.write_text(f"* model timing slice\n{body}{timing_control(points, [])}.end\n")
+    found = timings(run(deck, folder / "slice_timing.log", [r"^timing "]))
+    access = {(mode, supply): access_time(found, mode, supply) for mode in MODES for supply in (VDD_LOW[mode], vdd)}
+
+    # clock high time, on the slower read of each mode at the corner's supply
+    searches = []
+    for mode in MODES:
+        bit = max((1, 0), key=lambda value: found[mode, vdd, value][0])
+        searches.append((mode, vdd, bit, found[mode, vdd, bit][0]))
+    deck = folder / "slice_high.sp"
+    deck.write_text(f"* model clock high time\n{body}{timing_control([], searches)}.end\n")
+    high = high_times(run(deck, folder / "slice_high.log", [r"^high_min 1 "]))
+
+    # cell margins, each mode at its lowest supply, mismatch on with the run's fixed seed
+    supplies = [VDD_LOW[mode] for mode in MODES]
+    margin_header = folder / "header_mismatch.spice"
+    margin_header.write_text(header_variant(header_text, mismatch=True))
+    deck = folder / "margins.sp"
+    deck.write_text(margin_deck(margin_header, netlist, SAMPLES) + margin_control(supplies, SAMPLES) + ".end\n")
+    run(deck, folder / "margins.log")
+    fails = {}
+    for index, mode in enumerate(MODES):
+        read = fail_probability(butterflies(folder / f"butterfly_{index}.txt", SAMPLES))
+        write = fail_probability(trips(folder, index, SAMPLES))
+        fails[mode] = (read[2], write[2])
+        name = MODES[mode].lower()
+        figures.update({f"rsnm_mean_{name}_mv": read[0] * 1e3, f"rsnm_sigma_{name}_mv": read[1] * 1e3,
+                        f"wm_mean_{name}_mv": write[0] * 1e3, f"wm_sigma_{name}_mv": write[1] * 1e3,
+                        f"p_read_fail_{name}": read[2], f"p_write_fail_{name}": write[2]})
+
+    # the macro with the drawn array: access time and energy in this run's mode
+    deck = folder / "macro.sp"
+    deck.write_text(macro_deck(header, netlist, lvmode_line))
+    macro = slice_tools.measures(run(deck, folder / "macro.log"))
+    missing = [name for name in ("t_access_ns", "e_read_pj", "e_write_pj") if name not in macro]
+    if missing:
+        sys.exit(f"the macro run measured no {', '.join(missing)}; see macro.log")
+
+    # the model in Icarus
+    parameters = {"VDD_V": vdd, "VDD_LOW_FAST": VDD_LOW[0], "VDD_LOW_LV": VDD_LOW[1], "VDD_HIGH": vdd, "SEED": 1}
+    for mode, name in MODES.items():
+        parameters[f"T_ACCESS_{name}_LOW_NS"] = access[mode, VDD_LOW[mode]] * 1e9
+        parameters[f"T_ACCESS_{name}_HIGH_NS"] = access[mode, vdd] * 1e9
+        parameters[f"T_HIGH_MIN_{name}_NS"] = high[mode] * 1e9
+        parameters[f"E_READ_{name}_PJ"] = macro["e_read_pj"] if mode == lvmode else -1.0
+        parameters[f"E_WRITE_{name}_PJ"] = macro["e_write_pj"] if mode == lvmode else -1.0
+        parameters[f"P_READ_FAIL_{name}"], parameters[f"P_WRITE_FAIL_{name}"] = fails[mode]
+    sources = [ROOT / "model" / "sram32x8.sv"]
+    march = slice_tools.measures(icarus(folder, "tb_sram32x8", sources + [ROOT / "model" / "tb_sram32x8.sv"], parameters))
+    icarus(folder, "tb_reset", sources + [ROOT / "model" / "tb_reset.sv"], parameters)
+
+    name = MODES[lvmode].lower()
+    model_ns = march.get(f"model_access_{name}_ns", math.nan)
+    for mode, upper in MODES.items():
+        figures[f"slice_access_{upper.lower()}_low_ns"] = access[mode, VDD_LOW[mode]] * 1e9
+        figures[f"slice_access_{upper.lower()}_ns"] = access[mode, vdd] * 1e9
+        figures[f"t_high_min_{upper.lower()}_ns"] = high[mode] * 1e9
+    figures.update({"macro_access_ns": macro["t_access_ns"], "e_read_pj": macro["e_read_pj"],
+                    "e_write_pj": macro["e_write_pj"], "model_access_ns": model_ns,
+                    "march_words_ok": march.get(f"march_words_ok_{name}", math.nan)})
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    print(f"access_error_pct = {error_pct(model_ns, macro['t_access_ns']):.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
