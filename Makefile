@@ -62,6 +62,20 @@ crossings: netlists layout
 energy-split: netlists
 	$(PYTHON) benches/energy_split.py
 
+# the real-number model's march and reset testbenches on stand-in parameters, outside CI.
+# iverilog only warns on a bad -P value and keeps the default, so any compiler message fails.
+.PHONY: model
+model:
+	mkdir -p build/model
+	@for top in tb_sram32x8 tb_reset; do \
+	  options=$$(sed -n "s/^\([A-Z][A-Z_]*\)=/-P$$top.\1=/p" tests/cases/model_params.txt); \
+	  iverilog -g2012 -s $$top $$options -o build/model/$$top.vvp model/sram32x8.sv model/$$top.sv \
+	    > build/model/$$top.compile.log 2>&1; status=$$?; cat build/model/$$top.compile.log; \
+	  if [ $$status -ne 0 ] || [ -s build/model/$$top.compile.log ]; then exit 1; fi; \
+	  vvp -n build/model/$$top.vvp > build/model/$$top.log 2>&1; status=$$?; cat build/model/$$top.log; \
+	  if [ $$status -ne 0 ] || [ "$$(tail -n 1 build/model/$$top.log)" != "$$top: PASS" ]; then exit 1; fi; \
+	done
+
 signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

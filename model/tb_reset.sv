@@ -1,0 +1,177 @@
+`timescale 1ns / 1fs
+
+// Reset test of the SRAM model: no unknown DOUT bit after the first read
+module tb_reset;
+
+  parameter real VDD_MIN_FAST = 1.62;
+  parameter real VDD_MIN_LV = 1.40;
+  parameter real VDD_MAX = 1.98;
+  parameter real VDD_LOW_FAST = -1.0;
+  parameter real VDD_LOW_LV = -1.0;
+  parameter real VDD_HIGH = -1.0;
+  parameter real T_ACCESS_FAST_LOW_NS = -1.0;
+  parameter real T_ACCESS_FAST_HIGH_NS = -1.0;
+  parameter real T_ACCESS_LV_LOW_NS = -1.0;
+  parameter real T_ACCESS_LV_HIGH_NS = -1.0;
+  parameter real T_HIGH_MIN_FAST_NS = -1.0;
+  parameter real T_HIGH_MIN_LV_NS = -1.0;
+  parameter real E_READ_FAST_PJ = -1.0;
+  parameter real E_READ_LV_PJ = -1.0;
+  parameter real E_WRITE_FAST_PJ = -1.0;
+  parameter real E_WRITE_LV_PJ = -1.0;
+  parameter real P_READ_FAIL_FAST = -1.0;
+  parameter real P_READ_FAIL_LV = -1.0;
+  parameter real P_WRITE_FAIL_FAST = -1.0;
+  parameter real P_WRITE_FAIL_LV = -1.0;
+  parameter integer SEED = 1;
+  parameter real VDD_V = -1.0;
+
+  localparam real PERIOD_FAST_NS = 10.0;
+  localparam real PERIOD_LV_NS = 20.0;
+
+  logic CLK = 1'b0;
+  logic CE = 1'b0;
+  logic WE = 1'bx;
+  logic [4:0] A = 5'bx;
+  logic [7:0] DIN = 8'bx;
+  logic LVMODE = 1'b0;
+  real VDD;
+  wire [7:0] DOUT;
+
+  sram32x8 #(
+      .VDD_MIN_FAST(VDD_MIN_FAST), .VDD_MIN_LV(VDD_MIN_LV), .VDD_MAX(VDD_MAX),
+      .VDD_LOW_FAST(VDD_LOW_FAST), .VDD_LOW_LV(VDD_LOW_LV), .VDD_HIGH(VDD_HIGH),
+      .T_ACCESS_FAST_LOW_NS(T_ACCESS_FAST_LOW_NS), .T_ACCESS_FAST_HIGH_NS(T_ACCESS_FAST_HIGH_NS),
+      .T_ACCESS_LV_LOW_NS(T_ACCESS_LV_LOW_NS), .T_ACCESS_LV_HIGH_NS(T_ACCESS_LV_HIGH_NS),
+      .T_HIGH_MIN_FAST_NS(T_HIGH_MIN_FAST_NS), .T_HIGH_MIN_LV_NS(T_HIGH_MIN_LV_NS),
+      .E_READ_FAST_PJ(E_READ_FAST_PJ), .E_READ_LV_PJ(E_READ_LV_PJ),
+      .E_WRITE_FAST_PJ(E_WRITE_FAST_PJ), .E_WRITE_LV_PJ(E_WRITE_LV_PJ),
+      .P_READ_FAIL_FAST(P_READ_FAIL_FAST), .P_READ_FAIL_LV(P_READ_FAIL_LV),
+      .P_WRITE_FAIL_FAST(P_WRITE_FAIL_FAST), .P_WRITE_FAIL_LV(P_WRITE_FAIL_LV),
+      .SEED(SEED)
+  ) dut (
+      .CLK(CLK), .CE(CE), .WE(WE), .A(A), .DIN(DIN), .DOUT(DOUT), .LVMODE(LVMODE),
+      .VDD(VDD), .VSS(1'b0)
+  );
+
+  integer errors = 0;
+  integer checks = 0;
+  real period_ns = PERIOD_FAST_NS;
+  bit first_read_started = 1'b0;
+  bit armed = 1'b0;
+
+  task automatic fail(input string message);
+    errors = errors + 1;
+    $display("error at %0t: %s", $realtime, message);
+  endtask
+
+  // unknown-output checks
+
+  // The first DOUT change after the first read's edge is that read completing.
+  always @(DOUT) begin
+    if (first_read_started && !armed) begin
+      armed = 1'b1;
+      if (DOUT !== 8'h5a) fail($sformatf("first read gave %b, not 01011010", DOUT));
+    end
+    if (armed) begin
+      checks = checks + 1;
+      if ($isunknown(DOUT)) fail($sformatf("DOUT changed to %b", DOUT));
+    end
+  end
+
+  always @(CLK) begin
+    if (armed) begin
+      checks = checks + 1;
+      if ($isunknown(DOUT)) fail($sformatf("DOUT is %b at a clock edge", DOUT));
+    end
+  end
+
+  // cycles
+
+  task automatic cycle(input logic ce, input logic we, input logic [4:0] address, input logic [7:0] data);
+    CE = ce;
+    WE = we;
+    A = address;
+    DIN = data;
+    #(period_ns / 4.0);
+    CLK = 1'b1;
+    #(period_ns / 2.0);
+    CLK = 1'b0;
+    #(period_ns / 4.0);
+  endtask
+
+  task automatic idle(input integer count);
+    repeat (count) cycle(1'b0, 1'bx, 5'bx, 8'bx);
+  endtask
+
+  task automatic write(input logic [4:0] address, input logic [7:0] data);
+    logic [7:0] held;
+    held = DOUT;
+    cycle(1'b1, 1'b1, address, data);
+    if (DOUT !== held) fail($sformatf("a write moved DOUT from %b to %b", held, DOUT));
+  endtask
+
+  task automatic read(input logic [4:0] address, input logic [7:0] expected);
+    cycle(1'b1, 1'b0, address, 8'bx);
+    if (DOUT !== expected) fail($sformatf("word %0d read %b, not %b", address, DOUT, expected));
+  endtask
+
+  task automatic set_mode(input logic lv);
+    idle(1);
+    LVMODE = lv;
+    period_ns = lv ? PERIOD_LV_NS : PERIOD_FAST_NS;
+    idle(2);
+  endtask
+
+  // run
+
+  initial begin
+    $timeformat(-9, 3, " ns", 0);
+    if (!(VDD_V >= VDD_MIN_FAST && VDD_V >= VDD_MIN_LV && VDD_V <= VDD_MAX))
+      $fatal(1, "tb_reset: VDD_V = %g V must lie inside both modes' ranges", VDD_V);
+    VDD = VDD_V;
+
+    // reset sequence
+    idle(4);
+    cycle(1'b1, 1'b1, 5'd0, 8'h5a);
+    first_read_started = 1'b1;
+    cycle(1'b1, 1'b0, 5'd0, 8'bx);
+    if (!armed) fail("the first read did not complete within its cycle");
+
+    // idle, writes, reads
+    idle(3);
+    write(5'd31, 8'ha5);
+    write(5'd17, 8'h00);
+    write(5'd6, 8'hff);
+    idle(2);
+    read(5'd31, 8'ha5);
+    read(5'd17, 8'h00);
+    write(5'd17, 8'h3c);
+    read(5'd6, 8'hff);
+    read(5'd0, 8'h5a);
+    idle(2);
+
+    // mode change, then both modes again
+    set_mode(1'b1);
+    read(5'd17, 8'h3c);
+    write(5'd9, 8'h96);
+    idle(1);
+    read(5'd9, 8'h96);
+    set_mode(1'b0);
+    read(5'd31, 8'ha5);
+    read(5'd9, 8'h96);
+    idle(3);
+
+    $display("reset_output_checks = %0d", checks);
+    if (!armed) fail("no read completed");
+    if (errors != 0) $fatal(1, "tb_reset: FAIL with %0d errors", errors);
+    $display("tb_reset: PASS");
+    $finish(0);
+  end
+
+  initial begin
+    #1ms;
+    $fatal(1, "tb_reset: FAIL, no end of test after 1 ms");
+  end
+
+endmodule

@@ -1,0 +1,403 @@
+`timescale 1ns / 1fs
+
+// Full march of the SRAM model in both modes, with supply and cell-fail checks
+module tb_sram32x8;
+
+  parameter real VDD_MIN_FAST = 1.62;
+  parameter real VDD_MIN_LV = 1.40;
+  parameter real VDD_MAX = 1.98;
+  parameter real VDD_LOW_FAST = -1.0;
+  parameter real VDD_LOW_LV = -1.0;
+  parameter real VDD_HIGH = -1.0;
+  parameter real T_ACCESS_FAST_LOW_NS = -1.0;
+  parameter real T_ACCESS_FAST_HIGH_NS = -1.0;
+  parameter real T_ACCESS_LV_LOW_NS = -1.0;
+  parameter real T_ACCESS_LV_HIGH_NS = -1.0;
+  parameter real T_HIGH_MIN_FAST_NS = -1.0;
+  parameter real T_HIGH_MIN_LV_NS = -1.0;
+  parameter real E_READ_FAST_PJ = -1.0;
+  parameter real E_READ_LV_PJ = -1.0;
+  parameter real E_WRITE_FAST_PJ = -1.0;
+  parameter real E_WRITE_LV_PJ = -1.0;
+  parameter real P_READ_FAIL_FAST = -1.0;
+  parameter real P_READ_FAIL_LV = -1.0;
+  parameter real P_WRITE_FAIL_FAST = -1.0;
+  parameter real P_WRITE_FAIL_LV = -1.0;
+  parameter integer SEED = 1;
+  parameter real VDD_V = -1.0;
+
+  // The supply checks sit at fixed points below each range, and the cell-fail check mid-range.
+  localparam real VDD_BELOW_FAST = 1.50;
+  localparam real VDD_BELOW_LV = 1.30;
+  localparam real VDD_INSIDE_LV = 1.50;
+  localparam real VDD_ABOVE = 2.10;
+  localparam real VDD_BOTH = (VDD_MIN_FAST + VDD_MAX) / 2.0;
+  localparam real PERIOD_FAST_NS = 10.0;
+  localparam real PERIOD_LV_NS = 20.0;
+  localparam real TIME_TOLERANCE_NS = 1.0e-3;
+
+  logic CLK = 1'b0;
+  logic CE = 1'b0;
+  logic WE = 1'b0;
+  logic [4:0] A = 5'd0;
+  logic [7:0] DIN = 8'd0;
+  logic LVMODE = 1'b0;
+  real VDD;
+  wire [7:0] DOUT, DOUT_FAST_FAIL, DOUT_LV_FAIL;
+
+  sram32x8 #(
+      .VDD_MIN_FAST(VDD_MIN_FAST), .VDD_MIN_LV(VDD_MIN_LV), .VDD_MAX(VDD_MAX),
+      .VDD_LOW_FAST(VDD_LOW_FAST), .VDD_LOW_LV(VDD_LOW_LV), .VDD_HIGH(VDD_HIGH),
+      .T_ACCESS_FAST_LOW_NS(T_ACCESS_FAST_LOW_NS), .T_ACCESS_FAST_HIGH_NS(T_ACCESS_FAST_HIGH_NS),
+      .T_ACCESS_LV_LOW_NS(T_ACCESS_LV_LOW_NS), .T_ACCESS_LV_HIGH_NS(T_ACCESS_LV_HIGH_NS),
+      .T_HIGH_MIN_FAST_NS(T_HIGH_MIN_FAST_NS), .T_HIGH_MIN_LV_NS(T_HIGH_MIN_LV_NS),
+      .E_READ_FAST_PJ(E_READ_FAST_PJ), .E_READ_LV_PJ(E_READ_LV_PJ),
+      .E_WRITE_FAST_PJ(E_WRITE_FAST_PJ), .E_WRITE_LV_PJ(E_WRITE_LV_PJ),
+      .P_READ_FAIL_FAST(P_READ_FAIL_FAST), .P_READ_FAIL_LV(P_READ_FAIL_LV),
+      .P_WRITE_FAIL_FAST(P_WRITE_FAIL_FAST), .P_WRITE_FAIL_LV(P_WRITE_FAIL_LV),
+      .SEED(SEED)
+  ) dut (
+      .CLK(CLK), .CE(CE), .WE(WE), .A(A), .DIN(DIN), .DOUT(DOUT), .LVMODE(LVMODE),
+      .VDD(VDD), .VSS(1'b0)
+  );
+
+  // cell-fail instances, each failing every read bit in one mode only
+  sram32x8 #(
+      .VDD_MIN_FAST(VDD_MIN_FAST), .VDD_MIN_LV(VDD_MIN_LV), .VDD_MAX(VDD_MAX),
+      .VDD_LOW_FAST(VDD_LOW_FAST), .VDD_LOW_LV(VDD_LOW_LV), .VDD_HIGH(VDD_HIGH),
+      .T_ACCESS_FAST_LOW_NS(T_ACCESS_FAST_LOW_NS), .T_ACCESS_FAST_HIGH_NS(T_ACCESS_FAST_HIGH_NS),
+      .T_ACCESS_LV_LOW_NS(T_ACCESS_LV_LOW_NS), .T_ACCESS_LV_HIGH_NS(T_ACCESS_LV_HIGH_NS),
+      .T_HIGH_MIN_FAST_NS(T_HIGH_MIN_FAST_NS), .T_HIGH_MIN_LV_NS(T_HIGH_MIN_LV_NS),
+      .P_READ_FAIL_FAST(1.0), .P_READ_FAIL_LV(0.0), .P_WRITE_FAIL_FAST(0.0), .P_WRITE_FAIL_LV(0.0),
+      .SEED(SEED)
+  ) fast_fail (
+      .CLK(CLK), .CE(CE), .WE(WE), .A(A), .DIN(DIN), .DOUT(DOUT_FAST_FAIL), .LVMODE(LVMODE),
+      .VDD(VDD), .VSS(1'b0)
+  );
+
+  sram32x8 #(
+      .VDD_MIN_FAST(VDD_MIN_FAST), .VDD_MIN_LV(VDD_MIN_LV), .VDD_MAX(VDD_MAX),
+      .VDD_LOW_FAST(VDD_LOW_FAST), .VDD_LOW_LV(VDD_LOW_LV), .VDD_HIGH(VDD_HIGH),
+      .T_ACCESS_FAST_LOW_NS(T_ACCESS_FAST_LOW_NS), .T_ACCESS_FAST_HIGH_NS(T_ACCESS_FAST_HIGH_NS),
+      .T_ACCESS_LV_LOW_NS(T_ACCESS_LV_LOW_NS), .T_ACCESS_LV_HIGH_NS(T_ACCESS_LV_HIGH_NS),
+      .T_HIGH_MIN_FAST_NS(T_HIGH_MIN_FAST_NS), .T_HIGH_MIN_LV_NS(T_HIGH_MIN_LV_NS),
+      .P_READ_FAIL_FAST(0.0), .P_READ_FAIL_LV(1.0), .P_WRITE_FAIL_FAST(0.0), .P_WRITE_FAIL_LV(0.0),
+      .SEED(SEED)
+  ) lv_fail (
+      .CLK(CLK), .CE(CE), .WE(WE), .A(A), .DIN(DIN), .DOUT(DOUT_LV_FAIL), .LVMODE(LVMODE),
+      .VDD(VDD), .VSS(1'b0)
+  );
+
+  integer errors = 0;
+  real period_ns = PERIOD_FAST_NS;
+  realtime rise_time;
+  realtime bit_change[8];
+
+  for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : dout_bits
+    always @(DOUT[bit_index]) bit_change[bit_index] = $realtime;
+  end
+
+  // expected figures
+
+  function automatic real line_ns(input real vdd, input real v_low, input real t_low, input real t_high);
+    if (VDD_HIGH - v_low < 1.0e-3) return t_high;
+    return t_high + (t_low - t_high) * (vdd - VDD_HIGH) / (v_low - VDD_HIGH);
+  endfunction
+
+  function automatic real expected_access_ns(input logic lv);
+    if (lv) return line_ns(VDD_V, VDD_LOW_LV, T_ACCESS_LV_LOW_NS, T_ACCESS_LV_HIGH_NS);
+    return line_ns(VDD_V, VDD_LOW_FAST, T_ACCESS_FAST_LOW_NS, T_ACCESS_FAST_HIGH_NS);
+  endfunction
+
+  // Word pairs (2k, 2k + 1) hold a value and its complement, so every second read flips all bits.
+  function automatic logic [7:0] pattern(input integer word);
+    logic [3:0] row;
+    row = word[4:1];
+    return word[0] ? ~{1'b0, row, 3'b101} : {1'b0, row, 3'b101};
+  endfunction
+
+  function automatic bit all_x(input logic [7:0] value);
+    return value === 8'bx;
+  endfunction
+
+  task automatic fail(input string message);
+    errors = errors + 1;
+    $display("error at %0t: %s", $realtime, message);
+  endtask
+
+  // one clock cycle
+
+  task automatic cycle(input logic ce, input logic we, input logic [4:0] address, input logic [7:0] data);
+    CE = ce;
+    WE = we;
+    A = address;
+    DIN = data;
+    #(period_ns / 4.0);
+    CLK = 1'b1;
+    rise_time = $realtime;
+    #(period_ns / 2.0);
+    CLK = 1'b0;
+    #(period_ns / 4.0);
+  endtask
+
+  task automatic idle(input integer count);
+    repeat (count) cycle(1'b0, 1'b0, 5'bx, 8'bx);
+  endtask
+
+  task automatic set_mode(input logic lv, input real vdd);
+    idle(1);
+    LVMODE = lv;
+    period_ns = lv ? PERIOD_LV_NS : PERIOD_FAST_NS;
+    VDD = vdd;
+    idle(2);
+  endtask
+
+  // A read whose word is the complement of the word before gives an access time in delay_ns,
+  // which is negative otherwise.
+  task automatic read(input logic [4:0] address, output logic [7:0] value, output real delay_ns);
+    logic [7:0] previous;
+    previous = DOUT;
+    cycle(1'b1, 1'b0, address, 8'bx);
+    value = DOUT;
+    delay_ns = -1.0;
+    if (!$isunknown(previous) && value === ~previous) begin
+      for (int bit_index = 0; bit_index < 8; bit_index++)
+        if (bit_change[bit_index] - rise_time > delay_ns) delay_ns = bit_change[bit_index] - rise_time;
+    end
+  endtask
+
+  // march in one mode
+
+  task automatic march(input logic lv, input string name);
+    integer words_ok, complement_reads;
+    logic [7:0] value;
+    real delay_ns, access_ns, energy_start, e_write_pj, e_read_pj;
+    integer count_start;
+
+    set_mode(lv, VDD_V);
+    words_ok = 0;
+    complement_reads = 0;
+    access_ns = -1.0;
+    e_write_pj = 0.0;
+    e_read_pj = 0.0;
+
+    for (int pass = 0; pass < 2; pass++) begin
+      energy_start = dut.energy_pj;
+      count_start = dut.writes;
+      for (int word = 0; word < 32; word++) cycle(1'b1, 1'b1, word, pass ? ~pattern(word) : pattern(word));
+      e_write_pj = e_write_pj + (dut.energy_pj - energy_start) / (dut.writes - count_start) / 2.0;
+
+      energy_start = dut.energy_pj;
+      count_start = dut.reads;
+      for (int word = 0; word < 32; word++) begin
+        read(word, value, delay_ns);
+        if (value === (pass ? ~pattern(word) : pattern(word))) words_ok = words_ok + 1;
+        if (delay_ns > 0.0) begin
+          complement_reads = complement_reads + 1;
+          if (delay_ns > access_ns) access_ns = delay_ns;
+        end
+      end
+      e_read_pj = e_read_pj + (dut.energy_pj - energy_start) / (dut.reads - count_start) / 2.0;
+    end
+
+    $display("march_words_ok_%s = %0d", name, words_ok);
+    if (words_ok != 64) fail($sformatf("%s march read %0d of 64 words back", name, words_ok));
+
+    if (complement_reads == 0) begin
+      fail($sformatf("%s march gave no read that flips every bit", name));
+    end else begin
+      $display("model_access_%s_ns = %.6f", name, access_ns);
+      if (access_ns - expected_access_ns(lv) > TIME_TOLERANCE_NS ||
+          expected_access_ns(lv) - access_ns > TIME_TOLERANCE_NS)
+        fail($sformatf("%s access %.6f ns, the characterised line gives %.6f ns", name, access_ns,
+                       expected_access_ns(lv)));
+    end
+
+    if ((lv ? E_READ_LV_PJ : E_READ_FAST_PJ) >= 0.0) $display("model_e_read_%s_pj = %.6f", name, e_read_pj);
+    if ((lv ? E_WRITE_LV_PJ : E_WRITE_FAST_PJ) >= 0.0) $display("model_e_write_%s_pj = %.6f", name, e_write_pj);
+  endtask
+
+  // supply range
+
+  task automatic supply_checks();
+    logic [7:0] value;
+    real delay_ns;
+    bit low_fast_x, low_lv_x, low_write_x, high_x, inside_lv_clean;
+
+    set_mode(1'b0, VDD_BELOW_FAST);
+    read(5'd3, value, delay_ns);
+    low_fast_x = all_x(value);
+
+    set_mode(1'b1, VDD_INSIDE_LV);
+    read(5'd4, value, delay_ns);
+    inside_lv_clean = value === ~pattern(4);
+
+    set_mode(1'b1, VDD_BELOW_LV);
+    read(5'd5, value, delay_ns);
+    low_lv_x = all_x(value);
+    cycle(1'b1, 1'b1, 5'd6, 8'h0f);
+
+    set_mode(1'b1, VDD_INSIDE_LV);
+    read(5'd7, value, delay_ns);
+    inside_lv_clean = inside_lv_clean && value === ~pattern(7);
+    read(5'd6, value, delay_ns);
+    low_write_x = all_x(value);
+
+    set_mode(1'b0, VDD_BOTH);
+    read(5'd8, value, delay_ns);
+    if (value !== ~pattern(8)) fail("a fast-mode read inside the range was not clean");
+    set_mode(1'b0, VDD_ABOVE);
+    read(5'd9, value, delay_ns);
+    high_x = all_x(value);
+
+    $display("supply_low_fast_x = %0d", low_fast_x);
+    $display("supply_low_lv_x = %0d", low_lv_x);
+    $display("supply_low_write_x = %0d", low_write_x);
+    $display("supply_high_x = %0d", high_x);
+    $display("supply_inside_lv_clean = %0d", inside_lv_clean);
+    if (!low_fast_x) fail("a fast-mode read below the fast range was not X");
+    if (!low_lv_x) fail("a low-voltage read below the low-voltage range was not X");
+    if (!low_write_x) fail("a write below the low-voltage range did not store X");
+    if (!high_x) fail("a read above the range was not X");
+    if (!inside_lv_clean) fail("a low-voltage read inside its range was not clean");
+  endtask
+
+  // cell-fail probability
+
+  // Each instance reads clean in one mode first, so its X in the other mode is the failure draw
+  // and not the power-up state.
+  task automatic fail_model_check();
+    logic [7:0] value;
+    real delay_ns;
+    bit fast_x, lv_x, clean;
+
+    set_mode(1'b0, VDD_BOTH);
+    cycle(1'b1, 1'b1, 5'd10, 8'h3c);
+    cycle(1'b1, 1'b1, 5'd11, 8'hc3);
+    read(5'd10, value, delay_ns);
+    clean = value === 8'h3c && DOUT_LV_FAIL === 8'h3c;
+    fast_x = all_x(DOUT_FAST_FAIL);
+
+    set_mode(1'b1, VDD_BOTH);
+    read(5'd11, value, delay_ns);
+    clean = clean && value === 8'hc3 && DOUT_FAST_FAIL === 8'hc3;
+    lv_x = all_x(DOUT_LV_FAIL);
+
+    set_mode(1'b0, VDD_BOTH);
+    read(5'd10, value, delay_ns);
+    clean = clean && value === 8'h3c && DOUT_LV_FAIL === 8'h3c;
+    fast_x = fast_x && all_x(DOUT_FAST_FAIL);
+
+    $display("fail_model_fast_x = %0d", fast_x);
+    $display("fail_model_lv_x = %0d", lv_x);
+    if (!fast_x) fail("P_READ_FAIL_FAST = 1 gave a known bit");
+    if (!lv_x) fail("P_READ_FAIL_LV = 1 gave a known bit");
+    if (!clean) fail("a mode with no cell failure read a wrong word");
+  endtask
+
+  // unknown controls and a short clock high time
+
+  task automatic short_cycle(input logic we, input logic [4:0] address, input logic [7:0] data,
+                             input real high_ns);
+    CE = 1'b1;
+    WE = we;
+    A = address;
+    DIN = data;
+    #(period_ns / 4.0);
+    CLK = 1'b1;
+    #(high_ns);
+    CLK = 1'b0;
+    #(period_ns * 0.75 - high_ns);
+  endtask
+
+  task automatic control_checks();
+    logic [7:0] value;
+    real delay_ns, high_ns;
+    bit ce_x, we_x, short_read_x, short_write_x, address_x, clean;
+
+    set_mode(1'b0, VDD_BOTH);
+    high_ns = 0.5 * T_HIGH_MIN_FAST_NS * line_ns(VDD_BOTH, VDD_LOW_FAST, T_ACCESS_FAST_LOW_NS,
+                                                  T_ACCESS_FAST_HIGH_NS) / T_ACCESS_FAST_HIGH_NS;
+    cycle(1'b1, 1'b1, 5'd12, 8'h55);
+    cycle(1'b1, 1'b1, 5'd13, 8'haa);
+
+    read(5'd12, value, delay_ns);
+    clean = value === 8'h55;
+    cycle(1'bx, 1'b0, 5'd13, 8'bx);
+    ce_x = all_x(DOUT);
+
+    read(5'd13, value, delay_ns);
+    clean = clean && value === 8'haa;
+    cycle(1'b1, 1'bx, 5'd12, 8'h0f);
+    we_x = all_x(DOUT);
+    read(5'd13, value, delay_ns);
+    clean = clean && value === 8'haa;
+    read(5'd12, value, delay_ns);
+    we_x = we_x && all_x(value);
+
+    read(5'd13, value, delay_ns);
+    short_cycle(1'b0, 5'd13, 8'bx, high_ns);
+    short_read_x = all_x(DOUT);
+    short_cycle(1'b1, 5'd14, 8'h81, high_ns);
+    cycle(1'b1, 1'b1, 5'd15, 8'h18);
+    read(5'd15, value, delay_ns);
+    clean = clean && value === 8'h18;
+    read(5'd14, value, delay_ns);
+    short_write_x = all_x(value);
+
+    read(5'd15, value, delay_ns);
+    cycle(1'b1, 1'b1, 5'bx, 8'h42);
+    address_x = 1'b1;
+    for (int word = 0; word < 32; word += 7) begin
+      read(word, value, delay_ns);
+      address_x = address_x && all_x(value);
+    end
+
+    $display("unknown_ce_x = %0d", ce_x);
+    $display("unknown_we_x = %0d", we_x);
+    $display("unknown_address_write_x = %0d", address_x);
+    $display("short_high_read_x = %0d", short_read_x);
+    $display("short_high_write_x = %0d", short_write_x);
+    if (!ce_x) fail("an unknown CE did not give X on DOUT");
+    if (!we_x) fail("an unknown WE did not give X on DOUT and in the word");
+    if (!address_x) fail("a write to an unknown address did not make the memory X");
+    if (!short_read_x) fail("a read with a short clock high time was not X");
+    if (!short_write_x) fail("a write with a short clock high time did not store X");
+    if (!clean) fail("a read between the control checks was wrong");
+  endtask
+
+  // run
+
+  initial begin
+    logic [7:0] value;
+    real delay_ns;
+
+    $timeformat(-9, 3, " ns", 0);
+    if (!(VDD_V >= VDD_MIN_FAST && VDD_V >= VDD_MIN_LV && VDD_V <= VDD_MAX))
+      $fatal(1, "tb_sram32x8: VDD_V = %g V must lie inside both modes' ranges", VDD_V);
+    VDD = VDD_V;
+
+    #1.0;
+    if (!all_x(DOUT)) fail("DOUT did not power up unknown");
+    idle(3);
+    read(5'd0, value, delay_ns);
+    if (!all_x(value)) fail("an unwritten word did not read X");
+    $display("powerup_x = %0d", errors == 0);
+
+    march(1'b0, "fast");
+    march(1'b1, "lv");
+    supply_checks();
+    fail_model_check();
+    control_checks();
+
+    if (errors != 0) $fatal(1, "tb_sram32x8: FAIL with %0d errors", errors);
+    $display("tb_sram32x8: PASS");
+    $finish(0);
+  end
+
+  initial begin
+    #1ms;
+    $fatal(1, "tb_sram32x8: FAIL, no end of test after 1 ms");
+  end
+
+endmodule
