@@ -220,8 +220,11 @@ def icarus(folder, top, sources, parameters):
     options = [f"-P{top}.{name}={value}" for name, value in parameters.items()]
     built = subprocess.run(["iverilog", "-g2012", "-s", top, *options, "-o", str(binary), *map(str, sources)],
                            capture_output=True, text=True)
-    if built.returncode:
-        sys.exit(f"iverilog failed on {top}: {built.stderr.strip()[:500]}")
+    # iverilog keeps a parameter's default and exits 0 when the value given is bad, so any
+    # message from it fails the run
+    said = (built.stdout + built.stderr).strip()
+    if built.returncode or said:
+        sys.exit(f"iverilog failed on {top}: {said[:500] or f'exit code {built.returncode}'}")
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
     text = done.stdout + done.stderr
     (folder / f"{top}.log").write_text(text)
