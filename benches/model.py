@@ -123,30 +123,30 @@ def high_times(text, steps=HIGH_STEPS):
     return found
 
 
-def margin_deck(header, netlist, samples):
-    """Read butterflies and write trips of `samples` cells, each its own mismatch draw. Every
-    cell has its own bitline source, so that one sweep moves one cell: in a shared sweep the
-    first cell to flip sent the solver back to gmin stepping, and the others flipped with it."""
-    lines = [f"* model cell margins\n.include {header}\n.include {netlist}",
-             "vdd vdd 0 {vdd}", "vwl wl 0 {vdd}", "vbit bit 0 {vdd}", "vin in 0 0", "vblb blb 0 {vdd}"]
+def margin_decks(header, netlist, supplies, samples):
+    """Two decks of `samples` cells each, every instance its own mismatch draw: the read
+    butterflies, and the write trips. Every write cell has its own bitline source, so that one
+    sweep moves one cell: in a shared sweep the first cell to flip sent the solver back to gmin
+    stepping, and the others flipped with it. They are apart so that a trip sweep does not
+    solve the butterfly halves at every point."""
+    head = f".include {header}\n.include {netlist}\nvdd vdd 0 {{vdd}}\nvwl wl 0 {{vdd}}"
+    read = [f"* model read butterflies\n{head}", "vbit bit 0 {vdd}", "vin in 0 0"]
+    write = [f"* model write trips\n{head}", "vblb blb 0 {vdd}"]
     for index in range(samples):
-        lines += [f"xa{index} in out_a{index} bit wl vdd 0 bitcell_half",
-                  f"xb{index} in out_b{index} bit wl vdd 0 bitcell_half",
-                  f"vbl{index} bl{index} 0 {{vdd}}",
-                  f"xw{index} bl{index} blb wl vdd 0 bitcell",
+        read += [f"xa{index} in out_a{index} bit wl vdd 0 bitcell_half",
+                 f"xb{index} in out_b{index} bit wl vdd 0 bitcell_half"]
+        write += [f"vbl{index} bl{index} 0 {{vdd}}", f"xw{index} bl{index} blb wl vdd 0 bitcell",
                   f".nodeset v(xw{index}.q)={{vdd}} v(xw{index}.qb)=0"]
-    return "\n".join(lines) + "\n"
-
-
-def margin_control(supplies, samples):
-    lines = [".control"]
+    read.append(".control")
+    write.append(".control")
     for index, vdd in enumerate(supplies):
         outputs = " ".join(f"v(out_a{k}) v(out_b{k})" for k in range(samples))
-        lines += ["destroy all", f"alterparam vdd = {vdd!r}", "reset",
-                  f"dc vin 0 {vdd!r} 0.002", f"wrdata butterfly_{index}.txt {outputs}"]
+        read += ["destroy all", f"alterparam vdd = {vdd!r}", "reset",
+                 f"dc vin 0 {vdd!r} 0.002", f"wrdata butterfly_{index}.txt {outputs}"]
+        write += ["destroy all", f"alterparam vdd = {vdd!r}", "reset"]
         for k in range(samples):
-            lines += [f"dc vbl{k} {vdd!r} 0 -0.002", f"wrdata trip_{index}_{k}.txt v(xw{k}.q)-v(xw{k}.qb)"]
-    return "\n".join(lines + ["quit", ".endc", ""])
+            write += [f"dc vbl{k} {vdd!r} 0 -0.005", f"wrdata trip_{index}_{k}.txt v(xw{k}.q)-v(xw{k}.qb)"]
+    return ["\n".join(lines + ["quit", ".endc", ".end", ""]) for lines in (read, write)]
 
 
 def butterflies(path, samples):
@@ -289,9 +289,9 @@ def main():
     supplies = [VDD_LOW[mode] for mode in MODES]
     margin_header = folder / "header_mismatch.spice"
     margin_header.write_text(header_variant(header_text, mismatch=True))
-    deck = folder / "margins.sp"
-    deck.write_text(margin_deck(margin_header, netlist, SAMPLES) + margin_control(supplies, SAMPLES) + ".end\n")
-    run(deck, folder / "margins.log")
+    for name, text in zip(("read_margins", "write_margins"), margin_decks(margin_header, netlist, supplies, SAMPLES)):
+        (folder / f"{name}.sp").write_text(text)
+        run(folder / f"{name}.sp", folder / f"{name}.log")
     fails = {}
     for index, mode in enumerate(MODES):
         read = fail_probability(butterflies(folder / f"butterfly_{index}.txt", SAMPLES))
