@@ -29,6 +29,8 @@ def lobes(vin, out_a, out_b):
     vin, out_a, out_b = (np.asarray(value, float) for value in (vin, out_a, out_b))
     if not (vin.shape == out_a.shape == out_b.shape) or vin.size < 20:
         raise ValueError("transfer curves must have equal length and at least 20 points")
+    if not all(np.all(np.isfinite(value)) for value in (vin, out_a, out_b)):
+        raise ValueError("a transfer curve holds a point that is not a number")
     if np.any(np.diff(vin) <= 0):
         raise ValueError("the swept input must rise")
     for out in (out_a, out_b):
@@ -39,6 +41,8 @@ def lobes(vin, out_a, out_b):
     v_a, u_a = out_a - vin, out_a + vin
     v_b, u_b = vin - out_b, vin + out_b
     low, high = max(v_a.min(), v_b.min()), min(v_a.max(), v_b.max())
+    if low >= high:
+        raise ValueError("the two curves never overlap across the diagonal")
     grid = np.linspace(low, high, 4001)
 
     # v falls along A and rises along B
