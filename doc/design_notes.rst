@@ -332,12 +332,95 @@ tests/faults/ and say in their first lines that they are test bugs.
      - write_margin at fs, 30 samples (the [[fault]] entry of CI)
      - write_margin missed, 62 mV at mean - 3 sigma (85 C) against 150 mV
    * - sae_r_wrong_block: the right block's read qualifier on A0_QN
-     - march, function_tt, fast mode, tt (first cut in the first stage's CI run; this
-       stage's design on the extracted array)
-     - function_tt missed, 64 bits on the first cut and 73 bits now. The review asked for
-       64 or fewer; the nine extra bits are not explained yet. With the fault SAE_R fires on
-       left-block reads too, so the right block's amplifiers also act on the shared output
-       latches.
+     - march, fast mode, tt (first cut, in the first stage's CI run), and march, tt, both
+       modes, extracted array (this stage's design)
+     - function_tt missed, 64 bits on the first cut, 73 bits now (87 in low-voltage mode)
+   * - sae_r_held_low: the right sense-enable driver's gates on VDD, so SAE_R stays low
+     - march, tt, both modes, extracted array
+     - function_tt missed, 96 bits in both modes
+
+Both SAE_R faults fail function_tt, but neither reaches the 64 bits or fewer that the
+design review asks for. The bits can be counted from the march order and the per-bit
+measures of the two runs, as follows.
+
+Each phase of the march reads its eight words in the block order left, left, right, right,
+twice (words 0, 2, 1, 3, 28, 30, 29, 31, then 2, 0, 3, 1, 30, 28, 31, 29), and every read
+expects the complement of the read before it. A right read that fires no SAE leaves the
+output latches alone, so it returns the word of the left read before it. The first right
+read of a pair expects the complement of that word and the second expects the word
+itself. Between them the pair therefore scores exactly 8 bits, whatever the left read
+returned, and the four pairs score 32. With SAE_R held low the left reads are all right
+(64 bits), every first right read misses all 8 bits and every second scores all 8, which
+gives the 96. A march in which each right read follows a left read would bring this fault
+to 64.
+
+With the wrong-block fault SAE_R fires on left reads instead. The right block's bitlines
+are then not split (both come down together to about 1.57 V), and its amplifiers decide
+on their own. In the edge columns (bits 0 and 7) they read 1 every time. In columns 1 to 6
+both outputs fall together, and 0.2 to 0.5 ns later one of them recovers, on a side that
+changes from read to read. When the two amplifiers of a bit disagree, both inputs of the
+shared output latch are set, and in every such case of this run the latch ended at 1 (Q
+also drives the output buffer, which is the likely reason). So a left read returns the
+expected word OR the right amplifiers' decision, as the table shows for the fast-mode run.
+
+.. list-table:: Left reads of the sae_r_wrong_block march, tt, fast mode, extracted array
+   :header-rows: 1
+
+   * - Cycle, word
+     - Expected
+     - Right amplifiers
+     - DOUT
+     - Bits right
+   * - 9, word 0
+     - 55
+     - 81
+     - D5
+     - 7
+   * - 10, word 2
+     - AA
+     - FF
+     - FF
+     - 4
+   * - 13, word 28
+     - 55
+     - AB
+     - FF
+     - 4
+   * - 14, word 30
+     - AA
+     - D5
+     - FF
+     - 4
+   * - 25, word 2
+     - 55
+     - AB
+     - FF
+     - 4
+   * - 26, word 0
+     - AA
+     - AB
+     - AB
+     - 7
+   * - 29, word 30
+     - 55
+     - AB
+     - FF
+     - 4
+   * - 30, word 28
+     - AA
+     - AB
+     - AB
+     - 7
+
+Each left read scores its four expected ones, plus every expected zero on which the right
+amplifier also read 0. That is 32 + 9 = 41 bits, and with the 32 of the right reads the run
+gives 73. The nine are bits 1, 3 and 5 of cycle 9 and bits 2, 4 and 6 of cycles 26 and 30.
+The first cut's 64 is what the rule gives when every right amplifier reads 1, as the edge
+columns do now (each left read then returns FF and scores 4). The low-voltage run follows
+the same rule with 23 such bits (87). The right amplifiers' decisions come from a second
+run of the fast-mode deck that also saved SAE, the amplifier outputs and the latch nodes
+(same 73 bits). Each march run took 6 to 6.5 CPU minutes, and the run with the extra saves
+12.
 
 The sense_margin bench's own tests plant a comparator with a known offset and a swapped
 decision sign (tests/test_sense_margin.py). The march deck changed only by losing its idle
