@@ -136,16 +136,23 @@ def with_data(cycles):
 
 
 def march_sequence():
-    """The checkerboard cycles and the indices of the counted reads."""
+    """The checkerboard cycles and the indices of the counted reads.
+
+    Each block holds a checkerboard, the right one shifted by a row (word 2r+1 holds the
+    complement of word 2r; the two blocks are parted by the right block's LWL drivers, so no
+    cells of different blocks are neighbours). Every right-block read then follows a left-block
+    read of the complement, so a right block that never reads keeps the wrong word on every one
+    of its reads and scores no bit."""
     words = [0, 1, 2, 3, 28, 29, 30, 31]
-    checker = {word: 0x55 if (word >> 1) % 2 == 0 else 0xAA for word in words}
+    checker = {word: 0x55 if ((word >> 1) + (word & 1)) % 2 == 0 else 0xAA for word in words}
+    order = (0, 1, 28, 29, 2, 3, 30, 31)
     cycles = [write(word, checker[word]) for word in words]
-    cycles += [read(3)]
+    cycles += [read(2)]
     first = len(cycles)
-    cycles += [read(word) for word in (0, 2, 1, 3, 28, 30, 29, 31)]
+    cycles += [read(word) for word in order]
     cycles += [write(word, checker[word] ^ 0xFF) for word in words]
     second = len(cycles)
-    cycles += [read(word) for word in (2, 0, 3, 1, 30, 28, 31, 29)]
+    cycles += [read(word) for word in order]
     counted = list(range(first, first + 8)) + list(range(second, second + 8))
     return with_data(cycles), counted
 
@@ -153,7 +160,7 @@ def march_sequence():
 def march():
     cycles, counted = march_sequence()
     lines = header("* march: checkerboard and its inverse on words 0-3 and 28-31",
-                   "Every counted read expects the complement of the read before it.", cycles, len(cycles) + 1)
+                   "Every right-block read expects the complement of the left-block read before it.", cycles, len(cycles) + 1)
     checks, terms = bit_checks(cycles, counted)
     lines += ["", ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)", ""]
     lines += checks + summed("bits_ok", terms) + [".end"]

@@ -10,14 +10,38 @@ def reads(cycles):
     return [cycle for cycle in cycles if cycle.op == "read"]
 
 
-def test_every_march_read_is_the_complement_of_the_one_before():
+def score(cycles, counted, dead_block):
+    """Bits a march scores when one block never reads: DOUT keeps the last word read."""
+    dout, bits = None, 0
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        if cycle.word % 2 != dead_block:
+            dout = cycle.data
+        if index in counted:
+            bits += 8 - bin((dout if dout is not None else ~cycle.data & 0xFF) ^ cycle.data).count("1")
+    return bits
+
+
+def test_march_reads_and_a_dead_block():
     cycles, counted = gen_benches.march_sequence()
     data = [cycle.data for cycle in reads(cycles)]
     assert len(data) == 17
-    assert all(after == before ^ 0xFF for before, after in zip(data, data[1:]))
     assert len(counted) == 16 and all(cycles[index].op == "read" for index in counted)
     # the first read is the uncounted complement read
     assert cycles.index(reads(cycles)[0]) not in counted
+    assert data[1] == data[0] ^ 0xFF
+    # every right-block read follows a left-block read of the complement
+    pairs = list(zip(reads(cycles), reads(cycles)[1:]))
+    right = [(before, after) for before, after in pairs if after.word % 2]
+    assert len(right) == 8 and all(before.word % 2 == 0 and after.data == before.data ^ 0xFF for before, after in right)
+    # both phases read every word, once holding its byte and once the complement
+    for word in (0, 1, 2, 3, 28, 29, 30, 31):
+        values = {cycles[index].data for index in counted if cycles[index].word == word}
+        assert len(values) == 2 and values.pop() ^ values.pop() == 0xFF
+    assert score(cycles, counted, dead_block=1) == 64
+    assert score(cycles, counted, dead_block=0) == 80
+    assert score(cycles, counted, dead_block=2) == 128
 
 
 def test_march_deck_counts_128_bits_of_both_blocks():
