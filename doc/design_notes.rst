@@ -180,6 +180,30 @@ Offset window of four sigmas
    Two samples at ss in each mode then read -9.6 to -2.7 mV (fast) and -7.1 to -3.3 mV
    (low-voltage).
 
+Write trips that flipped together in one sweep
+   *Symptom.* The model bench's first write-trip deck put 20 cells on one swept bitline and
+   read a mean trip of 547 mV with a sigma of 4.3 mV at tt, 1.40 V, where the write_margin
+   bench's own 30 samples give 509 mV and 21 mV. Most cells flipped within 5 mV of each other.
+
+   *Cause.* When the first cell flipped, the DC sweep failed to converge at that point and
+   fell back to gmin stepping, which solves every node afresh. Cells near their own trip
+   point came out of it already flipped, so the spread collapsed onto the first trip.
+
+   *Fix.* Each cell has its own bitline source and its own sweep, and the butterfly halves
+   are in a deck of their own, so a trip sweep solves 20 cells and moves one. The deck then
+   reads 502 mV and 22 mV at tt, 1.40 V, and the two decks take 10 s instead of 225 s.
+
+Clock high search that bounded nothing
+   *Symptom.* The model bench's first search for the shortest clock high time passed at
+   every step, down to 0.64 ns in fast mode, and so stopped with no figure.
+
+   *Cause.* The search started at 0.5 ns on the guess that an access ends when CLK falls.
+   It does not end there: CLK falling takes GCLK_A down, and ACT follows only after the
+   dummy decoder path (about 0.6 ns at tt), while the pulse itself ends at RBL_DONE.
+
+   *Fix.* The search starts at 0.1 ns and takes six steps. It reads 0.56 ns in fast mode and
+   0.87 ns in low-voltage mode at tt, 1.8 V.
+
 Crossings
 ---------
 
@@ -336,16 +360,20 @@ tests/faults/ and say in their first lines that they are test bugs.
        modes, extracted array (this stage's design)
      - function_tt missed, 64 bits on the first cut, 73 bits now (87 in low-voltage mode)
    * - sae_r_held_low: the right sense-enable driver's gates on VDD, so SAE_R stays low
-     - march, tt, both modes, extracted array
-     - function_tt missed, 96 bits in both modes
+     - march, tt, both modes, extracted array; then march, tt, fast mode, after the march
+       order below was changed
+     - function_tt missed, 96 bits in both modes, then 64 bits with the new order
+   * - sae_r_pullup_length: the right block's SAE pull-up 1.5 um long instead of 0.15 um
+     - model, tt, both modes, extracted array
+     - model_agreement missed, 39.9% (fast) and 36.9% (low-voltage) against 15%
 
-Both SAE_R faults fail function_tt, but neither reaches the 64 bits or fewer that the
-design review asks for. The bits can be counted from the march order and the per-bit
-measures of the two runs, as follows.
+With the first march order both SAE_R faults failed function_tt, but neither reached the 64
+bits or fewer that the design review asks for. The bits can be counted from the march order
+and the per-bit measures of the two runs, as follows.
 
-Each phase of the march reads its eight words in the block order left, left, right, right,
+Each phase of the first march read its eight words in the block order left, left, right, right,
 twice (words 0, 2, 1, 3, 28, 30, 29, 31, then 2, 0, 3, 1, 30, 28, 31, 29), and every read
-expects the complement of the read before it. A right read that fires no SAE leaves the
+expected the complement of the read before it. A right read that fires no SAE leaves the
 output latches alone, so it returns the word of the left read before it. The first right
 read of a pair expects the complement of that word and the second expects the word
 itself. Between them the pair therefore scores exactly 8 bits, whatever the left read
@@ -421,6 +449,20 @@ the same rule with 23 such bits (87). The right amplifiers' decisions come from 
 run of the fast-mode deck that also saved SAE, the amplifier outputs and the latch nodes
 (same 73 bits). Each march run took 6 to 6.5 CPU minutes, and the run with the extra saves
 12.
+
+The march was then reordered so that the review's case holds. The right block's checkerboard
+is shifted by a row (word 2r+1 holds the complement of word 2r; the right block's LWL drivers
+sit between the two blocks, so no two neighbouring cells belong to different blocks), and
+each phase reads words 0, 1, 28, 29, 2, 3, 30, 31, after one uncounted read of word 2. Every
+right read now follows a left read of the complement, so a right block that never reads
+misses every one of its 64 bits. Two left reads in each phase (word 2 after 29, and the first
+read of the second phase) expect the byte that DOUT already holds, so the mirror fault, a
+left block that never reads, scores 80 by the same count (tests/test_gen_benches.py counts
+both). With the new order the clean march reads 128 bits at tt in fast mode and at 1.40 V, and
+sae_r_held_low reads exactly 64 (``signoff sim signoff/sram.toml march --corner tt --at
+lvmode=0`` and ``tests/faults/run_broken.sh tests/faults/sae_r_held_low.patch march --at
+lvmode=0``, extracted array). The counts for sae_r_wrong_block above are from the old order.
+Both SAE_R faults and the model fault are [[fault]] entries of CI.
 
 The sense_margin bench's own tests plant a comparator with a known offset and a swapped
 decision sign (tests/test_sense_margin.py). The march deck changed only by losing its idle
@@ -1461,6 +1503,99 @@ models) and 1.9 s for 174 time points and 769 Newton iterations. The amplifier d
 old bench took about 60 s a sample. What remains is mostly the devices that the slice must hold: the control (166
 MOSFETs once its load copies are gates), the six flip-flops (144), the column (96 in its
 cells) and the replica (70).
+
+Real-number model
+-----------------
+
+The model (model/sram32x8.sv) is a behavioural SystemVerilog module with the macro's pins
+and a real VDD input. Its figures are parameters, and the command bench ``model``
+(benches/model.py) fills them from transistor runs at the corner it runs at, every time it
+runs. Nothing is typed in and nothing is kept between runs. The bench makes four kinds of
+simulation, all through signoff's header and netlist:
+
+.. list-table:: What the model bench simulates
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Gives
+   * - timing slice
+     - the sense_margin row slice (whole control, replica, decoder and flip-flops, one column
+       of the left block with its amplifier and DOUT latch, array wire loads from the
+       extracted array), reads of 1 and of 0, both modes, at each mode's lowest supply and at
+       the corner's
+     - T_ACCESS_*_LOW_NS and T_ACCESS_*_HIGH_NS, the slower of the two reads
+   * - clock high search
+     - the same slice with CLK falling early, six bisection steps a mode at the corner's
+       supply, on the slower read
+     - T_HIGH_MIN_*_NS, the shortest high time that still reads right within 2% of the full
+       access time
+   * - cell margins
+     - 20 read butterflies and 20 write trips, each its own mismatch draw with the run's
+       fixed seed, at 1.62 V and 1.40 V
+     - P_READ_FAIL_* and P_WRITE_FAIL_*, the normal tail below zero margin from the
+       samples' mean and sigma
+   * - macro
+     - sram32x8 with the extracted array: reads of word 31 after 0 and 0 after 31, a write
+       that flips every cell of word 0 and a read that checks it (benches/model_macro.sp)
+     - the transistors' access time, and the read and write energy of the run's mode
+
+The access time is the model's one main figure. Between the two characterised supplies of a
+mode it is a straight line, and below the mode's lowest supply the model reads X. Then
+Icarus runs model/tb_sram32x8.sv (distinct data written to all 32 words and read back, then
+the complement, in both modes, and the supply and failure checks) and model/tb_reset.sv (no
+unknown output from the end of the first read on). access_error_pct is the distance of the
+model's access time, as measured in the Icarus run, from the macro's t_access_ns, in percent
+of the latter.
+
+With ``signoff sim signoff/sram.toml model --corner tt --at lvmode=0,1`` (schematic blocks,
+extracted array) the bench read:
+
+.. list-table:: Model bench at tt, 1.8 V, 27 C
+   :header-rows: 1
+
+   * - Figure
+     - Fast mode
+     - Low-voltage mode
+   * - slice access at the mode's lowest supply (ns)
+     - 2.620 (1.62 V)
+     - 4.192 (1.40 V)
+   * - slice access at 1.8 V (ns), the model's
+     - 2.138
+     - 2.374
+   * - macro access at 1.8 V (ns)
+     - 2.134
+     - 2.387
+   * - access_error_pct
+     - 0.21
+     - 0.55
+   * - shortest clock high time at 1.8 V (ns)
+     - 0.56
+     - 0.87
+   * - read energy, write energy at 1.8 V (pJ)
+     - 4.08, 3.55
+     - 4.14, 5.11
+   * - read SNM mean and sigma at the mode's lowest supply (mV)
+     - 390, 15.0
+     - 328, 15.7
+   * - write trip mean and sigma (mV)
+     - 614, 27.4
+     - 503, 26.4
+
+The slice's fast-mode access at 1.62 V (2.620 ns) also lies within 0.1% of the CI access
+bench at tt, 1.62 V (2.623 ns). The cell-fail probabilities come out below 1e-80, since the
+means lie 20 sigmas or more above zero at tt. They are figures of a normal tail far beyond
+what 20 samples can show, and they say only that no cell of this corner is expected to
+fail. A run costs about 3.4 CPU minutes (slice 1.3, margins 0.2, macro 1.9), so the row's two
+runs and the fault's two cost about 14.
+
+The slice reads the left block only, so the model takes the right block's timing to be the
+left block's. The planted fault tests/faults/sae_r_pullup_length.patch breaks exactly that:
+the right block's SAE pull-up is typed 1.5 um long instead of 0.15 um. The macro's worst read
+moves from 2.13 to 3.56 ns in fast mode and from 2.39 to 3.76 ns in low-voltage mode, while the
+model keeps 2.14 and 2.37 ns, so access_error_pct reads 39.9% and 36.9% and model_agreement
+fails (tests/faults/run_broken.sh, tt, both modes). The model's own figures do not move under
+this fault; the figure that moves is the bench's access_error_pct.
 
 Array layout
 ------------

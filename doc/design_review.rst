@@ -52,7 +52,7 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
        first.
      - march bench (function_tt, checkerboard_fast, checkerboard_lv). A planted fault that
        holds SAE_R low must bring function_tt to 64 bits or fewer.
-     - function_tt reads 128 of 128 at tt, and the march reads 128 at every corner in both modes (CI run, macro with the extracted array). Two planted faults fail the row outside CI (tt, extracted array) but stay above the 64 bits asked for. sae_r_held_low (SAE_R held low) reads 96 bits in both modes, because the right reads come in pairs and the second of each pair expects the word that a block which never senses still returns. sae_r_wrong_block (right-block read qualifier on A0_QN) reads 73 bits (64 on the first cut), because on left reads each output bit also takes a 1 from a right amplifier that fires on unsplit bitlines. Both counts are worked out bit by bit in the design notes (Broken copies). The bar of 64 needs a march in which every right read follows a left read. The wrong-block [[fault]] entry runs with --release only (listed in signoff/pending).
+     - The right block's checkerboard is shifted by a row and each phase reads words 0, 1, 28, 29, 2, 3, 30, 31, so every right read follows a left read of the complement (the first order, left, left, right, right, let a dead right block score 96). sae_r_held_low (SAE_R held low) then reads 64 bits at tt, and the clean march 128 (extracted array, outside CI). sae_r_held_low and sae_r_wrong_block (right-block read qualifier on A0_QN) are [[fault]] entries of CI on function_tt. The counts of both orders are worked out bit by bit in the design notes (Broken copies).
    * - 5
      - With no initial state, ngspice's operating point leaves every cell and latch at its
        trip point, giving about 35 pJ a read and mA of standby current.
