@@ -11,7 +11,7 @@ GENERATED := cells/array.spice cells/sram32x8.ic cells/row_decoder.spice \
   benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp \
   benches/array_march.sp
 
-.PHONY: all netlists generated test march units crossings energy-split layout signoff check clean
+.PHONY: all netlists generated test march units crossings energy-split plots clock-high layout signoff check clean
 
 all: netlists
 
@@ -61,6 +61,13 @@ crossings: netlists layout
 # read energy by block group, outside CI
 energy-split: netlists
 	$(PYTHON) benches/energy_split.py
+
+# the datasheet's plots (doc/*.png, needs matplotlib) and the clock high time, outside CI
+plots: netlists layout
+	$(PYTHON) doc/plots.py
+
+clock-high: netlists layout
+	$(PYTHON) benches/units/clock_high.py
 
 signoff: netlists layout
 	@for config in $(CONFIGS); do \

@@ -1,0 +1,153 @@
+# sram32x8 datasheet (draft)
+
+sram32x8 is a 256-bit synchronous SRAM macro for SKY130, organised as 32 words of 8 bits on a 16 x 16 array of 6T cells. The array is split into two blocks of eight columns with a divided word line. A global word line (GWL) is decoded from the row address A[4:1], and each block's local word line (LWL) is the AND of GWL and that block's select, so only the eight cells of the addressed word turn on and only their bitlines leave precharge. Every access is self-timed from the rising clock edge by a replica bitline. The static pin LVMODE picks the replica tap and with it the supply range: fast mode for 1.62 to 1.98 V and low-voltage mode for 1.40 to 1.98 V, both over -40 to 85 C.
+
+The macro is hand-written transistor SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`. The array and its LWL drivers are drawn; every other block is a schematic so far (see What is not drawn yet).
+
+Unless a figure says otherwise, it comes from the CI run on a clean clone of commit 9fdd2aa (`signoff run` on signoff/sram.toml and signoff/array.toml, every corner and sample that each row names), called "the CI run" below. The figures marked "plot runs" come from `make plots` and `make clock-high` on the same circuit (the commits after 9fdd2aa change no cell or bench). Both simulate the macro with the extracted array (the drawn array and LWL drivers, capacitance extracted by Magic) and every other block as its schematic. signoff's own table marks the macro rows "on the schematic", because the macro as a whole is not drawn.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | The rising edge captures CE, WE, A and DIN and starts an access |
+| CE | in | Chip enable, 1 = access this cycle |
+| WE | in | 1 = write, 0 = read |
+| A[4:0] | in | Word address. A0 picks the block (0 = left), A[4:1] the row |
+| DIN[7:0] | in | Write data |
+| DOUT[7:0] | out | Read data, held until the next read completes |
+| LVMODE | in | Static. 0 = fast mode, 1 = low-voltage mode |
+| VDD, VSS | supply | One supply, 1.40 to 1.98 V |
+
+Bit i of word w is stored in column i of block w mod 2, row w div 2. A write leaves DOUT unchanged. With CE low only the clock buffer and the CE flip-flop toggle.
+
+## Modes
+
+LVMODE only chooses the replica tap. In fast mode eight replica cells pull the replica bitline down, in low-voltage mode one, so sense enable comes later after the word line rises and the cell has longer to split its bitlines. Nothing else in the macro changes with the pin, and it must be held static.
+
+| | Fast mode (LVMODE = 0) | Low-voltage mode (LVMODE = 1) |
+|---|---|---|
+| Supply | 1.62 to 1.98 V | 1.40 to 1.98 V |
+| Replica taps | 8 | 1 |
+| Bench clock period | 10 ns | 20 ns |
+| Read access, worst corner at the lowest supply (ss, -40 C) | 3.35 ns at 1.62 V | 6.50 ns at 1.40 V |
+| Read access, tt, 27 C, 1.80 V (plot runs) | 2.13 ns | 2.39 ns |
+
+Because a 16-cell bitline falls faster than the gate path can close the word line, the bitlines split nearly fully in both modes (0.9 to 1.4 V at sense enable in the CI run). Low-voltage mode therefore does not decide whether a nominal cell reads. It buys time: once, outside CI, the fast mode was run at 1.40 V, below its range, on the macro with the extracted array (design notes, What LVMODE buys, on the design of the third energy attempt before its latch resets were widened). It wrote and read 128 of 128 bits at ss, -40 C and at sf, 85 C, and its figures are in the table below against those of low-voltage mode at the same point in the CI run.
+
+| Corner, 1.40 V | Mode | Read access | Sense enable after CLK | Split at sense enable |
+|---|---|---|---|---|
+| ss, -40 C | fast, below its range | 5.31 ns | 3.75 ns | 1100 mV |
+| ss, -40 C | low-voltage (CI run) | 6.50 ns | 4.90 ns | 1405 mV |
+| sf, 85 C | fast, below its range | 3.56 ns | 2.40 ns | 904 mV |
+| sf, 85 C | low-voltage (CI run) | 4.10 ns | 2.93 ns | 1377 mV |
+
+Sense enable comes about 1.15 ns later in low-voltage mode at ss, -40 C, which covers a cell weakened by mismatch, a slow corner or a heavier bitline. Only the low-voltage mode is signed off below 1.62 V, so a system that lowers its supply below 1.62 V must set LVMODE first, and it pays in access time.
+
+## Timing
+
+Read access is measured from CLK at 50% to the last DOUT bit at 50%, with each DOUT pin driving a kit buf_2 input and 10 fF, and the inputs driven by kit buf_2 cells from 100 ps edges. The bench reads word 31 after word 0 and word 0 after word 31, so every row address bit, the block and every output change.
+
+| Parameter | Fast mode | Low-voltage mode | Conditions, run |
+|---|---|---|---|
+| Read access, CLK to DOUT, max | 3.35 ns | 6.50 ns | ss, -40 C, at 1.62 V and 1.40 V, CI run |
+| Read access, CLK to DOUT, typical | 2.61 ns at 1.62 V, 2.13 ns at 1.80 V | 4.16 ns at 1.40 V, 2.39 ns at 1.80 V | tt, 27 C, plot runs |
+| Minimum clock high time | CLOCK_FAST | CLOCK_LV | see below |
+| Clock period used by the benches | 10 ns | 20 ns | 50% duty cycle |
+
+The control returns to precharge when CLK falls, but the falling edge reaches it through the same dummy decoder path as the rising one (the dummy flip-flop is clocked by the gated clock, and ACT follows it). A read therefore needs CLK to stay high only until sense enable has fired and set the DOUT latch, less one dummy-path delay, which is shorter than the access time. The shortest high time was found by bisection (six steps between 1 ns and half the bench clock, `make clock-high`, benches/units/clock_high.py) on the access bench with CLK falling earlier. A high time passes when both reads return their preset words and the access time is no more than 1% above that of the bench's own clock. The high time is measured at the CLK pin, after its buf_2 driver.
+
+CLOCK_TABLE
+
+The minimum clock high time is stated as the shortest passing high time at the worst corner of the mode plus 25%, rounded up to 0.1 ns. The margin covers the bisection step and mismatch, which the search did not simulate.
+
+Not characterised yet: set-up and hold times of CE, WE, A and DIN to their flip-flops (the flip-flop bench measures clock to Q only), the minimum clock low time, write cycle timing apart from the bench clock (every march writes and reads at 10 ns in fast mode and 20 ns in low-voltage mode), input capacitance, DOUT drive strength against load, and power-up behaviour. There is no Liberty or other timing view.
+
+## Area
+
+The drawn array with its 32 LWL drivers and two tap rows is 108.0 x 27.9 um, 3,022.128 um2 by signoff's figure array.area_um2 (7.95 um2 a cell), against a budget of 4,500 um2.
+
+The periphery is not drawn, so its area is an estimate. It holds 1,342 MOSFETs (3,070 in the macro netlist less the array's 1,728). At the drawn array's density of 1.75 um2 a transistor (3,022 um2 over 1,728) that is about 2,350 um2, and the whole macro about 5,370 um2. The periphery's devices are wider than the cell's and its wiring is less regular, so the drawn periphery will likely be larger than this estimate.
+
+| Part | Area | Source |
+|---|---|---|
+| Array with LWL drivers and tap rows | 3,022 um2 (108.0 x 27.9 um) | drawn, signoff array.area_um2 |
+| Periphery (decoder, control, replica, amplifiers, precharge, write drivers, latches, flip-flops) | about 2,350 um2 | estimate, transistor count times the array's area per transistor |
+| Macro | about 5,370 um2 | estimate |
+
+## Results against the specification
+
+Every row of the specification, with its worst figure in the CI run. The cell margins come from the bitcell schematic and the sense margin from a row slice whose array wire loads are taken from the extracted array.
+
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_tt: checkerboard and inverse, fast mode | 128 bits | 128 | tt | macro, extracted array | met |
+| checkerboard_fast | 128 bits | 128 | every corner | macro, extracted array | met |
+| checkerboard_lv, 1.40 V | 128 bits | 128 | every corner | macro, extracted array | met |
+| access_fast, 1.62 V | at most 5 ns | 3.35 ns | ss, -40 C | macro, extracted array | met |
+| access_lv, 1.40 V | at most 12 ns | 6.50 ns | ss, -40 C | macro, extracted array | met |
+| read_snm, 1.40 V, mean - 3 sigma of 30 samples | at least 50 mV | 240 mV | sf, -40 C | bitcell schematic | met |
+| write_margin, 1.40 V, mean - 3 sigma of 30 samples | at least 150 mV | 342 mV | fs, 85 C | bitcell schematic | met |
+| sense_margin_fast, 1.62 V, sigma of offset over split, 30 samples | at most 0.2 | 0.0094 | ff | row slice schematic, extracted array wire loads | met |
+| sense_margin_lv, 1.40 V, sigma of offset over split, 30 samples | at most 0.2 | 0.0060 | ff | row slice schematic, extracted array wire loads | met |
+| read_energy, fast mode, 1.8 V, 27 C | at most 2 pJ | 3.90 pJ | tt | macro, extracted array | missed |
+| standby_leakage, 1.98 V, 85 C (stretch) | at most 1 uA | 12.1 uA | ff | macro, extracted array | missed |
+| unselected_droop, 1.40 V (stretch) | under 20 mV | 3.5 mV | sf, -40 C | macro, extracted array | met |
+| model_agreement, tt, both modes | at most 15% | not measured | | model | open |
+| address_tt (own row): 32 words of distinct data read back | 32 words | 32 | tt | macro, extracted array | met |
+| checkerboard_array: all 256 cells, both phases, 1.40 V | 512 bits | 512 | sf and fs, -40 and 85 C | extracted array alone | met |
+| DRC and LVS of the array | no error, match | no error, 1,728 devices and 52 ports match | | drawn array | met |
+
+Read energy misses its limit. The design reads 3.90 pJ per access in the CI run against 2 pJ, after three recorded attempts that took the schematic array from 5.02 to 3.62 pJ. The full-swing bitlines, the flip-flops and the control hold most of what is left (design notes, Read energy attempts), and the row stays open.
+
+Standby leakage misses its stretch limit by a factor of twelve (12.1 uA at ff, 1.98 V, 85 C against 1 uA). The macro has no standby mode, so all of its devices leak at full supply.
+
+The model_agreement row is not measured yet. The model section is written with the model.
+
+## Read energy by block group
+
+Each block group of the macro was put on its own supply once, outside CI (`make energy-split`, tt, 1.8 V, 27 C, fast mode, schematic array, design notes, Read energy attempts, after the third attempt). Each figure is the group's charge over eight reads, each the complement of the one before, times VDD, per read. The energy bench on the same schematic gave 3.62 pJ; with the extracted array the CI run gave 3.90 pJ, and that run did not split the groups.
+
+| Block group | pJ per read |
+|---|---|
+| Control (clock gates, dummy decoder, ACC copy, BSEL, PRE_N, WEN, SAE drivers) | 1.01 |
+| Sense amplifiers | 0.93 |
+| Output latches and DOUT loads | 0.43 |
+| Flip-flops | 0.42 |
+| Precharge (bitline restore) | 0.32 |
+| Replica | 0.22 |
+| Row decoder | 0.21 |
+| Array (LWL drivers and word lines) | 0.08 |
+| Write drivers | 0.00 |
+| Total | 3.62 |
+
+## Standby current
+
+| Corner | Supply | Temperature | Current | Run |
+|---|---|---|---|---|
+| ff | 1.98 V | 85 C | 12.1 uA | CI run, standby_leakage row |
+| tt | 1.80 V | 27 C | LEAKAGE_TT | LEAKAGE_RUN |
+
+The current is taken late in a transient after a defined write pattern, with the clock stopped.
+
+## What is not drawn yet
+
+Only the array and its LWL drivers are drawn. The row decoder, the control, the replica column, the sense amplifiers, the precharge, the write drivers, the DOUT latches and the input flip-flops are schematics with estimated wire loads, so their area above is an estimate and their wiring is not extracted. There is no LEF and no timing view.
+
+## Plots
+
+![Read butterfly](butterfly.png)
+
+Read butterfly of the bitcell at sf, -40 C, 1.40 V, the worst corner of read_snm in the CI run (plot runs, bitcell schematic, butterfly bench on benches/snm.sp). Mismatch is off, so this is the nominal cell at that corner, and both lobes give BUTTERFLY_MV. The row itself is judged at mean minus 3 sigma of 30 mismatch samples (240 mV).
+
+![Read waveforms](read_waveforms.png)
+
+Read of word 31 (row 15, right block) after word 0 in each mode at tt, 27 C: fast mode at 1.62 V and low-voltage mode at 1.40 V (plot runs, macro with the extracted array, the access bench writing its vectors). Shown are CLK, the selected LWL, the bitline pair of column 0, SAE of the right block and DOUT0. WAVE_EVENTS
+
+![Read access against supply](access_vs_supply.png)
+
+Read access against supply at tt, 27 C, in both modes, and at ss, -40 C at each mode's lowest supply (plot runs, macro with the extracted array). The dashed part runs the fast mode below its range, at 1.40 and 1.50 V. ACCESS_POINTS
+
+![Array layout](array_layout.png)
+
+The drawn array with its LWL drivers (`make layout`, picture by layout/picture.py).
