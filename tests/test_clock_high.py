@@ -65,6 +65,15 @@ def test_bisection_tries_the_low_end_when_all_pass():
     assert failing == 1.0 and passing["clk_high_ns"] == pytest.approx(1.0 + 4.0 / 64)
 
 
+def test_bisection_goes_below_the_low_end_only_when_asked():
+    passing, failing, trials = clock_high.bisect(fake(0.5), 1.0, 5.0, 6, floor=0.25, extra=3)
+    assert failing < 0.5 <= passing["clk_high_ns"] < 1.0
+    assert passing["clk_high_ns"] - failing == pytest.approx(0.75 / 8)
+    assert len(trials) == 11
+    passing, failing, trials = clock_high.bisect(fake(0.1), 1.0, 5.0, 6, floor=0.25, extra=3)
+    assert failing is None and passing["clk_high_ns"] == pytest.approx(0.25 + 0.75 / 8)
+
+
 def test_bisection_refuses_a_reference_that_fails():
     with pytest.raises(RuntimeError):
         clock_high.bisect(fake(6.0), 1.0, 5.0, 6)

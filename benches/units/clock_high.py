@@ -22,6 +22,9 @@ CONFIG = "benches/units/plots.toml"
 TOLERANCE = 0.01
 STEPS = 6
 LOW_NS = 1.0
+# below 1 ns only if every high time down to 1 ns passed
+FLOOR_NS = 0.25
+EXTRA_STEPS = 3
 
 # corner, lvmode, vdd
 POINTS = [("ss", 1, 1.40), ("ss", 0, 1.62), ("tt", 0, 1.80)]
@@ -95,11 +98,12 @@ def verdict(found, reference_ns):
     return access <= reference_ns * (1 + TOLERANCE)
 
 
-def bisect(run, low, high, steps):
+def bisect(run, low, high, steps, floor=None, extra=0):
     """Shortest passing high time in [low, high] and the longest failing one below it.
 
-    run(high) must pass. The low end is run only when every middle point passed; if it
-    passes too, no failing high time was found and the second value is None.
+    run(high) must pass. The low end is run only when every middle point passed. If it
+    passes too, `extra` more steps bisect between floor and low; when none of them fails
+    either, the second value is None.
     """
     reference = run(high)
     if not reference["pass"]:
@@ -116,10 +120,17 @@ def bisect(run, low, high, steps):
     if failing is None:
         trial = run(low)
         trials.append(trial)
-        if trial["pass"]:
-            passing = trial
-        else:
-            failing = low
+        if not trial["pass"]:
+            return passing, low, trials
+        passing, high, low = trial, low, floor
+        for _ in range(extra if floor is not None else 0):
+            middle = (low + high) / 2
+            trial = run(middle)
+            trials.append(trial)
+            if trial["pass"]:
+                high, passing = middle, trial
+            else:
+                low, failing = middle, middle
     return passing, failing, trials
 
 
@@ -145,7 +156,7 @@ def search(corner, lvmode, vdd, reuse=False):
         print(" ".join(f"{key}={value}" for key, value in trial.items()), flush=True)
         return trial
 
-    passing, failing_ns, trials = bisect(run, LOW_NS, period_ns / 2, STEPS)
+    passing, failing_ns, trials = bisect(run, LOW_NS, period_ns / 2, STEPS, FLOOR_NS, EXTRA_STEPS)
     return passing, failing_ns, reference_ns[0], trials
 
 

@@ -23,15 +23,13 @@ Bit i of word w is stored in column i of block w mod 2, row w div 2. A write lea
 
 ## Modes
 
-LVMODE only chooses the replica tap. In fast mode eight replica cells pull the replica bitline down, in low-voltage mode one, so sense enable comes later after the word line rises and the cell has longer to split its bitlines. Nothing else in the macro changes with the pin, and it must be held static.
+LVMODE only chooses the replica tap. In fast mode eight replica cells pull the replica bitline down, in low-voltage mode one (the other seven then hold their storage side high), so sense enable comes later after the word line rises and the cell has longer to split its bitlines. Nothing else in the macro changes with the pin, and it must be held static.
 
 | | Fast mode (LVMODE = 0) | Low-voltage mode (LVMODE = 1) |
 |---|---|---|
 | Supply | 1.62 to 1.98 V | 1.40 to 1.98 V |
 | Replica taps | 8 | 1 |
 | Bench clock period | 10 ns | 20 ns |
-| Read access, worst corner at the lowest supply (ss, -40 C) | 3.35 ns at 1.62 V | 6.50 ns at 1.40 V |
-| Read access, tt, 27 C, 1.80 V (plot runs) | 2.13 ns | 2.39 ns |
 
 Because a 16-cell bitline falls faster than the gate path can close the word line, the bitlines split nearly fully in both modes (0.9 to 1.4 V at sense enable in the CI run). Low-voltage mode therefore does not decide whether a nominal cell reads. It buys time: once, outside CI, the fast mode was run at 1.40 V, below its range, on the macro with the extracted array (design notes, What LVMODE buys, on the design of the third energy attempt before its latch resets were widened). It wrote and read 128 of 128 bits at ss, -40 C and at sf, 85 C, and its figures are in the table below against those of low-voltage mode at the same point in the CI run.
 
@@ -52,14 +50,20 @@ Read access is measured from CLK at 50% to the last DOUT bit at 50%, with each D
 |---|---|---|---|
 | Read access, CLK to DOUT, max | 3.35 ns | 6.50 ns | ss, -40 C, at 1.62 V and 1.40 V, CI run |
 | Read access, CLK to DOUT, typical | 2.61 ns at 1.62 V, 2.13 ns at 1.80 V | 4.16 ns at 1.40 V, 2.39 ns at 1.80 V | tt, 27 C, plot runs |
-| Minimum clock high time | CLOCK_FAST | CLOCK_LV | see below |
+| Minimum clock high time, reads | 1.2 ns | 3.5 ns | worst corner plus 25%, see below, plot runs |
 | Clock period used by the benches | 10 ns | 20 ns | 50% duty cycle |
 
-The control returns to precharge when CLK falls, but the falling edge reaches it through the same dummy decoder path as the rising one (the dummy flip-flop is clocked by the gated clock, and ACT follows it). A read therefore needs CLK to stay high only until sense enable has fired and set the DOUT latch, less one dummy-path delay, which is shorter than the access time. The shortest high time was found by bisection (six steps between 1 ns and half the bench clock, `make clock-high`, benches/units/clock_high.py) on the access bench with CLK falling earlier. A high time passes when both reads return their preset words and the access time is no more than 1% above that of the bench's own clock. The high time is measured at the CLK pin, after its buf_2 driver.
+The control returns to precharge when CLK falls, but the falling edge reaches it through the same dummy decoder path as the rising one (the dummy flip-flop is clocked by the gated clock, and ACT follows it). A read therefore needs CLK to stay high only until sense enable has fired and set the DOUT latch, less one dummy-path delay, which is shorter than the access time. The shortest high time was found by bisection on the access bench with CLK falling earlier (`make clock-high`, benches/units/clock_high.py): six steps between 1 ns and half the bench clock, and, where every high time down to 1 ns passed, three more steps between 0.25 and 1 ns. A high time passes when both reads return their preset words and the access time is no more than 1% above that of the bench's own clock. The high time is measured at the CLK pin, after its buf_2 driver.
 
-CLOCK_TABLE
+| Corner, mode, supply | Access, bench clock | Shortest passing high time | Access there | Longest failing high time | Runs |
+|---|---|---|---|---|---|
+| ss, -40 C, low-voltage, 1.40 V | 6.50 ns | 2.78 ns | 6.47 ns | 2.64 ns | 7 |
+| ss, -40 C, fast, 1.62 V | 3.35 ns | 0.95 ns | 3.32 ns | 0.85 ns | 11 |
+| tt, 27 C, fast, 1.80 V | 2.13 ns | 0.65 ns | 2.12 ns | 0.56 ns | 11 |
 
-The minimum clock high time is stated as the shortest passing high time at the worst corner of the mode plus 25%, rounded up to 0.1 ns. The margin covers the bisection step and mismatch, which the search did not simulate.
+The points are in build/plots/clock_high_runs.csv, one run folder each under build/plots/runs/clock_high (macro with the extracted array, mismatch off). No high time gave a late read: every run either read both words in its full access time or lost one of the two reads, so the limit is a loss of data and not a slower read. In low-voltage mode the read needs CLK high for 2.8 ns at ss, -40 C, although sense enable comes 4.9 ns after the edge.
+
+The minimum clock high time is stated as the shortest passing high time at ss, -40 C at the mode's lowest supply plus 25%, rounded up to 0.1 ns (0.95 ns to 1.2 ns, 2.78 ns to 3.5 ns). The margin covers the bisection step (under 0.15 ns), mismatch and the corners that the search did not run. It holds for reads only. A write holds the word line for all of ACT, so its pulse shortens with the clock high time, and writes were run only with the bench clock (5 ns high in fast mode, 10 ns in low-voltage mode). Until a write is run with a shorter clock, that is the high time to use for writes.
 
 Not characterised yet: set-up and hold times of CE, WE, A and DIN to their flip-flops (the flip-flop bench measures clock to Q only), the minimum clock low time, write cycle timing apart from the bench clock (every march writes and reads at 10 ns in fast mode and 20 ns in low-voltage mode), input capacitance, DOUT drive strength against load, and power-up behaviour. There is no Liberty or other timing view.
 
@@ -126,9 +130,9 @@ Each block group of the macro was put on its own supply once, outside CI (`make 
 | Corner | Supply | Temperature | Current | Run |
 |---|---|---|---|---|
 | ff | 1.98 V | 85 C | 12.1 uA | CI run, standby_leakage row |
-| tt | 1.80 V | 27 C | LEAKAGE_TT | LEAKAGE_RUN |
+| tt | 1.80 V | 27 C | 0.067 uA | `signoff sim signoff/sram.toml leakage --corner tt` (plot runs) |
 
-The current is taken late in a transient after a defined write pattern, with the clock stopped.
+The leakage bench writes the checkerboard to eight words, then stops the clock low with CE low and takes the mean supply current from 280 to 300 ns, about 190 ns after the last clock edge (fast mode, macro with the extracted array). The current rises 180 times from tt, 27 C to ff, 85 C, 1.98 V.
 
 ## What is not drawn yet
 
@@ -138,15 +142,32 @@ Only the array and its LWL drivers are drawn. The row decoder, the control, the 
 
 ![Read butterfly](butterfly.png)
 
-Read butterfly of the bitcell at sf, -40 C, 1.40 V, the worst corner of read_snm in the CI run (plot runs, bitcell schematic, butterfly bench on benches/snm.sp). Mismatch is off, so this is the nominal cell at that corner, and both lobes give BUTTERFLY_MV. The row itself is judged at mean minus 3 sigma of 30 mismatch samples (240 mV).
+Read butterfly of the bitcell at sf, -40 C, 1.40 V, the worst corner of read_snm in the CI run (plot runs, bitcell schematic, butterfly bench on benches/snm.sp). Mismatch is off, so this is the nominal cell at that corner, and both lobes give 292 mV. The row itself is judged at mean minus 3 sigma of 30 mismatch samples (240 mV).
 
 ![Read waveforms](read_waveforms.png)
 
-Read of word 31 (row 15, right block) after word 0 in each mode at tt, 27 C: fast mode at 1.62 V and low-voltage mode at 1.40 V (plot runs, macro with the extracted array, the access bench writing its vectors). Shown are CLK, the selected LWL, the bitline pair of column 0, SAE of the right block and DOUT0. WAVE_EVENTS
+Read of word 31 (row 15, right block) after word 0 in each mode at tt, 27 C: fast mode at 1.62 V and low-voltage mode at 1.40 V (plot runs, macro with the extracted array, the access bench writing its vectors). Shown are CLK, the selected LWL, the bitline pair of column 0, SAE of the right block and DOUT0. The LWL, SAE and DOUT0 cross half the supply at the times below (build/plots/waveforms.csv); the access time is that of the last DOUT bit over both reads of the bench.
+
+| Mode, supply | LWL_R15 | SAE_R | DOUT0 | Read access |
+|---|---|---|---|---|
+| fast, 1.62 V | 1.51 ns | 1.81 ns | 2.50 ns | 2.61 ns |
+| low-voltage, 1.40 V | 2.18 ns | 3.01 ns | 4.04 ns | 4.16 ns |
+
+The high bitline stays at VDD until sense enable and then falls by 0.38 V (fast) and 0.30 V (low-voltage) while the amplifier resolves, until the precharge restores it after CLK falls. The low bitline reaches 0.46 V at sense enable in fast mode and ground in low-voltage mode. Sense enable comes 0.30 ns after the LWL in fast mode and 0.84 ns after it in low-voltage mode.
 
 ![Read access against supply](access_vs_supply.png)
 
-Read access against supply at tt, 27 C, in both modes, and at ss, -40 C at each mode's lowest supply (plot runs, macro with the extracted array). The dashed part runs the fast mode below its range, at 1.40 and 1.50 V. ACCESS_POINTS
+Read access against supply at tt, 27 C, in both modes, and at ss, -40 C at each mode's lowest supply (plot runs, macro with the extracted array). The dashed part runs the fast mode below its range, at 1.40 and 1.50 V. The points are in build/plots/access.csv. The two ss points agree with the CI run to the last digit printed.
+
+| Supply | Low-voltage mode, tt | Fast mode, tt | Low-voltage mode, ss, -40 C | Fast mode, ss, -40 C |
+|---|---|---|---|---|
+| 1.40 V | 4.16 ns | 3.74 ns (below its range) | 6.50 ns | |
+| 1.50 V | 3.46 ns | 3.11 ns (below its range) | | |
+| 1.62 V | 2.90 ns | 2.61 ns | | 3.35 ns |
+| 1.80 V | 2.39 ns | 2.13 ns | | |
+| 1.98 V | 2.05 ns | 1.83 ns | | |
+
+At tt the low-voltage mode costs 11 to 12% of access time at the same supply.
 
 ![Array layout](array_layout.png)
 
