@@ -63,7 +63,7 @@ The control returns to precharge when CLK falls, but the falling edge reaches it
 
 The points are in build/plots/clock_high_runs.csv, one run folder each under build/plots/runs/clock_high (macro with the extracted array, mismatch off). No high time gave a late read: every run either read both words in its full access time or lost one of the two reads, so the limit is a loss of data and not a slower read. In low-voltage mode the read needs CLK high for 2.8 ns at ss, -40 C, although sense enable comes 4.9 ns after the edge.
 
-The minimum clock high time is stated as the shortest passing high time at ss, -40 C at the mode's lowest supply plus 25%, rounded up to 0.1 ns (0.95 ns to 1.2 ns, 2.78 ns to 3.5 ns). The margin covers the bisection step (under 0.15 ns), mismatch and the corners that the search did not run. It holds for reads only. A write holds the word line for all of ACT, so its pulse shortens with the clock high time, and writes were run only with the bench clock (5 ns high in fast mode, 10 ns in low-voltage mode). Until a write is run with a shorter clock, that is the high time to use for writes.
+The minimum clock high time is stated as the shortest passing high time at ss, -40 C at the mode's lowest supply plus 25%, rounded up to 0.1 ns (0.95 ns to 1.2 ns, 2.78 ns to 3.5 ns). The margin is there for the bisection step (under 0.15 ns), for mismatch and for the corners that the search did not run. None of these was simulated with a short clock. It holds for reads only. A write holds the word line for all of ACT, so its pulse shortens with the clock high time, and writes were run only with the bench clock (5 ns high in fast mode, 10 ns in low-voltage mode). Until a write is run with a shorter clock, that is the high time to use for writes.
 
 Not characterised yet: set-up and hold times of CE, WE, A and DIN to their flip-flops (the flip-flop bench measures clock to Q only), the minimum clock low time, write cycle timing apart from the bench clock (every march writes and reads at 10 ns in fast mode and 20 ns in low-voltage mode), input capacitance, DOUT drive strength against load, and power-up behaviour. There is no Liberty or other timing view.
 
