@@ -11,7 +11,7 @@ GENERATED := cells/array.spice cells/sram32x8.ic cells/row_decoder.spice \
   benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp benches/model_macro.sp \
   benches/array_march.sp
 
-.PHONY: all netlists generated test march units crossings energy-split layout signoff check clean
+.PHONY: all netlists generated test march units crossings energy-split plots clock-high layout model signoff check clean
 
 all: netlists
 
@@ -64,7 +64,6 @@ energy-split: netlists
 
 # the real-number model's march and reset testbenches on stand-in parameters, outside CI.
 # iverilog only warns on a bad -P value and keeps the default, so any compiler message fails.
-.PHONY: model
 model:
 	mkdir -p build/model
 	@for top in tb_sram32x8 tb_reset; do \
@@ -75,6 +74,13 @@ model:
 	  vvp -n build/model/$$top.vvp > build/model/$$top.log 2>&1; status=$$?; cat build/model/$$top.log; \
 	  if [ $$status -ne 0 ] || [ "$$(tail -n 1 build/model/$$top.log)" != "$$top: PASS" ]; then exit 1; fi; \
 	done
+
+# the datasheet's plots (doc/*.png, needs matplotlib) and the clock high time, outside CI
+plots: netlists layout
+	$(PYTHON) doc/plots.py
+
+clock-high: netlists layout
+	$(PYTHON) benches/units/clock_high.py
 
 signoff: netlists layout
 	@for config in $(CONFIGS); do \
