@@ -26,7 +26,7 @@ sram32x8 is a 32-word by 8-bit SRAM hard macro for the SKY130 process, built as 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 9b5490f, repeated with the same figures on 9fdd2aa (the commits after it change only the documents, the open-items text and a conditional klayout install in .ci/run; `signoff run` on signoff/sram.toml and signoff/array.toml, every corner and sample that each row names). The macro rows simulate the macro with the extracted array (the 16 x 16 cells and their LWL drivers as drawn, capacitance extracted) and every other block as its schematic. The cell margins come from the bitcell's schematic, and the sense margin from a row slice whose array wire loads are taken from the extracted array. The model is not written yet. Rows not met stand, with their best figure, in [signoff/pending](signoff/pending).
+The figures below come from one run of `.ci/run` on a clean clone of commit 9b5490f, repeated with the same figures on 9fdd2aa (the commits after it change only the documents, the open-items text and a conditional klayout install in .ci/run; `signoff run` on signoff/sram.toml and signoff/array.toml, every corner and sample that each row names). The macro rows simulate the macro with the extracted array (the 16 x 16 cells and their LWL drivers as drawn, capacitance extracted) and every other block as its schematic. The cell margins come from the bitcell's schematic, and the sense margin from a row slice whose array wire loads are taken from the extracted array. The real-number model's row compares the model, whose figures come from the row slice, with the macro. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives every row with its run and source, the timing, the area, the model and the plots. Rows not met stand, with their best figure, in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 9b54
 | read_energy, 1.8 V, 27 C | at most 2 pJ | 3.90 pJ | tt | macro, extracted array | missed after three attempts, pending |
 | standby_leakage, 1.98 V, 85 C (stretch) | at most 1 uA | 12.1 uA | ff | macro, extracted array | missed |
 | unselected_droop, 1.40 V (stretch) | under 20 mV | 3.5 mV | sf, -40 C | macro, extracted array | met |
-| model_agreement | at most 15% | not measured | | | the model is not written yet, pending |
+| model_agreement: model read access against the macro's, 1.8 V | at most 15% | 0.55% | tt, low-voltage mode | model against the macro, extracted array | met |
 | address_tt (own row): 32 preset words of distinct data read back | 32 words | 32 | tt | macro, extracted array | met |
 | checkerboard_array: all 256 cells, both phases, 1.40 V | 512 bits | 512 | sf and fs, -40 and 85 C | extracted array alone | met |
 | DRC and LVS of the array | zero errors, match | zero errors, match | | drawn array | met |
@@ -64,11 +64,11 @@ The drawn array is 108.0 x 27.9 um (3,022 um2 with its LWL drivers and tap rows,
 | LVMODE | in | Static. 0 = fast mode (1.62 to 1.98 V), 1 = low-voltage mode (1.40 to 1.98 V) |
 | VDD, VSS | supply | One supply |
 
-Bit i of word w sits in column i of block w mod 2, row w div 2. Each access must complete within the high half of the clock: the control returns to precharge when CLK falls.
+Bit i of word w sits in column i of block w mod 2, row w div 2. The control returns to precharge once CLK has fallen and the dummy decoder path has followed it, so a read needs CLK high for at least 1.2 ns in fast mode and 3.5 ns in low-voltage mode (the datasheet, Timing). Writes were run only with a 50% clock of 10 and 20 ns.
 
 ## Set-up and use
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with numpy and pytest, the klayout Python module (`$PYTHON_EXE` has it) for the layout script, GNU make, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of the specification over corners and mismatch; only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss stands on the pending list.
+The project needs ngspice 45, Icarus Verilog (iverilog and vvp, for the model), the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with numpy, scipy and pytest (and matplotlib for `make plots` only), the klayout Python module (`$PYTHON_EXE` has it) for the layout script, GNU make, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of the specification over corners and mismatch; only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss stands on the pending list.
 
 Run the main job, the checkerboard and its inverse at the typical corner:
 
@@ -78,9 +78,9 @@ Pass the tests (the command that CI runs):
 
     make check
 
-`make check` regenerates the typed-out netlists and decks and checks that they equal the committed ones, runs the pytest tests of the measurement scripts, draws the array (`make layout`), then runs `signoff run` on each configuration in `signoff/` on half the cores and prints the open items. On a clean clone the whole of CI took 44 to 45 minutes and 156 to 158 CPU minutes on 8 cores (design notes, Timing and CI time).
+`make check` regenerates the typed-out netlists and decks and checks that they equal the committed ones, runs the pytest tests of the measurement scripts and of the model (its Icarus testbenches with their planted bugs), draws the array (`make layout`), then runs `signoff run` on each configuration in `signoff/` on half the cores and prints the open items. On a clean clone the whole of CI took 44 to 45 minutes and 156 to 158 CPU minutes on 8 cores (design notes, Timing and CI time).
 
-Three more targets run outside CI: `make units` runs the block benches (sense amplifier offset, flip-flop, decoder, timing slice) at tt, `make crossings` runs each block's shortest bench where the specification's ranges cross (benches/units/crossings.toml), and `make energy-split` puts each block group of the macro on its own supply and reports the read energy of each. `tests/faults/run_broken.sh PATCH BENCH` runs one bench on a copy of the project with a deliberate test bug.
+More targets run outside CI: `make model` runs the model's testbenches on the stand-in parameters of tests/cases/model_params.txt, `make plots` runs the datasheet's plots (doc/plots.py) and `make clock-high` the search for the shortest clock high time, `make units` runs the block benches (sense amplifier offset, flip-flop, decoder, timing slice) at tt, `make crossings` runs each block's shortest bench where the specification's ranges cross (benches/units/crossings.toml), and `make energy-split` puts each block group of the macro on its own supply and reports the read energy of each. `tests/faults/run_broken.sh PATCH BENCH` runs one bench on a copy of the project with a deliberate test bug.
 
 ## Layout of the repository
 
@@ -88,7 +88,8 @@ Three more targets run outside CI: `make units` runs the block benches (sense am
 |---|---|
 | cells/ | One block a file, hand-written SPICE; `array.spice` and `sram32x8.ic` are typed out by `gen_array.py`, `row_decoder.spice` by `gen_row_decoder.py` |
 | layout/ | `array.py` draws the array with its LWL drivers into build/gds/array.gds (`make layout`); `picture.py` renders doc/array_layout.png |
-| benches/ | ngspice decks; the macro decks are typed out by `gen_benches.py`, the array-alone march by `gen_array_march.py`, the cell and slice decks are hand-written; `sense_margin.py` runs the sense-margin slice and offset search, `snm.py` computes the read SNM |
+| benches/ | ngspice decks; the macro decks are typed out by `gen_benches.py`, the array-alone march by `gen_array_march.py`, the cell and slice decks are hand-written; `sense_margin.py` runs the sense-margin slice and offset search, `snm.py` computes the read SNM, `model.py` is the model bench |
+| model/ | The real-number SystemVerilog model (`sram32x8.sv`) and its Icarus testbenches (the 32-word march and the reset test) |
 | signoff/ | `sram.limits.toml` (the specification's corners and rows), `sram.toml` (cells, benches, own rows), `array.limits.toml` and `array.toml` (the drawn array alone) and `pending` (open items) |
 | tests/ | pytest tests of the measurement scripts, with their inputs in tests/cases/; deliberate test bugs in tests/faults/ |
-| doc/ | Design notes, the design review table and the array layout |
+| doc/ | The datasheet with its plots (`plots.py` makes them), design notes, the design review table and the array layout |

@@ -1,4 +1,4 @@
-# sram32x8 datasheet (draft)
+# sram32x8 datasheet
 
 sram32x8 is a 256-bit synchronous SRAM macro for SKY130, organised as 32 words of 8 bits on a 16 x 16 array of 6T cells. The array is split into two blocks of eight columns with a divided word line. A global word line (GWL) is decoded from the row address A[4:1], and each block's local word line (LWL) is the AND of GWL and that block's select, so only the eight cells of the addressed word turn on and only their bitlines leave precharge. Every access is self-timed from the rising clock edge by a replica bitline. The static pin LVMODE picks the replica tap and with it the supply range: fast mode for 1.62 to 1.98 V and low-voltage mode for 1.40 to 1.98 V, both over -40 to 85 C.
 
@@ -97,7 +97,7 @@ Every row of the specification, with its worst figure in the CI run. The cell ma
 | read_energy, fast mode, 1.8 V, 27 C | at most 2 pJ | 3.90 pJ | tt | macro, extracted array | missed |
 | standby_leakage, 1.98 V, 85 C (stretch) | at most 1 uA | 12.1 uA | ff | macro, extracted array | missed |
 | unselected_droop, 1.40 V (stretch) | under 20 mV | 3.5 mV | sf, -40 C | macro, extracted array | met |
-| model_agreement, tt, both modes | at most 15% | not measured | | model | open |
+| model_agreement: model read access against the macro's, tt, 1.8 V | at most 15% | 0.55% | tt, low-voltage mode | model (parameters from the row slice) against the macro, extracted array | met |
 | address_tt (own row): 32 words of distinct data read back | 32 words | 32 | tt | macro, extracted array | met |
 | checkerboard_array: all 256 cells, both phases, 1.40 V | 512 bits | 512 | sf and fs, -40 and 85 C | extracted array alone | met |
 | DRC and LVS of the array | no error, match | no error, 1,728 devices and 52 ports match | | drawn array | met |
@@ -106,7 +106,33 @@ Read energy misses its limit. The design reads 3.90 pJ per access in the CI run 
 
 Standby leakage misses its stretch limit by a factor of twelve (12.1 uA at ff, 1.98 V, 85 C against 1 uA). The macro has no standby mode, so all of its devices leak at full supply.
 
-The model_agreement row is not measured yet. The model section is written with the model.
+
+## Real-number model
+
+model/sram32x8.sv is a behavioural SystemVerilog model of the macro for system simulation, with the same pins and VDD as a real-valued input. It reads each word one access time after the rising clock edge, holds DOUT otherwise, and gives X on DOUT wherever the macro is not signed off: below a mode's lowest supply or above 1.98 V, on an unknown control input, when CLK falls before the minimum high time, or when a cell draw fails. DOUT and the memory power up unknown, as the silicon does, and the first read defines DOUT.
+
+Its figures are parameters. In CI they come from the `model` bench at the typical corner, which simulates them each time it runs (benches/model.py; design notes, Real-number model).
+
+| Parameter | What | Taken from |
+|---|---|---|
+| T_ACCESS_FAST_LOW_NS, T_ACCESS_FAST_HIGH_NS, T_ACCESS_LV_LOW_NS, T_ACCESS_LV_HIGH_NS | read access at each mode's lowest supply and at the corner's; a straight line in between and above | row slice (control, replica, decoder, flip-flops and one left-block column, array wire loads from the extraction), the slower of a read of 1 and of 0 |
+| T_HIGH_MIN_FAST_NS, T_HIGH_MIN_LV_NS | shortest clock high time of a read | the same slice, six bisection steps |
+| E_READ_*_PJ, E_WRITE_*_PJ | energy per read and per write, scaled with the square of VDD | the macro run of the bench, in the bench's mode |
+| P_READ_FAIL_*, P_WRITE_FAIL_* | probability that one cell fails a read or a write | 20 mismatch samples of the read butterfly and of the write trip at each mode's lowest supply, the normal tail below zero margin |
+
+| Figure at tt, 1.8 V, 27 C | Fast mode | Low-voltage mode | Source |
+|---|---|---|---|
+| model read access | 2.138 ns | 2.374 ns | model |
+| macro read access | 2.134 ns | 2.387 ns | macro, extracted array |
+| access_error_pct (row model_agreement, at most 15%) | 0.21% | 0.55% | model against the macro |
+| model read access at the mode's lowest supply | 2.620 ns at 1.62 V | 4.192 ns at 1.40 V | model |
+| shortest clock high time of a read | 0.56 ns | 0.87 ns | row slice |
+| read energy, write energy | 4.08 pJ, 3.55 pJ | 4.14 pJ, 5.11 pJ | macro, extracted array |
+| cell-fail probability, read and write | below 1e-80 | below 1e-80 | bitcell schematic, 20 samples |
+
+These figures are from `signoff sim signoff/sram.toml model --corner tt --at lvmode=0,1` on the design of this document. Icarus runs the model's own testbenches in the same bench: distinct data written to all 32 words and read back, then the complement, in both modes (64 words of 64 in each), and a reset test that fails on any unknown output after the first read. The model is characterised at the typical corner only. At ss, -40 C the macro's access is 3.35 ns (fast, 1.62 V) and 6.50 ns (low-voltage, 1.40 V), well above the model's typical figures, so a system simulation that needs the worst case must not take the typical model for it. The cell-fail probabilities extrapolate a normal tail far beyond what 20 samples show, and say only that no cell is expected to fail at the typical corner.
+
+The model takes the right block's timing to be the left block's, since its slice reads the left block. The comparison with the macro checks that assumption: a planted slip that slows the right block's sense enable (a pull-up typed 1.5 um long for 0.15 um) leaves the model at 2.14 ns and takes the macro to 3.56 ns, and model_agreement fails at 39.9% (fast) and 36.9% (low-voltage).
 
 ## Read energy by block group
 
