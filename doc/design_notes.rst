@@ -204,6 +204,42 @@ Clock high search that bounded nothing
    *Fix.* The search starts at 0.1 ns and takes six steps. It reads 0.56 ns in fast mode and
    0.87 ns in low-voltage mode at tt, 1.8 V.
 
+Plot decks that ran twice
+   *Symptom.* The first waveform deck for the datasheet's plots printed every figure twice,
+   the second time as failed, so signoff voided them, and each run took 190 s.
+
+   *Cause.* Under ``ngspice -b`` a deck whose .control block holds ``run`` simulates the
+   circuit once for the block and once more after it.
+
+   *Fix.* Every deck with a .control block of ours ends the block with ``quit`` (the plot
+   decks and the model bench's decks). benches/snm.sp still runs its short DC sweep twice,
+   which costs little and changes no figure.
+
+Model parameters that Icarus ignored
+   *Symptom.* A testbench of the model given a garbled parameter value (``-Ptb_sram32x8.T_ACCESS_FAST_LOW_NS=abc``)
+   compiled, ran and passed on the parameter's default.
+
+   *Cause.* iverilog 13 reports a bad -P value but exits 0 and keeps the default, and vvp
+   exits 0 after ``$finish`` even when errors were counted. Two smaller traps met on the way:
+   ``before`` is a keyword of SystemVerilog, and ``fork``/``join_none`` inside an automatic
+   task shares its variables between the forked copies in Icarus 13.
+
+   *Fix.* Every measured parameter defaults to -1, which the model rejects with ``$fatal``
+   at time 0; the model bench and ``make model`` fail on any message from iverilog; every
+   failure in the testbenches goes through ``$fatal``; the self-timed ends use delayed
+   non-blocking assignments in place of forked copies.
+
+Read SNM from a broken butterfly
+   *Symptom.* The SNM code returned a figure for curves that hold none: NaN for a curve with
+   a NaN in it, and 0 and 0 for a sweep that stopped short of the supply.
+
+   *Cause.* benches/snm.py checked the file it loads for NaN, but its largest-square code
+   did not check its own inputs, and a short sweep still gave two empty lobes.
+
+   *Fix.* The largest-square code refuses both with an error, so the bench gives no figure
+   (tests/test_snm_sweeps.py). The bench's own path had been safe, since the loader already
+   refused NaN.
+
 Crossings
 ---------
 
