@@ -191,7 +191,8 @@ Write trips that flipped together in one sweep
 
    *Fix.* Each cell has its own bitline source and its own sweep, and the butterfly halves
    are in a deck of their own, so a trip sweep solves 20 cells and moves one. The deck then
-   reads 502 mV and 22 mV at tt, 1.40 V, and the two decks take 10 s instead of 225 s.
+   reads 498 mV and 18 mV at tt, 1.40 V (CI run), and the two decks take 10 s instead of
+   225 s.
 
 Clock high search that bounded nothing
    *Symptom.* The model bench's first search for the shortest clock high time passed at
@@ -1199,14 +1200,16 @@ schematic array): the extraction couples them to the selected block's bitlines a
 word lines that cross them.
 
 CI ran whole on a clean clone (``time bash .ci/run`` with an empty HOME, 8 cores, signoff on
-4 of them), first on commit 9b5490f and then on 9fdd2aa, which differs only in a refactor of
-the deck generator (the same decks) and in documents. The first run took 44.7 minutes and
-158 CPU minutes (151.5 user, 6.6 system), the second 44.1 minutes and 156 CPU minutes (148.9
-user, 6.6 system), against 220 allowed and 150 aimed at; both gave the same figures. It ended SIGNOFF PASS on the array
-configuration and SIGNOFF OPEN on the macro, with read_energy and model_agreement on the
-pending list. The CPU minutes of each bench below are the sums of ngspice's own elapsed
-times over its runs (one thread each), taken from the run logs of that CI run; the rest is
-signoff's own work, extraction, DRC and LVS, the faults and the tests.
+4 of them). The second stage's runs on commits 9b5490f and 9fdd2aa took 44 to 45 minutes and
+156 to 158 CPU minutes. With the model bench, the reordered march and three more planted
+faults, the run on commit 7601b21 took 55.4 minutes and 194 CPU minutes (186.8 user, 7.4
+system), against 220 allowed and 150 aimed at. It ended SIGNOFF PASS on the array
+configuration and SIGNOFF OPEN on the macro, with read_energy alone failing and on the
+pending list, and every planted fault caught. Every row that both runs measured gave the
+same figure. The CPU minutes of each bench below are the sums of ngspice's own elapsed times
+over its runs (one thread each), from the run logs of the 7601b21 run, and for the model
+bench its own count of its children's CPU time; the rest is signoff's own work, extraction,
+DRC and LVS, and the tests.
 
 .. list-table:: CPU time per bench in the CI run against the plan's budget
    :header-rows: 1
@@ -1217,47 +1220,52 @@ signoff's own work, extraction, DRC and LVS, the faults and the tests.
      - Plan
    * - march
      - 10
-     - 65.4
+     - 69.4
      - 130 (with the address check)
    * - access
      - 20
-     - 26.3
+     - 26.7
      - 30
    * - sense_margin (slice and offset decks)
      - 300
-     - 24.0
+     - 25.2
      - 25
+   * - array_march (array configuration)
+     - 4
+     - 20.6
+     - 15
+   * - model (slices, margins, macro, Icarus)
+     - 2
+     - 7.7
+     - none
    * - address (32 preset words read back)
      - 1
-     - 6.6
+     - 7.3
      - in the march
    * - energy, leakage
      - 2
-     - 4.0
+     - 4.7
      - 8
    * - snm, write_margin
      - 600
-     - 3.1
+     - 2.6
      - 3
-   * - array_march (array configuration)
-     - 4
-     - about 13
-     - 15
-   * - faults (cell_pullup_size, wl_strap_contact)
-     - 2
-     - 1.5
+   * - faults: sae_r_held_low, sae_r_wrong_block (one march each), sae_r_pullup_length
+       (two model runs), cell_pullup_size (write_margin's 300 samples), wl_strap_contact (LVS)
+     - 5 faults
+     - 23
      - 5
 
 A macro run costs about 40 s before its first time point (14 s to expand its 3,070 sky130
 MOSFETs into their binned models, the rest in the operating point with the start-up file)
 and 7 to 13 s a clock cycle after that. The levers that brought CI from 613 to 158 CPU
-minutes were, in order of their effect: KLU with the extracted array (the default solver
+minutes in the second stage were, in order of their effect: KLU with the extracted array (the default solver
 spent more time factoring the 8,000 coupling capacitors than loading devices), presets in
 place of writes where only reads are measured (access from 10 cycles to 4, energy from 16 to
 11, the address check from 65 to 33), the step limit given in .tran, the lean sense_margin
 slice with the memoryless offset search, one .ic node a latch, and device bypass. On a
-2-core machine signoff runs two jobs at once, so the same work should take about 80 minutes
-there; no 2-core machine was timed.
+2-core machine signoff runs two jobs at once, so the 194 CPU minutes should take about 100
+minutes there; no 2-core machine was timed.
 
 Sense margin
 ------------
@@ -1584,8 +1592,10 @@ unknown output from the end of the first read on). access_error_pct is the dista
 model's access time, as measured in the Icarus run, from the macro's t_access_ns, in percent
 of the latter.
 
-With ``signoff sim signoff/sram.toml model --corner tt --at lvmode=0,1`` (schematic blocks,
-extracted array) the bench read:
+In the CI run on a clean clone of commit 7601b21 (schematic blocks, extracted array) the bench
+read the figures below. ``signoff sim signoff/sram.toml model --corner tt --at lvmode=0,1``
+gave the same timing and energy before the margin decks were split (see Write trips that
+flipped together in one sweep).
 
 .. list-table:: Model bench at tt, 1.8 V, 27 C
    :header-rows: 1
@@ -1612,18 +1622,19 @@ extracted array) the bench read:
      - 4.08, 3.55
      - 4.14, 5.11
    * - read SNM mean and sigma at the mode's lowest supply (mV)
-     - 390, 15.0
-     - 328, 15.7
+     - 389, 11.0
+     - 329, 11.1
    * - write trip mean and sigma (mV)
-     - 614, 27.4
-     - 503, 26.4
+     - 608, 18.3
+     - 498, 18.0
 
 The slice's fast-mode access at 1.62 V (2.620 ns) also lies within 0.1% of the CI access
 bench at tt, 1.62 V (2.623 ns). The cell-fail probabilities come out below 1e-80, since the
-means lie 20 sigmas or more above zero at tt. They are figures of a normal tail far beyond
+means lie 27 sigmas or more above zero at tt. They are figures of a normal tail far beyond
 what 20 samples can show, and they say only that no cell of this corner is expected to
-fail. A run costs about 3.4 CPU minutes (slice 1.3, margins 0.2, macro 1.9), so the row's two
-runs and the fault's two cost about 14.
+fail. A run cost 3.8 CPU minutes in CI (228 and 231 s by the bench's own count of its
+children: slices about 1.3, margins 0.2, macro 2.0, Icarus under a second), so the row's two
+runs and the fault's two cost about 15.
 
 The slice reads the left block only, so the model takes the right block's timing to be the
 left block's. The planted fault tests/faults/sae_r_pullup_length.patch breaks exactly that:

@@ -114,9 +114,10 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
        amplifier alone, and half the cores for signoff.
      - Whole .ci/run on a clean clone under ``time``, figure and per-bench table in the
        design notes.
-     - Met: the whole .ci/run on a clean clone took 156 to 158 CPU minutes in two runs
-       and 44 to 45 minutes on 8 cores, march 65, access 26, sense_margin 24 (design notes,
-       Timing and CI time).
+     - Met: the whole .ci/run on a clean clone took 156 to 158 CPU minutes in two runs of
+       the second stage, and 194 CPU minutes and 55 minutes on 8 cores with the model bench
+       and five planted faults (march 69, access 27, sense_margin 25, faults 23, model 8;
+       design notes, Timing and CI time).
    * - 12
      - On the extracted array the cells' storage nodes are flat nets (xc_L0_0_q), so a preset
        written with schematic names reaches no node and a bench reads whatever the cells
