@@ -395,7 +395,8 @@ tests/faults/ and say in their first lines that they are test bugs.
    * - sae_r_wrong_block: the right block's read qualifier on A0_QN
      - march, fast mode, tt (first cut, in the first stage's CI run), and march, tt, both
        modes, extracted array (this stage's design)
-     - function_tt missed, 64 bits on the first cut, 73 bits now (87 in low-voltage mode)
+     - function_tt missed, 64 bits on the first cut, 73 bits with the first march order (87 in
+       low-voltage mode), 64 with the new order (CI run on 7601b21)
    * - sae_r_held_low: the right sense-enable driver's gates on VDD, so SAE_R stays low
      - march, tt, both modes, extracted array; then march, tt, fast mode, after the march
        order below was changed
@@ -499,7 +500,10 @@ both). With the new order the clean march reads 128 bits at tt in fast mode and 
 sae_r_held_low reads exactly 64 (``signoff sim signoff/sram.toml march --corner tt --at
 lvmode=0`` and ``tests/faults/run_broken.sh tests/faults/sae_r_held_low.patch march --at
 lvmode=0``, extracted array). The counts for sae_r_wrong_block above are from the old order.
-Both SAE_R faults and the model fault are [[fault]] entries of CI.
+Both SAE_R faults and the model fault are [[fault]] entries of CI, and in the CI run on
+7601b21 both SAE_R faults read 64 bits. With the new order the wrong-block fault loses its
+right reads as the held-low one does, and its left reads, which return the expected word OR
+the right amplifiers' decision, came out right on all eight.
 
 The sense_margin bench's own tests plant a comparator with a known offset and a swapped
 decision sign (tests/test_sense_margin.py). The march deck changed only by losing its idle

@@ -52,7 +52,7 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
        first.
      - march bench (function_tt, checkerboard_fast, checkerboard_lv). A planted fault that
        holds SAE_R low must bring function_tt to 64 bits or fewer.
-     - The right block's checkerboard is shifted by a row and each phase reads words 0, 1, 28, 29, 2, 3, 30, 31, so every right read follows a left read of the complement (the first order, left, left, right, right, let a dead right block score 96). sae_r_held_low (SAE_R held low) then reads 64 bits at tt, and the clean march 128 (extracted array, outside CI). sae_r_held_low and sae_r_wrong_block (right-block read qualifier on A0_QN) are [[fault]] entries of CI on function_tt. The counts of both orders are worked out bit by bit in the design notes (Broken copies).
+     - The right block's checkerboard is shifted by a row and each phase reads words 0, 1, 28, 29, 2, 3, 30, 31, so every right read follows a left read of the complement (the first order, left, left, right, right, let a dead right block score 96). sae_r_held_low (SAE_R held low) then reads 64 bits at tt, and the clean march 128 (extracted array). sae_r_held_low and sae_r_wrong_block (right-block read qualifier on A0_QN) are [[fault]] entries of CI on function_tt, and both read 64 bits in the CI run on 7601b21. The counts of both orders are worked out bit by bit in the design notes (Broken copies).
    * - 5
      - With no initial state, ngspice's operating point leaves every cell and latch at its
        trip point, giving about 35 pJ a read and mA of standby current.
