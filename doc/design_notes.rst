@@ -501,9 +501,11 @@ sae_r_held_low reads exactly 64 (``signoff sim signoff/sram.toml march --corner 
 lvmode=0`` and ``tests/faults/run_broken.sh tests/faults/sae_r_held_low.patch march --at
 lvmode=0``, extracted array). The counts for sae_r_wrong_block above are from the old order.
 Both SAE_R faults and the model fault are [[fault]] entries of CI, and in the CI run on
-7601b21 both SAE_R faults read 64 bits. With the new order the wrong-block fault loses its
-right reads as the held-low one does, and its left reads, which return the expected word OR
-the right amplifiers' decision, came out right on all eight.
+7601b21 both SAE_R faults read 64 bits. For the wrong-block fault that count no longer
+depends on the right amplifiers' decisions: a left read returns the expected word OR their
+decision, and the right read after it keeps that word and expects its complement, so each
+bit that the left read gets wrong the right read gets right. The CI run's left reads
+scored 38 bits and its right reads 26.
 
 The sense_margin bench's own tests plant a comparator with a known offset and a swapped
 decision sign (tests/test_sense_margin.py). The march deck changed only by losing its idle
