@@ -68,7 +68,7 @@ model:
 	mkdir -p build/model
 	@for top in tb_sram32x8 tb_reset; do \
 	  options=$$(sed -n "s/^\([A-Z][A-Z_]*\)=/-P$$top.\1=/p" tests/cases/model_params.txt); \
-	  iverilog -g2012 -s $$top $$options -o build/model/$$top.vvp model/sram32x8.sv model/$$top.sv \
+	  iverilog -g2012 -I model -s $$top $$options -o build/model/$$top.vvp model/sram32x8.sv model/$$top.sv \
 	    > build/model/$$top.compile.log 2>&1; status=$$?; cat build/model/$$top.compile.log; \
 	  if [ $$status -ne 0 ] || [ -s build/model/$$top.compile.log ]; then exit 1; fi; \
 	  vvp -n build/model/$$top.vvp > build/model/$$top.log 2>&1; status=$$?; cat build/model/$$top.log; \

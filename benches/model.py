@@ -218,7 +218,8 @@ def icarus(folder, top, sources, parameters):
     """Compile and run one testbench; returns its output, or exits when it fails."""
     binary = folder / f"{top}.vvp"
     options = [f"-P{top}.{name}={value}" for name, value in parameters.items()]
-    built = subprocess.run(["iverilog", "-g2012", "-s", top, *options, "-o", str(binary), *map(str, sources)],
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", top, *options, "-o", str(binary),
+                            *map(str, sources)],
                            capture_output=True, text=True)
     # iverilog keeps a parameter's default and exits 0 when the value given is bad, so any
     # message from it fails the run

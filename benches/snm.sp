@@ -14,5 +14,6 @@ xhalf_b in out_b bit wl vdd 0 bitcell_half
 .control
 run
 wrdata butterfly.txt v(out_a) v(out_b)
+quit
 .endc
 .end

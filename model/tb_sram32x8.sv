@@ -3,28 +3,7 @@
 // Full march of the SRAM model in both modes, with supply and cell-fail checks
 module tb_sram32x8;
 
-  parameter real VDD_MIN_FAST = 1.62;
-  parameter real VDD_MIN_LV = 1.40;
-  parameter real VDD_MAX = 1.98;
-  parameter real VDD_LOW_FAST = -1.0;
-  parameter real VDD_LOW_LV = -1.0;
-  parameter real VDD_HIGH = -1.0;
-  parameter real T_ACCESS_FAST_LOW_NS = -1.0;
-  parameter real T_ACCESS_FAST_HIGH_NS = -1.0;
-  parameter real T_ACCESS_LV_LOW_NS = -1.0;
-  parameter real T_ACCESS_LV_HIGH_NS = -1.0;
-  parameter real T_HIGH_MIN_FAST_NS = -1.0;
-  parameter real T_HIGH_MIN_LV_NS = -1.0;
-  parameter real E_READ_FAST_PJ = -1.0;
-  parameter real E_READ_LV_PJ = -1.0;
-  parameter real E_WRITE_FAST_PJ = -1.0;
-  parameter real E_WRITE_LV_PJ = -1.0;
-  parameter real P_READ_FAIL_FAST = -1.0;
-  parameter real P_READ_FAIL_LV = -1.0;
-  parameter real P_WRITE_FAIL_FAST = -1.0;
-  parameter real P_WRITE_FAIL_LV = -1.0;
-  parameter integer SEED = 1;
-  parameter real VDD_V = -1.0;
+  `include "tb_parameters.svh"
 
   // The supply checks sit at fixed points below each range, and the cell-fail check mid-range.
   localparam real VDD_BELOW_FAST = 1.50;
@@ -46,11 +25,7 @@ module tb_sram32x8;
   wire [7:0] DOUT, DOUT_FAST_FAIL, DOUT_LV_FAIL;
 
   sram32x8 #(
-      .VDD_MIN_FAST(VDD_MIN_FAST), .VDD_MIN_LV(VDD_MIN_LV), .VDD_MAX(VDD_MAX),
-      .VDD_LOW_FAST(VDD_LOW_FAST), .VDD_LOW_LV(VDD_LOW_LV), .VDD_HIGH(VDD_HIGH),
-      .T_ACCESS_FAST_LOW_NS(T_ACCESS_FAST_LOW_NS), .T_ACCESS_FAST_HIGH_NS(T_ACCESS_FAST_HIGH_NS),
-      .T_ACCESS_LV_LOW_NS(T_ACCESS_LV_LOW_NS), .T_ACCESS_LV_HIGH_NS(T_ACCESS_LV_HIGH_NS),
-      .T_HIGH_MIN_FAST_NS(T_HIGH_MIN_FAST_NS), .T_HIGH_MIN_LV_NS(T_HIGH_MIN_LV_NS),
+      `SRAM32X8_TIMING
       .E_READ_FAST_PJ(E_READ_FAST_PJ), .E_READ_LV_PJ(E_READ_LV_PJ),
       .E_WRITE_FAST_PJ(E_WRITE_FAST_PJ), .E_WRITE_LV_PJ(E_WRITE_LV_PJ),
       .P_READ_FAIL_FAST(P_READ_FAIL_FAST), .P_READ_FAIL_LV(P_READ_FAIL_LV),
@@ -63,11 +38,7 @@ module tb_sram32x8;
 
   // cell-fail instances, each failing every read bit in one mode only
   sram32x8 #(
-      .VDD_MIN_FAST(VDD_MIN_FAST), .VDD_MIN_LV(VDD_MIN_LV), .VDD_MAX(VDD_MAX),
-      .VDD_LOW_FAST(VDD_LOW_FAST), .VDD_LOW_LV(VDD_LOW_LV), .VDD_HIGH(VDD_HIGH),
-      .T_ACCESS_FAST_LOW_NS(T_ACCESS_FAST_LOW_NS), .T_ACCESS_FAST_HIGH_NS(T_ACCESS_FAST_HIGH_NS),
-      .T_ACCESS_LV_LOW_NS(T_ACCESS_LV_LOW_NS), .T_ACCESS_LV_HIGH_NS(T_ACCESS_LV_HIGH_NS),
-      .T_HIGH_MIN_FAST_NS(T_HIGH_MIN_FAST_NS), .T_HIGH_MIN_LV_NS(T_HIGH_MIN_LV_NS),
+      `SRAM32X8_TIMING
       .P_READ_FAIL_FAST(1.0), .P_READ_FAIL_LV(0.0), .P_WRITE_FAIL_FAST(0.0), .P_WRITE_FAIL_LV(0.0),
       .SEED(SEED)
   ) fast_fail (
@@ -76,11 +47,7 @@ module tb_sram32x8;
   );
 
   sram32x8 #(
-      .VDD_MIN_FAST(VDD_MIN_FAST), .VDD_MIN_LV(VDD_MIN_LV), .VDD_MAX(VDD_MAX),
-      .VDD_LOW_FAST(VDD_LOW_FAST), .VDD_LOW_LV(VDD_LOW_LV), .VDD_HIGH(VDD_HIGH),
-      .T_ACCESS_FAST_LOW_NS(T_ACCESS_FAST_LOW_NS), .T_ACCESS_FAST_HIGH_NS(T_ACCESS_FAST_HIGH_NS),
-      .T_ACCESS_LV_LOW_NS(T_ACCESS_LV_LOW_NS), .T_ACCESS_LV_HIGH_NS(T_ACCESS_LV_HIGH_NS),
-      .T_HIGH_MIN_FAST_NS(T_HIGH_MIN_FAST_NS), .T_HIGH_MIN_LV_NS(T_HIGH_MIN_LV_NS),
+      `SRAM32X8_TIMING
       .P_READ_FAIL_FAST(0.0), .P_READ_FAIL_LV(1.0), .P_WRITE_FAIL_FAST(0.0), .P_WRITE_FAIL_LV(0.0),
       .SEED(SEED)
   ) lv_fail (

@@ -34,7 +34,7 @@ def run_bench(top, parameters, workdir, model=MODEL):
     image = Path(workdir) / f"{top}.vvp"
     options = [f"-P{top}.{name}={value}" for name, value in parameters.items()]
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-s", top, *options, "-o", str(image),
+        ["iverilog", "-g2012", "-I", str(model), "-s", top, *options, "-o", str(image),
          str(model / "sram32x8.sv"), str(model / f"{top}.sv")],
         capture_output=True, text=True)
     # iverilog reports a bad -P value but still exits 0 with the default in place, so any message fails.
