@@ -30,3 +30,17 @@ parameter real VDD_V = -1.0;
     .T_ACCESS_FAST_LOW_NS(T_ACCESS_FAST_LOW_NS), .T_ACCESS_FAST_HIGH_NS(T_ACCESS_FAST_HIGH_NS), \
     .T_ACCESS_LV_LOW_NS(T_ACCESS_LV_LOW_NS), .T_ACCESS_LV_HIGH_NS(T_ACCESS_LV_HIGH_NS), \
     .T_HIGH_MIN_FAST_NS(T_HIGH_MIN_FAST_NS), .T_HIGH_MIN_LV_NS(T_HIGH_MIN_LV_NS),
+
+// every measured figure handed to a model instance
+`define SRAM32X8_MEASURED \
+    `SRAM32X8_TIMING \
+    .E_READ_FAST_PJ(E_READ_FAST_PJ), .E_READ_LV_PJ(E_READ_LV_PJ), \
+    .E_WRITE_FAST_PJ(E_WRITE_FAST_PJ), .E_WRITE_LV_PJ(E_WRITE_LV_PJ), \
+    .P_READ_FAIL_FAST(P_READ_FAIL_FAST), .P_READ_FAIL_LV(P_READ_FAIL_LV), \
+    .P_WRITE_FAIL_FAST(P_WRITE_FAIL_FAST), .P_WRITE_FAIL_LV(P_WRITE_FAIL_LV), \
+    .SEED(SEED)
+
+// the testbench's pins on a model instance, with its own data output
+`define SRAM32X8_PINS(dout) \
+    .CLK(CLK), .CE(CE), .WE(WE), .A(A), .DIN(DIN), .DOUT(dout), .LVMODE(LVMODE), \
+    .VDD(VDD), .VSS(1'b0)

@@ -17,28 +17,14 @@ module tb_reset;
   real VDD;
   wire [7:0] DOUT;
 
-  sram32x8 #(
-      `SRAM32X8_TIMING
-      .E_READ_FAST_PJ(E_READ_FAST_PJ), .E_READ_LV_PJ(E_READ_LV_PJ),
-      .E_WRITE_FAST_PJ(E_WRITE_FAST_PJ), .E_WRITE_LV_PJ(E_WRITE_LV_PJ),
-      .P_READ_FAIL_FAST(P_READ_FAIL_FAST), .P_READ_FAIL_LV(P_READ_FAIL_LV),
-      .P_WRITE_FAIL_FAST(P_WRITE_FAIL_FAST), .P_WRITE_FAIL_LV(P_WRITE_FAIL_LV),
-      .SEED(SEED)
-  ) dut (
-      .CLK(CLK), .CE(CE), .WE(WE), .A(A), .DIN(DIN), .DOUT(DOUT), .LVMODE(LVMODE),
-      .VDD(VDD), .VSS(1'b0)
-  );
+  sram32x8 #(`SRAM32X8_MEASURED) dut (`SRAM32X8_PINS(DOUT));
 
-  integer errors = 0;
-  integer checks = 0;
   real period_ns = PERIOD_FAST_NS;
+  integer checks = 0;
   bit first_read_started = 1'b0;
   bit armed = 1'b0;
 
-  task automatic fail(input string message);
-    errors = errors + 1;
-    $display("error at %0t: %s", $realtime, message);
-  endtask
+  `include "tb_cycle.svh"
 
   // unknown-output checks
 
@@ -62,18 +48,6 @@ module tb_reset;
   end
 
   // cycles
-
-  task automatic cycle(input logic ce, input logic we, input logic [4:0] address, input logic [7:0] data);
-    CE = ce;
-    WE = we;
-    A = address;
-    DIN = data;
-    #(period_ns / 4.0);
-    CLK = 1'b1;
-    #(period_ns / 2.0);
-    CLK = 1'b0;
-    #(period_ns / 4.0);
-  endtask
 
   task automatic idle(input integer count);
     repeat (count) cycle(1'b0, 1'bx, 5'bx, 8'bx);

@@ -24,40 +24,22 @@ module tb_sram32x8;
   real VDD;
   wire [7:0] DOUT, DOUT_FAST_FAIL, DOUT_LV_FAIL;
 
-  sram32x8 #(
-      `SRAM32X8_TIMING
-      .E_READ_FAST_PJ(E_READ_FAST_PJ), .E_READ_LV_PJ(E_READ_LV_PJ),
-      .E_WRITE_FAST_PJ(E_WRITE_FAST_PJ), .E_WRITE_LV_PJ(E_WRITE_LV_PJ),
-      .P_READ_FAIL_FAST(P_READ_FAIL_FAST), .P_READ_FAIL_LV(P_READ_FAIL_LV),
-      .P_WRITE_FAIL_FAST(P_WRITE_FAIL_FAST), .P_WRITE_FAIL_LV(P_WRITE_FAIL_LV),
-      .SEED(SEED)
-  ) dut (
-      .CLK(CLK), .CE(CE), .WE(WE), .A(A), .DIN(DIN), .DOUT(DOUT), .LVMODE(LVMODE),
-      .VDD(VDD), .VSS(1'b0)
-  );
+  sram32x8 #(`SRAM32X8_MEASURED) dut (`SRAM32X8_PINS(DOUT));
 
   // cell-fail instances, each failing every read bit in one mode only
   sram32x8 #(
       `SRAM32X8_TIMING
       .P_READ_FAIL_FAST(1.0), .P_READ_FAIL_LV(0.0), .P_WRITE_FAIL_FAST(0.0), .P_WRITE_FAIL_LV(0.0),
       .SEED(SEED)
-  ) fast_fail (
-      .CLK(CLK), .CE(CE), .WE(WE), .A(A), .DIN(DIN), .DOUT(DOUT_FAST_FAIL), .LVMODE(LVMODE),
-      .VDD(VDD), .VSS(1'b0)
-  );
+  ) fast_fail (`SRAM32X8_PINS(DOUT_FAST_FAIL));
 
   sram32x8 #(
       `SRAM32X8_TIMING
       .P_READ_FAIL_FAST(0.0), .P_READ_FAIL_LV(1.0), .P_WRITE_FAIL_FAST(0.0), .P_WRITE_FAIL_LV(0.0),
       .SEED(SEED)
-  ) lv_fail (
-      .CLK(CLK), .CE(CE), .WE(WE), .A(A), .DIN(DIN), .DOUT(DOUT_LV_FAIL), .LVMODE(LVMODE),
-      .VDD(VDD), .VSS(1'b0)
-  );
+  ) lv_fail (`SRAM32X8_PINS(DOUT_LV_FAIL));
 
-  integer errors = 0;
   real period_ns = PERIOD_FAST_NS;
-  realtime rise_time;
   realtime bit_change[8];
 
   for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : dout_bits
@@ -87,25 +69,9 @@ module tb_sram32x8;
     return value === 8'bx;
   endfunction
 
-  task automatic fail(input string message);
-    errors = errors + 1;
-    $display("error at %0t: %s", $realtime, message);
-  endtask
+  // errors and one clock cycle
 
-  // one clock cycle
-
-  task automatic cycle(input logic ce, input logic we, input logic [4:0] address, input logic [7:0] data);
-    CE = ce;
-    WE = we;
-    A = address;
-    DIN = data;
-    #(period_ns / 4.0);
-    CLK = 1'b1;
-    rise_time = $realtime;
-    #(period_ns / 2.0);
-    CLK = 1'b0;
-    #(period_ns / 4.0);
-  endtask
+  `include "tb_cycle.svh"
 
   task automatic idle(input integer count);
     repeat (count) cycle(1'b0, 1'b0, 5'bx, 8'bx);

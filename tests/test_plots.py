@@ -1,23 +1,14 @@
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
 import plots  # noqa: E402
+from inverters import butterfly, step  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-
-
-def step(vin, threshold, width=1e-3):
-    return np.clip((threshold + width / 2 - vin) / width, 0.0, 1.0)
-
-
-def butterfly(threshold_a, threshold_b):
-    vin = np.linspace(0.0, 1.0, 2001)
-    return vin, step(vin, threshold_a), step(vin, threshold_b)
 
 
 def test_squares_sit_in_their_lobes():

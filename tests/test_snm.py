@@ -8,18 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import snm  # noqa: E402
+from inverters import butterfly, step  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-
-
-def step(vin, threshold, width=1e-3):
-    """An inverter that falls from 1 to 0 over `width` around `threshold`."""
-    return np.clip((threshold + width / 2 - vin) / width, 0.0, 1.0)
-
-
-def butterfly(threshold_a, threshold_b):
-    vin = np.linspace(0.0, 1.0, 2001)
-    return vin, step(vin, threshold_a), step(vin, threshold_b)
 
 
 def test_step_inverters_give_the_known_squares():

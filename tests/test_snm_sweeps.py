@@ -8,12 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import snm  # noqa: E402
+from inverters import step  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-
-
-def step(vin, threshold, width=1e-3):
-    return np.clip((threshold + width / 2 - vin) / width, 0.0, 1.0)
 
 
 def test_swapped_halves_swap_the_lobes():

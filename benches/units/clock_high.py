@@ -98,6 +98,19 @@ def verdict(found, reference_ns):
     return access <= reference_ns * (1 + TOLERANCE)
 
 
+def halve(run, low, high, passing, failing, steps, trials):
+    """`steps` bisection steps between low and a passing high end; the trials go to `trials`."""
+    for _ in range(steps):
+        middle = (low + high) / 2
+        trial = run(middle)
+        trials.append(trial)
+        if trial["pass"]:
+            high, passing = middle, trial
+        else:
+            low, failing = middle, middle
+    return low, high, passing, failing
+
+
 def bisect(run, low, high, steps, floor=None, extra=0):
     """Shortest passing high time in [low, high] and the longest failing one below it.
 
@@ -108,29 +121,17 @@ def bisect(run, low, high, steps, floor=None, extra=0):
     reference = run(high)
     if not reference["pass"]:
         raise RuntimeError(f"the reference run at {high} ns does not read")
-    passing, trials, failing = reference, [reference], None
-    for _ in range(steps):
-        middle = (low + high) / 2
-        trial = run(middle)
-        trials.append(trial)
-        if trial["pass"]:
-            high, passing = middle, trial
-        else:
-            low, failing = middle, middle
+    trials = [reference]
+    low, high, passing, failing = halve(run, low, high, reference, None, steps, trials)
     if failing is None:
         trial = run(low)
         trials.append(trial)
         if not trial["pass"]:
             return passing, low, trials
-        passing, high, low = trial, low, floor
-        for _ in range(extra if floor is not None else 0):
-            middle = (low + high) / 2
-            trial = run(middle)
-            trials.append(trial)
-            if trial["pass"]:
-                high, passing = middle, trial
-            else:
-                low, failing = middle, middle
+        if floor is not None:
+            _, _, passing, failing = halve(run, floor, low, trial, None, extra, trials)
+        else:
+            passing = trial
     return passing, failing, trials
 
 

@@ -89,7 +89,7 @@ More targets run outside CI: `make model` runs the model's testbenches on the st
 | cells/ | One block a file, hand-written SPICE; `array.spice` and `sram32x8.ic` are typed out by `gen_array.py`, `row_decoder.spice` by `gen_row_decoder.py` |
 | layout/ | `array.py` draws the array with its LWL drivers into build/gds/array.gds (`make layout`); `picture.py` renders doc/array_layout.png |
 | benches/ | ngspice decks; the macro decks are typed out by `gen_benches.py`, the array-alone march by `gen_array_march.py`, the cell and slice decks are hand-written; `sense_margin.py` runs the sense-margin slice and offset search, `snm.py` computes the read SNM, `model.py` is the model bench |
-| model/ | The real-number SystemVerilog model (`sram32x8.sv`) and its Icarus testbenches (the 32-word march and the reset test) |
+| model/ | The real-number SystemVerilog model (`sram32x8.sv`) and its Icarus testbenches (the 32-word march and the reset test, which share their parameter list and clock cycle through two .svh includes) |
 | signoff/ | `sram.limits.toml` (the specification's corners and rows), `sram.toml` (cells, benches, own rows), `array.limits.toml` and `array.toml` (the drawn array alone) and `pending` (open items) |
 | tests/ | pytest tests of the measurement scripts, with their inputs in tests/cases/; deliberate test bugs in tests/faults/ |
 | doc/ | The datasheet with its plots (`plots.py` makes them), design notes, the design review table and the array layout |
