@@ -213,8 +213,9 @@ Plot decks that ran twice
    circuit once for the block and once more after it.
 
    *Fix.* Every deck with a .control block of ours ends the block with ``quit`` (the plot
-   decks and the model bench's decks). benches/snm.sp still runs its short DC sweep twice,
-   which costs little and changes no figure.
+   decks and the model bench's decks). benches/snm.sp ran its short DC sweep twice until
+   commit 5589ba1 ended its block with ``quit`` too; read_snm and every other figure stayed
+   the same in the CI run on df2b240.
 
 Model parameters that Icarus ignored
    *Symptom.* A testbench of the model given a garbled parameter value (``-Ptb_sram32x8.T_ACCESS_FAST_LOW_NS=abc``)
@@ -396,7 +397,7 @@ tests/faults/ and say in their first lines that they are test bugs.
      - march, fast mode, tt (first cut, in the first stage's CI run), and march, tt, both
        modes, extracted array (this stage's design)
      - function_tt missed, 64 bits on the first cut, 73 bits with the first march order (87 in
-       low-voltage mode), 64 with the new order (CI run on 7601b21)
+       low-voltage mode), 64 with the new order (CI runs on 7601b21 and df2b240)
    * - sae_r_held_low: the right sense-enable driver's gates on VDD, so SAE_R stays low
      - march, tt, both modes, extracted array; then march, tt, fast mode, after the march
        order below was changed
@@ -500,12 +501,13 @@ both). With the new order the clean march reads 128 bits at tt in fast mode and 
 sae_r_held_low reads exactly 64 (``signoff sim signoff/sram.toml march --corner tt --at
 lvmode=0`` and ``tests/faults/run_broken.sh tests/faults/sae_r_held_low.patch march --at
 lvmode=0``, extracted array). The counts for sae_r_wrong_block above are from the old order.
-Both SAE_R faults and the model fault are [[fault]] entries of CI, and in the CI run on
-7601b21 both SAE_R faults read 64 bits. For the wrong-block fault that count no longer
-depends on the right amplifiers' decisions: a left read returns the expected word OR their
+Both SAE_R faults and the model fault are [[fault]] entries of CI, and in the CI runs on
+7601b21 and df2b240 both SAE_R faults read 64 bits. For the wrong-block fault that count
+no longer depends on the right amplifiers' decisions: a left read returns the expected word OR their
 decision, and the right read after it keeps that word and expects its complement, so each
-bit that the left read gets wrong the right read gets right. The CI run's left reads
-scored 38 bits and its right reads 26.
+bit that the left read gets wrong the right read gets right. In both runs the left reads
+scored 38 bits and the right reads 26: in each phase the read of word 28 scored 7 and the
+read of word 29 after it 1, and every other read 4.
 
 The sense_margin bench's own tests plant a comparator with a known offset and a swapped
 decision sign (tests/test_sense_margin.py). The march deck changed only by losing its idle
@@ -1209,57 +1211,79 @@ CI ran whole on a clean clone (``time bash .ci/run`` with an empty HOME, 8 cores
 4 of them). The second stage's runs on commits 9b5490f and 9fdd2aa took 44 to 45 minutes and
 156 to 158 CPU minutes. With the model bench, the reordered march and three more planted
 faults, the run on commit 7601b21 took 55.4 minutes and 194 CPU minutes (186.8 user, 7.4
-system), against 220 allowed and 150 aimed at. It ended SIGNOFF PASS on the array
-configuration and SIGNOFF OPEN on the macro, with read_energy alone failing and on the
-pending list, and every planted fault caught. Every row that both runs measured gave the
-same figure. The CPU minutes of each bench below are the sums of ngspice's own elapsed times
-over its runs (one thread each), from the run logs of the 7601b21 run, and for the model
-bench its own count of its children's CPU time; the rest is signoff's own work, extraction,
-DRC and LVS, and the tests.
+system). The run on commit df2b240, whose commits since 7601b21 changed tests, model
+testbenches, documents, the Icarus include path of the model bench and a ``quit`` that
+stops the snm deck from sweeping twice, took 58.8 minutes and 205 CPU minutes (200.5 user, 4.7 system),
+against 220 allowed and 150 aimed at. Both ended SIGNOFF PASS on the array configuration and
+SIGNOFF OPEN on the macro, with read_energy alone failing and on the pending list, and every
+planted fault caught. Every row that the runs measured gave the same figure, and so did the
+model bench's every figure. The same work cost the df2b240 run 6% more CPU time; the bench
+counts below rose by 3 to 18% (array_march fell by 31%), and no bench did more runs or
+time points, so the spread is the machine's, not the circuit's. The 15 CPU minutes left
+under the limit are the margin for such spread.
 
-.. list-table:: CPU time per bench in the CI run against the plan's budget
+The CPU minutes of each bench below are the sums of ngspice's own elapsed times over its
+runs (one thread each), from the run logs, and for the model bench its own count of its
+children's CPU time (cpu_s). The sense_margin bench's own count is 34.2 minutes in the
+df2b240 run, 8.6 more than its ngspice time: that is its 300 Python start-ups, the one
+cost in CI that no circuit needs. The snm runs print no elapsed time; their figure for
+df2b240 is the time from each deck's writing to its post-processing log, summed, and the
+7601b21 column counted write_margin alone. The rest of the CPU time is signoff's own work,
+extraction, DRC and LVS, and the tests.
+
+.. list-table:: CPU time per bench in the CI runs against the plan's budget
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU minutes
+     - CPU minutes, 7601b21
+     - CPU minutes, df2b240
      - Plan
    * - march
      - 10
      - 69.4
+     - 71.3
      - 130 (with the address check)
    * - access
      - 20
      - 26.7
+     - 27.5
      - 30
    * - sense_margin (slice and offset decks)
      - 300
      - 25.2
+     - 25.6 (34.2 with Python)
      - 25
    * - array_march (array configuration)
      - 4
      - 20.6
+     - 14.2
      - 15
    * - model (slices, margins, macro, Icarus)
      - 2
      - 7.7
+     - 8.8
      - none
    * - address (32 preset words read back)
      - 1
      - 7.3
+     - 8.6
      - in the march
    * - energy, leakage
      - 2
      - 4.7
+     - 5.8
      - 8
    * - snm, write_margin
      - 600
-     - 2.6
+     - 2.6 (write_margin)
+     - 5.6 (2.8 each)
      - 3
    * - faults: sae_r_held_low, sae_r_wrong_block (one march each), sae_r_pullup_length
        (two model runs), cell_pullup_size (write_margin's 300 samples), wl_strap_contact (LVS)
      - 5 faults
      - 23
+     - 26.7 (7.5, 8.1, 8.2, 2.9, 0)
      - 5
 
 A macro run costs about 40 s before its first time point (14 s to expand its 3,070 sky130
@@ -1270,8 +1294,9 @@ spent more time factoring the 8,000 coupling capacitors than loading devices), p
 place of writes where only reads are measured (access from 10 cycles to 4, energy from 16 to
 11, the address check from 65 to 33), the step limit given in .tran, the lean sense_margin
 slice with the memoryless offset search, one .ic node a latch, and device bypass. On a
-2-core machine signoff runs two jobs at once, so the 194 CPU minutes should take about 100
-minutes there; no 2-core machine was timed.
+2-core machine signoff runs two jobs at once, so the 205 CPU minutes should take about 105
+minutes there, within the 120 that CI gets but without much to spare; no 2-core machine was
+timed.
 
 Sense margin
 ------------
@@ -1598,9 +1623,9 @@ unknown output from the end of the first read on). access_error_pct is the dista
 model's access time, as measured in the Icarus run, from the macro's t_access_ns, in percent
 of the latter.
 
-In the CI run on a clean clone of commit 7601b21 (schematic blocks, extracted array) the bench
-read the figures below. ``signoff sim signoff/sram.toml model --corner tt --at lvmode=0,1``
-gave the same timing and energy before the margin decks were split (see Write trips that
+In the CI runs on clean clones of commits 7601b21 and df2b240 (schematic blocks, extracted
+array) the bench read the figures below, the same in both. ``signoff sim signoff/sram.toml
+model --corner tt --at lvmode=0,1`` gave the same timing and energy before the margin decks were split (see Write trips that
 flipped together in one sweep).
 
 .. list-table:: Model bench at tt, 1.8 V, 27 C
@@ -1638,9 +1663,10 @@ The slice's fast-mode access at 1.62 V (2.620 ns) also lies within 0.1% of the C
 bench at tt, 1.62 V (2.623 ns). The cell-fail probabilities come out below 1e-80, since the
 means lie 27 sigmas or more above zero at tt. They are figures of a normal tail far beyond
 what 20 samples can show, and they say only that no cell of this corner is expected to
-fail. A run cost 3.8 CPU minutes in CI (228 and 231 s by the bench's own count of its
-children: slices about 1.3, margins 0.2, macro 2.0, Icarus under a second), so the row's two
-runs and the fault's two cost about 15.
+fail. A run cost 3.8 CPU minutes in the CI run on 7601b21 (228 and 231 s by the bench's own
+count of its children: slices about 1.3, margins 0.2, macro 2.0, Icarus under a second) and
+4.4 in the run on df2b240 (269 and 260 s), so the row's two runs and the fault's two cost
+about 17.
 
 The slice reads the left block only, so the model takes the right block's timing to be the
 left block's. The planted fault tests/faults/sae_r_pullup_length.patch breaks exactly that:

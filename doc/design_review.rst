@@ -52,7 +52,7 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
        first.
      - march bench (function_tt, checkerboard_fast, checkerboard_lv). A planted fault that
        holds SAE_R low must bring function_tt to 64 bits or fewer.
-     - The right block's checkerboard is shifted by a row and each phase reads words 0, 1, 28, 29, 2, 3, 30, 31, so every right read follows a left read of the complement (the first order, left, left, right, right, let a dead right block score 96). sae_r_held_low (SAE_R held low) then reads 64 bits at tt, and the clean march 128 (extracted array). sae_r_held_low and sae_r_wrong_block (right-block read qualifier on A0_QN) are [[fault]] entries of CI on function_tt, and both read 64 bits in the CI run on 7601b21. The counts of both orders are worked out bit by bit in the design notes (Broken copies).
+     - The right block's checkerboard is shifted by a row and each phase reads words 0, 1, 28, 29, 2, 3, 30, 31, so every right read follows a left read of the complement (the first order, left, left, right, right, let a dead right block score 96). sae_r_held_low (SAE_R held low) then reads 64 bits at tt, and the clean march 128 (extracted array). sae_r_held_low and sae_r_wrong_block (right-block read qualifier on A0_QN) are [[fault]] entries of CI on function_tt, and both read 64 bits in the CI runs on 7601b21 and df2b240. The counts of both orders are worked out bit by bit in the design notes (Broken copies).
    * - 5
      - With no initial state, ngspice's operating point leaves every cell and latch at its
        trip point, giving about 35 pJ a read and mA of standby current.
@@ -115,8 +115,9 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
      - Whole .ci/run on a clean clone under ``time``, figure and per-bench table in the
        design notes.
      - Met: the whole .ci/run on a clean clone took 156 to 158 CPU minutes in two runs of
-       the second stage, and 194 CPU minutes and 55 minutes on 8 cores with the model bench
-       and five planted faults (march 69, access 27, sense_margin 25, faults 23, model 8;
+       the second stage, 194 CPU minutes and 55 minutes on 8 cores with the model bench
+       and five planted faults (7601b21), and 205 CPU minutes and 59 minutes on commit
+       df2b240 (march 71, access 28, sense_margin 26, faults 27, array_march 14, model 9;
        design notes, Timing and CI time).
    * - 12
      - On the extracted array the cells' storage nodes are flat nets (xc_L0_0_q), so a preset

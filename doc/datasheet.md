@@ -4,7 +4,7 @@ sram32x8 is a 256-bit synchronous SRAM macro for SKY130, organised as 32 words o
 
 The macro is hand-written transistor SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`. The array and its LWL drivers are drawn; every other block is a schematic so far (see What is not drawn yet).
 
-Unless a figure says otherwise, it comes from the CI run on a clean clone of commit 7601b21 (`signoff run` on signoff/sram.toml and signoff/array.toml, every corner and sample that each row names), called "the CI run" below. The figures marked "plot runs" come from `make plots` and `make clock-high` on the circuit of commit 9fdd2aa, which has the same cells; the later commits added the model bench, reordered the march and changed no cell, and every row that both CI runs measured gave the same figure. Both simulate the macro with the extracted array (the drawn array and LWL drivers, capacitance extracted by Magic) and every other block as its schematic. signoff's own table marks the macro rows "on the schematic", because the macro as a whole is not drawn.
+Unless a figure says otherwise, it comes from the CI run on a clean clone of commit df2b240 (`signoff run` on signoff/sram.toml and signoff/array.toml, every corner and sample that each row names), called "the CI run" below. The figures marked "plot runs" come from `make plots` and `make clock-high` on the circuit of commit 9fdd2aa, which has the same cells; the later commits added the model bench, reordered the march and changed no cell, and every row that the CI runs on 9fdd2aa, 7601b21 and df2b240 measured gave the same figure. Both simulate the macro with the extracted array (the drawn array and LWL drivers, capacitance extracted by Magic) and every other block as its schematic. signoff's own table marks the macro rows "on the schematic", because the macro as a whole is not drawn.
 
 ## Pins
 
@@ -130,7 +130,7 @@ Its figures are parameters. In CI they come from the `model` bench at the typica
 | read energy, write energy | 4.08 pJ, 3.55 pJ | 4.14 pJ, 5.11 pJ | macro, extracted array |
 | cell-fail probability, read and write | below 1e-80 | below 1e-80 | bitcell schematic, 20 samples |
 
-These figures are from the model bench in the CI run on commit 7601b21. Icarus runs the model's own testbenches in the same bench: distinct data written to all 32 words and read back, then the complement, in both modes (64 words of 64 in each), and a reset test that fails on any unknown output after the first read. The model is characterised at the typical corner only. At ss, -40 C the macro's access is 3.35 ns (fast, 1.62 V) and 6.50 ns (low-voltage, 1.40 V), well above the model's typical figures, so a system simulation that needs the worst case must not take the typical model for it. The cell-fail probabilities extrapolate a normal tail far beyond what 20 samples show, and say only that no cell is expected to fail at the typical corner.
+These figures are from the model bench in the CI run on commit df2b240 (the same figures as the run on 7601b21). Icarus runs the model's own testbenches in the same bench: distinct data written to all 32 words and read back, then the complement, in both modes (64 words of 64 in each), and a reset test that fails on any unknown output after the first read. The model is characterised at the typical corner only. At ss, -40 C the macro's access is 3.35 ns (fast, 1.62 V) and 6.50 ns (low-voltage, 1.40 V), well above the model's typical figures, so a system simulation that needs the worst case must not take the typical model for it. The cell-fail probabilities extrapolate a normal tail far beyond what 20 samples show, and say only that no cell is expected to fail at the typical corner.
 
 The model takes the right block's timing to be the left block's, since its slice reads the left block. The comparison with the macro checks that assumption: a planted slip that slows the right block's sense enable (a pull-up typed 1.5 um long for 0.15 um) leaves the model at 2.14 ns and takes the macro to 3.56 ns, and model_agreement fails at 39.9% (fast) and 36.9% (low-voltage).
 
