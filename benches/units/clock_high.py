@@ -98,8 +98,12 @@ def verdict(found, reference_ns):
     return access <= reference_ns * (1 + TOLERANCE)
 
 
-def halve(run, low, high, passing, failing, steps, trials):
-    """`steps` bisection steps between low and a passing high end; the trials go to `trials`."""
+def halve(run, low, high, passing, steps, trials):
+    """`steps` bisection steps between low and a passing high end; the trials go to `trials`.
+
+    Returns the new ends, the shortest passing trial and the longest failing high time (None
+    if every step passed)."""
+    failing = None
     for _ in range(steps):
         middle = (low + high) / 2
         trial = run(middle)
@@ -122,14 +126,14 @@ def bisect(run, low, high, steps, floor=None, extra=0):
     if not reference["pass"]:
         raise RuntimeError(f"the reference run at {high} ns does not read")
     trials = [reference]
-    low, high, passing, failing = halve(run, low, high, reference, None, steps, trials)
+    low, high, passing, failing = halve(run, low, high, reference, steps, trials)
     if failing is None:
         trial = run(low)
         trials.append(trial)
         if not trial["pass"]:
             return passing, low, trials
         if floor is not None:
-            _, _, passing, failing = halve(run, floor, low, trial, None, extra, trials)
+            _, _, passing, failing = halve(run, floor, low, trial, extra, trials)
         else:
             passing = trial
     return passing, failing, trials
