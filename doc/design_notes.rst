@@ -1017,6 +1017,24 @@ swing limit in the array, fewer clocked nodes in the input flip-flops) come to w
 1 pJ together, so 2 pJ is out of reach with this organisation and the frozen array. The
 read_energy row stays open at 3.62 pJ.
 
+Standby leakage against its stretch limit
+-----------------------------------------
+
+*Symptom.* The leakage bench reads 12.1 uA at ff, 1.98 V, 85 C in the CI runs on 7601b21 and
+df2b240 (macro with the extracted array), against the stretch limit of 1 uA and the plan's
+budget of 0.8 uA (cells 0.4, periphery 0.4). At tt, 1.8 V, 27 C it reads 0.067 uA.
+
+*Cause.* The macro has no standby mode: with the clock stopped every device of the array and
+the periphery stays on the full supply, and the macro's current at ff, 1.98 V, 85 C is 180
+times that at tt, 1.8 V, 27 C. The bench gives one supply current for the whole macro, so how it
+splits between the cells and the periphery has not been measured.
+
+*Fix.* None yet, and no attempt has been recorded. The row is a stretch row: signoff prints
+it and gates nothing on it. It stands in signoff/pending under the project's own key
+stretch:standby_leakage with its figure. Levers to try are a split of the leakage by block
+group (as the energy split does for read energy), longer channels in the periphery's
+always-on gates, and a standby mode that lowers the array's supply or raises its source.
+
 Timing and CI time
 ------------------
 

@@ -40,7 +40,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit df2b
 | sense_margin_fast, sigma of offset over split | at most 0.2 | 0.0094 | ff | row slice schematic, extracted array wire loads | met |
 | sense_margin_lv, sigma of offset over split | at most 0.2 | 0.0060 | ff | row slice schematic, extracted array wire loads | met |
 | read_energy, 1.8 V, 27 C | at most 2 pJ | 3.90 pJ | tt | macro, extracted array | missed after three attempts, pending |
-| standby_leakage, 1.98 V, 85 C (stretch) | at most 1 uA | 12.1 uA | ff | macro, extracted array | missed |
+| standby_leakage, 1.98 V, 85 C (stretch) | at most 1 uA | 12.1 uA | ff | macro, extracted array | missed, no attempt yet, pending (stretch) |
 | unselected_droop, 1.40 V (stretch) | under 20 mV | 3.5 mV | sf, -40 C | macro, extracted array | met |
 | model_agreement: model read access against the macro's, 1.8 V | at most 15% | 0.55% | tt, low-voltage mode | model against the macro, extracted array | met |
 | address_tt (own row): 32 preset words of distinct data read back | 32 words | 32 | tt | macro, extracted array | met |

@@ -95,7 +95,7 @@ Every row of the specification, with its worst figure in the CI run. The cell ma
 | sense_margin_fast, 1.62 V, sigma of offset over split, 30 samples | at most 0.2 | 0.0094 | ff | row slice schematic, extracted array wire loads | met |
 | sense_margin_lv, 1.40 V, sigma of offset over split, 30 samples | at most 0.2 | 0.0060 | ff | row slice schematic, extracted array wire loads | met |
 | read_energy, fast mode, 1.8 V, 27 C | at most 2 pJ | 3.90 pJ | tt | macro, extracted array | missed |
-| standby_leakage, 1.98 V, 85 C (stretch) | at most 1 uA | 12.1 uA | ff | macro, extracted array | missed |
+| standby_leakage, 1.98 V, 85 C (stretch) | at most 1 uA | 12.1 uA | ff | macro, extracted array | missed, no attempt yet, pending (stretch) |
 | unselected_droop, 1.40 V (stretch) | under 20 mV | 3.5 mV | sf, -40 C | macro, extracted array | met |
 | model_agreement: model read access against the macro's, tt, 1.8 V | at most 15% | 0.55% | tt, low-voltage mode | model (parameters from the row slice) against the macro, extracted array | met |
 | address_tt (own row): 32 words of distinct data read back | 32 words | 32 | tt | macro, extracted array | met |
@@ -104,7 +104,7 @@ Every row of the specification, with its worst figure in the CI run. The cell ma
 
 Read energy misses its limit. The design reads 3.90 pJ per access in the CI run against 2 pJ, after three recorded attempts that took the schematic array from 5.02 to 3.62 pJ. The full-swing bitlines, the flip-flops and the control hold most of what is left (design notes, Read energy attempts), and the row stays open.
 
-Standby leakage misses its stretch limit by a factor of twelve (12.1 uA at ff, 1.98 V, 85 C against 1 uA). The macro has no standby mode, so all of its devices leak at full supply.
+Standby leakage misses its stretch limit by a factor of twelve (12.1 uA at ff, 1.98 V, 85 C against 1 uA). The macro has no standby mode, so all of its devices leak at full supply. No attempt to lower it has been made yet. The row stands in signoff/pending under the project's own key stretch:standby_leakage (design notes, Standby leakage against its stretch limit).
 
 
 ## Real-number model
