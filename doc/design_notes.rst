@@ -1238,7 +1238,12 @@ planted fault caught. Every row that the runs measured gave the same figure, and
 model bench's every figure. The same work cost the df2b240 run 6% more CPU time; the bench
 counts below rose by 3 to 18% (array_march fell by 31%), and no bench did more runs or
 time points, so the spread is the machine's, not the circuit's. The 15 CPU minutes left
-under the limit are the margin for such spread.
+under the limit are the margin for such spread. The last run, on commit 536300b (a simpler
+bisection helper for ``make clock-high`` and the stretch row on the open items since
+df2b240), took 54.2 minutes and 192 CPU minutes (187.5 user, 4.2 system), with the same
+figures, verdicts and caught faults. Its bench counts were march 70.8, access 29.8,
+sense_margin 22.0 by ngspice and 29.5 by its own count, array_march 14.2, model 6.8 and
+faults 22.1 CPU minutes, which again shows the run-to-run spread.
 
 The CPU minutes of each bench below are the sums of ngspice's own elapsed times over its
 runs (one thread each), from the run logs, and for the model bench its own count of its

@@ -26,7 +26,7 @@ sram32x8 is a 32-word by 8-bit SRAM hard macro for the SKY130 process, built as 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit df2b240 (`signoff run` on signoff/sram.toml and signoff/array.toml, every corner and sample that each row names, and the four planted faults of the macro and the one of the array, all caught). Every row that the earlier runs on 9fdd2aa and 7601b21 also measured gave the same figure. The commits after df2b240 change only documents. The macro rows simulate the macro with the extracted array (the 16 x 16 cells and their LWL drivers as drawn, capacitance extracted) and every other block as its schematic. The cell margins come from the bitcell's schematic, and the sense margin from a row slice whose array wire loads are taken from the extracted array. The real-number model's row compares the model, whose figures come from the row slice, with the macro. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives every row with its run and source, the timing, the area, the model and the plots. Rows not met stand, with their best figure, in [signoff/pending](signoff/pending).
+The figures below come from one run of `.ci/run` on a clean clone of commit df2b240 (`signoff run` on signoff/sram.toml and signoff/array.toml, every corner and sample that each row names, and the four planted faults of the macro and the one of the array, all caught). Every row that the earlier runs on 9fdd2aa and 7601b21 also measured gave the same figure, and so did every row of the run on 536300b, whose only changes since df2b240 outside the documents are a simpler bisection helper of `make clock-high` and the stretch row standby_leakage on the open items. The commits after 536300b change only documents. The macro rows simulate the macro with the extracted array (the 16 x 16 cells and their LWL drivers as drawn, capacitance extracted) and every other block as its schematic. The cell margins come from the bitcell's schematic, and the sense margin from a row slice whose array wire loads are taken from the extracted array. The real-number model's row compares the model, whose figures come from the row slice, with the macro. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives every row with its run and source, the timing, the area, the model and the plots. Rows not met stand, with their best figure, in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Pass the tests (the command that CI runs):
 
     make check
 
-`make check` regenerates the typed-out netlists and decks and checks that they equal the committed ones, runs the pytest tests of the measurement scripts and of the model (its Icarus testbenches with their planted bugs), draws the array (`make layout`), then runs `signoff run` on each configuration in `signoff/` on half the cores and prints the open items. On a clean clone the whole of CI took 59 minutes and 205 CPU minutes on 8 cores, against the 220 allowed (design notes, Timing and CI time).
+`make check` regenerates the typed-out netlists and decks and checks that they equal the committed ones, runs the pytest tests of the measurement scripts and of the model (its Icarus testbenches with their planted bugs), draws the array (`make layout`), then runs `signoff run` on each configuration in `signoff/` on half the cores and prints the open items. On a clean clone the whole of CI took 54 minutes and 192 CPU minutes on 8 cores in the run on 536300b (59 and 205 on df2b240), against the 220 allowed (design notes, Timing and CI time).
 
 More targets run outside CI: `make model` runs the model's testbenches on the stand-in parameters of tests/cases/model_params.txt, `make plots` runs the datasheet's plots (doc/plots.py) and `make clock-high` the search for the shortest clock high time, `make units` runs the block benches (sense amplifier offset, flip-flop, decoder, timing slice) at tt, `make crossings` runs each block's shortest bench where the specification's ranges cross (benches/units/crossings.toml), and `make energy-split` puts each block group of the macro on its own supply and reports the read energy of each. `tests/faults/run_broken.sh PATCH BENCH` runs one bench on a copy of the project with a deliberate test bug.
 

@@ -4,7 +4,7 @@ sram32x8 is a 256-bit synchronous SRAM macro for SKY130, organised as 32 words o
 
 The macro is hand-written transistor SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`. The array and its LWL drivers are drawn; every other block is a schematic so far (see What is not drawn yet).
 
-Unless a figure says otherwise, it comes from the CI run on a clean clone of commit df2b240 (`signoff run` on signoff/sram.toml and signoff/array.toml, every corner and sample that each row names), called "the CI run" below. The figures marked "plot runs" come from `make plots` and `make clock-high` on the circuit of commit 9fdd2aa, which has the same cells; the later commits added the model bench, reordered the march and changed no cell, and every row that the CI runs on 9fdd2aa, 7601b21 and df2b240 measured gave the same figure. Both simulate the macro with the extracted array (the drawn array and LWL drivers, capacitance extracted by Magic) and every other block as its schematic. signoff's own table marks the macro rows "on the schematic", because the macro as a whole is not drawn.
+Unless a figure says otherwise, it comes from the CI run on a clean clone of commit df2b240 (`signoff run` on signoff/sram.toml and signoff/array.toml, every corner and sample that each row names), called "the CI run" below. The figures marked "plot runs" come from `make plots` and `make clock-high` on the circuit of commit 9fdd2aa, which has the same cells; the later commits added the model bench, reordered the march and changed no cell, and every row that the CI runs on 9fdd2aa, 7601b21, df2b240 and 536300b measured gave the same figure. Both simulate the macro with the extracted array (the drawn array and LWL drivers, capacitance extracted by Magic) and every other block as its schematic. signoff's own table marks the macro rows "on the schematic", because the macro as a whole is not drawn.
 
 ## Pins
 
