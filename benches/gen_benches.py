@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the macro benches (march, address, access, energy, leakage) as plain ngspice decks."""
+"""Types out the macro benches (march, address, access, energy, leakage, model_macro, clock_hold) as plain ngspice decks."""
 import sys
 from pathlib import Path
 
@@ -214,6 +214,8 @@ def access_measures(cycles, rise, fall):
         measures.append(f".meas tran min_{name} min v(xdut.{line}_{block}0) from={{{start}}} to={{{start}+0.5*per}}")
         measures.append(f".meas tran skew_{name} trig v(xdut.xrep.rwl) val={{vdd/2}} rise=1 {window} "
                         f"targ v(xdut.xarray.lwl_{block}{row}) val={{vdd/2}} rise=1 {window}")
+        measures.append(f".meas tran close_{name} trig v(xdut.xarray.lwl_{block}{row}) val={{vdd/2}} fall=1 {window} "
+                        f"targ v(xdut.sae_{block}) val={{vdd/2}} rise=1 {window}")
         other = "l" if block == "r" else "r"
         measures.append(f".meas tran top_{name} find v(xdut.bl_{other}0) at={{{start}}}")
         measures.append(f".meas tran low_{name} min v(xdut.bl_{other}0) from={{{start}}} to={{{start}+0.5*per}}")
@@ -227,6 +229,8 @@ def access_measures(cycles, rise, fall):
         ".meas tran split_mv param='min(split_rise, split_fall)*1e3 / (read_ok > 15.5)'",
         ".meas tran bl_min_v param='min(min_rise, min_fall) / (read_ok > 15.5)'",
         ".meas tran lwl_skew_ps param='max(skew_rise, skew_fall)*1e12 / (read_ok > 15.5)'",
+        "* the far word line has fallen through half its swing before SAE does the same",
+        ".meas tran wl_close_sae_ps param='min(close_rise, close_fall)*1e12 / (read_ok > 15.5)'",
         ".meas tran unsel_droop_mv param='max(max(top_rise - low_rise, topb_rise - lowb_rise), "
         "max(top_fall - low_fall, topb_fall - lowb_fall))*1e3 / (read_ok > 15.5)'"]
     return measures
@@ -307,7 +311,53 @@ def leakage():
     return "\n".join(lines) + "\n"
 
 
+def clock_hold(hold_ns=600, step_ns=1):
+    """A read of word 31 after word 0 with CLK held high for hold_ns after the edge.
+
+    Once RBL_DONE has ended the access, the keeper must hold RBL at ground until CLK falls, so
+    that the word line and sense enable fire once. A floating RBL rises about half a volt in
+    0.5 us at ff, 85 C, so the window below catches a missing keeper well before any re-fire."""
+    presets = {0: 0x00, 31: 0xFF}
+    cycles = preset_reads(presets, [0, 31])
+    lines = header(f"* clock_hold: a read with CLK held high for {hold_ns} ns",
+                   "Word 0 is read, then word 31 with the clock held high; RBL, LWL, SAE and DOUT are watched over the hold.",
+                   cycles, 2, presets=presets)
+    edge_rise, edge_fall = "{2*per}", f"{{2*per+{hold_ns}n}}"
+    clock_points = ["0", "0", at(1), "0", f"{{1*per+{EDGE}}}", "{vdd}", at(1.5), "{vdd}", f"{{1.5*per+{EDGE}}}", "0",
+                    edge_rise, "0", f"{{2*per+{EDGE}}}", "{vdd}", edge_fall, "{vdd}", f"{{2*per+{hold_ns}n+{EDGE}}}", "0"]
+    lines = [line if not line.startswith("vclk ") else "vclk clk_in 0 pwl(" + " ".join(clock_points) + ")" for line in lines]
+    lines = [line if not line.startswith(".tran ") else f".tran 100p {{2.5*per+{hold_ns}n}} 0 {step_ns}n" for line in lines]
+    start, end = "{2*per+10n}", f"{{2*per+{hold_ns - 1}n}}"
+    window = "{2*per+10n}"
+    checks, terms = [], []
+    for label, time in (("early", start), ("late", end)):
+        for bit in range(8):
+            name = f"v_{label}_b{bit}"
+            checks.append(f".meas tran {name} find v(dout{bit}) at={time}")
+            terms.append(f"({name} > 0.8*vdd)")
+    lines += ["", ".save i(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)",
+              "+ v(xdut.rbl_done) v(xdut.xrep.rbl) v(xdut.xarray.lwl_r15) v(xdut.sae_r) v(xdut.bsel_r)", "",
+              "* the held read ends within 10 ns of its edge",
+              f".meas tran t_done when v(xdut.rbl_done)={{vdd/2}} rise=1 td={edge_rise}",
+              f".meas tran t_lwl when v(xdut.xarray.lwl_r15)={{vdd/2}} rise=1 td={edge_rise}",
+              f".meas tran t_sae when v(xdut.sae_r)={{vdd/2}} rise=1 td={edge_rise}",
+              ".meas tran ended param='(t_done < 2*per+10n) * (t_lwl < t_done) * (t_sae > t_done)'",
+              "* over the hold: RBL at ground, the word line down and sense enable up",
+              f".meas tran rbl_max max v(xdut.xrep.rbl) from={start} to={end}",
+              f".meas tran lwl_max max v(xdut.xarray.lwl_r15) from={start} to={end}",
+              f".meas tran sae_min min v(xdut.sae_r) from={start} to={end}",
+              f".meas tran i_hold avg i(vdd) from={start} to={end}",
+              "* DOUT holds word 31 from early in the hold to its end"] + checks + summed("hold_ok", terms) + [
+              ".meas tran rbl_hold_mv param='rbl_max*1e3 / ended'",
+              ".meas tran wl_pulses param='(1 + (lwl_max > vdd/2)) / ended'",
+              ".meas tran sae_pulses param='(1 + (sae_min < vdd/2)) / ended'",
+              ".meas tran bits_ok param='hold_ok / ended'",
+              ".meas tran i_hold_ua param='-i_hold*1e6'",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     for name, build in (("march", march), ("address", address), ("access", access), ("energy", energy), ("leakage", leakage),
-                        ("model_macro", model_macro)):
+                        ("model_macro", model_macro), ("clock_hold", clock_hold)):
         (HERE / f"{name}.sp").write_text(build())

@@ -123,16 +123,38 @@ xactin ACT ACT_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xweqip WE_Q_N WE_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xweqin WE_Q_N WE_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* access pulse, PULSE = ACT and (not RBL_DONE or WE_Q)
-* A write holds the pulse for all of ACT.
+* write delay
+* WDONE rises a fixed delay after ACT on writes only. The delaying edge of each stage goes
+* through a 0.5 um device and the return edge through a short one, so the chain clears
+* within one ACT low phase. The delay gives the write word line about four times the
+* cell's flip time at fs, -40 C, 1.40 V.
+xwrdpa WDLY0 ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwrdpb WDLY0 WE_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwrdna WDLY0 ACT WRD_MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+xwrdnb WRD_MID WE_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+xwrd1p WDLY1 WDLY0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwrd1n WDLY1 WDLY0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwrd2p WDLY2 WDLY1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwrd2n WDLY2 WDLY1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwrd3p WDLY3 WDLY2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwrd3n WDLY3 WDLY2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwrd4p WDLY4 WDLY3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwrd4n WDLY4 WDLY3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwrd5p WDONE WDLY4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xwrd5n WDONE WDLY4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* access pulse, PULSE = ACT and not RBL_DONE and not WDONE
+* The replica runs on reads only and the write delay on writes only, so each access is
+* ended by its own timer and stays ended until ACT falls.
 * RBL_DONE sits next to the output because it carries the critical edge.
-* The pull-up is 3 um because PULSE drives two 1.5 um nand inputs and the ACC nand.
-xpulsepb PULSE_MIDP ACT_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=6.3 ps=6.58
-xpulsepa1 PULSE RBL_DONE PULSE_MIDP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3
-xpulsepa2 PULSE WE_Q_N PULSE_MIDP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3
-xpulsena1 PULSE RBL_DONE PULSE_MIDN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3
-xpulsena2 PULSE_MIDN WE_Q_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
+* The pull-ups are 4 um, three in series, because PULSE drives two 1.5 um nand inputs and
+* the ACC nand.
+xpulsepc PULSE_MIDW WDONE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.6 as=1.16 pd=8.3 ps=8.58
+xpulsepb PULSE_MIDP ACT_N PULSE_MIDW VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.6 as=0.6 pd=8.3 ps=8.3
+xpulsepa PULSE RBL_DONE PULSE_MIDP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=8.3
+xpulsena PULSE RBL_DONE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpulsenb PULSE ACT_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpulsenc PULSE WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * block selects
 * 100 to 150 ps edges into 16 lwl_driver inputs and 60 um of met2
@@ -150,19 +172,19 @@ xbselrdp BSEL_R BSEL_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1
 xbselrdn BSEL_R BSEL_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ACC, a scaled copy of a block select, so that RWL rises with the LWL
-* The load is the replica's RWL driver, three inputs here and 60 um of met2 to
+* ACC rises on reads only, so the replica never runs on a write.
+* The load is the replica's two RWL drivers, two inputs here and 60 um of met2 to
 * the replica, about 0.3 of a BSEL load. The nand and inverter are wider than
 * 0.3 of their BSEL twins because narrow devices lose more than their width at
 * ss, -40 C.
 xaccdpa ACC_N PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xaccdpb ACC_N VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xaccdpb ACC_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xaccdna ACC_N PULSE ACCD_MID VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.09 pd=1.78 ps=1.5
-xaccdnb ACCD_MID VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.09 as=0.174 pd=1.5 ps=1.78
+xaccdnb ACCD_MID WE_Q_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.09 as=0.174 pd=1.5 ps=1.78
 xaccdip ACC ACC_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xaccdin ACC ACC_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xaccload1 VSS ACC VSS VDD VSS lwl_driver
 xaccload2 VSS ACC VSS VDD VSS lwl_driver
-xaccload3 VSS ACC VSS VDD VSS lwl_driver
 
 * precharge releases
 * Precharge is on while PRE_N is low, so PRE_N_L and PRE_N_R are ACT and the
@@ -181,9 +203,13 @@ xprerna PRE_R_N ACT PRER_MID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 xprernb PRER_MID A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.075 as=0.145 pd=1.3 ps=1.58
 xprerdp PRE_N_R PRE_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprerdn PRE_N_R PRE_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* replica precharge, released on every access, one pair of 0.84 gates
-xprerepp PRE_N_REP ACT_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xprerepn PRE_N_REP ACT_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* replica precharge, released on reads only, one pair of 0.84 gates
+xrepnpa REP_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrepnpb REP_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrepnna REP_N ACT REP_MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xrepnnb REP_MID WE_Q_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xprerepp PRE_N_REP REP_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xprerepn PRE_N_REP REP_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * write enables
 * 1.5/3 drivers into 8 write drivers and 50 um of met2, two stages ahead of
@@ -208,7 +234,8 @@ xwenrdn WEN_R WEN_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0
 * sense enables
 * 1/2.7 drivers into 8 sense amplifiers (2.8 um of gate each) and 50 um of
 * met2. The rising edge is the critical one, so the pull-up is wide.
-* The read qualifier settles with ACT, so RBL_DONE passes two gates only.
+* The read qualifier settles with ACT. SAE also waits for the block select to fall,
+* so the word line is closing before the amplifiers fire and never reopens onto them.
 * READ_L and READ_R each drive one 1 um nand input.
 xrdlpa READ_L_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdlpb READ_L_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -218,10 +245,14 @@ xrdlnb RDL_MID1 WE_Q_N RDL_MID2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1
 xrdlnc RDL_MID2 A0_QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xrdlip READ_L READ_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdlin READ_L READ_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbsellip BSEL_L_LOW BSEL_L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbsellin BSEL_L_LOW BSEL_L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsaelpa SAE_L_N RBL_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xsaelpb SAE_L_N READ_L VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xsaelna SAE_L_N RBL_DONE SAEL_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
-xsaelnb SAEL_MID READ_L VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xsaelpc SAE_L_N BSEL_L_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xsaelnc SAE_L_N BSEL_L_LOW SAEL_MID2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3
+xsaelna SAEL_MID2 RBL_DONE SAEL_MID VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.225 pd=3.3 ps=3.3
+xsaelnb SAEL_MID READ_L VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3 ps=3.58
 xsaeldp SAE_L SAE_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xsaeldn SAE_L SAE_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrdrpa READ_R_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -232,10 +263,14 @@ xrdrnb RDR_MID1 WE_Q_N RDR_MID2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1
 xrdrnc RDR_MID2 A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xrdrip READ_R READ_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdrin READ_R READ_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbselrip BSEL_R_LOW BSEL_R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbselrin BSEL_R_LOW BSEL_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsaerpa SAE_R_N RBL_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xsaerpb SAE_R_N READ_R VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xsaerna SAE_R_N RBL_DONE SAER_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
-xsaernb SAER_MID READ_R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xsaerpc SAE_R_N BSEL_R_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xsaernc SAE_R_N BSEL_R_LOW SAER_MID2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3
+xsaerna SAER_MID2 RBL_DONE SAER_MID VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.225 pd=3.3 ps=3.3
+xsaernb SAER_MID READ_R VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3 ps=3.58
 xsaerdp SAE_R SAE_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xsaerdn SAE_R SAE_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends control

@@ -1,12 +1,16 @@
 * Replica word line and bitline that time the read
 .subckt replica ACC LVMODE PRE_N_REP RBL_DONE VDD VSS
 
-* RWL driver, an LWL driver on a selected row
+* replica word lines, LWL drivers on a selected row
+* RWL_FAST carries the fast-mode taps and rises in fast mode only, so that no idle tap
+* fights the low-voltage tap. Each line carries 16 access gates and the drawn LWL's
+* extracted wire, so both track the far LWL.
 xrwl VDD ACC RWL VDD VSS lwl_driver
-* 45 um of met1, as an LWL
-crwl RWL VSS {45*0.1e-15*sw_fox_cap}
+xrwlf LVMODE_N ACC RWL_FAST VDD VSS lwl_driver
+crwl RWL VSS {15.8e-15*sw_fox_cap}
+crwlf RWL_FAST VSS {15.8e-15*sw_fox_cap}
 
-* mode select, minimum, it drives only the tap inputs
+* mode select, minimum, it drives the tap inputs and one nand input
 xlvmp LVMODE_N LVMODE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlvmn LVMODE_N LVMODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -15,14 +19,14 @@ xlvmn LVMODE_N LVMODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * same supply.
 xtap0 VDD TAP0 RBL RWL VDD VSS bitcell_half
 * fast-mode taps
-* With LVMODE = 1 their storage side sits high and they do not pull.
-xtap1 LVMODE_N TAP1 RBL RWL VDD VSS bitcell_half
-xtap2 LVMODE_N TAP2 RBL RWL VDD VSS bitcell_half
-xtap3 LVMODE_N TAP3 RBL RWL VDD VSS bitcell_half
-xtap4 LVMODE_N TAP4 RBL RWL VDD VSS bitcell_half
-xtap5 LVMODE_N TAP5 RBL RWL VDD VSS bitcell_half
-xtap6 LVMODE_N TAP6 RBL RWL VDD VSS bitcell_half
-xtap7 LVMODE_N TAP7 RBL RWL VDD VSS bitcell_half
+* With LVMODE = 1 their word line stays low and their storage side sits high.
+xtap1 LVMODE_N TAP1 RBL RWL_FAST VDD VSS bitcell_half
+xtap2 LVMODE_N TAP2 RBL RWL_FAST VDD VSS bitcell_half
+xtap3 LVMODE_N TAP3 RBL RWL_FAST VDD VSS bitcell_half
+xtap4 LVMODE_N TAP4 RBL RWL_FAST VDD VSS bitcell_half
+xtap5 LVMODE_N TAP5 RBL RWL_FAST VDD VSS bitcell_half
+xtap6 LVMODE_N TAP6 RBL RWL_FAST VDD VSS bitcell_half
+xtap7 LVMODE_N TAP7 RBL RWL_FAST VDD VSS bitcell_half
 * rest of the row, RWL load only
 * Their bit side is tied to VDD and their storage side held high, so they
 * draw no current.
@@ -34,6 +38,23 @@ xgate4 VSS GATE4 VDD RWL VDD VSS bitcell_half
 xgate5 VSS GATE5 VDD RWL VDD VSS bitcell_half
 xgate6 VSS GATE6 VDD RWL VDD VSS bitcell_half
 xgate7 VSS GATE7 VDD RWL VDD VSS bitcell_half
+xgate8 VSS GATE8 VDD RWL VDD VSS bitcell_half
+xgate9 VSS GATE9 VDD RWL VDD VSS bitcell_half
+xgate10 VSS GATE10 VDD RWL VDD VSS bitcell_half
+xgate11 VSS GATE11 VDD RWL VDD VSS bitcell_half
+xgate12 VSS GATE12 VDD RWL VDD VSS bitcell_half
+xgate13 VSS GATE13 VDD RWL VDD VSS bitcell_half
+xgate14 VSS GATE14 VDD RWL VDD VSS bitcell_half
+* RWL_FAST's other access gates
+xfgate0 VSS FGATE0 VDD RWL_FAST VDD VSS bitcell_half
+xfgate1 VSS FGATE1 VDD RWL_FAST VDD VSS bitcell_half
+xfgate2 VSS FGATE2 VDD RWL_FAST VDD VSS bitcell_half
+xfgate3 VSS FGATE3 VDD RWL_FAST VDD VSS bitcell_half
+xfgate4 VSS FGATE4 VDD RWL_FAST VDD VSS bitcell_half
+xfgate5 VSS FGATE5 VDD RWL_FAST VDD VSS bitcell_half
+xfgate6 VSS FGATE6 VDD RWL_FAST VDD VSS bitcell_half
+xfgate7 VSS FGATE7 VDD RWL_FAST VDD VSS bitcell_half
+xfgate8 VSS FGATE8 VDD RWL_FAST VDD VSS bitcell_half
 
 * unselected cells completing the column
 xpos0 VSS POS0 RBL VSS VDD VSS bitcell_half
@@ -59,6 +80,10 @@ xpreb RBL PRE_N_REP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * The pull-up is four times the pull-down to lift the trip point to VDD/2.
 xdetp RBL_LOW RBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xdetn RBL_LOW RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* keeper
+* Holds RBL at ground once the detector has tripped, so a long clock high never lets RBL
+* leak back through the detector. Long and narrow: the precharge overpowers it when ACT falls.
+xkeep RBL RBL_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdetb1p RBL_HIGH RBL_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdetb1n RBL_HIGH RBL_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * RBL_DONE buffer into the pulse gate and both sense enable gates
