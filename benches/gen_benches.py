@@ -361,3 +361,6 @@ if __name__ == "__main__":
     for name, build in (("march", march), ("address", address), ("access", access), ("energy", energy), ("leakage", leakage),
                         ("model_macro", model_macro), ("clock_hold", clock_hold)):
         (HERE / f"{name}.sp").write_text(build())
+    # the 20 us hold of a 32 kHz clock, outside CI
+    (HERE / "units" / "clock_hold_long.sp").write_text(clock_hold(hold_ns=20000, step_ns=10).replace(
+        ".include ../cells/", ".include ../../cells/"))
