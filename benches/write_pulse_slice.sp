@@ -138,7 +138,7 @@ cdout dout 0 {50*cw*sw_fox_cap}
 .ic v(xlat.q)={vdd} v(xlat.qb)=0
 .ic v(xctl.ena)=0 v(xctl.ena_n)={vdd} v(xctl.end)=0 v(xctl.end_n)={vdd}
 
-.tran 100p {tclk+1.5*per+3n} 0 1n
+.tran 100p {tclk+1.5*per+6n} 0 1n
 .save v(lwl_l15) v(xc15.q) v(xc15.qb) v(gwl0) v(a0_q) v(we_q) v(d0_q) v(lwl_l0)
 
 * the preset took: row 0 decoded, A0 set, WE and DIN0 low, the cell at 0
@@ -148,7 +148,7 @@ cdout dout 0 {50*cw*sw_fox_cap}
 .meas tran d0_q_v find v(d0_q) at={tclk-1.6n}
 .meas tran q_start find v(xc15.q) at={tclk}
 
-* each write: the word line's edges, the cell's flip, and its value before the next edge
+* each write: the word line's edges, the cell's flip, and its value once the word line has closed
 .meas tran wl_rise1 when v(lwl_l15)={vdd/2} rise=1 td={tclk}
 .meas tran wl_fall1 when v(lwl_l15)={vdd/2} fall=1 td={tclk}
 .meas tran flip1 when v(xc15.q)=v(xc15.qb) cross=1 td={tclk}
@@ -157,7 +157,7 @@ cdout dout 0 {50*cw*sw_fox_cap}
 .meas tran wl_rise2 when v(lwl_l15)={vdd/2} rise=1 td={tclk+per}
 .meas tran wl_fall2 when v(lwl_l15)={vdd/2} fall=1 td={tclk+per}
 .meas tran flip2 when v(xc15.q)=v(xc15.qb) cross=1 td={tclk+per}
-.meas tran q2 find v(xc15.q) at={tclk+1.5*per+3n-100p}
-.meas tran qb2 find v(xc15.qb) at={tclk+1.5*per+3n-100p}
+.meas tran q2 find v(xc15.q) at={tclk+1.5*per+6n-100p}
+.meas tran qb2 find v(xc15.qb) at={tclk+1.5*per+6n-100p}
 * the old row's word line, which must stay down
-.meas tran lwl_l0_max max v(lwl_l0) from={tclk} to={tclk+1.5*per+3n}
+.meas tran lwl_l0_max max v(lwl_l0) from={tclk} to={tclk+1.5*per+6n}
