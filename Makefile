@@ -8,10 +8,10 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2)); else echo $$n; fi)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/array.spice cells/sram32x8.ic cells/row_decoder.spice \
-  benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp benches/model_macro.sp \
+  benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp benches/model_macro.sp benches/power_up_idle.sp \
   benches/array_march.sp
 
-.PHONY: all netlists generated test march units crossings energy-split plots clock-high layout model signoff check clean
+.PHONY: all netlists generated test march units crossings energy-split plots clock-high power-corners layout model signoff check clean
 
 all: netlists
 
@@ -30,8 +30,9 @@ generated: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the main job: checkerboard and inverse at the typical corner
-march: netlists
+# the main job: checkerboard and inverse at the typical corner. Every macro bench simulates the
+# extracted array, so each target that runs signoff on the macro draws it first.
+march: netlists layout
 	$(SIGNOFF) sim signoff/sram.toml march --corner tt
 
 # the drawn array, build/gds/array.gds
@@ -39,7 +40,7 @@ layout:
 	$(LAYOUT_PYTHON) layout/array.py build/gds/array.gds
 
 # block benches at the typical corner, outside CI
-units:
+units: netlists
 	$(SIGNOFF) sim benches/units/units.toml sa_offset dff_unit decoder_unit timing_unit --corner tt
 
 # each block's shortest bench where the specification's ranges cross, outside CI
@@ -59,7 +60,7 @@ crossings: netlists layout
 	} > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # read energy by block group, outside CI
-energy-split: netlists
+energy-split: netlists layout
 	$(PYTHON) benches/energy_split.py
 
 # the real-number model's march and reset testbenches on stand-in parameters, outside CI.
@@ -81,6 +82,10 @@ plots: netlists layout
 
 clock-high: netlists layout
 	$(PYTHON) benches/units/clock_high.py
+
+# power-up and the idle supply step at the corners that CI leaves out
+power-corners: netlists layout
+	$(SIGNOFF) sim signoff/sram.toml power_up_idle --corner ss,ff,sf,fs
 
 signoff: netlists layout
 	@for config in $(CONFIGS); do \

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Types out benches/array_march.sp, the checkerboard march on the array alone."""
+import re
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+CELLS = HERE.parent / "cells"
 ROWS = 16
 COLUMNS = 8
 BLOCKS = ("L", "R")
@@ -54,6 +56,30 @@ def pulses(starts, on, off):
     return edges
 
 
+def subckt_ports(path, name):
+    """Ports of a subcircuit as its netlist declares them; a missing file or subcircuit is an error."""
+    text = Path(path).read_text()
+    match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ValueError(f"{path}: no .subckt {name}")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def array_nets(cells):
+    """The bench's nets on the array's ports, in order, after checking every cell that the deck
+    wires by position against its netlist."""
+    nets = ([f"gwl{row}" for row in range(ROWS)] + ["bsel_l", "bsel_r"]
+            + [f"{line}_{block}{column}" for block in BLOCKS for line in ("bl", "blb") for column in range(COLUMNS)]
+            + ["vdd", "0"])
+    expected = {"precharge": ["BL", "BLB", "PRE_N", "VDD"], "write_driver": ["D", "BL", "BLB", "WEN", "VDD", "VSS"],
+                "array": [net.upper() if net != "0" else "VSS" for net in nets]}
+    for name, ports in expected.items():
+        found = subckt_ports(Path(cells) / f"{name}.spice", name)
+        if [port.upper() for port in found] != ports:
+            raise ValueError(f"{name}: ports {' '.join(found)}, expected {' '.join(ports)}")
+    return nets
+
+
 def driven(name, wave, outputs=None):
     """A PWL source through kit buf_2 drivers on the drivers' supply, one for each output net."""
     lines = [f"v{name} {name}_in 0 {wave}"]
@@ -62,7 +88,8 @@ def driven(name, wave, outputs=None):
     return lines
 
 
-def deck():
+def deck(cells=CELLS):
+    ports = array_nets(cells)
     ops = operations()
     starts = [PERIOD * (index + 0.5) for index in range(len(ops))]
     stop = PERIOD * (len(ops) + 0.5)
@@ -80,9 +107,6 @@ def deck():
              "vdrv vdrv 0 {vdd}",
              ""]
 
-    ports = ([f"gwl{row}" for row in range(ROWS)] + ["bsel_l", "bsel_r"]
-             + [f"{line}_{block}{column}" for block in BLOCKS for line in ("bl", "blb") for column in range(COLUMNS)]
-             + ["vdd", "0"])
     lines.append("xdut " + " ".join(ports) + " array")
     lines.append("")
 

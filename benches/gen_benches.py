@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the macro benches (march, address, access, energy, leakage) as plain ngspice decks."""
+"""Types out the macro benches (march, address, access, energy, leakage, power_up_idle, model_macro) as plain ngspice decks."""
 import sys
 from pathlib import Path
 
@@ -293,21 +293,174 @@ def energy():
     return "\n".join(lines) + "\n"
 
 
+LEAKAGE_WORDS = (0, 1, 30, 31)
+
+
+def clock_cycles(indices):
+    """Clock pulses in the listed cycles only, rising edge of cycle k at (k+1) periods."""
+    points = ["0", "0"]
+    for index in indices:
+        rise, fall = index + 1, index + 1.5
+        points += [at(rise), "0", f"{{{rise:g}*per+{EDGE}}}", "{vdd}", at(fall), "{vdd}", f"{{{fall:g}*per+{EDGE}}}", "0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
 def leakage():
-    """Standby current with the clock stopped after a checkerboard write."""
-    cycles = [idle()] + [write(word, 0x55 if (word >> 1) % 2 == 0 else 0xAA) for word in (0, 1, 2, 3, 28, 29, 30, 31)] + [idle()]
-    lines = header("* leakage: standby supply current, clock stopped, after a defined pattern",
-                   "The checkerboard is written to words 0-3 and 28-31, then the clock stops for 200 ns.", cycles, len(cycles) + 20,
-                   clocked=len(cycles) - 1)
-    stop = len(cycles) + 20
+    """Standby current with the clock stopped, first after a checkerboard write, then after its complement."""
+    checker = {word: 0x55 if (word >> 1) % 2 == 0 else 0xAA for word in LEAKAGE_WORDS}
+    hold = 20
+    cycles = [idle()] + [write(word, checker[word]) for word in LEAKAGE_WORDS] + [idle()] * hold
+    first_stop = len(cycles)
+    cycles += [write(word, checker[word] ^ 0xFF) for word in LEAKAGE_WORDS] + [idle()] * hold
+    stop = len(cycles)
+    clocked = [index for index, cycle in enumerate(cycles) if cycle.op != "idle"]
+    lines = header("* leakage: standby supply current, clock stopped, after a checkerboard and after its complement",
+                   f"Words {', '.join(map(str, LEAKAGE_WORDS))} take the checkerboard, then the clock stops for "
+                   f"{hold} periods; the same again with the complement.", cycles, stop)
+    lines = [line if not line.startswith("vclk ") else f"vclk clk_in 0 {clock_cycles(clocked)}" for line in lines]
     lines += ["", ".save i(vdd)", "",
-              f".meas tran i_late avg i(vdd) from={{{stop - 2}*per}} to={{{stop}*per}}",
-              ".meas tran i_standby_ua param='-i_late*1e6'",
+              "* the last two periods of each stop",
+              f".meas tran i_checker avg i(vdd) from={{{first_stop - 2}*per}} to={{{first_stop}*per}}",
+              f".meas tran i_inverse avg i(vdd) from={{{stop - 2}*per}} to={{{stop}*per}}",
+              ".meas tran i_checker_ua param='-i_checker*1e6'",
+              ".meas tran i_inverse_ua param='-i_inverse*1e6'",
+              ".meas tran i_standby_ua param='max(i_checker_ua, i_inverse_ua)'",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# power_up_idle: times in ns, clock periods by mode
+FAST_PERIOD, LV_PERIOD = 10, 20
+RAMP_UP, RAMP_STEP, SETTLE = 200, 200, 20
+SUPPLY_R = "1"
+
+
+def power_up_sequence():
+    """Phases of (mode, cycles): opposite data in the left block (words 0 and 2) and a write to
+    the right block of row 0, then every word read back in low-voltage mode and again in fast mode.
+    Each read expects the complement of the read before it."""
+    fast = [write(0, 0x55), write(2, 0xAA), read(0), write(1, 0xAA), read(1), read(0), read(2)]
+    again = [read(0), read(1), read(0), read(2)]
+    data = {0: 0x55, 1: 0xAA, 2: 0xAA}
+    for cycle in again:
+        cycle.data = data[cycle.word]
+    return [("fast", with_data(fast)), ("lv", again), ("fast", [Cycle(c.op, c.word, c.data) for c in again])]
+
+
+def power_up_timeline():
+    """Supply corners, LVMODE edges and clocked cycles (start, period, supply, cycle) in ns."""
+    phases = power_up_sequence()
+    supply = [(0, "0"), (RAMP_UP, "{vdd}")]
+    lvmode = []
+    cycles = []
+    time = RAMP_UP + SETTLE
+    for index, (mode, phase) in enumerate(phases):
+        level = "{vlow}" if mode == "lv" else "{vdd}"
+        if index:
+            # CLK and CE low over the whole supply step, LVMODE set before the fall and cleared after the rise
+            if mode == "lv":
+                lvmode.append(time)
+                time += SETTLE
+                supply += [(time, "{vdd}"), (time + RAMP_STEP, "{vlow}")]
+            else:
+                supply += [(time, "{vlow}"), (time + RAMP_STEP, "{vdd}")]
+                time += RAMP_STEP + SETTLE
+                lvmode.append(time)
+            time += RAMP_STEP + SETTLE if mode == "lv" else SETTLE
+        period = LV_PERIOD if mode == "lv" else FAST_PERIOD
+        for cycle in phase:
+            cycles.append((time, period, level, cycle))
+            time += period
+        time += period / 2
+    return supply, lvmode, cycles, time
+
+
+def supply_pwl(supply):
+    return "pwl(" + " ".join(f"{time:g}n {level}" for time, level in supply) + ")"
+
+
+def step_pwl(edges):
+    """A PWL from 0 V through (time in ns, level) pairs, each change a 100 ps edge."""
+    points, last = ["0", "0"], "0"
+    for time, level in edges:
+        if level != last:
+            points += [f"{time:g}n", last, f"{time + 0.1:g}n", level]
+            last = level
+    return "pwl(" + " ".join(points) + ")" if len(points) > 2 else "0"
+
+
+def power_up_inputs(cycles):
+    """Edges of CLK and of every pin; a high input sits at its phase's supply, and every input
+    is low between phases so that none is driven while the supply moves."""
+    inputs = {"clk": []}
+    for start, period, level, cycle in cycles:
+        inputs["clk"] += [(start + period / 2, level), (start + period, "0")]
+    for pin in PINS:
+        edges = []
+        for number, (start, period, level, cycle) in enumerate(cycles):
+            edges.append((start, level if cycle.level(pin) else "0"))
+            if number + 1 == len(cycles) or cycles[number + 1][0] > start + period:
+                edges.append((start + period, "0"))
+        inputs[pin.lower()] = edges
+    return inputs
+
+
+def power_up():
+    supply, (on, off), cycles, stop = power_up_timeline()
+    lines = ["* power_up_idle: power-up from 0 V with no initial state, then a supply step to 1.40 V while idle",
+             "* Generated by benches/gen_benches.py; edit the script, not this deck.",
+             "* The drivers share the macro's supply; CLK and CE stay low while it moves. No .ic anywhere.",
+             ".param vdd=1.8 vlow=1.4", "",
+             ".include ../cells/sram32x8.spice", "",
+             "* the drivers' supply follows the macro's, which comes through a small resistance",
+             f"vdd supply 0 {supply_pwl(supply)}",
+             f"rsupply supply vdd {SUPPLY_R}",
+             f"vdrv vdrv 0 {supply_pwl(supply)}", "",
+             "* inputs through buf_2 drivers, 100 ps edges"]
+    for name, edges in power_up_inputs(cycles).items():
+        lines.append(f"v{name} {name}_in 0 {step_pwl(edges)}")
+        lines.append(f"xb{name} {name}_in 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
+
+    # LVMODE follows the supply down and up
+    points = ["0", "0", f"{on:g}n", "0", f"{on + 0.1:g}n", "{vdd}"]
+    points += [f"{time:g}n {level}" for time, level in supply if on < time < off]
+    points += [f"{off:g}n", "{vdd}", f"{off + 0.1:g}n", "0"]
+    lines.append("vlvmode lvmode_in 0 pwl(" + " ".join(points) + ")")
+    lines.append("xblvmode lvmode_in 0 0 vdrv vdrv lvmode sky130_fd_sc_hd__buf_2")
+
+    lines += ["", "xdut clk ce we a0 a1 a2 a3 a4 din0 din1 din2 din3 din4 din5 din6 din7",
+              "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 lvmode vdd 0 sram32x8", "",
+              "* each output drives a buf_2 input and 10 fF"]
+    for bit in range(8):
+        lines.append(f"xl{bit} dout{bit} 0 0 vdrv vdrv load{bit} sky130_fd_sc_hd__buf_2")
+        lines.append(f"cl{bit} dout{bit} 0 10f")
+    lines += ["", f".tran 100p {stop:g}n 0 1n",
+              ".save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)", ""]
+
+    # reads only, each just before the next rising edge
+    terms, low_reads = [], []
+    for number, (start, period, level, cycle) in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        when = start + 1.5 * period - 0.2
+        rail = level.strip("{}")
+        for bit in range(8):
+            name = f"v_c{number}_b{bit}"
+            lines.append(f".meas tran {name} find v(dout{bit}) at={when:g}n")
+            terms.append(f"({name} > 0.8*{rail})" if (cycle.data >> bit) & 1 else f"({name} < 0.2*{rail})")
+        if rail == "vlow":
+            low_reads.append((start, when))
+    lines += summed("bits_read", terms)
+    window = f"from={low_reads[0][0]:g}n to={low_reads[-1][1]:g}n"
+    lines += ["* the low-voltage reads ran at the low supply, else no figure",
+              f".meas tran vdd_low_max max v(vdd) {window}",
+              f".meas tran vdd_low_min min v(vdd) {window}",
+              ".meas tran bits_ok param='bits_read / (vdd_low_max < vlow + 0.02) / (vdd_low_min > vlow - 0.1)'",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
     for name, build in (("march", march), ("address", address), ("access", access), ("energy", energy), ("leakage", leakage),
-                        ("model_macro", model_macro)):
+                        ("model_macro", model_macro), ("power_up_idle", power_up)):
         (HERE / f"{name}.sp").write_text(build())

@@ -2,6 +2,8 @@ import re
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import gen_array_march as march  # noqa: E402
@@ -66,9 +68,32 @@ def test_one_row_and_both_blocks_open_at_each_read():
     assert "xbbsel_l bsel_in" in deck and "xbbsel_r bsel_in" in deck
 
 
-def test_missing_source_is_an_error():
-    try:
-        source("vdd vdd 0 1.4\n", "wen")
-    except StopIteration:
-        return
-    raise AssertionError("a deck without the source must not pass")
+def cell_copies(folder, leave_out=None, array_text=None):
+    """The three netlists the deck wires, copied to a new folder, one left out or the array's replaced."""
+    folder.mkdir()
+    for name in ("array", "precharge", "write_driver"):
+        if name != leave_out:
+            (folder / f"{name}.spice").write_text((ROOT / "cells" / f"{name}.spice").read_text())
+    if array_text is not None:
+        (folder / "array.spice").write_text(array_text)
+    return folder
+
+
+def test_copied_cells_give_the_committed_deck(tmp_path):
+    assert march.deck(cell_copies(tmp_path / "cells")) == (ROOT / "benches" / "array_march.sp").read_text()
+
+
+def test_missing_netlist_is_an_error(tmp_path):
+    for name in ("array", "precharge", "write_driver"):
+        with pytest.raises(FileNotFoundError):
+            march.deck(cell_copies(tmp_path / name, leave_out=name))
+
+
+def test_garbled_or_reordered_array_is_an_error(tmp_path):
+    with pytest.raises(ValueError, match="no .subckt array"):
+        march.deck(cell_copies(tmp_path / "garbled", array_text="* array\n.subckt arr GWL0\n.ends\n"))
+    netlist = (ROOT / "cells" / "array.spice").read_text()
+    swapped = netlist.replace("BSEL_L BSEL_R", "BSEL_R BSEL_L", 1)
+    assert swapped != netlist
+    with pytest.raises(ValueError, match="array: ports"):
+        march.deck(cell_copies(tmp_path / "swapped", array_text=swapped))

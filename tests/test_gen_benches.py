@@ -100,3 +100,81 @@ def test_start_up_state_names_cells_in_either_form():
     import gen_array
     assert gen_array.cell_node("xdut", "L", 3, 5, extracted=True) == "xdut.xarray.xc_L3_5_q"
     assert gen_array.cell_node("xdut", "R", 0, 7, extracted=False) == "xdut.xarray.xc_R0_7.q"
+
+
+LEVELS = {"0": 0.0, "{vdd}": 1.8, "{vlow}": 1.4}
+
+
+def source_wave(deck, name):
+    """(time in ns, volts) corners of a typed-out PWL source at vdd = 1.8 V and vlow = 1.4 V."""
+    line = next(line for line in deck.splitlines() if line.startswith(f"v{name} "))
+    if "pwl(" not in line:
+        return [(0.0, float(line.split()[-1]))]
+    fields = line.split("pwl(")[1].rstrip(")").split()
+    return [(float(time.rstrip("n") or 0), LEVELS[level]) for time, level in zip(fields[::2], fields[1::2])]
+
+
+def value_at(wave, time):
+    """Linear interpolation between the corners of a PWL."""
+    for (start, low), (end, high) in zip(wave, wave[1:]):
+        if start <= time <= end:
+            return low + (high - low) * (time - start) / (end - start) if end > start else high
+    return wave[-1][1]
+
+
+def test_power_up_has_no_preset_and_ramps_from_zero():
+    deck = gen_benches.power_up()
+    assert not any(line.lower().startswith((".ic", ".nodeset")) for line in deck.splitlines())
+    assert "sram32x8.ic" not in deck and "uic" not in deck
+    supply = source_wave(deck, "dd")
+    assert supply[0] == (0.0, 0.0) and supply[1] == (gen_benches.RAMP_UP, 1.8)
+    assert source_wave(deck, "drv") == supply
+    assert "rsupply supply vdd" in deck and "vdd supply 0 pwl(" in deck
+
+
+def test_power_up_keeps_clock_and_enable_low_while_the_supply_moves():
+    deck = gen_benches.power_up()
+    supply = source_wave(deck, "dd")
+    clock, enable = source_wave(deck, "clk"), source_wave(deck, "ce")
+    moving = [(start, end) for (start, low), (end, high) in zip(supply, supply[1:]) if low != high]
+    assert len(moving) == 3
+    for start, end in moving:
+        for step in range(21):
+            time = start + (end - start) * step / 20
+            assert value_at(clock, time) == 0 and value_at(enable, time) == 0
+
+
+def test_power_up_reads_both_modes_at_their_supplies():
+    supply, (on, off), cycles, stop = gen_benches.power_up_timeline()
+    deck = gen_benches.power_up()
+    wave, lvmode = source_wave(deck, "dd"), source_wave(deck, "lvmode")
+    reads = [(start + period / 2, period, cycle) for start, period, level, cycle in cycles if cycle.op == "read"]
+    assert len(reads) == 12 and deck.count(".meas tran v_c") == 96
+    modes = [(value_at(wave, edge), value_at(lvmode, edge) > 0.7, period) for edge, period, _ in reads]
+    assert modes == [(1.8, False, 10)] * 4 + [(1.4, True, 20)] * 4 + [(1.8, False, 10)] * 4
+    # every read expects the complement of the one before it
+    data = [cycle.data for _, _, cycle in reads]
+    assert all(after == before ^ 0xFF for before, after in zip(data, data[1:]))
+    assert {cycle.word for _, _, cycle in reads[4:8]} == {0, 1, 2} == {cycle.word for _, _, cycle in reads[8:]}
+    assert "bits_ok param='bits_read / (vdd_low_max < vlow + 0.02)" in deck
+
+
+def test_power_up_writes_opposite_data_in_one_block():
+    (_, fast), _, _ = gen_benches.power_up_sequence()
+    ops = [(cycle.op, cycle.word, cycle.data) for cycle in fast]
+    assert ops[:3] == [("write", 0, 0x55), ("write", 2, 0xAA), ("read", 0, 0x55)]
+    assert ops[3:5] == [("write", 1, 0xAA), ("read", 1, 0xAA)]
+    # words 0 and 2 share the left block and its columns
+    assert 0 % 2 == 2 % 2 and 0x55 ^ 0xAA == 0xFF
+
+
+def test_leakage_measures_both_patterns_and_takes_the_worse():
+    deck = gen_benches.leakage()
+    assert "i_standby_ua param='max(i_checker_ua, i_inverse_ua)'" in deck
+    assert ".meas tran i_checker avg i(vdd) from={23*per} to={25*per}" in deck
+    assert ".meas tran i_inverse avg i(vdd) from={47*per} to={49*per}" in deck
+    clock = deck.split("vclk clk_in 0 ")[1].split("\n")[0]
+    # four writes each time, then the clock stops
+    assert clock.count("+100p} {vdd}") == 8 and "{26*per+100p} {vdd}" in clock and "{6*per}" not in clock
+    din0 = deck.split("vdin0 din0_in 0 ")[1].split("\n")[0]
+    assert din0.count("{1*vdd}") > 2
