@@ -435,7 +435,10 @@ def power_up():
         lines.append(f"xl{bit} dout{bit} 0 0 vdrv vdrv load{bit} sky130_fd_sc_hd__buf_2")
         lines.append(f"cl{bit} dout{bit} 0 10f")
     lines += ["", f".tran 100p {stop:g}n 0 1n",
-              ".save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)", ""]
+              ".save i(vdd) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)", "",
+              "* supply current once powered, before the first access (printed only)",
+              f".meas tran i_powered avg i(vdd) from={RAMP_UP + SETTLE / 2:g}n to={RAMP_UP + SETTLE:g}n",
+              ".meas tran i_powered_ua param='-i_powered*1e6'", ""]
 
     # reads only, each just before the next rising edge
     terms, low_reads = [], []
