@@ -85,7 +85,7 @@ clock-high: netlists layout
 
 # power-up and the idle supply step at the corners that CI leaves out
 power-corners: netlists layout
-	$(SIGNOFF) sim signoff/sram.toml power_up_idle --corner ss,ff,sf,fs
+	$(SIGNOFF) sim -j $(JOBS) signoff/sram.toml power_up_idle --corner ss,ff,sf,fs
 
 signoff: netlists layout
 	@for config in $(CONFIGS); do \
