@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the macro benches (march, address, access, energy, leakage) as plain ngspice decks."""
+"""Types out the macro benches (march, address, access, energy, leakage, model_macro) as plain ngspice decks."""
 import sys
 from pathlib import Path
 
@@ -247,20 +247,58 @@ def access():
     return "\n".join(lines + ACCESS_SAVES + access_measures(cycles, 1, 2) + [".end"]) + "\n"
 
 
+# the rungs of the model's clock high ladder, each a read with CLK high for {high_k}
+RUNGS = 5
+
+
+def ladder_measures(cycles, first):
+    """Per rung: its clock high time at the pin, its slowest bit and its bits read back."""
+    lines = []
+    for rung in range(1, RUNGS + 1):
+        index = first + rung - 1
+        direction = "rise" if cycles[index].data else "fall"
+        window = f"td={{{edge(index)}-0.5n}}"
+        lines.append(f".meas tran rung_{rung}_high trig v(clk) val={{vdd/2}} rise={index + 1} "
+                     f"targ v(clk) val={{vdd/2}} fall={index + 1}")
+        for bit in range(8):
+            lines.append(f".meas tran rung_{rung}_b{bit} trig v(clk) val={{vdd/2}} rise=1 {window} "
+                         f"targ v(dout{bit}) val={{vdd/2}} {direction}=1 {window}")
+        lines.append(f".meas tran rung_{rung}_ns param='" + "max(" * 7 + f"rung_{rung}_b0, " +
+                     ", ".join(f"rung_{rung}_b{bit})" for bit in range(1, 8)) + "*1e9'")
+        checks, terms = bit_checks(cycles, [index])
+        lines += checks + summed(f"rung_{rung}_ok", terms)
+    return lines
+
+
 def model_macro():
-    """The access reads, then a write that flips every cell of word 0 and a read that checks it."""
+    """The access reads, a ladder of reads with shorter clock high times, then a write that flips
+    every cell of word 0 and a read that checks it."""
     presets = {0: 0x00, 31: 0xFF}
-    cycles = preset_reads(presets, [0, 31, 0]) + [write(0, 0xFF), read(0)]
+    first = 3
+    cycles = preset_reads(presets, [0, 31, 0] + [31, 0] * (RUNGS // 2) + [31] * (RUNGS % 2))
+    write_index = len(cycles)
+    cycles += [write(0, 0xFF), read(0)]
     cycles[-1].data = 0xFF
-    lines = header("* model_macro: the macro's access time and energy for the real-number model",
-                   "Included by benches/model.py, which drops the parameter and include lines above.",
+    lines = header("* model_macro: the macro's access time, energy and shortest read clock high time",
+                   "Included by benches/model.py, which drops the parameter and include lines above and sets the rungs.",
                    cycles, len(cycles) + 1, presets=presets)
-    checks, terms = bit_checks(cycles, [4])
+    points = ["0", "0"]
+    for index in range(len(cycles)):
+        rung = index - first + 1
+        high = f"high_{rung}" if 1 <= rung <= RUNGS else "per/2"
+        rise = index + 1
+        points += [at(rise), "0", f"{{{rise:g}*per+{EDGE}}}", "{vdd}", f"{{{rise:g}*per+{high}}}", "{vdd}",
+                   f"{{{rise:g}*per+{high}+{EDGE}}}", "0"]
+    lines = [line if not line.startswith("vclk ") else "vclk clk_in 0 pwl(" + " ".join(points) + ")" for line in lines]
+    period = lines.index(".param per={10n*(1+lvmode)}")
+    lines.insert(period + 1, ".param " + " ".join(f"high_{rung}={{per/2}}" for rung in range(1, RUNGS + 1)))
+    checks, terms = bit_checks(cycles, [write_index + 1])
     lines += [line.replace(".save v(clk)", ".save i(vdd) v(clk)") for line in ACCESS_SAVES]
     lines += access_measures(cycles, 1, 2)
+    lines += ["* reads with CLK high for high_1 to high_5"] + ladder_measures(cycles, first)
     lines += ["* energy of the two measured reads and of the write, each edge at (cycle + 1) periods",
               ".meas tran q_read integ i(vdd) from={1.5*per} to={3.5*per}",
-              ".meas tran q_write integ i(vdd) from={3.5*per} to={4.5*per}",
+              f".meas tran q_write integ i(vdd) from={{{write_index + 0.5:g}*per}} to={{{write_index + 1.5:g}*per}}",
               "* the written word reads back, else no write energy"] + checks + summed("write_ok", terms) + [
               ".meas tran e_read_pj param='-q_read*vdd/2*1e12 / (read_ok > 15.5)'",
               ".meas tran e_write_pj param='-q_write*vdd*1e12 / (write_ok > 7.5)'",

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""model: the real-number model's figures from a row slice and the cell margins, its testbenches
-in Icarus, and its read access time against a transistor run of the macro."""
+"""model: the real-number model's parameter sets of a corner from a row slice, the cell margins and
+the retention voltage, and at the typical corner from the macro; its testbenches in Icarus; and
+its read access time against the macro at the corner's supply and at 1.98 V."""
 import math
 import os
 import re
@@ -16,11 +17,24 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import sense_margin as slice_tools  # noqa: E402
+import retention  # noqa: E402
 import snm  # noqa: E402
 
 MODES = {0: "FAST", 1: "LV"}
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
 # each mode's lowest supply, where its timing line starts and its cells are judged
 VDD_LOW = {0: 1.62, 1: 1.40}
+# the model's characterised supplies, the last one the top of both ranges
+SUPPLIES = (1.40, 1.62, 1.80, 1.98)
+VDD_TOP = SUPPLIES[-1]
+# The macro runs only where a row compares the model with it.
+MACRO_CORNER = "tt"
+# rungs of the macro's clock high ladder, as multiples of the slice's shortest high time
+RUNGS = (1.0, 1.15, 1.3, 1.6, 2.0)
+# a rung passes when its read ends right within this fraction of the full-clock access time
+RUNG_SLACK = 0.02
+# The macro's writes run with the bench's 50% clock, and no shorter write was run.
+WRITE_HIGH_NS = {0: 5.0, 1: 10.0}
 EDGE = 2e-9
 SAMPLES = 20
 HIGH_STEPS = 6
@@ -195,10 +209,16 @@ def fail_probability(values):
     return float(values.mean()), float(sigma), float(norm.cdf(-values.mean() / sigma))
 
 
-def macro_deck(header, netlist, extra=""):
-    """The generated macro deck behind the signoff header and netlist: its own parameter and
-    include lines go, since the header sets vdd and lvmode and the netlist holds the cells."""
-    text = (HERE / "model_macro.sp").read_text()
+def macro_deck(header, netlist, extra="", name="model_macro.sp", rungs=None):
+    """A generated macro deck behind the signoff header and netlist: its own parameter and
+    include lines go, since the header sets vdd and lvmode and the netlist holds the cells.
+    rungs (seconds) set the clock high times of the model deck's ladder."""
+    text = (HERE / name).read_text()
+    if rungs is not None:
+        line = ".param " + " ".join(f"high_{k}={{per/2}}" for k in range(1, len(RUNGS) + 1))
+        if len(rungs) != len(RUNGS) or text.count(line + "\n") != 1:
+            raise ValueError(f"benches/{name} holds no ladder of {len(RUNGS)} rungs")
+        text = text.replace(line, ".param " + " ".join(f"high_{k}={value!r}" for k, value in enumerate(rungs, 1)))
     kept, dropped = [], 0
     for line in text.split("\n"):
         if re.match(r"\.param vdd=", line):
@@ -209,9 +229,70 @@ def macro_deck(header, netlist, extra=""):
             dropped += 1
         kept.append(line)
     if dropped != 2:
-        raise ValueError("benches/model_macro.sp lost its parameter or include line")
+        raise ValueError(f"benches/{name} lost its parameter or include line")
     title, rest = kept[0], "\n".join(kept[1:])
     return f"{title}\n.include {header}{extra}\n.include {netlist}\n{rest}"
+
+
+def ladder(found, rungs=len(RUNGS), slack=RUNG_SLACK):
+    """Shortest passing clock high time of the macro's ladder (ns) and the longest failing one
+    below it (None when every rung passed). A rung passes when all eight bits read back and its
+    slowest bit is within slack of the full-clock read in the same direction (t_rise for odd
+    rungs, which read word 31, t_fall for even ones). Every rung above the answer passed."""
+    for name in ("t_rise", "t_fall"):
+        if not found.get(name, 0) > 0:
+            raise ValueError(f"the macro's full-clock read has no {name}")
+    results = []
+    for rung in range(1, rungs + 1):
+        high = found.get(f"rung_{rung}_high")
+        if high is None or f"rung_{rung}_ok" not in found:
+            raise ValueError(f"rung {rung} of the clock high ladder measured nothing")
+        full = found["t_rise"] if rung % 2 else found["t_fall"]
+        access = found.get(f"rung_{rung}_ns", math.inf) * 1e-9
+        results.append((high * 1e9, found[f"rung_{rung}_ok"] > 7.5 and access <= full * (1 + slack)))
+    results.sort()
+    if not results[-1][1]:
+        raise ValueError(f"the longest rung, {results[-1][0]:.3f} ns of clock high, lost its read")
+    shortest = len(results) - 1
+    while shortest > 0 and results[shortest - 1][1]:
+        shortest -= 1
+    return results[shortest][0], results[shortest - 1][0] if shortest > 0 else None
+
+
+def parameter_set(access_ns, read_high_ns, write_high_ns, v_measured, e_read_pj, e_write_pj, p_read, p_write,
+                  v_retention):
+    """One corner's set of one mode, in the model's field order. access_ns maps each characterised
+    supply to its access time; the others get -1."""
+    points = [access_ns.get(supply, -1.0) for supply in SUPPLIES]
+    unknown = set(access_ns) - set(SUPPLIES)
+    if unknown:
+        raise ValueError(f"access times at supplies the model does not know: {sorted(unknown)}")
+    for name, value in (("read high time", read_high_ns), ("write high time", write_high_ns),
+                        ("supply", v_measured), ("retention voltage", v_retention)):
+        if not value > 0:
+            raise ValueError(f"the {name} is missing")
+    for name, value in (("read", p_read), ("write", p_write)):
+        if not 0 <= value <= 1:
+            raise ValueError(f"the {name} fail probability {value} is not a probability")
+    fields = points + [read_high_ns, write_high_ns, v_measured, e_read_pj, e_write_pj, p_read, p_write, v_retention]
+    return ",".join(f"{value:.6g}" for value in fields)
+
+
+def model_sets(corner, lvmode, vdd, access, high, macro, fails, v_retention):
+    """The corner's two sets, named as the model's parameters. access maps (mode, supply) to
+    seconds, high maps mode to the slice's shortest read high time in seconds, fails maps mode
+    to (read, write) fail probabilities. macro holds the run mode's macro figures (t_high_read_ns,
+    e_read_pj, e_write_pj) or is empty; the other mode's energies stay uncharacterised."""
+    if corner not in CORNERS:
+        raise ValueError(f"{corner} is none of {', '.join(CORNERS)}")
+    sets = {}
+    for mode, name in MODES.items():
+        own = macro if mode == lvmode else {}
+        points = {supply: access[mode, supply] * 1e9 for supply in SUPPLIES if (mode, supply) in access}
+        sets[f"{corner.upper()}_{name}"] = parameter_set(
+            points, own.get("t_high_read_ns", high[mode] * 1e9), WRITE_HIGH_NS[mode], vdd,
+            own.get("e_read_pj", -1.0), own.get("e_write_pj", -1.0), fails[mode][0], fails[mode][1], v_retention)
+    return sets
 
 
 def icarus(folder, top, sources, parameters):
@@ -257,16 +338,19 @@ def run(deck, log, expected=()):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     lvmode = int(float(os.environ.get("SIGNOFF_LVMODE") or 0))
-    if any(vdd <= low for low in VDD_LOW.values()):
-        sys.exit(f"the corner's supply {vdd} V must lie above both modes' lowest supplies")
+    if corner not in CORNERS:
+        sys.exit(f"the model holds sets for {', '.join(CORNERS)} only, not {corner}")
+    if not VDD_LOW[0] - 1e-6 <= vdd <= VDD_TOP + 1e-6:
+        sys.exit(f"the corner's supply {vdd} V lies outside the fast mode's range")
     cells = slice_tools.subcircuits(netlist.read_text())
     header_text = header.read_text()
     figures = {}
 
-    # timing slice: both modes at their lowest supply and at the corner's, reads of 1 and of 0
-    points = [(mode, supply, bit) for mode in MODES for supply in (VDD_LOW[mode], vdd) for bit in (1, 0)]
+    # timing slice: each mode at each characterised supply of its range, reads of 1 and of 0
+    points = [(mode, supply, bit) for mode in MODES for supply in SUPPLIES if supply >= VDD_LOW[mode] for bit in (1, 0)]
     lvmode_line = "" if re.search(r"(?mi)^\.param lvmode=", header_text) else "\n.param lvmode=0"
     params = f".param per={period(0)!r} tclk={EDGE!r} thigh={period(0)!r} bit=1{lvmode_line}"
     body = (f".include {header}\n{params}\n.include {netlist}\n{slice_tools.array_loads(cells)}"
@@ -275,13 +359,14 @@ def main():
     deck = folder / "slice_timing.sp"
     deck.write_text(f"* model timing slice\n{body}{timing_control(points, [])}.end\n")
     found = timings(run(deck, folder / "slice_timing.log", [r"^timing "]))
-    access = {(mode, supply): access_time(found, mode, supply) for mode in MODES for supply in (VDD_LOW[mode], vdd)}
+    access = {(mode, supply): access_time(found, mode, supply) for mode, supply, _ in points}
 
-    # clock high time, on the slower read of each mode at the corner's supply
+    # clock high time on the slice, on the slower read of each mode at the corner's supply
     searches = []
     for mode in MODES:
-        bit = max((1, 0), key=lambda value: found[mode, vdd, value][0])
-        searches.append((mode, vdd, bit, found[mode, vdd, bit][0]))
+        slice_vdd = min(SUPPLIES, key=lambda supply: abs(supply - vdd))
+        bit = max((1, 0), key=lambda value: found[mode, slice_vdd, value][0])
+        searches.append((mode, vdd, bit, found[mode, slice_vdd, bit][0]))
     deck = folder / "slice_high.sp"
     deck.write_text(f"* model clock high time\n{body}{timing_control([], searches)}.end\n")
     high = high_times(run(deck, folder / "slice_high.log", [r"^high_min 1 "]))
@@ -303,39 +388,70 @@ def main():
                         f"wm_mean_{name}_mv": write[0] * 1e3, f"wm_sigma_{name}_mv": write[1] * 1e3,
                         f"p_read_fail_{name}": read[2], f"p_write_fail_{name}": write[2]})
 
-    # the macro with the drawn array: access time and energy in this run's mode
-    deck = folder / "macro.sp"
-    deck.write_text(macro_deck(header, netlist, lvmode_line))
-    macro = slice_tools.measures(run(deck, folder / "macro.log"))
-    missing = [name for name in ("t_access_ns", "e_read_pj", "e_write_pj") if name not in macro]
-    if missing:
-        sys.exit(f"the macro run measured no {', '.join(missing)}; see macro.log")
+    # retention voltage at the corner's temperature
+    try:
+        v_retention = retention.sweep(folder, header_text, netlist)[0]
+    except (ValueError, RuntimeError) as error:
+        sys.exit(f"retention: {error}")
+
+    # the macro with the drawn array at the typical corner: access, energy and the read clock
+    # high ladder in this run's mode, then access at the top supply
+    macro = {}
+    if corner == MACRO_CORNER:
+        deck = folder / "macro.sp"
+        deck.write_text(macro_deck(header, netlist, lvmode_line, rungs=[high[lvmode] * factor for factor in RUNGS]))
+        macro = slice_tools.measures(run(deck, folder / "macro.log"))
+        missing = [name for name in ("t_access_ns", "e_read_pj", "e_write_pj") if name not in macro]
+        if missing:
+            sys.exit(f"the macro run measured no {', '.join(missing)}; see macro.log")
+        try:
+            macro["t_high_read_ns"], failing = ladder(macro)
+        except ValueError as error:
+            sys.exit(f"macro clock high ladder: {error}; see macro.log")
+        figures["macro_high_read_ns"] = macro["t_high_read_ns"]
+        if failing is not None:
+            figures["macro_high_fail_ns"] = failing
+
+        top_header = folder / "header_top.spice"
+        top_header.write_text(header_variant(header_text, vdd=VDD_TOP))
+        deck = folder / "macro_top.sp"
+        deck.write_text(macro_deck(top_header, netlist, lvmode_line, name="access.sp"))
+        top = slice_tools.measures(run(deck, folder / "macro_top.log"))
+        if "t_access_ns" not in top:
+            sys.exit("the macro run at the top supply measured no t_access_ns; see macro_top.log")
+        macro["t_access_top_ns"] = top["t_access_ns"]
 
     # the model in Icarus
-    parameters = {"VDD_V": vdd, "VDD_LOW_FAST": VDD_LOW[0], "VDD_LOW_LV": VDD_LOW[1], "VDD_HIGH": vdd, "SEED": 1}
-    for mode, name in MODES.items():
-        parameters[f"T_ACCESS_{name}_LOW_NS"] = access[mode, VDD_LOW[mode]] * 1e9
-        parameters[f"T_ACCESS_{name}_HIGH_NS"] = access[mode, vdd] * 1e9
-        parameters[f"T_HIGH_MIN_{name}_NS"] = high[mode] * 1e9
-        parameters[f"E_READ_{name}_PJ"] = macro["e_read_pj"] if mode == lvmode else -1.0
-        parameters[f"E_WRITE_{name}_PJ"] = macro["e_write_pj"] if mode == lvmode else -1.0
-        parameters[f"P_READ_FAIL_{name}"], parameters[f"P_WRITE_FAIL_{name}"] = fails[mode]
+    sets = model_sets(corner, lvmode, vdd, access, high, macro, fails, v_retention)
+    parameters = {"CORNER": f'"{corner}"', **{name: f'"{text}"' for name, text in sets.items()}, "SEED": 1}
     sources = [ROOT / "model" / "sram32x8.sv"]
-    march = slice_tools.measures(icarus(folder, "tb_sram32x8", sources + [ROOT / "model" / "tb_sram32x8.sv"], parameters))
-    icarus(folder, "tb_reset", sources + [ROOT / "model" / "tb_reset.sv"], parameters)
+    bench = sources + [ROOT / "model" / "tb_sram32x8.sv"]
+    march = slice_tools.measures(icarus(folder, "tb_sram32x8", bench, {**parameters, "VDD_V": vdd}))
+    icarus(folder, "tb_reset", sources + [ROOT / "model" / "tb_reset.sv"], {**parameters, "VDD_V": vdd})
 
-    name = MODES[lvmode].lower()
-    model_ns = march.get(f"model_access_{name}_ns", math.nan)
     for mode, upper in MODES.items():
-        figures[f"slice_access_{upper.lower()}_low_ns"] = access[mode, VDD_LOW[mode]] * 1e9
-        figures[f"slice_access_{upper.lower()}_ns"] = access[mode, vdd] * 1e9
-        figures[f"t_high_min_{upper.lower()}_ns"] = high[mode] * 1e9
-    figures.update({"macro_access_ns": macro["t_access_ns"], "e_read_pj": macro["e_read_pj"],
-                    "e_write_pj": macro["e_write_pj"], "model_access_ns": model_ns,
-                    "march_words_ok": march.get(f"march_words_ok_{name}", math.nan)})
+        for supply in SUPPLIES:
+            if (mode, supply) in access:
+                figures[f"slice_access_{upper.lower()}_{supply * 100:.0f}_ns"] = access[mode, supply] * 1e9
+        figures[f"slice_high_{upper.lower()}_ns"] = high[mode] * 1e9
+    figures["v_retention_v"] = v_retention
+    figures["march_words_ok"] = min(march.get(f"march_words_ok_{name.lower()}", math.nan) for name in MODES.values())
+    name = MODES[lvmode].lower()
+    if macro:
+        model_ns = march.get(f"model_access_{name}_ns", math.nan)
+        folder_top = folder / "top"
+        folder_top.mkdir(exist_ok=True)
+        top_march = slice_tools.measures(icarus(folder_top, "tb_sram32x8", bench, {**parameters, "VDD_V": VDD_TOP}))
+        model_top_ns = top_march.get(f"model_access_{name}_ns", math.nan)
+        figures.update({"macro_access_ns": macro["t_access_ns"], "e_read_pj": macro["e_read_pj"],
+                        "e_write_pj": macro["e_write_pj"], "model_access_ns": model_ns,
+                        "macro_access_top_ns": macro["t_access_top_ns"], "model_access_top_ns": model_top_ns,
+                        "access_error_pct": error_pct(model_ns, macro["t_access_ns"]),
+                        "access_error_high_pct": error_pct(model_top_ns, macro["t_access_top_ns"])})
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    print(f"access_error_pct = {error_pct(model_ns, macro['t_access_ns']):.6g}")
+    for key, text in sets.items():
+        print(f"model_set {key} {text}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.3g}")
     return 0

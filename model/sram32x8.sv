@@ -2,42 +2,36 @@
 
 // Real-number behavioural model of the 32 x 8 SRAM macro, for system runs and the full march.
 // An access starts at the rising clock edge and is self-timed: a read puts the word on DOUT one access
-// time later, the access time being a straight line in VDD through the two characterised points of the
-// mode that LVMODE picks. Outside the mode's supply range, on an unknown control input, or when the clock
-// falls before the access has had its minimum high time, the access gives X. Each bit of a read or write
-// fails to X with the mode's cell-fail probability, and every access adds its energy to an accumulator.
+// time later, the access time following VDD piecewise linearly through the supplies at which the corner
+// was characterised. Each corner and mode has its own parameter set, picked by CORNER. Wherever no
+// transistor run backs the case the model gives X: VDD outside the mode's range at the edge, VDD below
+// the retention voltage at any time, a clock high time shorter than any that passed, an unknown control
+// input, or a failed cell draw. Every access adds its energy to an accumulator.
 module sram32x8 #(
+    // tt, ss, ff, sf or fs
+    parameter CORNER = "",
+
+    // One string a corner and mode, twelve comma-separated numbers in this order:
+    //   access at 1.40, 1.62, 1.80 and 1.98 V (ns, negative where not characterised),
+    //   shortest passing read clock high time (ns), shortest write clock high time run (ns),
+    //   supply of the two high times and the energies (V), read and write energy (pJ, negative
+    //   when not characterised), read and write cell-fail probability, retention voltage (V).
+    // model/sram32x8_corners.svh holds the characterised sets.
+    parameter TT_FAST = "",
+    parameter TT_LV = "",
+    parameter SS_FAST = "",
+    parameter SS_LV = "",
+    parameter FF_FAST = "",
+    parameter FF_LV = "",
+    parameter SF_FAST = "",
+    parameter SF_LV = "",
+    parameter FS_FAST = "",
+    parameter FS_LV = "",
+
     // supply ranges
     parameter real VDD_MIN_FAST = 1.62,
     parameter real VDD_MIN_LV = 1.40,
     parameter real VDD_MAX = 1.98,
-
-    // characterised supplies
-    parameter real VDD_LOW_FAST = -1.0,
-    parameter real VDD_LOW_LV = -1.0,
-    parameter real VDD_HIGH = -1.0,
-
-    // read access, clock rise to DOUT valid
-    parameter real T_ACCESS_FAST_LOW_NS = -1.0,
-    parameter real T_ACCESS_FAST_HIGH_NS = -1.0,
-    parameter real T_ACCESS_LV_LOW_NS = -1.0,
-    parameter real T_ACCESS_LV_HIGH_NS = -1.0,
-
-    // clock high time an access needs, at VDD_HIGH
-    parameter real T_HIGH_MIN_FAST_NS = -1.0,
-    parameter real T_HIGH_MIN_LV_NS = -1.0,
-
-    // energy per access at VDD_HIGH, negative when not characterised
-    parameter real E_READ_FAST_PJ = -1.0,
-    parameter real E_READ_LV_PJ = -1.0,
-    parameter real E_WRITE_FAST_PJ = -1.0,
-    parameter real E_WRITE_LV_PJ = -1.0,
-
-    // cell-fail probability at the mode's lowest supply
-    parameter real P_READ_FAIL_FAST = -1.0,
-    parameter real P_READ_FAIL_LV = -1.0,
-    parameter real P_WRITE_FAIL_FAST = -1.0,
-    parameter real P_WRITE_FAIL_LV = -1.0,
 
     parameter integer SEED = 1
 ) (
@@ -52,10 +46,26 @@ module sram32x8 #(
     input wire VSS
 );
 
-  // Two supplies closer than this are one point, and the mode's line is flat.
+  localparam integer FIELDS = 12;
+  // Two supplies closer than this are one point.
   localparam real SAME_SUPPLY = 1.0e-3;
+  // A clock high time this much short of the minimum still passes, so a clock of exactly the
+  // characterised high time does not race the access end.
+  localparam real TIME_SLACK_NS = 1.0e-3;
 
   logic [7:0] memory[0:31];
+
+  // the corner's figures, index mode * 4 + supply point for the access times
+  real access_table[0:7];
+  real high_read[0:1];
+  real high_write[0:1];
+  real v_measured[0:1];
+  real e_read[0:1];
+  real e_write[0:1];
+  real p_read[0:1];
+  real p_write[0:1];
+  real v_retention = 0.0;
+  bit ready = 1'b0;
 
   // energy and access counts, read hierarchically by testbenches
   real energy_pj = 0.0;
@@ -79,32 +89,35 @@ module sram32x8 #(
 
   // equations
 
-  function automatic real line_ns(input real vdd, input real v_low, input real t_low, input real t_high);
-    if (VDD_HIGH - v_low < SAME_SUPPLY) return t_high;
-    return t_high + (t_low - t_high) * (vdd - VDD_HIGH) / (v_low - VDD_HIGH);
+  function automatic real supply_point(input integer point);
+    case (point)
+      0: return 1.40;
+      1: return 1.62;
+      2: return 1.80;
+      default: return 1.98;
+    endcase
   endfunction
 
+  // negative where the mode has no characterised segment around vdd
   function automatic real access_ns(input logic lv, input real vdd);
-    if (lv) return line_ns(vdd, VDD_LOW_LV, T_ACCESS_LV_LOW_NS, T_ACCESS_LV_HIGH_NS);
-    return line_ns(vdd, VDD_LOW_FAST, T_ACCESS_FAST_LOW_NS, T_ACCESS_FAST_HIGH_NS);
+    real t_low, t_high, v_low, v_high;
+    for (int point = 0; point < 3; point++) begin
+      t_low = access_table[lv * 4 + point];
+      t_high = access_table[lv * 4 + point + 1];
+      v_low = supply_point(point);
+      v_high = supply_point(point + 1);
+      if (t_low > 0.0 && t_high > 0.0 && vdd >= v_low - SAME_SUPPLY && vdd <= v_high + SAME_SUPPLY)
+        return t_low + (t_high - t_low) * (vdd - v_low) / (v_high - v_low);
+    end
+    return -1.0;
   endfunction
 
-  function automatic real high_min_ns(input logic lv, input real vdd);
-    if (lv) return T_HIGH_MIN_LV_NS * access_ns(1'b1, vdd) / T_ACCESS_LV_HIGH_NS;
-    return T_HIGH_MIN_FAST_NS * access_ns(1'b0, vdd) / T_ACCESS_FAST_HIGH_NS;
+  function automatic real read_high_ns(input logic lv, input real vdd);
+    return high_read[lv] * access_ns(lv, vdd) / access_ns(lv, v_measured[lv]);
   endfunction
 
   function automatic bit in_range(input logic lv, input real vdd);
-    return vdd >= (lv ? VDD_MIN_LV : VDD_MIN_FAST) && vdd <= VDD_MAX;
-  endfunction
-
-  // The fail probabilities are the mode's lowest-supply figures, applied over its whole range as a bound.
-  function automatic real read_fail(input logic lv);
-    return lv ? P_READ_FAIL_LV : P_READ_FAIL_FAST;
-  endfunction
-
-  function automatic real write_fail(input logic lv);
-    return lv ? P_WRITE_FAIL_LV : P_WRITE_FAIL_FAST;
+    return vdd >= (lv ? VDD_MIN_LV : VDD_MIN_FAST) && vdd <= VDD_MAX && access_ns(lv, vdd) > 0.0;
   endfunction
 
   // One draw a bit, so the failed bits follow from SEED alone.
@@ -118,32 +131,58 @@ module sram32x8 #(
     end
   endtask
 
-  task automatic add_energy(input real e_char, input real vdd);
+  task automatic add_energy(input real e_char, input real vdd, input logic lv);
     if (e_char < 0.0) energy_known = 1'b0;
-    else energy_pj = energy_pj + e_char * (vdd / VDD_HIGH) * (vdd / VDD_HIGH);
+    else energy_pj = energy_pj + e_char * (vdd / v_measured[lv]) * (vdd / v_measured[lv]);
   endtask
 
-  // parameter checks
+  // parameter set of the corner
 
   task automatic require(input bit condition, input string message);
     if (!condition) $fatal(1, "sram32x8: %s", message);
   endtask
 
+  task automatic load_set(input logic lv, input logic [8*1024-1:0] text, input string name);
+    real field[0:FIELDS-1];
+    integer count;
+    count = $sscanf(text, "%f,%f,%f,%f,%f,%f,%f,%f,%f,%f,%f,%f", field[0], field[1], field[2], field[3],
+                    field[4], field[5], field[6], field[7], field[8], field[9], field[10], field[11]);
+    require(count == FIELDS, $sformatf("%s holds %0d numbers, not %0d", name, count, FIELDS));
+    for (int point = 0; point < 4; point++) access_table[lv * 4 + point] = field[point];
+    high_read[lv] = field[4];
+    high_write[lv] = field[5];
+    v_measured[lv] = field[6];
+    e_read[lv] = field[7];
+    e_write[lv] = field[8];
+    p_read[lv] = field[9];
+    p_write[lv] = field[10];
+    require(high_read[lv] > 0.0 && high_write[lv] > 0.0, $sformatf("%s has no clock high times", name));
+    require(v_measured[lv] >= (lv ? VDD_MIN_LV : VDD_MIN_FAST) - SAME_SUPPLY && v_measured[lv] <= VDD_MAX + SAME_SUPPLY,
+            $sformatf("%s has its measured supply outside the mode's range", name));
+    require(p_read[lv] >= 0.0 && p_read[lv] <= 1.0 && p_write[lv] >= 0.0 && p_write[lv] <= 1.0,
+            $sformatf("%s has a fail probability that is not a probability", name));
+    require(field[11] > 0.0 && field[11] < (lv ? VDD_MIN_LV : VDD_MIN_FAST),
+            $sformatf("%s has no retention voltage below the mode's range", name));
+    if (field[11] > v_retention) v_retention = field[11];
+  endtask
+
   initial begin
+    logic [8*1024-1:0] fast, lv;
     require(VDD_MIN_LV > 0.0 && VDD_MIN_LV <= VDD_MIN_FAST && VDD_MIN_FAST < VDD_MAX,
             "supply ranges out of order");
-    require(VDD_HIGH > 0.0 && VDD_HIGH <= VDD_MAX + SAME_SUPPLY, "VDD_HIGH not set inside the range");
-    require(VDD_LOW_FAST >= VDD_MIN_FAST - SAME_SUPPLY && VDD_LOW_FAST <= VDD_HIGH + SAME_SUPPLY,
-            "VDD_LOW_FAST not set inside the fast range and at or below VDD_HIGH");
-    require(VDD_LOW_LV >= VDD_MIN_LV - SAME_SUPPLY && VDD_LOW_LV <= VDD_HIGH + SAME_SUPPLY,
-            "VDD_LOW_LV not set inside the low-voltage range and at or below VDD_HIGH");
-    require(T_ACCESS_FAST_LOW_NS > 0.0 && T_ACCESS_FAST_HIGH_NS > 0.0, "fast access times not set");
-    require(T_ACCESS_LV_LOW_NS > 0.0 && T_ACCESS_LV_HIGH_NS > 0.0, "low-voltage access times not set");
-    require(T_HIGH_MIN_FAST_NS > 0.0 && T_HIGH_MIN_LV_NS > 0.0, "minimum clock high times not set");
-    require(P_READ_FAIL_FAST >= 0.0 && P_READ_FAIL_FAST <= 1.0, "P_READ_FAIL_FAST not a probability");
-    require(P_READ_FAIL_LV >= 0.0 && P_READ_FAIL_LV <= 1.0, "P_READ_FAIL_LV not a probability");
-    require(P_WRITE_FAIL_FAST >= 0.0 && P_WRITE_FAIL_FAST <= 1.0, "P_WRITE_FAIL_FAST not a probability");
-    require(P_WRITE_FAIL_LV >= 0.0 && P_WRITE_FAIL_LV <= 1.0, "P_WRITE_FAIL_LV not a probability");
+    if (CORNER == "tt") begin fast = TT_FAST; lv = TT_LV; end
+    else if (CORNER == "ss") begin fast = SS_FAST; lv = SS_LV; end
+    else if (CORNER == "ff") begin fast = FF_FAST; lv = FF_LV; end
+    else if (CORNER == "sf") begin fast = SF_FAST; lv = SF_LV; end
+    else if (CORNER == "fs") begin fast = FS_FAST; lv = FS_LV; end
+    else $fatal(1, "sram32x8: CORNER %0s is none of tt, ss, ff, sf and fs", CORNER);
+    load_set(1'b0, fast, "the fast-mode set");
+    load_set(1'b1, lv, "the low-voltage set");
+    require(access_ns(1'b0, VDD_MIN_FAST) > 0.0 && access_ns(1'b0, VDD_MAX) > 0.0,
+            "the fast-mode access times do not cover its range");
+    require(access_ns(1'b1, VDD_MIN_LV) > 0.0 && access_ns(1'b1, VDD_MAX) > 0.0,
+            "the low-voltage access times do not cover its range");
+    ready = 1'b1;
   end
 
   // ending an access
@@ -152,7 +191,7 @@ module sram32x8 #(
     logic [7:0] word;
     word = access_word;
     if (failed) word = 8'bx;
-    else fail_bits(word, read_fail(access_mode));
+    else fail_bits(word, p_read[access_mode]);
     DOUT = word;
     read_pending = 1'b0;
   endtask
@@ -161,7 +200,7 @@ module sram32x8 #(
     logic [7:0] word;
     word = access_word;
     if (failed) word = 8'bx;
-    else fail_bits(word, write_fail(access_mode));
+    else fail_bits(word, p_write[access_mode]);
     memory[access_address] = word;
     write_pending = 1'b0;
   endtask
@@ -182,6 +221,17 @@ module sram32x8 #(
     if (we !== 1'b1) DOUT = 8'bx;
   endtask
 
+  // below the retention voltage every cell and the output latch lose their state
+  task automatic lose_data();
+    abort_access();
+    for (int word = 0; word < 32; word++) memory[word] = 8'bx;
+    DOUT = 8'bx;
+  endtask
+
+  always @(VDD) begin
+    if (ready && !(VDD >= v_retention)) lose_data();
+  end
+
   // access start
 
   always @(posedge CLK) begin
@@ -200,27 +250,26 @@ module sram32x8 #(
     // A new edge ends whatever is still open, so a read slower than the cycle gives X.
     if (access_open || read_pending || write_pending) abort_access();
 
-    if (ce === 1'b0) begin
+    if (!ready || !(vdd >= v_retention)) begin
+      lose_data();
+    end else if (ce === 1'b0) begin
       // idle
     end else if (CLK !== 1'b1 || ce !== 1'b1 || $isunknown(we) || $isunknown(address)) begin
       corrupt(we, address);
     end else begin
-      if (we) begin
-        writes = writes + 1;
-        add_energy(lv ? E_WRITE_LV_PJ : E_WRITE_FAST_PJ, vdd);
-      end else begin
-        reads = reads + 1;
-        add_energy(lv ? E_READ_LV_PJ : E_READ_FAST_PJ, vdd);
-      end
+      if (we) writes = writes + 1;
+      else reads = reads + 1;
+      if ($isunknown(lv)) energy_known = 1'b0;
+      else add_energy(we ? e_write[lv] : e_read[lv], vdd, lv);
 
       if ($isunknown(lv) || !in_range(lv, vdd)) begin
         if (we) memory[address] = 8'bx;
         else DOUT = 8'bx;
       end else begin
         t_access = access_ns(lv, vdd);
-        hold_ns = high_min_ns(lv, vdd);
+        hold_ns = (we ? high_write[lv] : read_high_ns(lv, vdd)) - TIME_SLACK_NS;
         if (t_access <= 0.0 || hold_ns <= 0.0)
-          $fatal(1, "sram32x8: access time %g ns at VDD = %g V", t_access, vdd);
+          $fatal(1, "sram32x8: access time %g ns, high time %g ns at VDD = %g V", t_access, hold_ns, vdd);
 
         tag = tag + 1;
         access_open = 1'b1;

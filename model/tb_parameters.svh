@@ -1,46 +1,68 @@
 // Testbench parameters of the SRAM model, set with -P from the model bench or tests/cases
 
+parameter CORNER = "";
+parameter TT_FAST = "";
+parameter TT_LV = "";
+parameter SS_FAST = "";
+parameter SS_LV = "";
+parameter FF_FAST = "";
+parameter FF_LV = "";
+parameter SF_FAST = "";
+parameter SF_LV = "";
+parameter FS_FAST = "";
+parameter FS_LV = "";
 parameter real VDD_MIN_FAST = 1.62;
 parameter real VDD_MIN_LV = 1.40;
 parameter real VDD_MAX = 1.98;
-parameter real VDD_LOW_FAST = -1.0;
-parameter real VDD_LOW_LV = -1.0;
-parameter real VDD_HIGH = -1.0;
-parameter real T_ACCESS_FAST_LOW_NS = -1.0;
-parameter real T_ACCESS_FAST_HIGH_NS = -1.0;
-parameter real T_ACCESS_LV_LOW_NS = -1.0;
-parameter real T_ACCESS_LV_HIGH_NS = -1.0;
-parameter real T_HIGH_MIN_FAST_NS = -1.0;
-parameter real T_HIGH_MIN_LV_NS = -1.0;
-parameter real E_READ_FAST_PJ = -1.0;
-parameter real E_READ_LV_PJ = -1.0;
-parameter real E_WRITE_FAST_PJ = -1.0;
-parameter real E_WRITE_LV_PJ = -1.0;
-parameter real P_READ_FAIL_FAST = -1.0;
-parameter real P_READ_FAIL_LV = -1.0;
-parameter real P_WRITE_FAIL_FAST = -1.0;
-parameter real P_WRITE_FAIL_LV = -1.0;
 parameter integer SEED = 1;
 parameter real VDD_V = -1.0;
 
-// timing and supply parameters handed to a model instance
-`define SRAM32X8_TIMING \
-    .VDD_MIN_FAST(VDD_MIN_FAST), .VDD_MIN_LV(VDD_MIN_LV), .VDD_MAX(VDD_MAX), \
-    .VDD_LOW_FAST(VDD_LOW_FAST), .VDD_LOW_LV(VDD_LOW_LV), .VDD_HIGH(VDD_HIGH), \
-    .T_ACCESS_FAST_LOW_NS(T_ACCESS_FAST_LOW_NS), .T_ACCESS_FAST_HIGH_NS(T_ACCESS_FAST_HIGH_NS), \
-    .T_ACCESS_LV_LOW_NS(T_ACCESS_LV_LOW_NS), .T_ACCESS_LV_HIGH_NS(T_ACCESS_LV_HIGH_NS), \
-    .T_HIGH_MIN_FAST_NS(T_HIGH_MIN_FAST_NS), .T_HIGH_MIN_LV_NS(T_HIGH_MIN_LV_NS),
-
-// every measured figure handed to a model instance
-`define SRAM32X8_MEASURED \
-    `SRAM32X8_TIMING \
-    .E_READ_FAST_PJ(E_READ_FAST_PJ), .E_READ_LV_PJ(E_READ_LV_PJ), \
-    .E_WRITE_FAST_PJ(E_WRITE_FAST_PJ), .E_WRITE_LV_PJ(E_WRITE_LV_PJ), \
-    .P_READ_FAIL_FAST(P_READ_FAIL_FAST), .P_READ_FAIL_LV(P_READ_FAIL_LV), \
-    .P_WRITE_FAIL_FAST(P_WRITE_FAIL_FAST), .P_WRITE_FAIL_LV(P_WRITE_FAIL_LV), \
-    .SEED(SEED)
+// every corner's sets handed to a model instance
+`define SRAM32X8_SETS \
+    .CORNER(CORNER), .TT_FAST(TT_FAST), .TT_LV(TT_LV), .SS_FAST(SS_FAST), .SS_LV(SS_LV), \
+    .FF_FAST(FF_FAST), .FF_LV(FF_LV), .SF_FAST(SF_FAST), .SF_LV(SF_LV), .FS_FAST(FS_FAST), .FS_LV(FS_LV), \
+    .VDD_MIN_FAST(VDD_MIN_FAST), .VDD_MIN_LV(VDD_MIN_LV), .VDD_MAX(VDD_MAX)
 
 // the testbench's pins on a model instance, with its own data output
 `define SRAM32X8_PINS(dout) \
     .CLK(CLK), .CE(CE), .WE(WE), .A(A), .DIN(DIN), .DOUT(dout), .LVMODE(LVMODE), \
     .VDD(VDD), .VSS(1'b0)
+
+// The testbench's own copy of the corner's figures, read from the same strings independently of the model.
+real set_table[0:1][0:11];
+
+task automatic read_sets();
+  logic [8*1024-1:0] text;
+  real field[0:11];
+  integer count;
+  for (int mode = 0; mode < 2; mode++) begin
+    if (CORNER == "tt") text = mode ? TT_LV : TT_FAST;
+    else if (CORNER == "ss") text = mode ? SS_LV : SS_FAST;
+    else if (CORNER == "ff") text = mode ? FF_LV : FF_FAST;
+    else if (CORNER == "sf") text = mode ? SF_LV : SF_FAST;
+    else if (CORNER == "fs") text = mode ? FS_LV : FS_FAST;
+    else $fatal(1, "testbench: CORNER %0s is none of tt, ss, ff, sf and fs", CORNER);
+    count = $sscanf(text, "%f,%f,%f,%f,%f,%f,%f,%f,%f,%f,%f,%f", field[0], field[1], field[2], field[3],
+                    field[4], field[5], field[6], field[7], field[8], field[9], field[10], field[11]);
+    if (count != 12) $fatal(1, "testbench: the set of mode %0d holds %0d numbers, not 12", mode, count);
+    for (int index = 0; index < 12; index++) set_table[mode][index] = field[index];
+  end
+endtask
+
+// access time by the characterised points: 1.40, 1.62, 1.80 and 1.98 V
+function automatic real expected_access_ns(input logic lv, input real vdd);
+  real supplies[0:3];
+  supplies[0] = 1.40;
+  supplies[1] = 1.62;
+  supplies[2] = 1.80;
+  supplies[3] = 1.98;
+  for (int point = 0; point < 3; point++)
+    if (set_table[lv][point] > 0.0 && vdd >= supplies[point] - 1.0e-3 && vdd <= supplies[point + 1] + 1.0e-3)
+      return set_table[lv][point] + (set_table[lv][point + 1] - set_table[lv][point]) *
+             (vdd - supplies[point]) / (supplies[point + 1] - supplies[point]);
+  return -1.0;
+endfunction
+
+function automatic real expected_read_high_ns(input logic lv, input real vdd);
+  return set_table[lv][4] * expected_access_ns(lv, vdd) / expected_access_ns(lv, set_table[lv][6]);
+endfunction

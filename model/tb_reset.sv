@@ -17,7 +17,7 @@ module tb_reset;
   real VDD;
   wire [7:0] DOUT;
 
-  sram32x8 #(`SRAM32X8_MEASURED) dut (`SRAM32X8_PINS(DOUT));
+  sram32x8 #(`SRAM32X8_SETS, .SEED(SEED)) dut (`SRAM32X8_PINS(DOUT));
 
   real period_ns = PERIOD_FAST_NS;
   integer checks = 0;
@@ -76,6 +76,7 @@ module tb_reset;
 
   initial begin
     $timeformat(-9, 3, " ns", 0);
+    read_sets();
     if (!(VDD_V >= VDD_MIN_FAST && VDD_V >= VDD_MIN_LV && VDD_V <= VDD_MAX))
       $fatal(1, "tb_reset: VDD_V = %g V must lie inside both modes' ranges", VDD_V);
     VDD = VDD_V;

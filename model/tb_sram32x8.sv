@@ -1,6 +1,6 @@
 `timescale 1ns / 1fs
 
-// Full march of the SRAM model in both modes, with supply and cell-fail checks
+// Full march of the SRAM model in both modes, with supply, cell-fail, clock high and retention checks
 module tb_sram32x8;
 
   `include "tb_parameters.svh"
@@ -24,20 +24,12 @@ module tb_sram32x8;
   real VDD;
   wire [7:0] DOUT, DOUT_FAST_FAIL, DOUT_LV_FAIL;
 
-  sram32x8 #(`SRAM32X8_MEASURED) dut (`SRAM32X8_PINS(DOUT));
+  sram32x8 #(`SRAM32X8_SETS, .SEED(SEED)) dut (`SRAM32X8_PINS(DOUT));
 
-  // cell-fail instances, each failing every read bit in one mode only
-  sram32x8 #(
-      `SRAM32X8_TIMING
-      .P_READ_FAIL_FAST(1.0), .P_READ_FAIL_LV(0.0), .P_WRITE_FAIL_FAST(0.0), .P_WRITE_FAIL_LV(0.0),
-      .SEED(SEED)
-  ) fast_fail (`SRAM32X8_PINS(DOUT_FAST_FAIL));
-
-  sram32x8 #(
-      `SRAM32X8_TIMING
-      .P_READ_FAIL_FAST(0.0), .P_READ_FAIL_LV(1.0), .P_WRITE_FAIL_FAST(0.0), .P_WRITE_FAIL_LV(0.0),
-      .SEED(SEED)
-  ) lv_fail (`SRAM32X8_PINS(DOUT_LV_FAIL));
+  // Cell-fail instances, each failing every read bit in one mode only. Their probabilities are
+  // set over the parsed sets before the first edge.
+  sram32x8 #(`SRAM32X8_SETS, .SEED(SEED)) fast_fail (`SRAM32X8_PINS(DOUT_FAST_FAIL));
+  sram32x8 #(`SRAM32X8_SETS, .SEED(SEED)) lv_fail (`SRAM32X8_PINS(DOUT_LV_FAIL));
 
   real period_ns = PERIOD_FAST_NS;
   realtime bit_change[8];
@@ -45,18 +37,6 @@ module tb_sram32x8;
   for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : dout_bits
     always @(DOUT[bit_index]) bit_change[bit_index] = $realtime;
   end
-
-  // expected figures
-
-  function automatic real line_ns(input real vdd, input real v_low, input real t_low, input real t_high);
-    if (VDD_HIGH - v_low < 1.0e-3) return t_high;
-    return t_high + (t_low - t_high) * (vdd - VDD_HIGH) / (v_low - VDD_HIGH);
-  endfunction
-
-  function automatic real expected_access_ns(input logic lv);
-    if (lv) return line_ns(VDD_V, VDD_LOW_LV, T_ACCESS_LV_LOW_NS, T_ACCESS_LV_HIGH_NS);
-    return line_ns(VDD_V, VDD_LOW_FAST, T_ACCESS_FAST_LOW_NS, T_ACCESS_FAST_HIGH_NS);
-  endfunction
 
   // Word pairs (2k, 2k + 1) hold a value and its complement, so every second read flips all bits.
   function automatic logic [7:0] pattern(input integer word);
@@ -103,12 +83,13 @@ module tb_sram32x8;
 
   task automatic march(input logic lv, input string name);
     integer words_ok, complement_reads;
+    bit [31:0] word_ok;
     logic [7:0] value;
     real delay_ns, access_ns, energy_start, e_write_pj, e_read_pj;
     integer count_start;
 
     set_mode(lv, VDD_V);
-    words_ok = 0;
+    word_ok = '1;
     complement_reads = 0;
     access_ns = -1.0;
     e_write_pj = 0.0;
@@ -124,7 +105,7 @@ module tb_sram32x8;
       count_start = dut.reads;
       for (int word = 0; word < 32; word++) begin
         read(word, value, delay_ns);
-        if (value === (pass ? ~pattern(word) : pattern(word))) words_ok = words_ok + 1;
+        if (value !== (pass ? ~pattern(word) : pattern(word))) word_ok[word] = 1'b0;
         if (delay_ns > 0.0) begin
           complement_reads = complement_reads + 1;
           if (delay_ns > access_ns) access_ns = delay_ns;
@@ -133,21 +114,22 @@ module tb_sram32x8;
       e_read_pj = e_read_pj + (dut.energy_pj - energy_start) / (dut.reads - count_start) / 2.0;
     end
 
+    words_ok = $countones(word_ok);
     $display("march_words_ok_%s = %0d", name, words_ok);
-    if (words_ok != 64) fail($sformatf("%s march read %0d of 64 words back", name, words_ok));
+    if (words_ok != 32) fail($sformatf("%s march read %0d of 32 words back in both passes", name, words_ok));
 
     if (complement_reads == 0) begin
       fail($sformatf("%s march gave no read that flips every bit", name));
     end else begin
       $display("model_access_%s_ns = %.6f", name, access_ns);
-      if (access_ns - expected_access_ns(lv) > TIME_TOLERANCE_NS ||
-          expected_access_ns(lv) - access_ns > TIME_TOLERANCE_NS)
-        fail($sformatf("%s access %.6f ns, the characterised line gives %.6f ns", name, access_ns,
-                       expected_access_ns(lv)));
+      if (access_ns - expected_access_ns(lv, VDD_V) > TIME_TOLERANCE_NS ||
+          expected_access_ns(lv, VDD_V) - access_ns > TIME_TOLERANCE_NS)
+        fail($sformatf("%s access %.6f ns, the characterised points give %.6f ns", name, access_ns,
+                       expected_access_ns(lv, VDD_V)));
     end
 
-    if ((lv ? E_READ_LV_PJ : E_READ_FAST_PJ) >= 0.0) $display("model_e_read_%s_pj = %.6f", name, e_read_pj);
-    if ((lv ? E_WRITE_LV_PJ : E_WRITE_FAST_PJ) >= 0.0) $display("model_e_write_%s_pj = %.6f", name, e_write_pj);
+    if (set_table[lv][7] >= 0.0) $display("model_e_read_%s_pj = %.6f", name, e_read_pj);
+    if (set_table[lv][8] >= 0.0) $display("model_e_write_%s_pj = %.6f", name, e_write_pj);
   endtask
 
   // supply range
@@ -223,8 +205,8 @@ module tb_sram32x8;
 
     $display("fail_model_fast_x = %0d", fast_x);
     $display("fail_model_lv_x = %0d", lv_x);
-    if (!fast_x) fail("P_READ_FAIL_FAST = 1 gave a known bit");
-    if (!lv_x) fail("P_READ_FAIL_LV = 1 gave a known bit");
+    if (!fast_x) fail("a fast-mode read fail probability of 1 gave a known bit");
+    if (!lv_x) fail("a low-voltage read fail probability of 1 gave a known bit");
     if (!clean) fail("a mode with no cell failure read a wrong word");
   endtask
 
@@ -245,12 +227,10 @@ module tb_sram32x8;
 
   task automatic control_checks();
     logic [7:0] value;
-    real delay_ns, high_ns;
-    bit ce_x, we_x, short_read_x, short_write_x, address_x, clean;
+    real delay_ns;
+    bit ce_x, we_x, address_x, clean;
 
     set_mode(1'b0, VDD_BOTH);
-    high_ns = 0.5 * T_HIGH_MIN_FAST_NS * line_ns(VDD_BOTH, VDD_LOW_FAST, T_ACCESS_FAST_LOW_NS,
-                                                  T_ACCESS_FAST_HIGH_NS) / T_ACCESS_FAST_HIGH_NS;
     cycle(1'b1, 1'b1, 5'd12, 8'h55);
     cycle(1'b1, 1'b1, 5'd13, 8'haa);
 
@@ -268,17 +248,6 @@ module tb_sram32x8;
     read(5'd12, value, delay_ns);
     we_x = we_x && all_x(value);
 
-    read(5'd13, value, delay_ns);
-    short_cycle(1'b0, 5'd13, 8'bx, high_ns);
-    short_read_x = all_x(DOUT);
-    short_cycle(1'b1, 5'd14, 8'h81, high_ns);
-    cycle(1'b1, 1'b1, 5'd15, 8'h18);
-    read(5'd15, value, delay_ns);
-    clean = clean && value === 8'h18;
-    read(5'd14, value, delay_ns);
-    short_write_x = all_x(value);
-
-    read(5'd15, value, delay_ns);
     cycle(1'b1, 1'b1, 5'bx, 8'h42);
     address_x = 1'b1;
     for (int word = 0; word < 32; word += 7) begin
@@ -289,14 +258,80 @@ module tb_sram32x8;
     $display("unknown_ce_x = %0d", ce_x);
     $display("unknown_we_x = %0d", we_x);
     $display("unknown_address_write_x = %0d", address_x);
-    $display("short_high_read_x = %0d", short_read_x);
-    $display("short_high_write_x = %0d", short_write_x);
     if (!ce_x) fail("an unknown CE did not give X on DOUT");
     if (!we_x) fail("an unknown WE did not give X on DOUT and in the word");
     if (!address_x) fail("a write to an unknown address did not make the memory X");
-    if (!short_read_x) fail("a read with a short clock high time was not X");
-    if (!short_write_x) fail("a write with a short clock high time did not store X");
     if (!clean) fail("a read between the control checks was wrong");
+  endtask
+
+  // Clock high times 10% either side of each mode's shortest read and write: reads scale with the
+  // access time at this supply, writes keep the high time they were run with.
+  task automatic clock_high_checks(input logic lv, input string name);
+    logic [7:0] value;
+    real delay_ns, read_high_ns, write_high_ns;
+    bit short_read_x, long_read_clean, short_write_x, long_write_clean;
+
+    set_mode(lv, VDD_BOTH);
+    read_high_ns = expected_read_high_ns(lv, VDD_BOTH);
+    write_high_ns = set_table[lv][5];
+    cycle(1'b1, 1'b1, 5'd16, 8'h5a);
+    cycle(1'b1, 1'b1, 5'd17, 8'ha5);
+
+    read(5'd16, value, delay_ns);
+    short_cycle(1'b0, 5'd17, 8'bx, 0.9 * read_high_ns);
+    short_read_x = all_x(DOUT);
+    short_cycle(1'b0, 5'd17, 8'bx, 1.1 * read_high_ns);
+    long_read_clean = DOUT === 8'ha5;
+
+    short_cycle(1'b1, 5'd18, 8'h81, 0.9 * write_high_ns);
+    short_cycle(1'b1, 5'd19, 8'h18, 1.1 * write_high_ns);
+    read(5'd18, value, delay_ns);
+    short_write_x = all_x(value);
+    read(5'd19, value, delay_ns);
+    long_write_clean = value === 8'h18;
+
+    $display("short_high_read_x_%s = %0d", name, short_read_x);
+    $display("long_high_read_clean_%s = %0d", name, long_read_clean);
+    $display("short_high_write_x_%s = %0d", name, short_write_x);
+    $display("long_high_write_clean_%s = %0d", name, long_write_clean);
+    if (!short_read_x) fail($sformatf("a %s read 10%% short of its clock high time was not X", name));
+    if (!long_read_clean) fail($sformatf("a %s read 10%% over its clock high time was wrong", name));
+    if (!short_write_x) fail($sformatf("a %s write 10%% short of its clock high time did not store X", name));
+    if (!long_write_clean) fail($sformatf("a %s write 10%% over its clock high time was wrong", name));
+  endtask
+
+  // Supply dips between clock edges, 10% either side of the retention voltage. Last, since the
+  // deep dip clears the memory.
+  task automatic retention_checks();
+    logic [7:0] value;
+    real delay_ns, v_hold;
+    bit kept, dout_x, lost;
+
+    v_hold = set_table[0][11] > set_table[1][11] ? set_table[0][11] : set_table[1][11];
+    set_mode(1'b1, VDD_BOTH);
+    cycle(1'b1, 1'b1, 5'd20, 8'h99);
+    cycle(1'b1, 1'b1, 5'd21, 8'h66);
+    read(5'd20, value, delay_ns);
+
+    VDD = 1.1 * v_hold;
+    #(period_ns / 2.0);
+    VDD = VDD_BOTH;
+    read(5'd21, value, delay_ns);
+    kept = value === 8'h66;
+
+    VDD = 0.9 * v_hold;
+    #(period_ns / 20.0);
+    VDD = VDD_BOTH;
+    dout_x = all_x(DOUT);
+    read(5'd20, value, delay_ns);
+    lost = all_x(value);
+
+    $display("retention_kept = %0d", kept);
+    $display("retention_dout_x = %0d", dout_x);
+    $display("retention_lost_x = %0d", lost);
+    if (!kept) fail("a dip to just above the retention voltage lost a word");
+    if (!dout_x) fail("a dip below the retention voltage between edges left DOUT known");
+    if (!lost) fail("a dip below the retention voltage between edges kept a word");
   endtask
 
   // run
@@ -306,11 +341,19 @@ module tb_sram32x8;
     real delay_ns;
 
     $timeformat(-9, 3, " ns", 0);
+    read_sets();
     if (!(VDD_V >= VDD_MIN_FAST && VDD_V >= VDD_MIN_LV && VDD_V <= VDD_MAX))
       $fatal(1, "tb_sram32x8: VDD_V = %g V must lie inside both modes' ranges", VDD_V);
     VDD = VDD_V;
 
-    #1.0;
+    #0.5;
+    for (int mode = 0; mode < 2; mode++) begin
+      fast_fail.p_read[mode] = mode ? 0.0 : 1.0;
+      lv_fail.p_read[mode] = mode ? 1.0 : 0.0;
+      fast_fail.p_write[mode] = 0.0;
+      lv_fail.p_write[mode] = 0.0;
+    end
+    #0.5;
     if (!all_x(DOUT)) fail("DOUT did not power up unknown");
     idle(3);
     read(5'd0, value, delay_ns);
@@ -322,6 +365,9 @@ module tb_sram32x8;
     supply_checks();
     fail_model_check();
     control_checks();
+    clock_high_checks(1'b0, "fast");
+    clock_high_checks(1'b1, "lv");
+    retention_checks();
 
     if (errors != 0) $fatal(1, "tb_sram32x8: FAIL with %0d errors", errors);
     $display("tb_sram32x8: PASS");

@@ -14,6 +14,7 @@ FIGURE = re.compile(r"^([a-z_]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
 
 
 def read_parameters(path):
+    """NAME=VALUE lines: a number, or a double-quoted string without spaces (a corner name or a set)."""
     parameters = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         line = line.strip()
@@ -22,7 +23,11 @@ def read_parameters(path):
         name, equals, value = line.partition("=")
         if not equals or not re.fullmatch(r"[A-Z][A-Z_]*", name):
             raise ValueError(f"{path}:{number}: not NAME=VALUE: {line!r}")
-        float(value)
+        if value.startswith('"'):
+            if not re.fullmatch(r'"[^"\s]+"', value):
+                raise ValueError(f"{path}:{number}: not a quoted string without spaces: {value!r}")
+        else:
+            float(value)
         if name in parameters:
             raise ValueError(f"{path}:{number}: {name} given twice")
         parameters[name] = value
@@ -53,29 +58,40 @@ def run_bench(top, parameters, workdir, model=MODEL):
 
 # expected figures, computed here from the parameters alone
 
+SUPPLIES = (1.40, 1.62, 1.80, 1.98)
+
+
+def corner_set(parameters, mode):
+    corner = parameters["CORNER"].strip('"')
+    return [float(field) for field in parameters[f"{corner.upper()}_{mode}"].strip('"').split(",")]
+
+
 def access_line_ns(parameters, mode, vdd):
-    value = {name: float(text) for name, text in parameters.items()}
-    v_low, v_high = value[f"VDD_LOW_{mode}"], value["VDD_HIGH"]
-    t_low = value[f"T_ACCESS_{mode}_LOW_NS"]
-    t_high = value[f"T_ACCESS_{mode}_HIGH_NS"]
-    return t_high + (t_low - t_high) * (vdd - v_high) / (v_low - v_high)
+    fields = corner_set(parameters, mode)
+    for point in range(3):
+        low, high = SUPPLIES[point], SUPPLIES[point + 1]
+        if fields[point] > 0 and low - 1e-3 <= vdd <= high + 1e-3:
+            return fields[point] + (fields[point + 1] - fields[point]) * (vdd - low) / (high - low)
+    raise ValueError(f"no access time for {mode} at {vdd} V")
 
 
 def expected_figures(parameters):
-    value = {name: float(text) for name, text in parameters.items()}
-    vdd, v_high = value["VDD_V"], value["VDD_HIGH"]
+    vdd = float(parameters["VDD_V"])
     expected = {}
     for mode in ("FAST", "LV"):
         name = mode.lower()
-        expected[f"march_words_ok_{name}"] = 64
+        fields = corner_set(parameters, mode)
+        expected[f"march_words_ok_{name}"] = 32
         expected[f"model_access_{name}_ns"] = access_line_ns(parameters, mode, vdd)
-        for kind in ("READ", "WRITE"):
-            energy = value[f"E_{kind}_{mode}_PJ"]
-            if energy >= 0:
-                expected[f"model_e_{kind.lower()}_{name}_pj"] = energy * (vdd / v_high) ** 2
+        for kind, index in (("read", 7), ("write", 8)):
+            if fields[index] >= 0:
+                expected[f"model_e_{kind}_{name}_pj"] = fields[index] * (vdd / fields[6]) ** 2
     for name in ("supply_low_fast_x", "supply_low_lv_x", "fail_model_fast_x", "fail_model_lv_x",
-                 "powerup_x"):
+                 "powerup_x", "retention_kept", "retention_dout_x", "retention_lost_x"):
         expected[name] = 1
+    for mode in ("fast", "lv"):
+        for name in ("short_high_read_x", "long_high_read_clean", "short_high_write_x", "long_high_write_clean"):
+            expected[f"{name}_{mode}"] = 1
     return expected
 
 
@@ -103,23 +119,33 @@ def with_changes(parameters, **changes):
     return changed
 
 
+def with_field(parameters, mode, index, value):
+    fields = parameters[f"TT_{mode}"].strip('"').split(",")
+    fields[index] = str(value)
+    return with_changes(parameters, **{f"TT_{mode}": '"' + ",".join(fields) + '"'})
+
+
 # the stand-in parameters themselves
 
 def test_stand_in_parameters_make_a_swap_or_factor_of_two_visible(parameters):
     vdd = float(parameters["VDD_V"])
-    assert vdd != pytest.approx(float(parameters["VDD_HIGH"]))
+    assert all(abs(vdd - supply) > 0.05 for supply in SUPPLIES)
     fast = access_line_ns(parameters, "FAST", vdd)
     lv = access_line_ns(parameters, "LV", vdd)
     assert abs(fast - lv) > 1.0
     assert 2 * fast != pytest.approx(lv, abs=0.1)
-    assert float(parameters["E_WRITE_LV_PJ"]) < 0
+    assert corner_set(parameters, "LV")[8] < 0
+    fast_set, lv_set = corner_set(parameters, "FAST"), corner_set(parameters, "LV")
+    for index in (4, 5, 7, 11):
+        assert fast_set[index] != pytest.approx(lv_set[index])
 
 
 def test_expected_access_line_by_hand():
-    line = {"VDD_LOW_FAST": "1.6", "VDD_HIGH": "1.8", "T_ACCESS_FAST_LOW_NS": "4",
-            "T_ACCESS_FAST_HIGH_NS": "3"}
-    assert access_line_ns(line, "FAST", 1.7) == pytest.approx(3.5)
-    assert access_line_ns(line, "FAST", 1.9) == pytest.approx(2.5)
+    line = {"CORNER": '"tt"', "TT_FAST": '"-1,4,3,2,1,5,1.8,1,1,0,0,0.3"'}
+    assert access_line_ns(line, "FAST", 1.71) == pytest.approx(3.5)
+    assert access_line_ns(line, "FAST", 1.89) == pytest.approx(2.5)
+    with pytest.raises(ValueError):
+        access_line_ns(line, "FAST", 1.5)
 
 
 # march and reset with the stand-in parameters
@@ -131,7 +157,7 @@ def test_march_passes_and_figures_follow_the_parameters(parameters, tmp_path, vd
     assert passed, output
     assert disagreements(figures, parameters) == [], output
     for name in ("supply_low_write_x", "supply_high_x", "supply_inside_lv_clean", "unknown_ce_x",
-                 "unknown_we_x", "unknown_address_write_x", "short_high_read_x", "short_high_write_x"):
+                 "unknown_we_x", "unknown_address_write_x"):
         assert figures[name] == 1, output
 
 
@@ -143,31 +169,45 @@ def test_reset_passes(parameters, tmp_path):
 
 # conditions the benches must reject
 
-@pytest.mark.parametrize("changes", [
-    {"P_READ_FAIL_FAST": 0.5},
-    {"P_WRITE_FAIL_LV": 1},
-    {"T_HIGH_MIN_FAST_NS": 6.0},
-    {"T_ACCESS_LV_LOW_NS": 25.0, "T_ACCESS_LV_HIGH_NS": 25.0, "T_HIGH_MIN_LV_NS": 2.0},
-    {"VDD_V": 1.50},
-], ids=["read_fails", "write_fails", "short_clock_high", "access_longer_than_cycle", "supply_outside_fast"])
-def test_march_fails(parameters, tmp_path, changes):
-    passed, output, _ = run_bench("tb_sram32x8", with_changes(parameters, **changes), tmp_path)
+@pytest.mark.parametrize("mode, index, value", [
+    ("FAST", 9, 0.5),
+    ("LV", 10, 1),
+    ("FAST", 4, 6.0),
+    ("FAST", 5, 6.0),
+    ("LV", 5, 11.0),
+    ("LV", 11, 1.45),
+], ids=["read_fails", "write_fails", "read_high_over_clock", "fast_write_high_over_clock",
+        "lv_write_high_over_clock", "retention_above_range"])
+def test_march_fails_on_a_set(parameters, tmp_path, mode, index, value):
+    passed, output, _ = run_bench("tb_sram32x8", with_field(parameters, mode, index, value), tmp_path)
+    assert not passed, output
+
+
+def test_march_fails_on_a_read_longer_than_its_cycle(parameters, tmp_path):
+    changed = parameters
+    for index, value in ((0, 25.0), (1, 25.0), (2, 25.0), (3, 25.0), (4, 2.0)):
+        changed = with_field(changed, "LV", index, value)
+    passed, output, _ = run_bench("tb_sram32x8", changed, tmp_path)
+    assert not passed, output
+
+
+def test_march_fails_outside_the_fast_range(parameters, tmp_path):
+    passed, output, _ = run_bench("tb_sram32x8", with_changes(parameters, VDD_V=1.50), tmp_path)
     assert not passed, output
 
 
 def test_cell_failures_are_reproducible(parameters, tmp_path):
-    parameters = with_changes(parameters, P_READ_FAIL_FAST=0.01)
+    parameters = with_field(parameters, "FAST", 9, 0.01)
     first = run_bench("tb_sram32x8", parameters, tmp_path)
     second = run_bench("tb_sram32x8", parameters, tmp_path)
     assert not first[0]
     assert first[2] == second[2]
-    assert 0 < first[2]["march_words_ok_fast"] < 64
-    assert first[2]["march_words_ok_lv"] == 64
+    assert 0 < first[2]["march_words_ok_fast"] < 32
+    assert first[2]["march_words_ok_lv"] == 32
 
 
 @pytest.mark.parametrize("top", BENCHES)
-@pytest.mark.parametrize("missing", ["VDD_HIGH", "T_ACCESS_FAST_LOW_NS", "T_HIGH_MIN_LV_NS",
-                                     "P_READ_FAIL_LV", "VDD_V"])
+@pytest.mark.parametrize("missing", ["CORNER", "TT_FAST", "TT_LV", "VDD_V"])
 def test_missing_parameter_fails(parameters, tmp_path, top, missing):
     del parameters[missing]
     passed, output, _ = run_bench(top, parameters, tmp_path)
@@ -175,18 +215,21 @@ def test_missing_parameter_fails(parameters, tmp_path, top, missing):
 
 
 @pytest.mark.parametrize("top", BENCHES)
-@pytest.mark.parametrize("name, value", [("VDD_MIN_FAST", "fast"), ("T_ACCESS_LV_HIGH_NS", "6 ns"),
-                                         ("NO_SUCH_PARAMETER", "1.0")])
+@pytest.mark.parametrize("name, value", [("VDD_MIN_FAST", "fast"), ("TT_LV", '"12,9,6,5,5,10,1.8,1,-1,0,0"'),
+                                         ("TT_FAST", '"-1,4,3,x,2.5,5,1.8,1.5,2,0,0,0.3"'), ("CORNER", '"xx"'),
+                                         ("CORNER", "tt"), ("NO_SUCH_PARAMETER", "1.0")])
 def test_garbled_parameter_value_fails(parameters, tmp_path, top, name, value):
     passed, output, _ = run_bench(top, with_changes(parameters, **{name: value}), tmp_path)
     assert not passed, output
 
 
 @pytest.mark.parametrize("text", [
-    "T_ACCESS_FAST_LOW_NS 4.0\n",
-    "T_ACCESS_FAST_LOW_NS=four\n",
-    "t_access_fast_low_ns=4.0\n",
-    "VDD_HIGH=1.8\nVDD_HIGH=1.9\n",
+    "VDD_V 1.7\n",
+    "VDD_V=four\n",
+    "vdd_v=1.7\n",
+    "VDD_V=1.7\nVDD_V=1.8\n",
+    'TT_FAST="-1, 4.0"\n',
+    'TT_FAST="-1,4.0\n',
 ])
 def test_garbled_parameter_file_fails(tmp_path, text):
     path = tmp_path / "params.txt"
