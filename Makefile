@@ -11,7 +11,7 @@ GENERATED := cells/array.spice cells/sram32x8.ic cells/row_decoder.spice \
   benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp benches/model_macro.sp \
   benches/array_march.sp
 
-.PHONY: all netlists generated test march units crossings energy-split plots clock-high layout model signoff check clean
+.PHONY: all netlists generated test march units crossings energy-split plots clock-high layout model model-params signoff check clean
 
 all: netlists
 
@@ -74,6 +74,13 @@ model:
 	  vvp -n build/model/$$top.vvp > build/model/$$top.log 2>&1; status=$$?; cat build/model/$$top.log; \
 	  if [ $$status -ne 0 ] || [ "$$(tail -n 1 build/model/$$top.log)" != "$$top: PASS" ]; then exit 1; fi; \
 	done
+
+# the model's parameter sets at every corner for users (model/sram32x8_corners.svh), outside CI.
+# The typical corner runs in both modes, since its macro figures belong to the run's mode.
+model-params: netlists layout
+	$(SIGNOFF) sim signoff/sram.toml model --corner tt --at lvmode=0,1 --out build/model-params/tt
+	$(SIGNOFF) sim signoff/sram.toml model --corner ss,ff,sf,fs --at lvmode=0 --out build/model-params/corners
+	$(PYTHON) model/gen_corners.py model/sram32x8_corners.svh build/model-params/tt build/model-params/corners
 
 # the datasheet's plots (doc/*.png, needs matplotlib) and the clock high time, outside CI
 plots: netlists layout

@@ -60,7 +60,8 @@ def lower_bound(margins):
     if values.size < 3:
         raise ValueError("too few hold samples")
     sigma = values.std(ddof=1)
-    if not sigma > 0:
+    # below a microvolt the samples differ by rounding only
+    if not sigma > 1e-6:
         raise ValueError("the hold samples do not differ: mismatch is off")
     return float(values.mean() - 3 * sigma)
 

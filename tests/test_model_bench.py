@@ -8,6 +8,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests"))
+import inverters  # noqa: E402
+
 CASES = ROOT / "tests" / "cases"
 
 
@@ -143,14 +146,15 @@ def test_fail_probability_needs_spread_and_samples():
 
 
 def test_butterflies_and_trips_from_files(tmp_path):
-    vin = np.linspace(0, 1.4, 201)
-    curve = 1.4 / (1 + np.exp((vin - 0.7) / 0.05))
+    # step halves switching at the thresholds: a lobe's square is the smaller of its two sides,
+    # so (0.40, 0.50) gives 0.40, (0.50, 0.55) gives 0.45 and (0.70, 0.45) gives 0.30
     columns = []
-    for _ in range(3):
-        columns += [vin, curve, vin, curve]
+    for threshold_a, threshold_b in ((0.40, 0.50), (0.50, 0.55), (0.70, 0.45)):
+        vin, out_a, out_b = inverters.butterfly(threshold_a, threshold_b)
+        columns += [vin, out_a, vin, out_b]
     np.savetxt(tmp_path / "butterfly.txt", np.column_stack(columns))
     found = model.butterflies(tmp_path / "butterfly.txt", 3)
-    assert len(found) == 3 and all(value == pytest.approx(found[0]) and 0.2 < value < 0.7 for value in found)
+    assert found == [pytest.approx(0.40, abs=2e-3), pytest.approx(0.45, abs=2e-3), pytest.approx(0.30, abs=2e-3)]
     with pytest.raises(ValueError):
         model.butterflies(tmp_path / "butterfly.txt", 4)
 
@@ -186,3 +190,104 @@ def test_macro_deck_drops_its_own_parameters_and_cells():
     assert not any(line.startswith(".param vdd=") for line in lines)
     assert f".include {ROOT / 'cells' / 'sram32x8.spice'}" in lines
     assert "t_access_ns" in text and "e_write_pj" in text
+
+
+# the hand-off to the model
+
+ACCESS = {(0, 1.62): 2.62e-9, (0, 1.80): 2.14e-9, (0, 1.98): 1.93e-9,
+          (1, 1.40): 4.19e-9, (1, 1.62): 3.05e-9, (1, 1.80): 2.37e-9, (1, 1.98): 2.02e-9}
+HIGH = {0: 0.56e-9, 1: 0.87e-9}
+FAILS = {0: (1e-5, 3e-7), 1: (2e-4, 7e-9)}
+MACRO = {"t_high_read_ns": 0.65, "e_read_pj": 4.08, "e_write_pj": 3.55}
+
+
+def fields(text):
+    return [float(value) for value in text.split(",")]
+
+
+def test_model_sets_put_each_figure_in_its_field():
+    sets = model.model_sets("ss", 1, 1.62, ACCESS, HIGH, MACRO, FAILS, 0.21)
+    assert sorted(sets) == ["SS_FAST", "SS_LV"]
+    fast, lv = fields(sets["SS_FAST"]), fields(sets["SS_LV"])
+    assert fast == pytest.approx([-1, 2.62, 2.14, 1.93, 0.56, 5.0, 1.62, -1, -1, 1e-5, 3e-7, 0.21])
+    assert lv == pytest.approx([4.19, 3.05, 2.37, 2.02, 0.65, 10.0, 1.62, 4.08, 3.55, 2e-4, 7e-9, 0.21])
+    fast_run = fields(model.model_sets("tt", 0, 1.8, ACCESS, HIGH, MACRO, FAILS, 0.21)["TT_FAST"])
+    assert fast_run[4] == pytest.approx(0.65) and fast_run[7:9] == pytest.approx([4.08, 3.55])
+
+
+def test_model_sets_refuse_what_the_model_cannot_hold():
+    with pytest.raises(ValueError):
+        model.model_sets("xx", 0, 1.8, ACCESS, HIGH, {}, FAILS, 0.21)
+    with pytest.raises(ValueError):
+        model.model_sets("tt", 0, 1.8, ACCESS, HIGH, {}, {0: (1.5, 0.0), 1: (0.0, 0.0)}, 0.21)
+    with pytest.raises(ValueError):
+        model.parameter_set({1.7: 2.0}, 0.5, 5.0, 1.8, -1, -1, 0, 0, 0.2)
+    with pytest.raises(ValueError):
+        model.model_sets("tt", 0, 1.8, ACCESS, HIGH, {}, FAILS, float("nan"))
+
+
+def test_energies_and_fail_probabilities_reach_the_model(tmp_path):
+    """The sets from model_sets through Icarus: each mode's energies come back scaled by the
+    square of the supply, and a read fail probability of 1 in one mode fails that mode only."""
+    sources = [ROOT / "model" / "sram32x8.sv", ROOT / "model" / "tb_sram32x8.sv"]
+    sets = model.model_sets("tt", 1, 1.8, ACCESS, HIGH, MACRO, FAILS, 0.21)
+    parameters = {"CORNER": '"tt"', **{name: f'"{text}"' for name, text in sets.items()}, "SEED": 1, "VDD_V": 1.62}
+    text = model.icarus(tmp_path, "tb_sram32x8", sources, parameters)
+    figures = model.slice_tools.measures(text)
+    scale = (1.62 / 1.8) ** 2
+    assert figures["model_e_read_lv_pj"] == pytest.approx(4.08 * scale, rel=1e-4)
+    assert figures["model_e_write_lv_pj"] == pytest.approx(3.55 * scale, rel=1e-4)
+    assert "model_e_read_fast_pj" not in figures and "model_e_write_fast_pj" not in figures
+
+    failing = model.model_sets("tt", 1, 1.8, ACCESS, HIGH, MACRO, {0: (0.0, 0.0), 1: (1.0, 0.0)}, 0.21)
+    parameters.update({name: f'"{text}"' for name, text in failing.items()})
+    with pytest.raises(SystemExit):
+        model.icarus(tmp_path, "tb_sram32x8", sources, parameters)
+    march = (tmp_path / "tb_sram32x8.log").read_text()
+    assert "march_words_ok_fast = 32" in march and "march_words_ok_lv = 0" in march
+
+
+# the macro's clock high ladder
+
+def rungs(*steps, t_rise=2.0e-9, t_fall=2.1e-9):
+    found = {"t_rise": t_rise, "t_fall": t_fall}
+    for rung, (high, ok, access) in enumerate(steps, 1):
+        found.update({f"rung_{rung}_high": high * 1e-9, f"rung_{rung}_ok": 8 if ok else 5})
+        if access is not None:
+            found[f"rung_{rung}_ns"] = access
+    return found
+
+
+def test_ladder_takes_the_shortest_rung_above_every_failure():
+    found = rungs((0.56, False, 2.0), (0.64, True, 2.1), (0.73, True, 2.0), (0.90, True, 2.1), (1.12, True, 2.0))
+    assert model.ladder(found) == (pytest.approx(0.64), pytest.approx(0.56))
+    # a late read fails its rung: odd rungs compare with t_rise, even ones with t_fall
+    late = rungs((0.56, True, 2.0), (0.64, True, 2.2), (0.73, True, 2.0), (0.90, True, 2.1), (1.12, True, 2.0))
+    assert model.ladder(late) == (pytest.approx(0.73), pytest.approx(0.64))
+    swapped = rungs((0.56, True, 2.1), (0.64, True, 2.1), (0.73, True, 2.0), (0.90, True, 2.1), (1.12, True, 2.0))
+    assert model.ladder(swapped) == (pytest.approx(0.64), pytest.approx(0.56))
+
+
+def test_ladder_order_and_its_ends():
+    found = rungs((1.12, True, 2.0), (0.90, True, 2.1), (0.56, False, None), (0.73, True, 2.1), (0.64, False, 2.0))
+    assert model.ladder(found) == (pytest.approx(0.73), pytest.approx(0.64))
+    every = rungs(*[(high, True, 2.0) for high in (0.56, 0.64, 0.73, 0.90, 1.12)])
+    assert model.ladder(every) == (pytest.approx(0.56), None)
+    with pytest.raises(ValueError):
+        model.ladder(rungs(*[(high, high < 1.0, 2.0) for high in (0.56, 0.64, 0.73, 0.90, 1.12)]))
+    incomplete = rungs((0.56, False, 2.0), (0.64, True, 2.0))
+    with pytest.raises(ValueError):
+        model.ladder(incomplete)
+    with pytest.raises(ValueError):
+        model.ladder({key: value for key, value in found.items() if key != "t_fall"})
+
+
+def test_macro_deck_sets_the_ladder():
+    rungs_s = [0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9]
+    text = model.macro_deck(Path("/run/header.spice"), Path("/run/cells.spice"), rungs=rungs_s)
+    assert ".param high_1=5e-10 high_2=6e-10 high_3=7e-10 high_4=8e-10 high_5=9e-10" in text
+    assert "high_1={per/2}" not in text and "rung_5_ok" in text
+    with pytest.raises(ValueError):
+        model.macro_deck(Path("/run/header.spice"), Path("/run/cells.spice"), rungs=rungs_s[:4])
+    with pytest.raises(ValueError):
+        model.macro_deck(Path("/run/header.spice"), Path("/run/cells.spice"), name="access.sp", rungs=rungs_s)
