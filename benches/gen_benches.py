@@ -272,13 +272,16 @@ def ladder_measures(cycles, first):
 
 def model_macro():
     """The access reads, a ladder of reads with shorter clock high times, then a write that flips
-    every cell of word 0 and a read that checks it."""
+    every cell of the last word read and a read that checks it."""
     presets = {0: 0x00, 31: 0xFF}
     first = 3
     cycles = preset_reads(presets, [0, 31, 0] + [31, 0] * (RUNGS // 2) + [31] * (RUNGS % 2))
+    # The write flips the word the last rung read, so DIN toggles and the address stays, as
+    # after the read of word 0 in the access deck.
+    last = cycles[-1].word
     write_index = len(cycles)
-    cycles += [write(0, 0xFF), read(0)]
-    cycles[-1].data = 0xFF
+    cycles += [write(last, presets[last] ^ 0xFF), read(last)]
+    cycles[-1].data = presets[last] ^ 0xFF
     lines = header("* model_macro: the macro's access time, energy and shortest read clock high time",
                    "Included by benches/model.py, which drops the parameter and include lines above and sets the rungs.",
                    cycles, len(cycles) + 1, presets=presets)

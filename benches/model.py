@@ -30,13 +30,15 @@ VDD_TOP = SUPPLIES[-1]
 # The macro runs only where a row compares the model with it.
 MACRO_CORNER = "tt"
 # rungs of the macro's clock high ladder, as multiples of the slice's shortest high time
-RUNGS = (1.0, 1.15, 1.3, 1.6, 2.0)
+RUNGS = (0.9, 1.05, 1.25, 1.6, 2.0)
 # a rung passes when its read ends right within this fraction of the full-clock access time
 RUNG_SLACK = 0.02
 # The macro's writes run with the bench's 50% clock, and no shorter write was run.
 WRITE_HIGH_NS = {0: 5.0, 1: 10.0}
 EDGE = 2e-9
 SAMPLES = 20
+# bitline step of the trip sweeps; the crossing is interpolated between steps
+TRIP_STEP = 0.01
 HIGH_STEPS = 6
 HIGH_LOW = 0.1e-9
 NUMBER = slice_tools.NUMBER
@@ -159,7 +161,7 @@ def margin_decks(header, netlist, supplies, samples):
                  f"dc vin 0 {vdd!r} 0.002", f"wrdata butterfly_{index}.txt {outputs}"]
         write += ["destroy all", f"alterparam vdd = {vdd!r}", "reset"]
         for k in range(samples):
-            write += [f"dc vbl{k} {vdd!r} 0 -0.005", f"wrdata trip_{index}_{k}.txt v(xw{k}.q)-v(xw{k}.qb)"]
+            write += [f"dc vbl{k} {vdd!r} 0 -{TRIP_STEP!r}", f"wrdata trip_{index}_{k}.txt v(xw{k}.q)-v(xw{k}.qb)"]
     return ["\n".join(lines + ["quit", ".endc", ".end", ""]) for lines in (read, write)]
 
 
