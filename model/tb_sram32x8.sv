@@ -132,6 +132,27 @@ module tb_sram32x8;
     if (set_table[lv][8] >= 0.0) $display("model_e_write_%s_pj = %.6f", name, e_write_pj);
   endtask
 
+  // the figures the model took from its set, against the testbench's own reading of it
+
+  task automatic hand_off_check(input logic lv, input string name);
+    real taken[0:5];
+    taken[0] = dut.high_read[lv];
+    taken[1] = dut.high_write[lv];
+    taken[2] = dut.e_read[lv];
+    taken[3] = dut.e_write[lv];
+    taken[4] = dut.p_read[lv];
+    taken[5] = dut.p_write[lv];
+    $display("model_p_read_fail_%s = %g", name, taken[4]);
+    $display("model_p_write_fail_%s = %g", name, taken[5]);
+    for (int index = 0; index < 6; index++) begin
+      real want;
+      want = set_table[lv][index < 2 ? index + 4 : index + 5];
+      if (taken[index] != want)
+        fail($sformatf("the %s model took %g for field %0d of its set, which holds %g", name, taken[index],
+                       index < 2 ? index + 4 : index + 5, want));
+    end
+  endtask
+
   // supply range
 
   task automatic supply_checks();
@@ -360,6 +381,8 @@ module tb_sram32x8;
     if (!all_x(value)) fail("an unwritten word did not read X");
     $display("powerup_x = %0d", errors == 0);
 
+    hand_off_check(1'b0, "fast");
+    hand_off_check(1'b1, "lv");
     march(1'b0, "fast");
     march(1'b1, "lv");
     supply_checks();

@@ -238,6 +238,8 @@ def test_energies_and_fail_probabilities_reach_the_model(tmp_path):
     assert figures["model_e_read_lv_pj"] == pytest.approx(4.08 * scale, rel=1e-4)
     assert figures["model_e_write_lv_pj"] == pytest.approx(3.55 * scale, rel=1e-4)
     assert "model_e_read_fast_pj" not in figures and "model_e_write_fast_pj" not in figures
+    assert [figures[f"model_p_{kind}_fail_{mode}"] for mode in ("fast", "lv") for kind in ("read", "write")] == \
+        [pytest.approx(value, rel=1e-4) for value in (1e-5, 3e-7, 2e-4, 7e-9)]
 
     failing = model.model_sets("tt", 1, 1.8, ACCESS, HIGH, MACRO, {0: (0.0, 0.0), 1: (1.0, 0.0)}, 0.21)
     parameters.update({name: f'"{text}"' for name, text in failing.items()})
