@@ -228,7 +228,9 @@ def access_measures(cycles, rise, fall):
         ".meas tran t_sae_ns param='max(t_sae_rise, t_sae_fall)*1e9 / (read_ok > 15.5)'",
         ".meas tran split_mv param='min(split_rise, split_fall)*1e3 / (read_ok > 15.5)'",
         ".meas tran bl_min_v param='min(min_rise, min_fall) / (read_ok > 15.5)'",
-        ".meas tran lwl_skew_ps param='max(skew_rise, skew_fall)*1e12 / (read_ok > 15.5)'",
+        "* far LWL minus RWL at half swing, the read of the two with the larger skew, signed",
+        ".meas tran lwl_skew_ps param='(abs(skew_rise) > abs(skew_fall) ? skew_rise : skew_fall)*1e12 / (read_ok > 15.5)'",
+        ".meas tran lwl_skew_abs_ps param='max(abs(skew_rise), abs(skew_fall))*1e12 / (read_ok > 15.5)'",
         "* the far word line has fallen through half its swing before SAE does the same",
         ".meas tran wl_close_sae_ps param='min(close_rise, close_fall)*1e12 / (read_ok > 15.5)'",
         ".meas tran unsel_droop_mv param='max(max(top_rise - low_rise, topb_rise - lowb_rise), "

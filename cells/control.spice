@@ -173,10 +173,11 @@ xbselrdn BSEL_R BSEL_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 
 * ACC, a scaled copy of a block select, so that RWL rises with the LWL
 * ACC rises on reads only, so the replica never runs on a write.
-* The load is the replica's two RWL drivers, two inputs here and 60 um of met2 to
-* the replica, about 0.3 of a BSEL load. The nand and inverter are wider than
-* 0.3 of their BSEL twins because narrow devices lose more than their width at
-* ss, -40 C.
+* The load is the replica's two RWL drivers, 60 um of met2 to the replica, six
+* gate-only LWL driver dummies and a 1 um nfet gate: the count that makes RWL
+* rise within 30 ps of the far LWL at tt and ss (design notes, replica skew,
+* attempts A to F). The nand and inverter are wider than 0.3 of their BSEL
+* twins because narrow devices lose more than their width at ss, -40 C.
 xaccdpa ACC_N PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xaccdpb ACC_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xaccdna ACC_N PULSE ACCD_MID VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.09 pd=1.78 ps=1.5
@@ -185,6 +186,12 @@ xaccdip ACC ACC_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406
 xaccdin ACC ACC_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xaccload1 VSS ACC VSS VDD VSS lwl_driver
 xaccload2 VSS ACC VSS VDD VSS lwl_driver
+xaccload3 VSS ACC VSS VDD VSS lwl_driver
+xaccload4 VSS ACC VSS VDD VSS lwl_driver
+xaccload5 VSS ACC VSS VDD VSS lwl_driver
+xaccload6 VSS ACC VSS VDD VSS lwl_driver
+xacccap VSS ACC VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* xacccap: half a dummy driver's input gate, the step between six dummies (tt up to +37 ps) and seven (ss down to -31 ps)
 
 * precharge releases
 * Precharge is on while PRE_N is low, so PRE_N_L and PRE_N_R are ACT and the
