@@ -6,9 +6,10 @@
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* Each bitline is held through 3 kOhm on 25 fF, the bitline of the plan. The source is slow
-* against the 0.2 to 1 ns of a decision, so the bitline floats under the kickback of the
-* input pair as it does in the column.
+* Each bitline is held through 3 kOhm on 25 fF, the plan's estimate of a bitline's whole
+* load (wire, 16 access junctions, precharge and write driver); the drawn bitline's wire
+* alone extracts to 7.0 fF. The source is slow against the 0.2 to 1 ns of a decision, so
+* the bitline floats under the kickback of the input pair as it does in the column.
 vbl bl_drive 0 {vcm}
 vblb blb_drive 0 {vcm}
 rbl bl_drive bl 3k

@@ -38,7 +38,7 @@ for grp, (hi, lo) in (("PA", ("A2", "A1")), ("PB", ("A4", "A3"))):
     for k in range(4):
         L.append(f"c{grp}{k} {grp}{k} VSS {{60*0.1e-15*sw_fox_cap}}")
 L.append("")
-L.append("* GWL gates, driver sized for 2 lwl_driver inputs and 100 um of met2 over the array")
+L.append("* GWL gates, driver sized for 2 lwl_driver inputs and 108 um of met3 over the array (17.6 fF extracted)")
 for r in range(16):
     L += nand2(f"G{r}", f"GN{r}", f"PA{r%4}", f"PB{r//4}", 1.0, 1.0)
     L += inv(f"G{r}", f"GWL{r}", f"GN{r}", 1.0, 2.0)

@@ -22,8 +22,8 @@ xlatch_pb LATCHB LATCH VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0
 
 * reset, feet included
 * A latch node left short of VDD keeps part of the last decision and shows up
-* as offset. About 1 um of reset for every 20 fF of latch node keeps the
-* 0.8 ns reset of the slice's offset search clean at ss, -40 C.
+* as offset. About 1 um of reset for every 20 fF of latch node restores it
+* within 0.8 ns at ss, -40 C, well inside the shortest clock low phase.
 xreset LATCH SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xresetb LATCHB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_foot FOOT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
