@@ -8,10 +8,10 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2)); else echo $$n; fi)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/array.spice cells/sram32x8.ic cells/row_decoder.spice \
-  benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp benches/model_macro.sp benches/clock_hold.sp benches/units/clock_hold_long.sp \
+  benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp benches/model_macro.sp benches/clock_hold.sp benches/units/clock_hold_long.sp benches/units/ce_idle.sp \
   benches/power_up_idle.sp benches/array_march.sp
 
-.PHONY: all netlists generated test march units crossings energy-split plots clock-high clock-hold-long power-corners layout model model-params signoff check clean
+.PHONY: all netlists generated test march units crossings energy-split plots clock-high clock-hold-long ce-idle power-corners layout model model-params signoff check clean
 
 all: netlists
 
@@ -93,6 +93,10 @@ clock-high: netlists layout
 # a read with CLK held high for 20 us at ff and at tt, 85 C, both modes, outside CI
 clock-hold-long: netlists layout
 	$(SIGNOFF) sim benches/units/hold.toml clock_hold_long --corner ff,tt_hot -j 4
+
+# deselected cycles on a running clock at ss and ff, both modes, outside CI
+ce-idle: netlists layout
+	$(SIGNOFF) sim benches/units/idle.toml ce_idle --corner ss,ff -j 4
 
 # power-up and the idle supply step at the corners that CI leaves out
 power-corners: netlists layout

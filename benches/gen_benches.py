@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out the macro benches (march, address, access, energy, leakage, power_up_idle, model_macro, clock_hold) as plain ngspice decks."""
+"""Types out the macro benches (march, address, access, energy, leakage, power_up_idle, model_macro, clock_hold,
+ce_idle) as plain ngspice decks."""
 import sys
 from pathlib import Path
 
@@ -556,6 +557,48 @@ def clock_hold(hold_ns=600, step_ns=1):
     return "\n".join(lines) + "\n"
 
 
+class Deselected(Cycle):
+    """A cycle with CE low while WE, A and DIN ask for a write."""
+
+    def level(self, pin):
+        if pin == "CE":
+            return 0
+        if pin == "WE":
+            return 1
+        return super().level(pin)
+
+
+def ce_idle(idle_cycles=4):
+    """Deselected cycles on a running clock between reads.
+
+    Word 5 is read, then CE stays low for idle_cycles while WE, A and DIN present a write of 0x5A
+    to word 6. DOUT must keep word 5 through them, and words 6 and 5 must read back their presets
+    afterwards. The supply current over the deselected cycles gives their energy."""
+    presets = {5: 0x3C, 6: 0xA5}
+    cycles = [read(5)] + [Deselected("idle", 6, 0x5A) for _ in range(idle_cycles)] + [read(6), read(5)]
+    for cycle in cycles:
+        if cycle.op == "read":
+            cycle.data = presets[cycle.word]
+    lines = header("* ce_idle: deselected cycles on a running clock between reads",
+                   "CE is low while WE, A and DIN present a write; DOUT and the array must not move.",
+                   cycles, len(cycles) + 1, presets=presets)
+    checks, terms = [], []
+    for index, cycle in enumerate(cycles):
+        expect = cycle.data if cycle.op == "read" else presets[5]
+        for bit in range(8):
+            name = f"v_c{index}_b{bit}"
+            checks.append(f".meas tran {name} find v(dout{bit}) at={{({index + 2:g})*per-200p}}")
+            terms.append(f"({name} > 0.8*vdd)" if (expect >> bit) & 1 else f"({name} < 0.2*vdd)")
+    first, last = 1, idle_cycles
+    lines += ["", ".save i(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)", ""]
+    lines += checks + summed("bits_ok", terms) + [
+        "* supply charge over the deselected cycles, edge to edge",
+        f".meas tran q_idle integ i(vdd) from={{{first + 1}*per}} to={{{last + 2}*per}}",
+        f".meas tran e_idle_pj param='-q_idle*vdd/{idle_cycles}*1e12 / (bits_ok > {len(terms) - 0.5})'",
+        ".end"]
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     for name, build in (("march", march), ("address", address), ("access", access), ("energy", energy), ("leakage", leakage),
                         ("model_macro", model_macro), ("power_up_idle", power_up), ("clock_hold", clock_hold)):
@@ -563,3 +606,5 @@ if __name__ == "__main__":
     # the 20 us hold of a 32 kHz clock, outside CI
     (HERE / "units" / "clock_hold_long.sp").write_text(clock_hold(hold_ns=20000, step_ns=10).replace(
         ".include ../cells/", ".include ../../cells/"))
+    # deselected cycles on a running clock, outside CI
+    (HERE / "units" / "ce_idle.sp").write_text(ce_idle().replace(".include ../cells/", ".include ../../cells/"))
