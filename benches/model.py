@@ -236,11 +236,13 @@ def macro_deck(header, netlist, extra="", name="model_macro.sp", rungs=None):
     return f"{title}\n.include {header}{extra}\n.include {netlist}\n{rest}"
 
 
-def ladder(found, rungs=len(RUNGS), slack=RUNG_SLACK):
+def ladder(found, rungs=len(RUNGS), slack=RUNG_SLACK, full_high_ns=None):
     """Shortest passing clock high time of the macro's ladder (ns) and the longest failing one
     below it (None when every rung passed). A rung passes when all eight bits read back and its
     slowest bit is within slack of the full-clock read in the same direction (t_rise for odd
-    rungs, which read word 31, t_fall for even ones). Every rung above the answer passed."""
+    rungs, which read word 31, t_fall for even ones). Every rung above the answer passed. When
+    the longest rung fails too, the answer is the bench's own clock high time (full_high_ns),
+    whose reads passed, if it is given."""
     for name in ("t_rise", "t_fall"):
         if not found.get(name, 0) > 0:
             raise ValueError(f"the macro's full-clock read has no {name}")
@@ -254,7 +256,9 @@ def ladder(found, rungs=len(RUNGS), slack=RUNG_SLACK):
         results.append((high * 1e9, found[f"rung_{rung}_ok"] > 7.5 and access <= full * (1 + slack)))
     results.sort()
     if not results[-1][1]:
-        raise ValueError(f"the longest rung, {results[-1][0]:.3f} ns of clock high, lost its read")
+        if full_high_ns is None or full_high_ns <= results[-1][0]:
+            raise ValueError(f"the longest rung, {results[-1][0]:.3f} ns of clock high, lost its read")
+        return full_high_ns, results[-1][0]
     shortest = len(results) - 1
     while shortest > 0 and results[shortest - 1][1]:
         shortest -= 1
@@ -407,7 +411,7 @@ def main():
         if missing:
             sys.exit(f"the macro run measured no {', '.join(missing)}; see macro.log")
         try:
-            macro["t_high_read_ns"], failing = ladder(macro)
+            macro["t_high_read_ns"], failing = ladder(macro, full_high_ns=period(lvmode) / 2 * 1e9)
         except ValueError as error:
             sys.exit(f"macro clock high ladder: {error}; see macro.log")
         figures["macro_high_read_ns"] = macro["t_high_read_ns"]

@@ -277,6 +277,13 @@ def test_ladder_order_and_its_ends():
     assert model.ladder(every) == (pytest.approx(0.56), None)
     with pytest.raises(ValueError):
         model.ladder(rungs(*[(high, high < 1.0, 2.0) for high in (0.56, 0.64, 0.73, 0.90, 1.12)]))
+    # every rung lost its read: the bench's own clock high is the shortest that passed
+    none = rungs(*[(high, False, 2.0) for high in (0.56, 0.64, 0.73, 0.90, 1.12)])
+    assert model.ladder(none, full_high_ns=5.0) == (pytest.approx(5.0), pytest.approx(1.12))
+    with pytest.raises(ValueError):
+        model.ladder(none)
+    with pytest.raises(ValueError):
+        model.ladder(none, full_high_ns=1.0)
     incomplete = rungs((0.56, False, 2.0), (0.64, True, 2.0))
     with pytest.raises(ValueError):
         model.ladder(incomplete)
