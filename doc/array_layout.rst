@@ -67,7 +67,7 @@ The figures below are from ``signoff run signoff/array.toml --only drc,lvs,pex``
 Item                              Budget or estimate   Drawn and extracted
 ================================  ===================  =================================
 Bitcell area                      15 um2               7.95 um2
-Array with drivers and tap rows   4,500 um2            3,022 um2 (108.0 x 27.9 um)
+Array with drivers and tap rows   4,500 um2            3,022 um2 (108.3 x 27.9 um bounding box)
 DRC, KLayout deck and Magic full  zero errors          zero errors
 LVS against cells/array.spice     match                match (1,728 devices)
 Bitline wire capacitance          4.5 fF (45 um)       7.0 fF (BL_L0)

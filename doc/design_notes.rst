@@ -242,6 +242,121 @@ Read SNM from a broken butterfly
    (tests/test_snm_sweeps.py). The bench's own path had been safe, since the loader already
    refused NaN.
 
+Read that fired again with the clock held high
+   *Symptom.* A read with CLK held high for 5 us (macro with the extracted array, ff, 1.98 V,
+   85 C, outside CI) reopened its block about 1 us after the edge and then about every
+   microsecond: BSEL rose again to 1.92 V in fast mode and 1.99 V in low-voltage mode, SAE
+   dipped to 0.93 and 0.38 V, and the supply drew 43 and 60 uA over the hold, against 0.07
+   and 0.15 uA at tt, 27 C. A microcontroller on a 32 kHz clock holds CLK high for 15 us.
+
+   *Cause.* Once RBL_DONE had ended the pulse, RBL floated: its precharge stays off until
+   CLK falls, so the off precharge pfets leaked it back up through the detector, RBL_DONE
+   fell, and with ACT still high the pulse started again on bitlines that were never
+   precharged. A latch in the control set by ACT and reset by RBL_DONE re-fires the same
+   way; one cleared by CLK loses the low-voltage read at its shortest clock high, and even a
+   correct latch leaves RBL creeping through the detector's mid-rail region.
+
+   *Fix.* A keeper on RBL (cells/replica.spice, 0.42/0.5 nfet gated by the detector's first
+   stage) holds RBL at ground from the moment it crosses the detector until ACT falls and
+   the two precharge pfets overpower it. The clock_hold bench holds CLK high for 600 ns at
+   ff, 85 C, 1.98 V in both modes, and its rows want RBL within 50 mV of ground for 0.5 us
+   after RBL_DONE, one LWL and one SAE pulse and DOUT unchanged. The planted fault
+   keeper_left_out removes the keeper and fails clock_hold_rbl. The 20 us hold outside CI is
+   under Fourth-stage runs below.
+
+Idle replica taps against the low-voltage tap at 1.98 V
+   *Symptom.* The march in low-voltage mode at sf, -40 C, 1.98 V read 64 of 128 bits
+   (extracted array), while the same corner read 128 at 1.62 and 1.80 V. Every low-voltage
+   write drew 45 to 200 uA for the whole clock high.
+
+   *Cause.* In low-voltage mode the seven idle taps shared RWL with the active tap and held
+   their storage side at VDD. Once RBL fell below VDD less a threshold, their access devices
+   pushed current into it against the one tap that pulled it down, and at sf, -40 C, 1.98 V
+   RBL parked at 0.89 V, above the detector's trip, so RBL_DONE never rose. The replica also
+   ran on writes, so the same fight lasted for every write's clock high.
+
+   *Fix.* The fast-mode taps sit on their own replica word line RWL_FAST, driven only while
+   LVMODE is low; RWL and RWL_FAST each keep 16 access-gate loads (gate-only dummies where
+   taps moved away) and the drawn LWL's extracted wire. The replica runs on reads only (ACC
+   is gated by WE). On the row slice in low-voltage mode at 1.98 V every corner at -40 and
+   85 C then read both values, with access 1.80 to 2.88 ns; the slice with the idle taps
+   wired back to RWL (fault idle_taps_on_rwl) lost both reads at sf, -40 C, and the macro at
+   that point reads in 2.23 ns. Rows access_lv_high, reads_lv_high and access_lv_high_macro.
+
+Write word line held for the whole clock high
+   *Symptom.* A write held its word line open for all of ACT, so the written row stayed on
+   for the whole clock high (5 us in a long hold), and the minimum clock high of a write
+   was whatever the bench happened to use.
+
+   *Cause.* The write pulse was ended by CLK falling, since the replica timed reads only.
+
+   *Fix.* A write takes its pulse from the control's own write delay (WDLY0 to WDONE, a
+   nand and five inverters with 0.5 um long devices), which ends the word line. The
+   precharge and WEN follow ACT, so they change when CLK falls, after the word line has
+   closed, as long as CLK stays high past the write delay (the datasheet's write high time).
+   On the row slice in low-voltage mode at 1.40 V the
+   written LWL is 1.05 to 1.79 ns wide against a cell flip of 175 to 287 ps, a ratio of
+   5.12 (fs, 85 C) to 7.89; the write_pulse row wants at least 2 at fs and ss, both
+   temperatures.
+
+Replica word line lighter than the drawn LWL
+   *Symptom.* In the CI run on df2b240 the far LWL crossed 50% 81 to 205 ps after RWL, and
+   the split at sense enable had fallen from 1.2 to 1.6 V on the schematic array to 0.9 to
+   1.4 V.
+
+   *Cause.* RWL carried the schematic's estimate of an LWL's wire (4.5 fF), while the drawn
+   LWL carries 15.8 fF. The replica then timed sense enable from a word line that rose
+   earlier than the one that the read cells see.
+
+   *Fix.* RWL and RWL_FAST carry the extracted 15.8 fF and 16 access gates, and ACC, which
+   drives both, is loaded like a block select: six gate-only LWL driver dummies and a 1 um
+   nfet gate. Attempts, as far LWL minus RWL at half swing on the access bench (macro,
+   extracted array), in ps:
+
+   - A: the nand and inverter of the first cut (0.6 um nand, 1.4/0.7 um inverter) with two
+     dummies: +61 to +117 at tt.
+   - B: the inverter at 0.84/0.42 um: +11 to +43 at tt.
+   - C: the nand at 0.42 um: +9 at tt, LV, -40 C; -64 and -47 at ss.
+   - B': the nand at 0.5 um: +2 to +30 at tt; -41 and -38 at ss.
+   - D: the first sizes with six dummies: +8 to +37 at tt (+37 at LV, 1.40 V, -40 C); -10 to
+     +3 at ss.
+   - E: seven dummies: +5.5 at tt, LV, 1.40 V, -40 C; -25 (fast) and -31 (LV) at ss,
+     1.62 V and 1.40 V, -40 C.
+   - F (kept): six dummies and a 1 um nfet gate, half of a dummy's input. Largest magnitude
+     of the two reads at each point: 1.8 to 6.1 (tt, fast, 1.62 V), 13.3 to 15.4 (tt, LV,
+     1.40 V), 15.9 to 24.7 (ss, fast, 1.62 V, RWL later) and 15.9 to 16.7 (ss, LV, 1.40 V),
+     both temperatures (``signoff sim signoff/sram.toml access`` at each point).
+
+   Rows lwl_skew_fast and lwl_skew_lv hold the magnitude at 30 ps at tt and ss, both
+   temperatures, and wl_close_fast and wl_close_lv want the far LWL to have fallen through
+   half its swing before SAE rises (37 to 117 ps in the runs above). The access at ss, -40 C
+   came to 3.89 ns (fast, 1.62 V) and 6.82 ns (LV, 1.40 V).
+
+A CI run slowed by simulations beside it
+   *Symptom.* The first two-core CI run of the fourth stage, made while up to eight other
+   simulations shared the machine's remaining six cores, spent 85 CPU minutes in the march
+   alone (71 in the run on 536300b), and its access runs took 48 to 300 s each at corners
+   whose transients are alike. It was stopped after the access bench.
+
+   *Cause.* A copy of one of those access runs (sf, 85 C) with ngspice's accounting on spent
+   21 s in the transient and 311 s in subcircuit and parameter expansion, which walks the
+   721,778 lines of the expanded deck and its 3.3 GB of model data. That step is bound by
+   memory, not by the core, so it slows with every other simulation on the machine; a
+   quiet macro run expands in about 14 s.
+
+   *Fix.* The CI run that is recorded ran with nothing else on the machine, and the runs
+   outside CI wait for it.
+
+Ten macro runs at once ran out of memory
+   *Symptom.* Runs started in parallel on the 8-core machine with 23 GB died without a
+   figure.
+
+   *Cause.* A macro run with the extracted array holds about 2.6 GB; ten at once exceeded
+   the machine's memory and the kernel stopped some of them.
+
+   *Fix.* No more than six macro runs at once outside CI; CI itself runs half as many jobs
+   as there are cores (JOBS in the Makefile).
+
 Crossings
 ---------
 
@@ -741,6 +856,11 @@ are the first items for the energy attempts of the second stage.
 Read energy attempts
 --------------------
 
+The fourth stage's circuit (replica keeper, second replica word line, write delay, replica
+load matched to the drawn LWL) reads 4.16 pJ with the extracted array in the CI run on
+0188302, against 3.90 pJ before it; these changes were not split by group. The attempts
+below are those of the second stage.
+
 Three attempts were made in the second stage, each on top of the one before, and all three
 were kept. The frozen cells (bitcell, bitcell_half, lwl_driver and array) were not changed.
 Each attempt was judged by the energy bench (``signoff sim signoff/sram.toml energy --corner
@@ -1022,7 +1142,9 @@ Standby leakage against its stretch limit
 
 *Symptom.* The leakage bench reads 12.1 uA at ff, 1.98 V, 85 C in the CI runs on 7601b21 and
 df2b240 (macro with the extracted array), against the stretch limit of 1 uA and the plan's
-budget of 0.8 uA (cells 0.4, periphery 0.4). At tt, 1.8 V, 27 C it reads 0.067 uA.
+budget of 0.8 uA (cells 0.4, periphery 0.4). At tt, 1.8 V, 27 C it reads 0.067 uA. After the
+fourth stage it reads 12.6 uA in the stored checkerboard and in its complement alike (CI run on
+0188302).
 
 *Cause.* The macro has no standby mode: with the clock stopped every device of the array and
 the periphery stays on the full supply, and the macro's current at ff, 1.98 V, 85 C is 180
@@ -1035,13 +1157,215 @@ stretch:standby_leakage with its figure. Levers to try are a split of the leakag
 group (as the energy split does for read energy), longer channels in the periphery's
 always-on gates, and a standby mode that lowers the array's supply or raises its source.
 
+Fourth-stage runs outside CI
+----------------------------
+
+These runs use the macro with the extracted array on the circuit of the CI run recorded under
+Timing and CI time, each started once by its make target.
+
+A read with CLK held high for 20 us (``make clock-hold-long``) at ff, 1.98 V, 85 C and at tt,
+1.80 V, 85 C, in both modes. The bench reads word 31 and watches the hold from 10 ns after the
+edge to the end.
+
+.. list-table:: 20 us clock hold (macro, extracted array)
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - RBL highest in the hold
+     - LWL pulses
+     - SAE pulses
+     - DOUT bits held
+     - Supply current over the hold
+   * - ff, 1.98 V, 85 C
+     - fast
+     - 0.40 mV
+     - 1
+     - 1
+     - 16 of 16
+     - 13.1 uA
+   * - ff, 1.98 V, 85 C
+     - low-voltage
+     - 0.40 mV
+     - 1
+     - 1
+     - 16 of 16
+     - 13.2 uA
+   * - tt, 1.80 V, 85 C
+     - fast
+     - 0.066 mV
+     - 1
+     - 1
+     - 16 of 16
+     - 1.44 uA
+   * - tt, 1.80 V, 85 C
+     - low-voltage
+     - 0.067 mV
+     - 1
+     - 1
+     - 16 of 16
+     - 1.44 uA
+
+The hold current is the macro's leakage at that corner (standby at ff, 1.98 V, 85 C is in the
+leakage row), against 43 and 60 uA at ff before the keeper. The four runs took 12.5 CPU minutes
+(3.4 minutes of wall time on four jobs).
+
+Power-up and the idle supply step at the corners that CI leaves out (``make power-corners``):
+every one of the 96 bits read right at ss, ff, sf and fs, each at its own temperature and
+supply. The supply current once powered, before the first access, was 0.081 uA (ss),
+12.3 uA (ff), 0.31 uA (sf) and 0.085 uA (fs). The four runs took 23 CPU minutes on two jobs
+while other runs shared the machine.
+
+The model's parameter sets of all five corners (``make model-params``, written to
+model/sram32x8_corners.svh by model/gen_corners.py). The typical corner runs once in each mode,
+since its macro figures (energies and the read clock high time from the macro's ladder) belong to
+the run's mode. The other corners run once in fast mode: the row slice times both modes at each
+characterised supply, and no macro runs there, so their energies stay unknown in the model.
+
+.. list-table:: Model parameter sets (row slice; tt high times and energies from the macro)
+   :header-rows: 1
+
+   * - Corner
+     - Fast mode at 1.62 V
+     - Low-voltage mode at 1.40 V
+     - Fast mode at 1.98 V
+     - Low-voltage mode at 1.98 V
+     - Retention voltage at the corner's temperature
+   * - tt, 27 C
+     - 3.07 ns
+     - 4.69 ns
+     - 2.15 ns
+     - 2.31 ns
+     - 0.158 V
+   * - ss, -40 C
+     - 3.90 ns
+     - 6.77 ns
+     - 2.49 ns
+     - 2.70 ns
+     - 0.297 V
+   * - ff, 85 C
+     - 2.53 ns
+     - 3.56 ns
+     - 1.87 ns
+     - 1.99 ns
+     - 0.150 V
+   * - sf, 85 C
+     - 3.09 ns
+     - 4.54 ns
+     - 2.23 ns
+     - 2.39 ns
+     - 0.257 V
+   * - fs, -40 C
+     - 3.05 ns
+     - 4.92 ns
+     - 2.04 ns
+     - 2.19 ns
+     - 0.183 V
+
+At tt the model's access lies within 0.35% (fast) and 0.03% (low-voltage) of the macro's at
+1.80 V and within 0.59% and 0.70% at 1.98 V. The two typical runs took 637 and 303 CPU seconds
+(the first while four other macro runs shared the machine), and each other corner 83 to 94 CPU
+seconds.
+
+Deselected cycles on a running clock (``make ce-idle``, benches/units/ce_idle.sp): word 5 is
+read, then CE stays low for four cycles while WE, A and DIN present a write of 0x5A to word 6,
+then words 6 and 5 are read. At ss, 1.62 V, -40 C and ff, 1.98 V, 85 C in both modes DOUT kept
+word 5 through the four cycles and both words read back their presets (56 of 56 bits). A
+deselected cycle drew 0.106 pJ at ss in both modes, and 0.43 pJ (fast mode, 10 ns clock) and
+0.68 pJ (low-voltage mode, 20 ns clock) at ff, where the 12 uA of leakage alone accounts for
+about 0.24 and 0.48 pJ. The four runs took 7.5 CPU minutes.
+
+The datasheet's plots and the clock high search ran again on this circuit (``make plots``,
+21.5 CPU minutes, and ``make clock-high``, 41 CPU minutes for 25 runs, both on two workers).
+Against the circuit of the third stage (plot runs on 9fdd2aa) read access at tt, 1.62 V in fast
+mode rose from 2.61 to 3.05 ns and at 1.40 V in low-voltage mode from 4.16 to 4.68 ns, and at
+ss, -40 C from 3.35 to 3.90 ns (fast, 1.62 V) and from 6.50 to 6.82 ns (low-voltage, 1.40 V).
+The LWL rises at the same time as before (1.52 and 2.18 ns after CLK at tt), and sense enable
+now follows it by 0.75 ns (fast) and 1.37 ns (low-voltage) against 0.30 and 0.84 ns. Sense
+enable waits for the block select to fall, the keeper loads RBL, and RWL carries the drawn
+LWL's load; these runs did not separate their parts. Both access rows keep their margin (3.90
+against 5 ns and 6.82 against 12 ns). The shortest passing read clock high time at ss, -40 C
+rose from 0.95 to 1.48 ns in fast mode and from 2.78 to 3.05 ns in low-voltage mode.
+
+The LVMODE authority (timing_unit bench, ``signoff sim benches/units/units.toml timing_unit``):
+RWL to SAE takes 0.68 ns in fast mode and 0.93 ns in low-voltage mode at tt, 1.62 V (1.37
+times) and 0.86 against 1.19 ns at ss, 1.62 V (1.39 times), below the 1.5 that the plan aimed
+at. The fixed delay of the block select's fall sits in both modes and dilutes the ratio.
+
 Timing and CI time
 ------------------
 
+The fourth stage's CI run was made on a clean clone of commit 0188302 with an empty HOME,
+``taskset -c 0,1 .ci/run`` under ``/usr/bin/time``, with nothing else running on the machine.
+It took 1 h 59 min and 237 CPU minutes (13,906 s user, 336 s system), against 100 minutes and
+220 CPU minutes. Every row of the specification and of the project was met except read_energy and the
+stretch row standby_leakage (both on the open items), and signoff ended SIGNOFF PASS on the array and SIGNOFF FAIL on the macro:
+five of the six planted faults of the macro were caught, and the sixth (sae_r_pullup_length)
+made the model bench stop with an error, because its macro clock high ladder lost the read on
+every rung. The bench now takes the bench's own clock high when every rung fails (commit
+1ae2362), so the slowed right block reaches model_agreement as a figure. The CI time is on the
+open items as ci_time.
+
+.. list-table:: CPU minutes per bench in the CI run on 0188302 (two cores, ngspice's elapsed time summed over runs; the command benches by their own count, cpu_s)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - march
+     - 10
+     - 83.8
+   * - access
+     - 21
+     - 26.0
+   * - sense_margin
+     - 300 samples
+     - 26.3
+   * - model
+     - 6 (tt in both modes, four corners)
+     - 20.2
+   * - address
+     - 1
+     - 9.8
+   * - power_up_idle
+     - 1
+     - 5.3
+   * - clock_hold
+     - 2
+     - 3.8
+   * - energy, leakage
+     - 1 each
+     - 4.0
+   * - write_margin
+     - 300
+     - 1.7
+   * - lv_high, write_pulse
+     - 10 and 4 slices
+     - 1.4
+   * - faults: sae_r_held_low, sae_r_wrong_block (march), keeper_left_out (clock_hold), sae_r_pullup_length (model, stopped), cell_pullup_size, idle_taps_on_rwl
+     - 
+     - 8.5, 8.4, 7.2, 5.9, 1.7, 1.1
+   * - array configuration (array_march, DRC, LVS, extraction)
+     - 4
+     - 12.5 (374 s of wall time on two cores)
+
+The snm and retention benches print no elapsed time. A march run took about 500 s against
+about 425 s in the run on 536300b (8 cores), and the fault without the keeper costs twice a
+clean clock_hold run, since its RBL keeps moving. An earlier two-core run of the same stage,
+made while other simulations shared the machine, was stopped after the access bench (see
+Design failures, A CI run slowed by simulations beside it). The next levers are the march's
+cost per cycle (1,468 of its 5,850 time points were rejected in a copy run with ngspice's
+accounting on), aiming the two march faults at a shorter deck, and the model bench's repeat of
+the row slice in its second typical run.
+
+The README's two commands were run as a new user would, each on a fresh clone with an empty
+HOME. ``make march`` on 7742f39 took 444 s (844 s user, 10 s system, on cores 2 to 7 while
+an earlier CI run had the other two) and read 128 of 128 bits in both modes. @@MAKE_CHECK
+
 Read access is measured from CLK at 50% to the last DOUT bit at 50%, on word 31 after word 0
 and word 0 after word 31, so every row bit and the block change and every output moves. The
-table below is from the CI run on a clean clone (macro with the extracted array, every other
-block schematic). The worst figures are 3.35 ns in fast mode and 6.50 ns in low-voltage mode,
+table below is from the third stage's CI run on a clean clone of df2b240, before the fourth
+stage's changes (macro with the extracted array, every other block schematic). The worst figures are 3.35 ns in fast mode and 6.50 ns in low-voltage mode,
 both at ss, -40 C, against 5 ns and 12 ns. A positive lwl_skew_ps means that the far LWL
 crosses 50% after RWL: the drawn LWL carries 15.8 fF of wire against the 4.5 fF that the
 schematic estimated, so it now lags RWL by 81 to 205 ps instead of leading it by 2 to
@@ -1564,6 +1888,44 @@ cells, its split against the extracted macro's split_mv from the CI run:
 
 All lie within the 10% that the slice must keep. The slice reads low in fast mode, so its
 sense margin errs on the safe side.
+
+After the fourth stage (replica keeper, second replica word line, SAE behind the block
+select's fall, the replica's load matched to the drawn LWL) sense enable fires after the word
+line has closed, and the low bitline has reached ground by then in both modes. The same
+comparison, the slice with mismatch off (``signoff sim signoff/sram.toml sense_margin
+--samples 0``) against the macro's split_mv from the access runs of the final replica load
+(attempt F under Replica word line lighter than the drawn LWL):
+
+.. list-table:: Slice split against the extracted macro after the fourth stage, mismatch off (mV)
+   :header-rows: 1
+
+   * - Corner, temp
+     - Fast, 1.62 V: slice
+     - macro
+     - Low-voltage, 1.40 V: slice
+     - macro
+   * - tt, -40 C
+     - 1649
+     - 1647 (+0.1%)
+     - 1430
+     - 1430 (0.0%)
+   * - tt, 85 C
+     - 1621
+     - 1619 (+0.1%)
+     - 1428
+     - 1427 (+0.1%)
+   * - ss, -40 C
+     - 1651
+     - 1652 (-0.1%)
+     - 1429
+     - 1429 (0.0%)
+   * - ss, 85 C
+     - 1622
+     - 1626 (-0.2%)
+     - 1431
+     - 1427 (+0.3%)
+
+With the bitlines at full swing the two agree within 0.3%.
 
 CPU time
 ~~~~~~~~

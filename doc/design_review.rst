@@ -5,7 +5,9 @@ The plan of the macro was reviewed before design work by readers who had only th
 requirements and the plan. Each finding below came with a worked failing case. The table
 keeps the case, its severity, the fix taken into the design, the test or run that covers it,
 and what the design shows now. Cases 11 to 15 come from the review of the first cut and of
-the second-stage plan; cases 16 to 18 from a second reading of the first plan.
+the second-stage plan, cases 16 to 25 from the review of the finished specification after the
+third stage (netlists read, block decks and macro runs with the extracted array), and cases 26
+to 28 from a second reading of the first plan.
 
 .. list-table::
    :header-rows: 1
@@ -27,23 +29,34 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
        matched load (ACC).
      - access bench: lwl_skew_ps and split_mv on reads that change the row and the block,
        both modes, at every corner.
-     - Met at every corner in both modes, both temperatures (access bench, CI run, macro with the extracted array): the drawn LWL lags RWL by 81 to 205 ps, far inside the 0.25 to 0.75 ns of the failing case, and the split at SAE is 0.95 to 1.41 V.
+     - Met at every corner in both modes, both temperatures (access bench, CI run on 0188302,
+       macro with the extracted array): the far LWL lies within 25 ps of RWL at tt and ss
+       (rows lwl_skew_fast and lwl_skew_lv), and the split at SAE is 1.42 to 1.96 V.
    * - 2
      - The LWL closed five gates after the detector, so the split came from gate delays and
        LVMODE moved sense enable by tens of ps only.
      - major
      - The access pulse ends at the detector and closes the LWL within two gates. RBL is
-       loaded beyond a real bitline, and low-voltage mode uses 2 taps against 14.
+       loaded beyond a real bitline, and low-voltage mode uses one tap against eight (two against 14 in the first cut).
      - access bench: t_sae_ns and bl_min_v per mode. SAE delay after RWL at least 1.5
        times longer in low-voltage mode.
-     - Partly. The LWL closes two gates after the detector and low-voltage mode delays SAE after RWL by 1.63 times at tt, 1.8 V and 1.89 times at ss, 1.62 V (timing_unit bench, first cell). The split is still near full swing because a 16-cell bitline falls faster than any gate path (design notes).
+     - Not met in full. The LWL closes two gates after the detector, and low-voltage mode
+       (one tap against eight) delays SAE after RWL by 1.37 times at tt and 1.39 times at ss,
+       both at 1.62 V (timing_unit bench outside CI, 0.68 against 0.93 ns and 0.86 against
+       1.19 ns). SAE now also waits for the block select to fall, a fixed delay in both modes
+       that dilutes the ratio. The split is near full swing in both modes because a 16-cell
+       bitline falls faster than any gate path (design notes), so the smaller ratio costs no
+       read, and low-voltage access stays far inside its limit.
    * - 3
      - Read energy summed to 2.1 to 2.8 pJ with every flip-flop clocked, WLEN into 16
        NAND3 inputs and near full-swing bitlines.
      - blocker
      - Clock gates on the address and data flip-flops, static GWL, budget rebuilt per node.
      - read_energy row, and one run outside CI with each block group on its own supply.
-     - Open. read_energy came from 5.02 to 3.62 pJ at tt on the schematic array in three attempts, against 2 pJ, and reads 3.90 pJ with the extracted array in the CI run. The per-group runs and what remains are in the design notes. Listed in signoff/pending.
+     - Open. read_energy came from 5.02 to 3.62 pJ at tt on the schematic array in three
+       attempts, against 2 pJ, and reads 4.16 pJ with the extracted array in the CI run on
+       0188302. The per-group runs and what remains are in the design notes. Listed in
+       signoff/pending.
    * - 4
      - Reading words 2r and 2r+1 back to back, which hold the same byte, let 9 of 16 reads
        pass without working, and a dead right block still scored 128.
@@ -52,7 +65,7 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
        first.
      - march bench (function_tt, checkerboard_fast, checkerboard_lv). A planted fault that
        holds SAE_R low must bring function_tt to 64 bits or fewer.
-     - The right block's checkerboard is shifted by a row and each phase reads words 0, 1, 28, 29, 2, 3, 30, 31, so every right read follows a left read of the complement (the first order, left, left, right, right, let a dead right block score 96). sae_r_held_low (SAE_R held low) then reads 64 bits at tt, and the clean march 128 (extracted array). sae_r_held_low and sae_r_wrong_block (right-block read qualifier on A0_QN) are [[fault]] entries of CI on function_tt, and both read 64 bits in the CI runs on 7601b21 and df2b240. The counts of both orders are worked out bit by bit in the design notes (Broken copies).
+     - The right block's checkerboard is shifted by a row and each phase reads words 0, 1, 28, 29, 2, 3, 30, 31, so every right read follows a left read of the complement (the first order, left, left, right, right, let a dead right block score 96). sae_r_held_low (SAE_R held low) then reads 64 bits at tt, and the clean march 128 (extracted array). sae_r_held_low and sae_r_wrong_block (right-block read qualifier on A0_QN) are [[fault]] entries of CI on function_tt, and both read 64 bits in the CI runs on 7601b21, df2b240 and 0188302. The counts of both orders are worked out bit by bit in the design notes (Broken copies).
    * - 5
      - With no initial state, ngspice's operating point leaves every cell and latch at its
        trip point, giving about 35 pJ a read and mA of standby current.
@@ -77,7 +90,7 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
      - Input pair 2 x 0.5 um and latch nfets of at least 1 x 0.3 um (now 3 x 0.5 um), offset
        sigma target 9 mV.
      - sense_margin_fast and sense_margin_lv rows.
-     - Offset sigma 8.3 mV at tt, 1.8 V and 7.7 mV at tt, 1.40 V over 30 samples (sa_offset block bench) with a 2.4/0.5 input pair and 6/0.3 latch nfets. With the near full-swing split, the sigma of offset over split is 0.005 at every corner in both modes (sense_margin rows, 30 samples, CI run), where the row allows 0.2.
+     - Offset sigma 8.3 mV at tt, 1.8 V and 7.7 mV at tt, 1.40 V over 30 samples (sa_offset block bench) with a 2.4/0.5 input pair and 6/0.3 latch nfets. With the full-swing split, the sigma of offset over split is at most 0.0055 at every corner in both modes (sense_margin rows, 30 samples, CI run on 0188302), where the row allows 0.2.
    * - 8
      - Cell margins were budgeted at typical. A minimum access device moves 112 mV at a skew
        corner, and write margin at fs, -40 C, 1.40 V came to about 80 mV at mean minus
@@ -95,7 +108,10 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
        BSEL and SAE loads, and its measured read changes row and block.
      - With mismatch off, the slice's split within 10% of the access bench's split_mv at tt
        and ss.
-     - Met. With mismatch off the slice's split lies within 1.2% of the macro's split_mv at tt and ss, -40 C, in both modes (1563 against 1555 mV at tt, 1.62 V, 1443 against 1439 mV at ss, 1.40 V), and within 3% at 85 C (design notes, Sense margin).
+     - Met. With mismatch off the slice's split lies within 0.3% of the extracted macro's
+       split_mv at tt and ss, -40 and 85 C, in both modes (1649 against 1647 mV at tt,
+       1.62 V, -40 C, 1431 against 1427 mV at ss, 1.40 V, 85 C; design notes, Slice against
+       the extracted macro).
    * - 10
      - CI came to 250 to 600 CPU minutes, mostly the 1.40 V march and a bisection offset
        search per sense sample.
@@ -114,11 +130,11 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
        amplifier alone, and half the cores for signoff.
      - Whole .ci/run on a clean clone under ``time``, figure and per-bench table in the
        design notes.
-     - Met: the whole .ci/run on a clean clone took 156 to 158 CPU minutes in two runs of
-       the second stage, 194 CPU minutes and 55 minutes on 8 cores with the model bench
-       and five planted faults (7601b21), and 205 CPU minutes and 59 minutes on commit
-       df2b240 (march 71, access 28, sense_margin 26, faults 27, array_march 14, model 9;
-       design notes, Timing and CI time).
+     - Met until the fourth stage, not met now. The whole .ci/run on a clean clone took 156
+       to 158 CPU minutes in the second stage and 192 to 205 CPU minutes on 8 cores in the
+       third (132 CPU minutes and 70 minutes on two cores). On 0188302, pinned to two cores,
+       it took 237 CPU minutes and 119 minutes against 220 and 100 (design notes, Timing and
+       CI time; open item ci_time).
    * - 12
      - On the extracted array the cells' storage nodes are flat nets (xc_L0_0_q), so a preset
        written with schematic names reaches no node and a bench reads whatever the cells
@@ -153,9 +169,9 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
      - The slice takes the wire capacitance of its array nets (bitlines, LWLs, GWLs, BSEL)
        from the extracted array that signoff supplies, and refuses an array without them.
      - With mismatch off, the slice's split against the extracted macro's split_mv at tt.
-     - Met: with mismatch off the slice's split lies 5.4% to 6.7% below the extracted macro's
-       in fast mode and 0.1% to 0.8% above it in low-voltage mode, at tt and ss, -40 and
-       85 C (design notes, Slice against the extracted macro).
+     - Met: with mismatch off the slice's split lies within 0.3% of the extracted macro's in
+       both modes at tt and ss, -40 and 85 C, on the circuit after the fourth stage (5.4% to
+       6.7% below it in fast mode before; design notes, Slice against the extracted macro).
    * - 15
      - The read bitline swings fully, the amplifier and its SAE load take 1.5 of the 5.0 pJ
        of a read, and LVMODE only adds delay.
@@ -164,10 +180,143 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
        mode is run at 1.40 V to show what LVMODE buys.
      - read_energy row; a fast-mode march and access at 1.40 V at ss and sf, outside CI.
      - Open. Three recorded attempts took read energy from 5.02 to 3.62 pJ on the schematic
-       array; the CI run reads 3.90 pJ with the extracted array (listed in signoff/pending).
+       array; the CI run on 0188302 reads 4.16 pJ with the extracted array (listed in
+       signoff/pending).
        The fast mode at 1.40 V reads and writes at ss, -40 C and sf, 85 C with a split of 0.9
        to 1.1 V; LVMODE only moves sense enable later (design notes, What LVMODE buys).
    * - 16
+     - A read with CLK held high: after the access RBL floats, leaks back up through its off
+       precharge and crosses the detector again. Macro, extracted array, ff, 1.98 V, 85 C,
+       CLK high for 5 us: BSEL rose again about 1 us after the edge and then about every
+       microsecond, SAE dipped to 0.93 V (fast) and 0.38 V (low-voltage), and the supply drew
+       43 and 60 uA over the hold. The word line reopened on bitlines that were never
+       precharged.
+     - blocker
+     - A keeper on RBL, an nfet gated by the detector's first stage, holds RBL at ground from
+       the detector's trip until ACT falls and the precharge overpowers it (see 23).
+     - clock_hold bench, rows clock_hold_rbl, clock_hold_wl, clock_hold_sae and
+       clock_hold_dout at ff, 85 C, 1.98 V, both modes; fault keeper_left_out; a 20 us hold
+       outside CI (``make clock-hold-long``).
+     - Met. In the CI run on 0188302 (macro, extracted array) RBL stays within 0.40 mV of
+       ground for the 600 ns hold at ff, 1.98 V, 85 C in both modes, with one LWL and one
+       SAE pulse and DOUT held (16 of 16 bits); keeper_left_out fails clock_hold_rbl at
+       904 mV. Outside CI a 20 us hold at ff and tt, 85 C gave the same, with 13.1 uA (ff)
+       and 1.44 uA (tt) over the hold.
+   * - 17
+     - In low-voltage mode the seven idle taps, storage side at VDD, pushed RBL up against the
+       one active tap. March in low-voltage mode at sf, -40 C, 1.98 V: 64 of 128 bits, with
+       RBL parked at 0.89 V above the detector's trip. Every low-voltage write drew 45 to
+       200 uA for the whole clock high.
+     - blocker
+     - The fast-mode taps on their own word line RWL_FAST, driven in fast mode only, gate-only
+       dummies in their place on RWL, the replica on reads only and a write timed by the
+       control's own delay.
+     - rows access_lv_high and reads_lv_high (row slice, low-voltage mode, 1.98 V, every
+       corner, -40 and 85 C) and access_lv_high_macro (macro at sf, -40 C); fault
+       idle_taps_on_rwl.
+     - Met. The row slice reads both values in low-voltage mode at 1.98 V at every corner,
+       -40 and 85 C, in at most 2.93 ns (ss, 85 C), the macro at sf, -40 C in 2.27 ns (CI run);
+       idle_taps_on_rwl loses both reads at sf, -40 C and fails reads_lv_high. Write energy
+       at tt is now 1.54 pJ in both modes (5.11 pJ in low-voltage mode before).
+   * - 18
+     - The model was characterised at tt only, its access was pinned to the slice at two
+       supplies with a straight line in VDD that no run compared (24% fast in low-voltage
+       mode at 1.98 V), it read VDD only at clock edges, passed a 0.7 ns write that no run
+       supports, and took its shortest read high time from the slice (0.56 ns, at which the
+       macro lost a read).
+     - major
+     - One parameter set per corner and mode, access at the supplies that were run and
+       piecewise linear between them, X wherever no transistor run backs the case (VDD
+       below the retention voltage at any time, a write or read high time shorter than any
+       that passed on the macro).
+     - model bench at every corner (row model_march); row model_vdd_high at tt, 1.98 V, both
+       modes; pytest tests of the X cases and of the bench's hand-off.
+     - Built. The model bench runs at all five corners and model_march reads 32 of 32 words
+       on every corner's sets; the model is within 0.35% (fast) and 0.03% (low-voltage) of
+       the macro at 1.8 V and within 0.59% and 0.70% at 1.98 V at tt (CI run). Its energies
+       are characterised at tt only (open item model_energy_corners).
+   * - 19
+     - Standby is 12.1 uA at ff, 1.98 V, 85 C, and 11.9 uA of it flows through off pfets of
+       0.15 um length in the periphery and the LWL drivers; the cells take 0.018 uA. The
+       plan's budget for the cells and source biasing aimed at the wrong part.
+     - major
+     - Budget by part, longer off pfets or a header in a sleep mode, with the access rows
+       kept. Planned for the fifth stage.
+     - standby_leakage row in the stored pattern and its complement.
+     - Open. 12.6 uA at ff, 1.98 V, 85 C in the CI run, the same in the stored pattern and
+       its complement. No attempt yet; the row stands on the open items as a stretch row.
+   * - 20
+     - Read energy cannot reach 2 pJ by sizing alone: the sense amplifiers take 77 fC a strobe,
+       and about 1 pJ of BSEL, word line, decoder, address and DOUT load is fixed by the
+       frozen array and the bench's pattern.
+     - major
+     - Sense amplifier sized for its split, word line closed at sense enable, leaner control
+       and registers, the array reopened. Planned for the fifth stage.
+     - read_energy row, with the split by block group after each attempt.
+     - Open. 4.16 pJ in the CI run (3.90 pJ before the fourth stage); on the open items.
+   * - 21
+     - The replica's RWL carried the schematic's 4.5 fF of LWL wire while the drawn LWL
+       carries 15.8 fF, so the far LWL lagged RWL by 81 to 205 ps and the split at sense
+       enable fell to 0.9 to 1.4 V.
+     - minor
+     - Both replica word lines carry the extracted 15.8 fF and 16 gate loads, and ACC is loaded
+       so that RWL and the far LWL rise within 30 ps at tt and ss (design notes, Replica word
+       line lighter than the drawn LWL).
+     - rows lwl_skew_fast and lwl_skew_lv (access bench, magnitude of lwl_skew_ps) at tt and
+       ss, both temperatures.
+     - Met. The far LWL lies within 25 ps of RWL at tt and ss, -40 and 85 C, in both modes
+       (24.7 ps at ss, fast mode, -40 C, CI run), after six recorded load attempts (design
+       notes). The split at sense enable is 1.42 to 1.96 V.
+   * - 22
+     - On a write the precharge turned on and WEN turned off at the third stage after ACT
+       fell while the word line fell at the fifth, so for two gate delays the precharge
+       pulled a just-written low bitline up with the word line open.
+     - minor
+     - The write word line ends at the control's write delay (WDONE), long before ACT falls,
+       and the precharge and WEN follow ACT. The word line therefore closes first whenever
+       CLK stays high past the write delay.
+     - write_pulse row (LWL width over flip time, fs and ss, 1.40 V); march at every corner in
+       both modes.
+     - Met for clock high times past the write delay. write_pulse reads at least 5.12 (fs,
+       85 C, CI run), and every march reads 128 of 128 bits. A write with CLK high for less
+       than the write delay is not run, and the datasheet gives 5 ns and 10 ns as the write
+       high times.
+   * - 23
+     - The plan's first answer to 16, a latch set by ACT and reset by RBL_DONE, sets again when
+       the floating RBL leaks back and RBL_DONE falls. A latch cleared by CLK loses the
+       low-voltage read at its shortest clock high (SAE fires 4.9 ns after the edge at ss,
+       -40 C, 1.40 V, CLK high 3.5 ns), and a correct latch still leaves RBL creeping through
+       the detector's mid-rail region (up to 78 uA).
+     - blocker
+     - No latch in the control. The keeper of 16 holds RBL at ground until ACT falls.
+     - clock_hold rows (RBL within 50 mV of ground for 0.5 us after RBL_DONE, one LWL and one
+       SAE pulse); fault keeper_left_out.
+     - Met; see 16.
+   * - 24
+     - The fourth stage's rows as first planned (long holds and low-voltage access at 1.98 V
+       at ten points on the macro, power-up and idle in separate runs) added 30 to 50 CPU
+       minutes, and a hold sized from 0.5 us alone missed the fast-mode re-fire at 1.7 us.
+     - major
+     - Each row aimed at its mechanism in a short run: RBL watched for 0.5 us after RBL_DONE in
+       a 600 ns hold, low-voltage mode at 1.98 V swept on the row slice with its worst point on
+       the macro, power-up and the idle supply step in one macro run; the 20 us hold outside
+       CI.
+     - a whole .ci/run on a clean clone pinned to two cores, within 100 minutes and 220 CPU
+       minutes.
+     - Not met. The whole .ci/run on a clean clone of 0188302, pinned to two cores with
+       nothing else on the machine, took 119 minutes and 237 CPU minutes (march 84, access
+       26, sense_margin 26, model 20, faults 33 CPU minutes); see the design notes and the
+       open items.
+   * - 25
+     - The plan's energy route recounts to about 2.2 pJ, not 2.0: after the first steps only
+       0.39 pJ of bitline restore is left, pulsed latches and a lighter RBL give 0.15 to
+       0.23 pJ, and longer standby pfets and the keeper add about 0.1 pJ.
+     - major
+     - The fifth stage names the step for the last 0.2 pJ, or records the row as out of reach
+       with its best figure and the count of attempts.
+     - read_energy row with the split by block group after each attempt.
+     - Open, for the fifth stage.
+   * - 26
      - The march uses rows 0, 1, 14 and 15 only, and aliased words hold equal data, so a
        decoder that ignores A[4:2], or two swapped GWL drivers, still scores 128 bits.
      - major
@@ -178,7 +327,7 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
        rows 5 and 6 swapped, outside CI.
      - Met: address_tt reads 32 of 32 words at tt (schematic array). The copy with the GWL
        drivers of rows 5 and 6 swapped read 28 (design notes, Broken copies).
-   * - 17
+   * - 27
      - The access bench read word 31 after word 30, both in row 15, so GWL never moved in a
        measured read and a late GWL after a row change went unseen.
      - major
@@ -187,7 +336,7 @@ the second-stage plan; cases 16 to 18 from a second reading of the first plan.
        reads word 30 after word 1.
      - access bench and sense_margin slice.
      - Built. The access figures come from reads that change every row bit and the block.
-   * - 18
+   * - 28
      - The extracted-array requirements were judged only in a configuration of kind models,
        and the array schematic loses its wire loads once drawn, so access and energy would
        improve on paper.

@@ -4,7 +4,7 @@ sram32x8 is a 256-bit synchronous SRAM macro for SKY130, organised as 32 words o
 
 The macro is hand-written transistor SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`. The array and its LWL drivers are drawn; every other block is a schematic so far (see What is not drawn yet).
 
-Unless a figure says otherwise, it comes from the CI run on a clean clone of commit df2b240 (`signoff run` on signoff/sram.toml and signoff/array.toml, every corner and sample that each row names), called "the CI run" below. The figures marked "plot runs" come from `make plots` and `make clock-high` on the circuit of commit 9fdd2aa, which has the same cells; the later commits added the model bench, reordered the march and changed no cell, and every row that the CI runs on 9fdd2aa, 7601b21, df2b240 and 536300b measured gave the same figure. Both simulate the macro with the extracted array (the drawn array and LWL drivers, capacitance extracted by Magic) and every other block as its schematic. signoff's own table marks the macro rows "on the schematic", because the macro as a whole is not drawn.
+Unless a figure says otherwise, it comes from the CI run on a clean clone of commit 0188302 (`signoff run` on signoff/sram.toml and signoff/array.toml, every corner and sample that each row names), called "the CI run" below. The figures marked "plot runs" come from `make plots` and `make clock-high` on the same circuit. Both simulate the macro with the extracted array (the drawn array and LWL drivers, capacitance extracted by Magic) and every other block as its schematic. signoff's own table marks the macro rows "on the schematic", because the macro as a whole is not drawn.
 
 ## Pins
 
@@ -19,28 +19,96 @@ Unless a figure says otherwise, it comes from the CI run on a clean clone of com
 | LVMODE | in | Static. 0 = fast mode, 1 = low-voltage mode |
 | VDD, VSS | supply | One supply, 1.40 to 1.98 V |
 
-Bit i of word w is stored in column i of block w mod 2, row w div 2. A write leaves DOUT unchanged. With CE low only the clock buffer and the CE flip-flop toggle.
+Bit i of word w is stored in column i of block w mod 2, row w div 2. A write leaves DOUT unchanged. With CE low only the clock buffer and the CE flip-flop toggle (see Using the macro).
 
 ## Modes
 
-LVMODE only chooses the replica tap. In fast mode eight replica cells pull the replica bitline down, in low-voltage mode one (the other seven then hold their storage side high), so sense enable comes later after the word line rises and the cell has longer to split its bitlines. Nothing else in the macro changes with the pin, and it must be held static.
+LVMODE only chooses the replica taps. In fast mode eight replica cells pull the replica bitline (RBL) down, in low-voltage mode one. The seven fast-mode taps sit on their own replica word line, which rises in fast mode only, so in low-voltage mode they are off and nothing fights the one tap that times the read. Sense enable therefore comes later after the word line rises, and a cell has longer to split its bitlines. Nothing else in the macro changes with the pin.
 
 | | Fast mode (LVMODE = 0) | Low-voltage mode (LVMODE = 1) |
 |---|---|---|
 | Supply | 1.62 to 1.98 V | 1.40 to 1.98 V |
-| Replica taps | 8 | 1 |
-| Bench clock period | 10 ns | 20 ns |
+| Replica taps pulling RBL | 8 | 1 |
+| Read access, worst corner, lowest supply | 3.89 ns | 6.82 ns |
+| Clock period of the benches | 10 ns | 20 ns |
 
-Because a 16-cell bitline falls faster than the gate path can close the word line, the bitlines split nearly fully in both modes (0.9 to 1.4 V at sense enable in the CI run). Low-voltage mode therefore does not decide whether a nominal cell reads. It buys time: once, outside CI, the fast mode was run at 1.40 V, below its range, on the macro with the extracted array (design notes, What LVMODE buys, on the design of the third energy attempt before its latch resets were widened). It wrote and read 128 of 128 bits at ss, -40 C and at sf, 85 C, and its figures are in the table below against those of low-voltage mode at the same point in the CI run.
+A 16-cell bitline falls faster than the gate path can close the word line, and sense enable waits for the word line to close, so the bitlines split fully in both modes (1.42 to 1.96 V at sense enable in the CI run). Low-voltage mode buys time for a cell weakened by mismatch, a slow corner or a low supply, and it costs access time. Only the low-voltage mode is signed off below 1.62 V, so a system that lowers its supply below 1.62 V sets LVMODE first (see Using the macro).
 
-| Corner, 1.40 V | Mode | Read access | Sense enable after CLK | Split at sense enable |
+## Using the macro
+
+### Instantiation
+
+The macro is the subcircuit `sram32x8` in cells/sram32x8.spice. It needs the kit's combined model library, whose capacitor parameters (sw_fox_cap) scale the netlists' estimated wire loads, and the project's block subcircuits.
+
+```
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells/bitcell_half.spice
+.include cells/bitcell.spice
+.include cells/lwl_driver.spice
+.include cells/array.spice
+.include cells/row_decoder.spice
+.include cells/precharge.spice
+.include cells/write_driver.spice
+.include cells/sense_amp.spice
+.include cells/dout_latch.spice
+.include cells/replica.spice
+.include cells/control.spice
+.include cells/dff.spice
+.include cells/sram32x8.spice
+.param vdd=1.8
+.include cells/sram32x8.ic
+
+xdut clk ce we a0 a1 a2 a3 a4 din0 din1 din2 din3 din4 din5 din6 din7
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 lvmode vdd vss sram32x8
+```
+
+This deck, with a supply and every input tied low, was run once in ngspice 45 from the project's root. cells/array.spice is the array's schematic. The figures of this datasheet come from the drawn array extracted, which `signoff` puts in its place. cells/sram32x8.ic presets every cell and latch of an instance named xdut, its high nodes at the parameter vdd, and only saves the operating point search; a power-up run needs no preset (see Power-up).
+
+### Read and write
+
+Every input is captured at the rising edge of CLK. A write stores DIN in word A and leaves DOUT alone. A read puts word A on DOUT one access time after the edge, and DOUT holds it until the next read completes. With CE low the macro does nothing, whatever WE, A and DIN are: four deselected cycles that presented a write left DOUT and the array as they were at ss, -40 C and ff, 85 C in both modes (`make ce-idle`). A deselected cycle drew 0.11 pJ at ss, 1.62 V, and 0.43 pJ (10 ns clock) and 0.68 pJ (20 ns clock) at ff, 1.98 V, of which leakage is about 0.24 and 0.48 pJ.
+
+```
+                  write word 5                 read word 5
+CLK   ____/""""""""""""""""\___________/""""""""""""""""\___________
+CE    __/""""""""""""""""""""""""""""""""""""""""""""""""""""\______
+WE    __/"""""""""""""""""""""""\__________________________________
+A     __X========== 5 ==========X=========== 5 ===========X________
+DIN   __X========== D ==========X_______________________________
+LWL   _______/""""""\____________________/"""\______________________
+SAE   _______________________________________/""""""""""""\________
+DOUT  ==================== last word read ============X====== D =====
+                                       |<-- access -->|
+```
+
+On a write the word line stays open for the control's own write delay (1.05 to 1.79 ns on the row slice at 1.40 V), then closes, whatever the clock high time. On a read the replica bitline ends the word line pulse, and sense enable fires as the word line closes. The precharge returns when CLK falls. Both stay ended for the rest of the clock high.
+
+### Power-up
+
+Hold CLK and CE low while VDD ramps. The control needs no reset, since every state follows from the gated clock being low. The array powers up holding arbitrary data, and DOUT is unknown until the first read. The power_up_idle bench ramps VDD from 0 V to 1.80 V in 200 ns with CLK and CE low and no initial state at all, then writes and reads with opposite data in one block, reads a word just written and writes the other block of the same row. Every bit read right at tt in the CI run (96 of 96 bits), and once outside CI at ss, ff, sf and fs (`make power-corners`, 96 of 96 bits at each). The supply current once powered, before the first access, was 0.16 uA at tt, 1.80 V, 27 C (CI run), and 0.08 uA (ss), 12.3 uA (ff), 0.31 uA (sf) and 0.09 uA (fs) outside CI.
+
+### Idle and a lowered supply
+
+With CLK and CE low the macro holds its words, and the supply and LVMODE may change. The sequence that was run, in the same bench after power-up:
+
+1. CLK and CE low. LVMODE set.
+2. VDD lowered from 1.80 V to 1.40 V over 200 ns.
+3. Reads at 1.40 V in low-voltage mode on a 20 ns clock.
+4. CLK and CE low. VDD raised to 1.80 V over 200 ns, then LVMODE cleared.
+5. Reads in fast mode on a 10 ns clock.
+
+Every word read back right at both supplies. DOUT is not promised across a change of supply, so read again after one. The data retention voltage of the cell is 0.36 V at worst (sf, -40 C; 0.15 to 0.36 V over the corners and temperatures) (hold butterfly with mismatch, 30 cells, every corner at -40 and 85 C, mean minus 3 sigma of the hold SNM above zero, CI run). It is the lowest supply at which the cells keep their data while idle. No macro run lowered the supply below 1.40 V, so the periphery's behaviour on the way down to it and back is not shown; the supply must be back in the mode's range before the first access.
+
+### Clock high times that were run
+
+| Case | Clock high | Corners | Result | Run |
 |---|---|---|---|---|
-| ss, -40 C | fast, below its range | 5.31 ns | 3.75 ns | 1100 mV |
-| ss, -40 C | low-voltage (CI run) | 6.50 ns | 4.90 ns | 1405 mV |
-| sf, 85 C | fast, below its range | 3.56 ns | 2.40 ns | 904 mV |
-| sf, 85 C | low-voltage (CI run) | 4.10 ns | 2.93 ns | 1377 mV |
+| Read, shortest passing | 0.93 to 3.05 ns | ss, -40 C at each mode's lowest supply, tt at 1.80 V | both reads right at full access time | `make clock-high` (see Timing) |
+| Read, held | 600 ns | ff, 1.98 V, 85 C, both modes | one word line pulse and one sense enable, DOUT held, RBL within 0.40 mV of ground | CI run, clock_hold rows |
+| Read, held | 20 us | ff, 1.98 V, 85 C and tt, 1.80 V, 85 C, both modes | one word line pulse and one sense enable, DOUT held, RBL within 0.40 mV of ground, supply current 13.1 to 13.2 uA (ff) and 1.44 uA (tt) over the hold | `make clock-hold-long` |
+| Write | 5 ns (fast), 10 ns (low-voltage) | every corner | every word written and read back | CI run, march rows |
 
-Sense enable comes about 1.15 ns later in low-voltage mode at ss, -40 C, which covers a cell weakened by mismatch, a slow corner or a heavier bitline. Only the low-voltage mode is signed off below 1.62 V, so a system that lowers its supply below 1.62 V must set LVMODE first, and it pays in access time.
+A microcontroller on a 32 kHz clock holds CLK high for about 15 us, inside the 20 us that was run. Without the replica keeper the same hold reopened the word line about every microsecond at ff, 85 C (design notes, Read that fired again with the clock held high). Writes were run only with the bench's clock high (5 and 10 ns); the write pulse itself ends after 1.05 to 1.79 ns at 1.40 V, but no write with a shorter clock high was run, so 5 ns (fast) and 10 ns (low-voltage) are the write high times to use.
 
 ## Timing
 
@@ -48,95 +116,126 @@ Read access is measured from CLK at 50% to the last DOUT bit at 50%, with each D
 
 | Parameter | Fast mode | Low-voltage mode | Conditions, run |
 |---|---|---|---|
-| Read access, CLK to DOUT, max | 3.35 ns | 6.50 ns | ss, -40 C, at 1.62 V and 1.40 V, CI run |
-| Read access, CLK to DOUT, typical | 2.61 ns at 1.62 V, 2.13 ns at 1.80 V | 4.16 ns at 1.40 V, 2.39 ns at 1.80 V | tt, 27 C, plot runs |
-| Minimum clock high time, reads | 1.2 ns | 3.5 ns | worst corner plus 25%, see below, plot runs |
+| Read access, CLK to DOUT, max | 3.89 ns | 6.82 ns | ss, -40 C, at 1.62 V and 1.40 V, CI run |
+| Read access at 1.98 V, max | | 2.93 ns (row slice, ss, 85 C); 2.27 ns on the macro at sf, -40 C | every corner at -40 and 85 C on the row slice, and the macro at the slice's worst point, CI run |
+| Read access, CLK to DOUT, typical | 3.05 ns at 1.62 V, 2.51 ns at 1.80 V | 4.68 ns at 1.40 V, 2.70 ns at 1.80 V | tt, 27 C, plot runs |
+| Minimum clock high time, reads | 1.9 ns | 3.9 ns | worst corner plus 25%, see below, plot runs |
+| Minimum clock high time, writes | 5 ns | 10 ns | the only write high times run |
 | Clock period used by the benches | 10 ns | 20 ns | 50% duty cycle |
 
-The control returns to precharge when CLK falls, but the falling edge reaches it through the same dummy decoder path as the rising one (the dummy flip-flop is clocked by the gated clock, and ACT follows it). A read therefore needs CLK to stay high only until sense enable has fired and set the DOUT latch, less one dummy-path delay, which is shorter than the access time. The shortest high time was found by bisection on the access bench with CLK falling earlier (`make clock-high`, benches/units/clock_high.py): six steps between 1 ns and half the bench clock, and, where every high time down to 1 ns passed, three more steps between 0.25 and 1 ns. A high time passes when both reads return their preset words and the access time is no more than 1% above that of the bench's own clock. The high time is measured at the CLK pin, after its buf_2 driver.
+The control returns to precharge when CLK falls, but the falling edge reaches it through the same dummy decoder path as the rising one, so a read needs CLK high only until sense enable has fired and set the DOUT latch, less one dummy-path delay. The shortest high time was found by bisection on the access bench with CLK falling earlier (`make clock-high`): six steps between 1 ns and half the bench clock and, where every high time down to 1 ns passed, three more steps between 0.25 and 1 ns. A high time passes when both reads return their preset words and the access time is no more than 1% above that of the bench's own clock. The high time is measured at the CLK pin, after its buf_2 driver.
 
 | Corner, mode, supply | Access, bench clock | Shortest passing high time | Access there | Longest failing high time | Runs |
 |---|---|---|---|---|---|
-| ss, -40 C, low-voltage, 1.40 V | 6.50 ns | 2.78 ns | 6.47 ns | 2.64 ns | 7 |
-| ss, -40 C, fast, 1.62 V | 3.35 ns | 0.95 ns | 3.32 ns | 0.85 ns | 11 |
-| tt, 27 C, fast, 1.80 V | 2.13 ns | 0.65 ns | 2.12 ns | 0.56 ns | 11 |
+| ss, -40 C, low-voltage, 1.40 V | 6.82 ns | 3.05 ns | 6.82 ns | 2.91 ns (read right, 1.0% late) | 7 |
+| ss, -40 C, fast, 1.62 V | 3.90 ns | 1.48 ns | 3.88 ns | 1.42 ns (a read lost) | 7 |
+| tt, 27 C, fast, 1.80 V | 2.51 ns | 0.93 ns | 2.50 ns | 0.84 ns (a read lost) | 11 |
 
-The points are in build/plots/clock_high_runs.csv, one run folder each under build/plots/runs/clock_high (macro with the extracted array, mismatch off). No high time gave a late read: every run either read both words in its full access time or lost one of the two reads, so the limit is a loss of data and not a slower read. In low-voltage mode the read needs CLK high for 2.8 ns at ss, -40 C, although sense enable comes 4.9 ns after the edge.
+The points are in build/plots/clock_high_runs.csv, one run folder each under build/plots/runs/clock_high (macro with the extracted array, mismatch off). Below the shortest passing high time a read is lost, except at the last failing step of the low-voltage search, where both reads came back right but 1.0% slower than with the bench's clock. Because the falling edge reaches the control only through the dummy decoder path, the read in low-voltage mode at ss, -40 C needs CLK high for 3.05 ns although sense enable comes 5.2 ns after the edge.
 
-The minimum clock high time is stated as the shortest passing high time at ss, -40 C at the mode's lowest supply plus 25%, rounded up to 0.1 ns (0.95 ns to 1.2 ns, 2.78 ns to 3.5 ns). The margin is there for the bisection step (under 0.15 ns), for mismatch and for the corners that the search did not run. None of these was simulated with a short clock. It holds for reads only. A write holds the word line for all of ACT, so its pulse shortens with the clock high time, and writes were run only with the bench clock (5 ns high in fast mode, 10 ns in low-voltage mode). Until a write is run with a shorter clock, that is the high time to use for writes.
+The minimum clock high time of a read is the shortest passing high time at ss, -40 C at the mode's lowest supply plus 25%, rounded up to 0.1 ns (1.48 ns to 1.9 ns, 3.05 ns to 3.9 ns). The margin covers the bisection step, mismatch and the corners that the search did not run, none of which was simulated with a short clock.
 
-Not characterised yet: set-up and hold times of CE, WE, A and DIN to their flip-flops (the flip-flop bench measures clock to Q only), the minimum clock low time, write cycle timing apart from the bench clock (every march writes and reads at 10 ns in fast mode and 20 ns in low-voltage mode), input capacitance, DOUT drive strength against load, and power-up behaviour. There is no Liberty or other timing view.
+Not characterised: set-up and hold times of CE, WE, A and DIN to their flip-flops (the flip-flop bench measures clock to Q only), the minimum clock low time, input capacitance and DOUT drive strength against load. There is no Liberty or other timing view.
 
 ## Area
 
-The drawn array with its 32 LWL drivers and two tap rows is 108.0 x 27.9 um, 3,022.128 um2 by signoff's figure array.area_um2 (7.95 um2 a cell), against a budget of 4,500 um2.
+The drawn array with its 32 LWL drivers and two tap rows spans 108.3 x 27.9 um, 3,022 um2 by signoff's figure array.area_um2 (its bounding box, the wells included), against a budget of 4,500 um2. The cell pitch is 7.95 um2.
 
-The periphery is not drawn, so its area is an estimate. It holds 1,342 MOSFETs (3,070 in the macro netlist less the array's 1,728). At the drawn array's density of 1.75 um2 a transistor (3,022 um2 over 1,728) that is about 2,350 um2, and the whole macro about 5,370 um2. The periphery's devices are wider than the cell's and its wiring is less regular, so the drawn periphery will likely be larger than this estimate.
+The periphery is not drawn, so its area is an estimate. It holds 1,442 MOSFETs (3,170 in the macro netlist less the array's 1,728). At the drawn array's density of 1.75 um2 a transistor (3,022 um2 over 1,728) that is about 2,520 um2, and the whole macro about 5,540 um2. The periphery's devices are wider than the cell's and its wiring is less regular, so the drawn periphery will likely be larger than this estimate.
 
 | Part | Area | Source |
 |---|---|---|
-| Array with LWL drivers and tap rows | 3,022 um2 (108.0 x 27.9 um) | drawn, signoff array.area_um2 |
-| Periphery (decoder, control, replica, amplifiers, precharge, write drivers, latches, flip-flops) | about 2,350 um2 | estimate, transistor count times the array's area per transistor |
-| Macro | about 5,370 um2 | estimate |
+| Array with LWL drivers and tap rows | 3,022 um2 (108.3 x 27.9 um) | drawn, signoff array.area_um2 |
+| Periphery (decoder, control, replica, amplifiers, precharge, write drivers, latches, flip-flops) | about 2,520 um2 | estimate, transistor count times the array's area per transistor |
+| Macro | about 5,540 um2 | estimate |
 
 ## Results against the specification
 
-Every row of the specification, with its worst figure in the CI run. The cell margins come from the bitcell schematic and the sense margin from a row slice whose array wire loads are taken from the extracted array.
+Every row of the specification and every row of the project's own, with its worst figure in the CI run. The cell margins and the retention voltage come from the bitcell's schematic, the row-slice rows from a slice of schematic blocks whose array wire loads are taken from the extracted array, and the macro rows from the macro with the extracted array.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | function_tt: checkerboard and inverse, fast mode | 128 bits | 128 | tt | macro, extracted array | met |
 | checkerboard_fast | 128 bits | 128 | every corner | macro, extracted array | met |
 | checkerboard_lv, 1.40 V | 128 bits | 128 | every corner | macro, extracted array | met |
-| access_fast, 1.62 V | at most 5 ns | 3.35 ns | ss, -40 C | macro, extracted array | met |
-| access_lv, 1.40 V | at most 12 ns | 6.50 ns | ss, -40 C | macro, extracted array | met |
+| access_fast, 1.62 V | at most 5 ns | 3.89 ns | ss, -40 C | macro, extracted array | met |
+| access_lv, 1.40 V | at most 12 ns | 6.82 ns | ss, -40 C | macro, extracted array | met |
 | read_snm, 1.40 V, mean - 3 sigma of 30 samples | at least 50 mV | 240 mV | sf, -40 C | bitcell schematic | met |
 | write_margin, 1.40 V, mean - 3 sigma of 30 samples | at least 150 mV | 342 mV | fs, 85 C | bitcell schematic | met |
-| sense_margin_fast, 1.62 V, sigma of offset over split, 30 samples | at most 0.2 | 0.0094 | ff | row slice schematic, extracted array wire loads | met |
-| sense_margin_lv, 1.40 V, sigma of offset over split, 30 samples | at most 0.2 | 0.0060 | ff | row slice schematic, extracted array wire loads | met |
-| read_energy, fast mode, 1.8 V, 27 C | at most 2 pJ | 3.90 pJ | tt | macro, extracted array | missed |
-| standby_leakage, 1.98 V, 85 C (stretch) | at most 1 uA | 12.1 uA | ff | macro, extracted array | missed, no attempt yet, pending (stretch) |
+| sense_margin_fast, 1.62 V, sigma of offset over split, 30 samples | at most 0.2 | 0.0055 | ff | row slice, extracted array wire loads | met |
+| sense_margin_lv, 1.40 V, sigma of offset over split, 30 samples | at most 0.2 | 0.0055 | ff | row slice, extracted array wire loads | met |
+| read_energy, fast mode, 1.8 V, 27 C | at most 2 pJ | 4.16 pJ | tt | macro, extracted array | missed, pending |
+| standby_leakage, 1.98 V, 85 C (stretch) | at most 1 uA | 12.6 uA | ff | macro, extracted array | missed, no attempt yet, pending (stretch) |
 | unselected_droop, 1.40 V (stretch) | under 20 mV | 3.5 mV | sf, -40 C | macro, extracted array | met |
-| model_agreement: model read access against the macro's, tt, 1.8 V | at most 15% | 0.55% | tt, low-voltage mode | model (parameters from the row slice) against the macro, extracted array | met |
-| address_tt (own row): 32 words of distinct data read back | 32 words | 32 | tt | macro, extracted array | met |
+| model_agreement: model read access against the macro's, tt, 1.8 V | at most 15% | 0.35% | tt, fast mode | model against the macro, extracted array | met |
+| model_vdd_high (own): the same at 1.98 V | at most 15% | 0.70% | tt, low-voltage mode | model against the macro, extracted array | met |
+| model_march (own): the model's march on the corner's sets, both modes | 32 words | 32 | every corner | model in Icarus | met |
+| address_tt (own): 32 words of distinct data read back | 32 words | 32 | tt | macro, extracted array | met |
+| lwl_skew_fast, lwl_skew_lv (own): far LWL against RWL at half swing | within 30 ps | 24.7 ps (fast), 16.7 ps (low-voltage) | ss | macro, extracted array | met |
+| wl_close_fast, wl_close_lv (own): far LWL fallen before SAE rises | at least 0 ps | 22.3 ps (fast), 19.0 ps (low-voltage) | fs, 85 C | macro, extracted array | met |
+| clock_hold_rbl (own): RBL over a 600 ns clock high after a read | at most 50 mV | 0.40 mV | ff, 1.98 V, 85 C, both modes | macro, extracted array | met |
+| clock_hold_wl, clock_hold_sae, clock_hold_dout (own): pulses and DOUT in that hold | 1, 1, 16 bits | 1, 1, 16 | ff, 1.98 V, 85 C, both modes | macro, extracted array | met |
+| power_up_idle (own): power-up without presets, supply step to 1.40 V and back | 96 bits | 96 | tt | macro, extracted array | met |
+| access_lv_high (own): low-voltage read access at 1.98 V | at most 12 ns | 2.93 ns | ss, 85 C | row slice, extracted array wire loads | met |
+| reads_lv_high (own): both reads right there | 2 reads | 2 | every corner, -40 and 85 C | row slice, extracted array wire loads | met |
+| access_lv_high_macro (own): the slice's worst point on the macro | at most 12 ns | 2.27 ns | sf, -40 C | macro, extracted array | met |
+| write_pulse (own): write LWL width over the cell's flip time, 1.40 V | at least 2 | 5.12 | fs, 85 C | row slice, extracted array wire loads | met |
+| retention_voltage (own, printed): lowest hold supply with mean - 3 sigma of the hold SNM above zero | at most 1.40 V | 0.36 V | sf, -40 C | bitcell schematic | met |
 | checkerboard_array: all 256 cells, both phases, 1.40 V | 512 bits | 512 | sf and fs, -40 and 85 C | extracted array alone | met |
 | DRC and LVS of the array | no error, match | no error, 1,728 devices and 52 ports match | | drawn array | met |
 
-Read energy misses its limit. The design reads 3.90 pJ per access in the CI run against 2 pJ, after three recorded attempts that took the schematic array from 5.02 to 3.62 pJ. The full-swing bitlines, the flip-flops and the control hold most of what is left (design notes, Read energy attempts), and the row stays open.
+Read energy misses its limit. The design reads 4.16 pJ per access in the CI run against 2 pJ. Three recorded attempts took the schematic array from 5.02 to 3.62 pJ, the extracted array read 3.90 pJ before the fourth stage, and the keeper, the second replica word line and the heavier replica load added 0.26 pJ (design notes, Read energy attempts). The row stays open.
 
-Standby leakage misses its stretch limit by a factor of twelve (12.1 uA at ff, 1.98 V, 85 C against 1 uA). The macro has no standby mode, so all of its devices leak at full supply. No attempt to lower it has been made yet. The row stands in signoff/pending under the project's own key stretch:standby_leakage (design notes, Standby leakage against its stretch limit).
+Standby leakage misses its stretch limit by a factor of 13 (12.6 uA at ff, 1.98 V, 85 C against 1 uA), in the stored pattern and in its complement alike. The macro has no standby mode, so all of its devices leak at full supply. No attempt to lower it has been made yet, and the row stands in signoff/pending under the project's own key stretch:standby_leakage.
 
+Six planted faults of the macro and one of the array run in CI. In the CI run five of the macro's were caught (a cell pull-up at the pull-down's size by write_margin, the right block's sense enable held low and its read qualifier on the wrong block by function_tt at 64 bits, the keeper left out by clock_hold_rbl at 904 mV, the idle taps on RWL by reads_lv_high at sf, -40 C), and the array's strap contact by LVS. The sixth, the right block's sense-enable pull-up at ten times its length, made the model bench stop with an error instead of a figure, which signoff does not count as a catch; the bench was mended after the run (see Real-number model).
 
 ## Real-number model
 
-model/sram32x8.sv is a behavioural SystemVerilog model of the macro for system simulation, with the same pins and VDD as a real-valued input. It reads each word one access time after the rising clock edge, holds DOUT otherwise, and gives X on DOUT wherever the macro is not signed off: below a mode's lowest supply or above 1.98 V, on an unknown control input, when CLK falls before the minimum high time, or when a cell draw fails. DOUT and the memory power up unknown, as the silicon does, and the first read defines DOUT.
+model/sram32x8.sv is a behavioural SystemVerilog model of the macro for system simulation, with the same pins and VDD as a real-valued input. It reads each word one access time after the rising clock edge, holds DOUT otherwise, and adds each access's energy to a counter. It gives X on DOUT, and in the memory where a write may have gone wrong, wherever no transistor run backs the case:
 
-Its figures are parameters. In CI they come from the `model` bench at the typical corner, which simulates them each time it runs (benches/model.py; design notes, Real-number model).
+- VDD outside the mode's range at a clock edge (below 1.62 V in fast mode or 1.40 V in low-voltage mode, above 1.98 V),
+- VDD below the retention voltage at any time, which loses every word,
+- a read whose clock high time is shorter than the shortest that passed on the macro, scaled with the access time to the supply, or a write with a clock high time shorter than the bench's (5 ns in fast mode, 10 ns in low-voltage mode),
+- an unknown control input, or a failed cell draw.
 
-| Parameter | What | Taken from |
-|---|---|---|
-| T_ACCESS_FAST_LOW_NS, T_ACCESS_FAST_HIGH_NS, T_ACCESS_LV_LOW_NS, T_ACCESS_LV_HIGH_NS | read access at each mode's lowest supply and at the corner's; a straight line in between and above | row slice (control, replica, decoder, flip-flops and one left-block column, array wire loads from the extraction), the slower of a read of 1 and of 0 |
-| T_HIGH_MIN_FAST_NS, T_HIGH_MIN_LV_NS | shortest clock high time of a read | the same slice, six bisection steps |
-| E_READ_*_PJ, E_WRITE_*_PJ | energy per read and per write, scaled with the square of VDD | the macro run of the bench, in the bench's mode |
-| P_READ_FAIL_*, P_WRITE_FAIL_* | probability that one cell fails a read or a write | 20 mismatch samples of the read butterfly and of the write trip at each mode's lowest supply, the normal tail below zero margin |
+DOUT and the memory power up unknown, and the first read defines DOUT.
 
-| Figure at tt, 1.8 V, 27 C | Fast mode | Low-voltage mode | Source |
+Each corner and mode has its own parameter set, picked by the parameter CORNER. A set holds the read access at 1.40 (low-voltage mode only), 1.62, 1.80 and 1.98 V, with straight lines between them, the shortest read and write clock high times, the read and write energies, the read and write cell-fail probabilities and the retention voltage. model/sram32x8_corners.svh holds the sets of all five corners (`make model-params`, generated from the model bench's runs; the design notes give the figures):
+
+```
+`include "sram32x8_corners.svh"
+sram32x8 #(`SRAM32X8_CORNERS, .CORNER("ss")) memory (.CLK(clk), .CE(ce), .WE(we), .A(a), .DIN(din),
+    .DOUT(dout), .LVMODE(lvmode), .VDD(vdd), .VSS(1'b0));
+```
+
+| Parameter | Taken from |
+|---|---|
+| Read access at each supply | row slice (control, replica, decoder, flip-flops and one left-block column, array wire loads from the extraction), the slower of a read of 1 and of 0 |
+| Shortest read clock high time | tt: the macro, a ladder of five clock high times around the slice's. Other corners: the slice, six bisection steps |
+| Shortest write clock high time | the macro's bench clock, 5 ns and 10 ns, the only write high times run |
+| Read and write energy | tt: the macro run of the bench in each mode. Not characterised at the other corners, where the model reports its energy as unknown |
+| Read and write cell-fail probability | 20 mismatch samples of the read butterfly and of the write trip at the mode's lowest supply, the normal tail below zero margin |
+| Retention voltage | the cell's hold butterfly with mismatch (the retention bench), at the corner's temperature |
+
+In CI the `model` bench characterises every corner, runs the model's march over all 32 words in both modes and its reset test in Icarus on that corner's sets, and at tt compares the model's access time with the macro at 1.80 V (model_agreement) and at 1.98 V (model_vdd_high).
+
+| Figure at tt, 27 C | Fast mode | Low-voltage mode | Source |
 |---|---|---|---|
-| model read access | 2.138 ns | 2.374 ns | model |
-| macro read access | 2.134 ns | 2.387 ns | macro, extracted array |
-| access_error_pct (row model_agreement, at most 15%) | 0.21% | 0.55% | model against the macro |
-| model read access at the mode's lowest supply | 2.620 ns at 1.62 V | 4.192 ns at 1.40 V | model |
-| shortest clock high time of a read | 0.56 ns | 0.87 ns | row slice |
-| read energy, write energy | 4.08 pJ, 3.55 pJ | 4.14 pJ, 5.11 pJ | macro, extracted array |
-| cell-fail probability, read and write | below 1e-80 | below 1e-80 | bitcell schematic, 20 samples |
+| model read access at 1.80 V | 2.519 ns | 2.694 ns | model |
+| macro read access at 1.80 V | 2.510 ns | 2.695 ns | macro, extracted array |
+| access_error_pct (model_agreement, at most 15%) | 0.35% | 0.03% | model against the macro |
+| model and macro read access at 1.98 V | 2.152 and 2.139 ns | 2.315 and 2.299 ns | model, macro with the extracted array |
+| access_error_high_pct (model_vdd_high, at most 15%) | 0.59% | 0.70% | model against the macro |
+| shortest read clock high time | 1.20 ns (1.01 ns lost a read) | 1.50 ns (1.27 ns lost a read) | macro, extracted array |
+| read energy, write energy | 4.34 pJ, 1.54 pJ | 4.21 pJ, 1.54 pJ | macro, extracted array |
+| cell-fail probability, read and write | below 1e-150 | below 1e-150 | bitcell schematic, 20 samples |
 
-These figures are from the model bench in the CI run on commit df2b240 (the same figures as the run on 7601b21). Icarus runs the model's own testbenches in the same bench: distinct data written to all 32 words and read back, then the complement, in both modes (64 words of 64 in each), and a reset test that fails on any unknown output after the first read. The model is characterised at the typical corner only. At ss, -40 C the macro's access is 3.35 ns (fast, 1.62 V) and 6.50 ns (low-voltage, 1.40 V), well above the model's typical figures, so a system simulation that needs the worst case must not take the typical model for it. The cell-fail probabilities extrapolate a normal tail far beyond what 20 samples show, and say only that no cell is expected to fail at the typical corner.
-
-The model takes the right block's timing to be the left block's, since its slice reads the left block. The comparison with the macro checks that assumption: a planted slip that slows the right block's sense enable (a pull-up typed 1.5 um long for 0.15 um) leaves the model at 2.14 ns and takes the macro to 3.56 ns, and model_agreement fails at 39.9% (fast) and 36.9% (low-voltage).
+These figures are from the model bench in the CI run. The cell-fail probabilities extrapolate a normal tail far beyond what 20 samples show, and say only that no cell is expected to fail. The model takes the right block's timing to be the left block's, since its slice reads the left block. The comparison with the macro checks that: a planted slip that slows the right block's sense enable (a pull-up typed ten times its length) leaves the model at 2.52 ns and takes the macro to 3.92 ns, so model_agreement fails at 35.7% (fast mode, one run of the fault's copy with tests/faults/run_broken.sh on commit 1ae2362). In the CI run on 0188302 the same copy made the model bench stop with an error, because every rung of its clock high ladder lost the read; the bench now takes the bench's own clock high in that case.
 
 ## Read energy by block group
 
-Each block group of the macro was put on its own supply once, outside CI (`make energy-split`, tt, 1.8 V, 27 C, fast mode, schematic array, design notes, Read energy attempts, after the third attempt). Each figure is the group's charge over eight reads, each the complement of the one before, times VDD, per read. The energy bench on the same schematic gave 3.62 pJ; with the extracted array the CI run gave 3.90 pJ, and that run did not split the groups.
+Each block group of the macro was put on its own supply once, outside CI (`make energy-split`, tt, 1.8 V, 27 C, fast mode, schematic array), on the circuit of the third energy attempt, before the fourth stage added the replica keeper, the second replica word line, the write delay and the heavier replica load. It was not run again since, so the split below is that older circuit's. Each figure is the group's charge over eight reads, each the complement of the one before, times VDD, per read. The energy bench on the same schematic gave 3.62 pJ. The current circuit reads 4.16 pJ with the extracted array in the CI run.
 
 | Block group | pJ per read |
 |---|---|
@@ -155,10 +254,11 @@ Each block group of the macro was put on its own supply once, outside CI (`make 
 
 | Corner | Supply | Temperature | Current | Run |
 |---|---|---|---|---|
-| ff | 1.98 V | 85 C | 12.1 uA | CI run, standby_leakage row |
-| tt | 1.80 V | 27 C | 0.067 uA | `signoff sim signoff/sram.toml leakage --corner tt` (plot runs) |
+| ff | 1.98 V | 85 C | 12.6 uA | CI run, standby_leakage row, the worse of the two patterns |
+| ff | 1.98 V | 85 C | 13.1 to 13.2 uA | supply current over a 20 us clock high after a read, `make clock-hold-long` |
+| tt | 1.80 V | 85 C | 1.44 uA | the same, at tt |
 
-The leakage bench writes the checkerboard to eight words, then stops the clock low with CE low and takes the mean supply current from 280 to 300 ns, about 190 ns after the last clock edge (fast mode, macro with the extracted array). The current rises 180 times from tt, 27 C to ff, 85 C, 1.98 V.
+The leakage bench writes the checkerboard to words 0, 1, 30 and 31, stops the clock low with CE low for 20 periods and takes the mean supply current over the last two, then does the same with the complement, and the row takes the worse (fast mode, macro with the extracted array). Almost all of it flows through off pfets of 0.15 um length in the periphery and the LWL drivers. The macro has no standby mode, so all of its devices leak at full supply.
 
 ## What is not drawn yet
 
@@ -172,14 +272,14 @@ Read butterfly of the bitcell at sf, -40 C, 1.40 V, the worst corner of read_snm
 
 ![Read waveforms](read_waveforms.png)
 
-Read of word 31 (row 15, right block) after word 0 in each mode at tt, 27 C: fast mode at 1.62 V and low-voltage mode at 1.40 V (plot runs, macro with the extracted array, the access bench writing its vectors). Shown are CLK, the selected LWL, the bitline pair of column 0, SAE of the right block and DOUT0. The LWL, SAE and DOUT0 cross half the supply at the times below (build/plots/waveforms.csv); the access time is that of the last DOUT bit over both reads of the bench.
+Read of word 31 (row 15, right block) after word 0 in each mode at tt, 27 C: fast mode at 1.62 V and low-voltage mode at 1.40 V (plot runs, macro with the extracted array, the access bench writing its vectors). Shown are CLK, the selected LWL, the bitline pair of column 0, SAE of the right block and DOUT0. The LWL, SAE and DOUT0 cross half the supply at the times below (build/plots/waveforms.csv). The access time is that of the last DOUT bit over both reads of the bench.
 
 | Mode, supply | LWL_R15 | SAE_R | DOUT0 | Read access |
 |---|---|---|---|---|
-| fast, 1.62 V | 1.51 ns | 1.81 ns | 2.50 ns | 2.61 ns |
-| low-voltage, 1.40 V | 2.18 ns | 3.01 ns | 4.04 ns | 4.16 ns |
+| fast, 1.62 V | 1.52 ns | 2.26 ns | 2.96 ns | 3.05 ns |
+| low-voltage, 1.40 V | 2.18 ns | 3.55 ns | 4.58 ns | 4.68 ns |
 
-The high bitline stays at VDD until sense enable and then falls by 0.38 V (fast) and 0.30 V (low-voltage) while the amplifier resolves, until the precharge restores it after CLK falls. The low bitline reaches 0.46 V at sense enable in fast mode and ground in low-voltage mode. Sense enable comes 0.30 ns after the LWL in fast mode and 0.84 ns after it in low-voltage mode.
+The word line closes before sense enable fires, so the amplifier resolves on bitlines that no cell pulls any more. The low bitline reaches ground before sense enable in both modes. The high bitline stays at VDD until sense enable and then falls by about 0.4 V (fast) and 0.3 V (low-voltage) under the amplifier's kickback, until the precharge restores it after CLK falls. Sense enable comes 0.75 ns after the LWL in fast mode and 1.37 ns after it in low-voltage mode.
 
 ![Read access against supply](access_vs_supply.png)
 
@@ -187,13 +287,13 @@ Read access against supply at tt, 27 C, in both modes, and at ss, -40 C at each 
 
 | Supply | Low-voltage mode, tt | Fast mode, tt | Low-voltage mode, ss, -40 C | Fast mode, ss, -40 C |
 |---|---|---|---|---|
-| 1.40 V | 4.16 ns | 3.74 ns (below its range) | 6.50 ns | |
-| 1.50 V | 3.46 ns | 3.11 ns (below its range) | | |
-| 1.62 V | 2.90 ns | 2.61 ns | | 3.35 ns |
-| 1.80 V | 2.39 ns | 2.13 ns | | |
-| 1.98 V | 2.05 ns | 1.83 ns | | |
+| 1.40 V | 4.68 ns | 4.37 ns (below its range) | 6.82 ns | |
+| 1.50 V | 3.92 ns | 3.64 ns (below its range) | | |
+| 1.62 V | 3.27 ns | 3.05 ns | | 3.90 ns |
+| 1.80 V | 2.70 ns | 2.51 ns | | |
+| 1.98 V | 2.30 ns | 2.14 ns | | |
 
-At tt the low-voltage mode costs 11 to 12% of access time at the same supply.
+At tt the low-voltage mode costs 7 to 8% of access time at the same supply.
 
 ![Array layout](array_layout.png)
 
