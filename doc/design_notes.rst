@@ -1360,7 +1360,7 @@ the row slice in its second typical run.
 
 The README's two commands were run as a new user would, each on a fresh clone with an empty
 HOME. ``make march`` on 7742f39 took 444 s (844 s user, 10 s system, on cores 2 to 7 while
-an earlier CI run had the other two) and read 128 of 128 bits in both modes. @@MAKE_CHECK
+an earlier CI run had the other two) and read 128 of 128 bits in both modes. ``make check`` is the command that .ci/run calls, so the CI run above is also its run on a fresh clone with an empty HOME.
 
 Read access is measured from CLK at 50% to the last DOUT bit at 50%, on word 31 after word 0
 and word 0 after word 31, so every row bit and the block change and every output moves. The
