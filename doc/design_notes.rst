@@ -1360,7 +1360,13 @@ the row slice in its second typical run.
 
 The README's two commands were run as a new user would, each on a fresh clone with an empty
 HOME. ``make march`` on 7742f39 took 444 s (844 s user, 10 s system, on cores 2 to 7 while
-an earlier CI run had the other two) and read 128 of 128 bits in both modes. ``make check`` is the command that .ci/run calls, so the CI run above is also its run on a fresh clone with an empty HOME.
+an earlier CI run had the other two) and read 128 of 128 bits in both modes. ``make check`` on a fresh clone of 1ae2362 with an empty HOME and all eight cores took
+3,925 s (234 CPU minutes, 14,064 s user and 419 s system) and ended SIGNOFF PASS on the array
+and SIGNOFF FAIL on the macro: every row as in the CI run above, and five of six faults
+caught. sae_r_pullup_length was still not caught. With the ladder mended its fast-mode run
+gives a figure, but in low-voltage mode the model's read high time becomes the bench's 10 ns,
+and the model's own march, whose clock is shorter, then fails, so the bench stops again. The
+fault stands on the open items until the model bench hands a failed march on as a figure.
 
 Read access is measured from CLK at 50% to the last DOUT bit at 50%, on word 31 after word 0
 and word 0 after word 31, so every row bit and the block change and every output moves. The
