@@ -188,7 +188,7 @@ Read energy misses its limit. The design reads 4.16 pJ per access in the CI run 
 
 Standby leakage misses its stretch limit by a factor of 13 (12.6 uA at ff, 1.98 V, 85 C against 1 uA), in the stored pattern and in its complement alike. The macro has no standby mode, so all of its devices leak at full supply. No attempt to lower it has been made yet, and the row stands in signoff/pending under the project's own key stretch:standby_leakage.
 
-Six planted faults of the macro and one of the array run in CI. In the CI run five of the macro's were caught (a cell pull-up at the pull-down's size by write_margin, the right block's sense enable held low and its read qualifier on the wrong block by function_tt at 64 bits, the keeper left out by clock_hold_rbl at 904 mV, the idle taps on RWL by reads_lv_high at sf, -40 C), and the array's strap contact by LVS. The sixth, the right block's sense-enable pull-up at ten times its length, made the model bench stop with an error instead of a figure, which signoff does not count as a catch; the bench was mended after the run (see Real-number model).
+Six planted faults of the macro and one of the array run in CI. In the CI run five of the macro's were caught (a cell pull-up at the pull-down's size by write_margin, the right block's sense enable held low and its read qualifier on the wrong block by function_tt at 64 bits, the keeper left out by clock_hold_rbl at 904 mV, the idle taps on RWL by reads_lv_high at sf, -40 C), and the array's strap contact by LVS. The sixth, the right block's sense-enable pull-up at ten times its length, made the model bench stop with an error instead of a figure, which signoff does not count as a catch. After a first mend of the bench the fast-mode run catches it, but the low-voltage run still stops, so the fault stands on the open items (see Real-number model).
 
 ## Real-number model
 
@@ -231,7 +231,7 @@ In CI the `model` bench characterises every corner, runs the model's march over 
 | read energy, write energy | 4.34 pJ, 1.54 pJ | 4.21 pJ, 1.54 pJ | macro, extracted array |
 | cell-fail probability, read and write | below 1e-150 | below 1e-150 | bitcell schematic, 20 samples |
 
-These figures are from the model bench in the CI run. The cell-fail probabilities extrapolate a normal tail far beyond what 20 samples show, and say only that no cell is expected to fail. The model takes the right block's timing to be the left block's, since its slice reads the left block. The comparison with the macro checks that: a planted slip that slows the right block's sense enable (a pull-up typed ten times its length) leaves the model at 2.52 ns and takes the macro to 3.92 ns, so model_agreement fails at 35.7% (fast mode, one run of the fault's copy with tests/faults/run_broken.sh on commit 1ae2362). In the CI run on 0188302 the same copy made the model bench stop with an error, because every rung of its clock high ladder lost the read; the bench now takes the bench's own clock high in that case.
+These figures are from the model bench in the CI run. The cell-fail probabilities extrapolate a normal tail far beyond what 20 samples show, and say only that no cell is expected to fail. The model takes the right block's timing to be the left block's, since its slice reads the left block. The comparison with the macro checks that: a planted slip that slows the right block's sense enable (a pull-up typed ten times its length) leaves the model at 2.52 ns and takes the macro to 3.92 ns, so model_agreement fails at 35.7% (fast mode, one run of the fault's copy with tests/faults/run_broken.sh on commit 1ae2362). In the CI run on 0188302 the same copy made the model bench stop with an error, because every rung of its clock high ladder lost the read. The bench now takes the bench's own clock high in that case, which catches the fault in fast mode; in low-voltage mode the model's own march then fails on its shorter clock and the bench still stops (`make check` on 1ae2362), so the fault is on the open items.
 
 ## Read energy by block group
 
