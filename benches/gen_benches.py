@@ -102,14 +102,16 @@ def edge(index):
     return f"({index + 1:g}*per+50p)"
 
 
-def bit_checks(cycles, counted):
-    """One 0/1 figure per checked bit, sampled just before the next rising edge."""
+def bit_checks(cycles, counted, held=None):
+    """One 0/1 figure per checked bit, sampled just before the next rising edge. DOUT must show
+    each counted read's data, and in any other counted cycle the byte held."""
     lines, names = [], []
     for index in counted:
         cycle = cycles[index]
+        byte = cycle.data if cycle.op == "read" or held is None else held
         for bit in range(8):
             name = f"v_c{index}_b{bit}"
-            expect = (cycle.data >> bit) & 1
+            expect = (byte >> bit) & 1
             lines.append(f".meas tran {name} find v(dout{bit}) at={{({index + 2:g})*per-200p}}")
             names.append(f"({name} > 0.8*vdd)" if expect else f"({name} < 0.2*vdd)")
     return lines, names
@@ -582,18 +584,11 @@ def ce_idle(idle_cycles=4):
     lines = header("* ce_idle: deselected cycles on a running clock between reads",
                    "CE is low while WE, A and DIN present a write; DOUT and the array must not move.",
                    cycles, len(cycles) + 1, presets=presets)
-    checks, terms = [], []
-    for index, cycle in enumerate(cycles):
-        expect = cycle.data if cycle.op == "read" else presets[5]
-        for bit in range(8):
-            name = f"v_c{index}_b{bit}"
-            checks.append(f".meas tran {name} find v(dout{bit}) at={{({index + 2:g})*per-200p}}")
-            terms.append(f"({name} > 0.8*vdd)" if (expect >> bit) & 1 else f"({name} < 0.2*vdd)")
-    first, last = 1, idle_cycles
+    checks, terms = bit_checks(cycles, range(len(cycles)), held=presets[5])
     lines += ["", ".save i(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)", ""]
     lines += checks + summed("bits_ok", terms) + [
         "* supply charge over the deselected cycles, edge to edge",
-        f".meas tran q_idle integ i(vdd) from={{{first + 1}*per}} to={{{last + 2}*per}}",
+        f".meas tran q_idle integ i(vdd) from={{2*per}} to={{{idle_cycles + 2}*per}}",
         f".meas tran e_idle_pj param='-q_idle*vdd/{idle_cycles}*1e12 / (bits_ok > {len(terms) - 0.5})'",
         ".end"]
     return "\n".join(lines) + "\n"
