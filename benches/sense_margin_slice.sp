@@ -27,7 +27,7 @@ xblv lvmode_in 0 0 vdrv vdrv lvmode sky130_fd_sc_hd__buf_2
 
 * timing path as in the macro
 xctl clk ce we ce_q we a0_q a0_qn rbl_done clk_ce gclk_a gclk_d acc bsel_l bsel_r
-+ pre_n_l pre_n_r pre_n_rep wen_l wen_r sae_l sae_r vdd 0 control
++ pre_n_l pre_n_r pre_n_rep wen_l wen_r out_n outb_n vdd vdd sae_l sae_r vdd 0 control
 xdec a1_q a2_q a3_q a4_q a1_qn a2_qn a3_qn a4_qn gwl0 gwl1 gwl2 gwl3 gwl4 gwl5 gwl6 gwl7
 + gwl8 gwl9 gwl10 gwl11 gwl12 gwl13 gwl14 gwl15 vdd 0 row_decoder
 xrep acc lvmode pre_n_rep rbl_done vdd 0 replica

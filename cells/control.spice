@@ -1,6 +1,6 @@
 * Self-timed read and write control
 .subckt control CLK CE WE CE_Q WE_Q A0_Q A0_QN RBL_DONE CLK_CE GCLK_A GCLK_D ACC BSEL_L BSEL_R
-+ PRE_N_L PRE_N_R PRE_N_REP WEN_L WEN_R SAE_L SAE_R VDD VSS
++ PRE_N_L PRE_N_R PRE_N_REP WEN_L WEN_R OUT_N_L0 OUTB_N_L0 OUT_N_R0 OUTB_N_R0 SAE_L SAE_R VDD VSS
 
 * clock buffer
 * CLK_BUF drives both clock gates and their latch enables, hence 1.26/2.52.
@@ -101,8 +101,8 @@ xgwlnb GWL_MID VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.075 as=0.14
 xgwlip DUMMY_GWL DUMMY_GWL_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgwlin DUMMY_GWL DUMMY_GWL_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgwlload1 DUMMY_GWL VSS VSS VDD VSS lwl_driver
-* 50 um of met2
-cgwl DUMMY_GWL VSS {50*0.1e-15*sw_fox_cap}
+* half the drawn GWL's extracted wire
+cgwl DUMMY_GWL VSS {8.8e-15*sw_fox_cap}
 
 * margin over the real GWL, about 0.1 ns
 * Minimum and unloaded, so the delay comes from the stage count.
@@ -113,7 +113,7 @@ xmrg2n MARGIN2 MARGIN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xmrg3p DEC_DONE MARGIN2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmrg3n DEC_DONE MARGIN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ACT = DEC_DONE and CE_Q, fans out to six gates
+* ACT = DEC_DONE and CE_Q, fans out to eight gates
 xactpa ACT_N DEC_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xactpb ACT_N CE_Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xactna ACT_N DEC_DONE ACT_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
@@ -126,8 +126,8 @@ xweqin WE_Q_N WE_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * write delay
 * WDONE rises a fixed delay after ACT on writes only. The delaying edge of each stage goes
 * through a 0.5 um device and the return edge through a short one, so the chain clears
-* within one ACT low phase. The delay gives the write word line about four times the
-* cell's flip time at fs, -40 C, 1.40 V.
+* within one ACT low phase. The delay gives the write word line 5 to 8 times the cell's
+* flip time on the row slice at 1.40 V.
 xwrdpa WDLY0 ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwrdpb WDLY0 WE_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwrdna WDLY0 ACT WRD_MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
@@ -193,23 +193,94 @@ xaccload6 VSS ACC VSS VDD VSS lwl_driver
 xacccap VSS ACC VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * xacccap: half a dummy driver's input gate, the step between six dummies (tt up to +37 ps) and seven (ss down to -31 ps)
 
+* sense-enable flags
+* A block's flag is set when its select rises in this cycle and cleared when its read qualifier
+* falls, so SAE never fires on bitlines that this access did not move: a replica that has not
+* recovered by the next edge holds the pulse back and gives a late read, never the last word.
+* NOR latch, minimum size, since the flag has the whole select pulse to set.
+xrdlpa READ_L_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdlpb READ_L_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdlpc READ_L_N A0_QN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdlna READ_L_N ACT RDL_MID1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xrdlnb RDL_MID1 WE_Q_N RDL_MID2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=1.98 ps=1.98
+xrdlnc RDL_MID2 A0_QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xflglspa FLAGL_SMID BSEL_L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xflglspb FLAG_L_N FLAG_L FLAGL_SMID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xflglsna FLAG_L_N BSEL_L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xflglsnb FLAG_L_N FLAG_L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xflglrpa FLAGL_RMID READ_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xflglrpb FLAG_L FLAG_L_N FLAGL_RMID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xflglrna FLAG_L READ_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xflglrnb FLAG_L FLAG_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdrpa READ_R_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrpb READ_R_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrpc READ_R_N A0_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdrna READ_R_N ACT RDR_MID1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xrdrnb RDR_MID1 WE_Q_N RDR_MID2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=1.98 ps=1.98
+xrdrnc RDR_MID2 A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xflgrspa FLAGR_SMID BSEL_R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xflgrspb FLAG_R_N FLAG_R FLAGR_SMID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xflgrsna FLAG_R_N BSEL_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xflgrsnb FLAG_R_N FLAG_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xflgrrpa FLAGR_RMID READ_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xflgrrpb FLAG_R FLAG_R_N FLAGR_RMID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xflgrrna FLAG_R READ_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xflgrrnb FLAG_R FLAG_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* block done
+* KEEP is low once a block's access is over: on a read when its flag is set and the column 0
+* amplifier has decided (one output low), on a write when WDONE has ended the pulse and the
+* select has fallen. The precharge and equaliser then restore the bitlines inside the clock
+* high, so a short clock low has only the control to clear. The flag and WDONE both clear
+* early in the ACT low phase, so a stale decision never reaches the next access.
+xdeclpa DECIDED_L OUT_N_L0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdeclpb DECIDED_L OUTB_N_L0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdeclna DECIDED_L OUT_N_L0 DECL_MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+xdeclnb DECL_MID OUTB_N_L0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+* AOI22, KEEP_L = not (FLAG_L and DECIDED_L or WDONE and BSEL_L_LOW)
+xkeeplpa KEEPL_PMID FLAG_L VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=2.82 ps=3.1
+xkeeplpb KEEPL_PMID DECIDED_L VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=2.82 ps=3.1
+xkeeplpc KEEP_L WDONE KEEPL_PMID VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=2.82
+xkeeplpd KEEP_L BSEL_L_LOW KEEPL_PMID VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=2.82
+xkeeplna KEEP_L FLAG_L KEEPL_RMID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xkeeplnb KEEPL_RMID DECIDED_L VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xkeeplnc KEEP_L WDONE KEEPL_WMID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xkeeplnd KEEPL_WMID BSEL_L_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xdecrpa DECIDED_R OUT_N_R0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdecrpb DECIDED_R OUTB_N_R0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdecrna DECIDED_R OUT_N_R0 DECR_MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+xdecrnb DECR_MID OUTB_N_R0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+* AOI22, KEEP_R = not (FLAG_R and DECIDED_R or WDONE and BSEL_R_LOW)
+xkeeprpa KEEPR_PMID FLAG_R VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=2.82 ps=3.1
+xkeeprpb KEEPR_PMID DECIDED_R VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=2.82 ps=3.1
+xkeeprpc KEEP_R WDONE KEEPR_PMID VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=2.82
+xkeeprpd KEEP_R BSEL_R_LOW KEEPR_PMID VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=2.82
+xkeeprna KEEP_R FLAG_R KEEPR_RMID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xkeeprnb KEEPR_RMID DECIDED_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xkeeprnc KEEP_R WDONE KEEPR_WMID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xkeeprnd KEEPR_WMID BSEL_R_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+
 * precharge releases
-* Precharge is on while PRE_N is low, so PRE_N_L and PRE_N_R are ACT and the
-* block bit.
-* 0.5/1 drivers into 16 precharge gates of 0.42 um and 50 um of met2, two
+* Precharge is on while PRE_N is low, so PRE_N_L and PRE_N_R are ACT, the block bit and KEEP.
+* 0.75/1.5 drivers into 16 precharge and 8 equaliser gates of 0.42 um and 50 um of met2, two
 * stages ahead of the LWL
 xprelpa PRE_L_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xprelpb PRE_L_N A0_QN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xprelna PRE_L_N ACT PREL_MID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.075 pd=1.58 ps=1.3
-xprelnb PREL_MID A0_QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.075 as=0.145 pd=1.3 ps=1.58
-xpreldp PRE_N_L PRE_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpreldn PRE_N_L PRE_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xprelpc PRE_L_N KEEP_L VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xprelna PRE_L_N ACT PREL_MID1 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.1125 pd=2.08 ps=1.8
+xprelnb PREL_MID1 A0_QN PREL_MID2 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.1125 as=0.1125 pd=1.8 ps=1.8
+xprelnc PREL_MID2 KEEP_L VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.1125 as=0.2175 pd=1.8 ps=2.08
+xpreldp PRE_N_L PRE_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpreldn PRE_N_L PRE_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xprerpa PRE_R_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xprerpb PRE_R_N A0_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xprerna PRE_R_N ACT PRER_MID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.075 pd=1.58 ps=1.3
-xprernb PRER_MID A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.075 as=0.145 pd=1.3 ps=1.58
-xprerdp PRE_N_R PRE_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprerdn PRE_N_R PRE_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xprerpc PRE_R_N KEEP_R VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xprerna PRE_R_N ACT PRER_MID1 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.1125 pd=2.08 ps=1.8
+xprernb PRER_MID1 A0_Q PRER_MID2 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.1125 as=0.1125 pd=1.8 ps=1.8
+xprernc PRER_MID2 KEEP_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.1125 as=0.2175 pd=1.8 ps=2.08
+xprerdp PRE_N_R PRE_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xprerdn PRE_N_R PRE_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+
 * replica precharge, released on reads only, one pair of 0.84 gates
 xrepnpa REP_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrepnpb REP_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -219,65 +290,52 @@ xprerepp PRE_N_REP REP_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872
 xprerepn PRE_N_REP REP_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * write enables
-* 1.5/3 drivers into 8 write drivers and 50 um of met2, two stages ahead of
-* the LWL
+* 1.5/3 drivers into 8 write drivers and 50 um of met2. WEN ends with KEEP, as the
+* precharge comes back, once the word line is closing.
 xwenlpa WEN_L_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwenlpb WEN_L_N WE_Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwenlpc WEN_L_N A0_QN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwenlna WEN_L_N ACT WENL_MID1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
-xwenlnb WENL_MID1 WE_Q WENL_MID2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.15 pd=2.3 ps=2.3
-xwenlnc WENL_MID2 A0_QN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xwenlpd WEN_L_N KEEP_L VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwenlna WEN_L_N ACT WENL_MID1 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.18 pd=2.98 ps=2.7
+xwenlnb WENL_MID1 WE_Q WENL_MID2 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.18 as=0.18 pd=2.7 ps=2.7
+xwenlnc WENL_MID2 A0_QN WENL_MID3 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.18 as=0.18 pd=2.7 ps=2.7
+xwenlnd WENL_MID3 KEEP_L VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.18 as=0.348 pd=2.7 ps=2.98
 xwenldp WEN_L WEN_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xwenldn WEN_L WEN_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xwenrpa WEN_R_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwenrpb WEN_R_N WE_Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwenrpc WEN_R_N A0_Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwenrna WEN_R_N ACT WENR_MID1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
-xwenrnb WENR_MID1 WE_Q WENR_MID2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.15 pd=2.3 ps=2.3
-xwenrnc WENR_MID2 A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xwenrpd WEN_R_N KEEP_R VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwenrna WEN_R_N ACT WENR_MID1 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.18 pd=2.98 ps=2.7
+xwenrnb WENR_MID1 WE_Q WENR_MID2 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.18 as=0.18 pd=2.7 ps=2.7
+xwenrnc WENR_MID2 A0_Q WENR_MID3 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.18 as=0.18 pd=2.7 ps=2.7
+xwenrnd WENR_MID3 KEEP_R VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.18 as=0.348 pd=2.7 ps=2.98
 xwenrdp WEN_R WEN_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xwenrdn WEN_R WEN_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * sense enables
-* 1/2.7 drivers into 8 sense amplifiers (2.8 um of gate each) and 50 um of
-* met2. The rising edge is the critical one, so the pull-up is wide.
-* The read qualifier settles with ACT. SAE also waits for the block select to fall,
-* so the word line is closing before the amplifiers fire and never reopens onto them.
-* READ_L and READ_R each drive one 1 um nand input.
-xrdlpa READ_L_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdlpb READ_L_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdlpc READ_L_N A0_QN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdlna READ_L_N ACT RDL_MID1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
-xrdlnb RDL_MID1 WE_Q_N RDL_MID2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=1.98 ps=1.98
-xrdlnc RDL_MID2 A0_QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xrdlip READ_L READ_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdlin READ_L READ_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1/2.7 drivers into 8 sense amplifiers (4.0 um of gate each) and 50 um of met2. The rising
+* edge is the critical one, so the pull-up is wide. SAE waits for the replica, for the flag and
+* for the block select to fall, so the word line is closing before the amplifiers fire and
+* never reopens onto them.
 xbsellip BSEL_L_LOW BSEL_L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbsellin BSEL_L_LOW BSEL_L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsaelpa SAE_L_N RBL_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xsaelpb SAE_L_N READ_L VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xsaelpb SAE_L_N FLAG_L VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xsaelpc SAE_L_N BSEL_L_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xsaelnc SAE_L_N BSEL_L_LOW SAEL_MID2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3
 xsaelna SAEL_MID2 RBL_DONE SAEL_MID VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.225 pd=3.3 ps=3.3
-xsaelnb SAEL_MID READ_L VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3 ps=3.58
+xsaelnb SAEL_MID FLAG_L VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3 ps=3.58
 xsaeldp SAE_L SAE_L_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xsaeldn SAE_L SAE_L_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdrpa READ_R_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdrpb READ_R_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdrpc READ_R_N A0_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdrna READ_R_N ACT RDR_MID1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
-xrdrnb RDR_MID1 WE_Q_N RDR_MID2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=1.98 ps=1.98
-xrdrnc RDR_MID2 A0_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xrdrip READ_R READ_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrdrin READ_R READ_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbselrip BSEL_R_LOW BSEL_R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbselrin BSEL_R_LOW BSEL_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsaerpa SAE_R_N RBL_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xsaerpb SAE_R_N READ_R VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xsaerpb SAE_R_N FLAG_R VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xsaerpc SAE_R_N BSEL_R_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xsaernc SAE_R_N BSEL_R_LOW SAER_MID2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3
 xsaerna SAER_MID2 RBL_DONE SAER_MID VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.225 pd=3.3 ps=3.3
-xsaernb SAER_MID READ_R VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3 ps=3.58
+xsaernb SAER_MID FLAG_R VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3 ps=3.58
 xsaerdp SAE_R SAE_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xsaerdn SAE_R SAE_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends control

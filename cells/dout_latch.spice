@@ -23,7 +23,7 @@ xqb_n3 QBSTACK2 OUTB_N_L VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 
 xdrive_p DRIVE Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrive_n DRIVE Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * buf_2 input, 10 fF and 50 um of met2
-* Access has about 2 ns of slack at ss, so this driver is sized for energy.
+* Access has about 1 ns of slack at ss in fast mode, so this driver is sized for energy.
 xdout_p DOUT DRIVE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdout_n DOUT DRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 .ends dout_latch

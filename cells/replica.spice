@@ -82,8 +82,11 @@ xdetp RBL_LOW RBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4
 xdetn RBL_LOW RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * keeper
 * Holds RBL at ground once the detector has tripped, so a long clock high never lets RBL
-* leak back through the detector. Long and narrow: the precharge overpowers it when ACT falls.
-xkeep RBL RBL_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* leak back through the detector. It is cut off while PRE_N_REP is low, because it would
+* otherwise fight the precharge until RBL crosses the detector, about 0.7 ns of a short
+* clock low at sf, -40 C, 1.40 V.
+xkeep RBL RBL_LOW KEEP_MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+xkeepen KEEP_MID PRE_N_REP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
 xdetb1p RBL_HIGH RBL_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdetb1n RBL_HIGH RBL_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * RBL_DONE buffer into the pulse gate and both sense enable gates

@@ -4,7 +4,7 @@
 
 * control and self-timing
 xctl CLK CE WE CE_Q WE_Q A0_Q A0_QN RBL_DONE CLK_CE GCLK_A GCLK_D ACC BSEL_L BSEL_R
-+ PRE_N_L PRE_N_R PRE_N_REP WEN_L WEN_R SAE_L SAE_R VDD VSS control
++ PRE_N_L PRE_N_R PRE_N_REP WEN_L WEN_R OUT_N_L0 OUTB_N_L0 OUT_N_R0 OUTB_N_R0 SAE_L SAE_R VDD VSS control
 xrep ACC LVMODE PRE_N_REP RBL_DONE VDD VSS replica
 
 * input flip-flops
@@ -164,6 +164,10 @@ cout_r6 OUT_N_R6 VSS {50*cw*sw_fox_cap}
 coutb_r6 OUTB_N_R6 VSS {50*cw*sw_fox_cap}
 cout_r7 OUT_N_R7 VSS {50*cw*sw_fox_cap}
 coutb_r7 OUTB_N_R7 VSS {50*cw*sw_fox_cap}
+cdone_l0 OUT_N_L0 VSS {30*cw*sw_fox_cap}  $ 30 um of met2, column 0 outputs to the control
+cdoneb_l0 OUTB_N_L0 VSS {30*cw*sw_fox_cap}
+cdone_r0 OUT_N_R0 VSS {30*cw*sw_fox_cap}
+cdoneb_r0 OUTB_N_R0 VSS {30*cw*sw_fox_cap}
 cdout0 DOUT0 VSS {50*cw*sw_fox_cap}  $ 50 um of met2, latch to pin
 cdout1 DOUT1 VSS {50*cw*sw_fox_cap}
 cdout2 DOUT2 VSS {50*cw*sw_fox_cap}

@@ -299,6 +299,30 @@ Write word line held for the whole clock high
    5.12 (fs, 85 C) to 7.89; the write_pulse row wants at least 2 at fs and ss, both
    temperatures.
 
+Read after a short clock low returned the last word
+   *Symptom.* In low-voltage mode at 1.40 V with CLK high for 10 ns, a read that followed
+   a 1.0 ns clock low returned the previous word on every bit at sf and ss, -40 C (macro,
+   extracted array: 20 and 23 of 40 bits). A 1.5 ns low read every bit.
+
+   *Cause.* Two things stacked. The RBL keeper stayed on while the replica precharged, so
+   RBL reached only 0.67 V in the 0.92 ns that ACT was low, the keeper pulled it back,
+   and no word line opened. Sense enable fired anyway, since its gate waited for the block
+   select to be low and that is true before the pulse as well as after it, so the
+   amplifiers decided on the bitlines that the last read had left. Second, the bitlines
+   were precharged only while ACT was low, by 0.42/0.15 pull-ups with no equaliser, and a
+   full-swing bitline came back to only about 0.5 V in that window.
+
+   *Fix.* The keeper is in series with an nfet gated by PRE_N_REP, so it lets go while the
+   replica precharges. Each block has a flag, a NOR latch set when its select rises and
+   cleared when its read qualifier falls, and SAE waits for it, so a replica that has not
+   recovered gives a late read, never the last word. KEEP_L and KEEP_R (an AOI22) put a
+   block back into precharge and end its WEN once the access is over: on a read when the
+   flag is set and the column 0 amplifier has decided (one output low), on a write when
+   WDONE has ended the pulse and the select has fallen. The restore then runs inside the
+   clock high, and the equaliser is back in the precharge cell. The short-low macro runs
+   read 40 of 40 bits at sf and ss, -40 C, 1.40 V after a 1.0 ns low, both a read after a
+   read and a read of the complement after a write (short_low bench).
+
 Replica word line lighter than the drawn LWL
    *Symptom.* In the CI run on df2b240 the far LWL crossed 50% 81 to 205 ps after RWL, and
    the split at sense enable had fallen from 1.2 to 1.6 V on the schematic array to 0.9 to

@@ -41,7 +41,7 @@ xblvmode lvmode_in 0 0 vdrv vdrv lvmode sky130_fd_sc_hd__buf_2
 
 * timing path
 xctl clk ce we ce_q we_q a0_q a0_qn rbl_done clk_ce gclk_a gclk_d acc bsel_l bsel_r
-+ pre_n_l pre_n_r pre_n_rep wen_l wen_r sae_l sae_r vdd 0 control
++ pre_n_l pre_n_r pre_n_rep wen_l wen_r vdd vdd vdd vdd sae_l sae_r vdd 0 control
 xrep acc lvmode pre_n_rep rbl_done vdd 0 replica
 .ic v(xctl.ena)={vdd} v(xctl.ena_n)=0 v(xctl.end)=0 v(xctl.end_n)={vdd}
 
