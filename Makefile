@@ -9,6 +9,7 @@ JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2)); else echo 
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/array.spice cells/sram32x8.ic cells/row_decoder.spice \
   benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp benches/model_macro.sp benches/clock_hold.sp benches/units/clock_hold_long.sp benches/units/ce_idle.sp \
+  benches/short_low.sp \
   benches/power_up_idle.sp benches/array_march.sp
 
 .PHONY: all netlists generated test march units crossings energy-split plots clock-high clock-hold-long ce-idle power-corners layout model model-params signoff check clean
@@ -89,6 +90,7 @@ plots: netlists layout
 
 clock-high: netlists layout
 	$(PYTHON) benches/units/clock_high.py
+
 
 # a read with CLK held high for 20 us at ff and at tt, 85 C, both modes, outside CI
 clock-hold-long: netlists layout

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Types out the macro benches (march, address, access, energy, leakage, power_up_idle, model_macro, clock_hold,
-ce_idle) as plain ngspice decks."""
+short_low, ce_idle) as plain ngspice decks."""
 import sys
 from pathlib import Path
 
@@ -102,17 +102,19 @@ def edge(index):
     return f"({index + 1:g}*per+50p)"
 
 
-def bit_checks(cycles, counted, held=None):
+def bit_checks(cycles, counted, held=None, sample=None):
     """One 0/1 figure per checked bit, sampled just before the next rising edge. DOUT must show
-    each counted read's data, and in any other counted cycle the byte held."""
+    each counted read's data, and in any other counted cycle the byte held. sample(index) gives
+    the sampling time of a cycle where the edges are not a period apart."""
     lines, names = [], []
     for index in counted:
         cycle = cycles[index]
         byte = cycle.data if cycle.op == "read" or held is None else held
+        when = sample(index) if sample else f"{{({index + 2:g})*per-200p}}"
         for bit in range(8):
             name = f"v_c{index}_b{bit}"
             expect = (byte >> bit) & 1
-            lines.append(f".meas tran {name} find v(dout{bit}) at={{({index + 2:g})*per-200p}}")
+            lines.append(f".meas tran {name} find v(dout{bit}) at={when}")
             names.append(f"({name} > 0.8*vdd)" if expect else f"({name} < 0.2*vdd)")
     return lines, names
 
@@ -594,9 +596,103 @@ def ce_idle(idle_cycles=4):
     return "\n".join(lines) + "\n"
 
 
+# short_low: presets, and the cycles whose reads follow a short clock low
+SHORT_LOW_PRESETS = {0: 0xFF, 31: 0x00, 1: 0xFF, 2: 0x00, 4: 0xFF, 6: 0xFF, 29: 0xFF}
+AFTER_READ = (1, 4, 7)
+AFTER_WRITE = (3, 6)
+
+
+def short_low_sequence():
+    """Reads and writes, each but the first after a short clock low.
+
+    The reads alternate between 0xFF and 0x00, so a read that returns the word before it loses
+    every bit. Cycles 1, 4 and 7 read the other block after a read; cycles 3 and 6 read the
+    complement of the write just made in the same block. The last read checks the right-block
+    write (word 29, preset to its complement)."""
+    cycles = [read(0), read(31), write(29, 0x00), read(1), read(2), write(4, 0x00), read(6), read(29)]
+    memory = dict(SHORT_LOW_PRESETS)
+    for cycle in cycles:
+        if cycle.op == "write":
+            memory[cycle.word] = cycle.data
+        else:
+            cycle.data = memory[cycle.word]
+    return cycles
+
+
+def low_edge(index):
+    """Rising clock edge of cycle index: the first after a low of one period, every later one
+    after a high of thigh and a low of tlow."""
+    return "per" if index == 0 else f"per+{index}*(thigh+tlow)"
+
+
+def short_low():
+    cycles = short_low_sequence()
+    count = len(cycles)
+    lines = header("* short_low: reads after a short clock low, after a read and after a write of the complement",
+                   "Every rising edge but the first follows a low of tlow; inputs change halfway through each high.",
+                   cycles, count + 1, presets=SHORT_LOW_PRESETS)
+    period = lines.index(".param per={10n*(1+lvmode)}")
+    lines.insert(period + 1, ".param tlow=1n thigh={per/2}")
+
+    clock_points = ["0", "0"]
+    for index in range(count):
+        rise = low_edge(index)
+        clock_points += [f"{{{rise}}}", "0", f"{{{rise}+{EDGE}}}", "{vdd}", f"{{{rise}+thigh}}", "{vdd}",
+                         f"{{{rise}+thigh+{EDGE}}}", "0"]
+    sources = {"vclk": "vclk clk_in 0 pwl(" + " ".join(clock_points) + ")"}
+    for pin in PINS:
+        levels = [cycle.level(pin) for cycle in cycles]
+        points = ["0", f"{{{levels[0]}*vdd}}"]
+        for index in range(1, count):
+            if levels[index] != levels[index - 1]:
+                change = f"{low_edge(index - 1)}+thigh/2"
+                points += [f"{{{change}}}", f"{{{levels[index - 1]}*vdd}}", f"{{{change}+{EDGE}}}", f"{{{levels[index]}*vdd}}"]
+        sources[f"v{pin.lower()}"] = f"v{pin.lower()} {pin.lower()}_in 0 pwl(" + " ".join(points) + ")"
+    lines = [sources.get(line.split(" ", 1)[0], line) for line in lines]
+    lines = [line if not line.startswith(".tran ") else f".tran 100p {{{low_edge(count)}}} 0 1n" for line in lines]
+
+    def sample(index):
+        return f"{{{low_edge(index + 1)}-200p}}"
+
+    lines += ["", ".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)", "",
+              "* clock phases at the CLK pin",
+              ".meas tran clk_low trig v(clk) val={vdd/2} fall=1 targ v(clk) val={vdd/2} rise=2",
+              ".meas tran clk_high trig v(clk) val={vdd/2} rise=2 targ v(clk) val={vdd/2} fall=2",
+              ".meas tran clk_low_ns param='clk_low*1e9'",
+              ".meas tran clk_high_ns param='clk_high*1e9'"]
+    groups = {}
+    for group, indices in (("first", (0,)), ("after_read", AFTER_READ), ("after_write", AFTER_WRITE)):
+        checks, terms = bit_checks(cycles, indices, sample=sample)
+        lines += [f"* bits read, {group.replace('_', ' ')}"] + checks + summed(f"bits_{group}", terms)
+        groups[group] = len(terms)
+    total = sum(groups.values())
+    lines.append(".meas tran bits_ok param='bits_first + bits_after_read + bits_after_write'")
+
+    # A read that keeps the word before it moves no DOUT bit, so its measures fail and its access
+    # figures are void; the bit counts above are measured either way.
+    lines.append("* access of each read after a short low, clock to the last bit")
+    for group, indices in (("after_read", AFTER_READ), ("after_write", AFTER_WRITE)):
+        for index in indices:
+            direction = "rise" if cycles[index].data & 1 else "fall"
+            window = f"{low_edge(index)}-tlow/2"
+            for bit in range(8):
+                lines.append(f".meas tran t_c{index}_b{bit} trig v(clk) val={{vdd/2}} rise=1 td={{{window}}} "
+                             f"targ v(dout{bit}) val={{vdd/2}} {direction}=1 td={{{window}}}")
+            lines.append(f".meas tran t_c{index} param='" + "max(" * 7 + f"t_c{index}_b0, " +
+                         ", ".join(f"t_c{index}_b{bit})" for bit in range(1, 8)) + "'")
+        slowest = f"t_c{indices[0]}"
+        for index in indices[1:]:
+            slowest = f"max({slowest}, t_c{index})"
+        lines.append(f".meas tran t_{group}_ns param='{slowest}*1e9'")
+    lines += [".meas tran t_access_ns param='max(t_after_read_ns, t_after_write_ns)'", ".end"]
+    assert total == 8 * (1 + len(AFTER_READ) + len(AFTER_WRITE))
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     for name, build in (("march", march), ("address", address), ("access", access), ("energy", energy), ("leakage", leakage),
-                        ("model_macro", model_macro), ("power_up_idle", power_up), ("clock_hold", clock_hold)):
+                        ("model_macro", model_macro), ("power_up_idle", power_up), ("clock_hold", clock_hold),
+                        ("short_low", short_low)):
         (HERE / f"{name}.sp").write_text(build())
     # the 20 us hold of a 32 kHz clock, outside CI
     (HERE / "units" / "clock_hold_long.sp").write_text(clock_hold(hold_ns=20000, step_ns=10).replace(

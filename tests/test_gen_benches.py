@@ -178,3 +178,40 @@ def test_leakage_measures_both_patterns_and_takes_the_worse():
     assert clock.count("+100p} {vdd}") == 8 and "{26*per+100p} {vdd}" in clock and "{6*per}" not in clock
     din0 = deck.split("vdin0 din0_in 0 ")[1].split("\n")[0]
     assert din0.count("{1*vdd}") > 2
+
+
+def test_short_low_reads_alternate_and_lose_bits_with_a_dead_block():
+    cycles = gen_benches.short_low_sequence()
+    counted = (0,) + gen_benches.AFTER_READ + gen_benches.AFTER_WRITE
+    read_cycles = [index for index, cycle in enumerate(cycles) if cycle.op == "read"]
+    assert sorted(counted) == read_cycles and 6 <= len(cycles) <= 8
+    for before, after in zip(read_cycles, read_cycles[1:]):
+        assert cycles[after].data == cycles[before].data ^ 0xFF
+    for index in gen_benches.AFTER_READ:
+        assert cycles[index - 1].op == "read" and cycles[index - 1].word % 2 != cycles[index].word % 2
+    for index in gen_benches.AFTER_WRITE:
+        written = cycles[index - 1]
+        assert written.op == "write" and written.word % 2 == cycles[index].word % 2
+        assert cycles[index].data == written.data ^ 0xFF
+        # the write flips its word
+        assert gen_benches.SHORT_LOW_PRESETS[written.word] == written.data ^ 0xFF
+    # the last read returns a written word
+    assert cycles[-1].word in [cycle.word for cycle in cycles if cycle.op == "write"]
+    assert {cycles[index].word % 2 for index in counted} == {0, 1}
+    assert score(cycles, counted, dead_block=1) == 32
+    assert score(cycles, counted, dead_block=0) == 32
+    assert score(cycles, counted, dead_block=2) == 48
+
+
+def test_short_low_deck_times_the_edges_from_tlow_and_thigh():
+    deck = gen_benches.short_low()
+    assert deck.count(".meas tran v_c") == 48
+    assert ".param tlow=1n thigh={per/2}" in deck
+    clock = next(line for line in deck.split("\n") if line.startswith("vclk "))
+    assert clock.count("+100p} {vdd}") == 8
+    assert "{per+7*(thigh+tlow)+100p} {vdd}" in clock and "{per+8*(thigh+tlow)" not in clock
+    # the last read is sampled just before the edge that would follow it
+    assert ".meas tran v_c7_b0 find v(dout0) at={per+8*(thigh+tlow)-200p}" in deck
+    assert ".tran 100p {per+8*(thigh+tlow)} 0 1n" in deck
+    # inputs change halfway through the high phase before their cycle
+    assert "{per+1*(thigh+tlow)+thigh/2+100p} {1*vdd}" in deck.split("vwe ")[1].split("\n")[0]
