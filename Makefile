@@ -12,7 +12,7 @@ GENERATED := cells/array.spice cells/sram32x8.ic cells/row_decoder.spice \
   benches/short_low.sp \
   benches/power_up_idle.sp benches/array_march.sp
 
-.PHONY: all netlists generated test march units crossings energy-split plots clock-high clock-hold-long ce-idle power-corners layout model model-params signoff check clean
+.PHONY: all netlists generated test march units crossings energy-split plots clock-high clock-low clock-hold-long ce-idle power-corners layout model model-params signoff check clean
 
 all: netlists
 
@@ -91,6 +91,9 @@ plots: netlists layout
 clock-high: netlists layout
 	$(PYTHON) benches/units/clock_high.py
 
+# the shortest clock low and clock period at ss and sf, -40 C, each mode's lowest supply, outside CI
+clock-low: netlists layout
+	$(PYTHON) benches/units/clock_low.py
 
 # a read with CLK held high for 20 us at ff and at tt, 85 C, both modes, outside CI
 clock-hold-long: netlists layout
