@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 # are cores, and two on a two-core machine.
 JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2)); else echo $$n; fi)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := cells/array.spice cells/sram32x8.ic cells/row_decoder.spice \
+GENERATED := cells/array.spice cells/sram32x8.ic cells/sram32x8_schematic.ic cells/row_decoder.spice \
   benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp benches/model_macro.sp benches/clock_hold.sp benches/units/clock_hold_long.sp benches/units/ce_idle.sp \
   benches/short_low.sp \
   benches/power_up_idle.sp benches/array_march.sp

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out cells/array.spice and the macro's start-up file cells/sram32x8.ic."""
+"""Types out cells/array.spice and the macro's start-up files for the extracted and the schematic array."""
 from pathlib import Path
 
 ROWS = 16
@@ -40,7 +40,7 @@ def cell_node(top, block, row, column, extracted=None):
     return f"{cell}_q" if (EXTRACTED if extracted is None else extracted) else f"{cell}.q"
 
 
-def initial_state(top="xdut", words=None):
+def initial_state(top="xdut", words=None, extracted=None):
     """Every cell holds 0 unless words gives its byte; flip-flops and output latches hold 0,
     clock gates closed."""
     words = words or {}
@@ -55,7 +55,7 @@ def initial_state(top="xdut", words=None):
             word = 2 * row + BLOCKS.index(block)
             for column in range(COLUMNS):
                 value = "{vdd}" if (words.get(word, 0) >> column) & 1 else "0"
-                nodes.append((cell_node(top, block, row, column), value))
+                nodes.append((cell_node(top, block, row, column, extracted), value))
     flops = ["xff_ce", "xff_we"] + [f"xff_a{bit}" for bit in range(5)] + [f"xff_d{bit}" for bit in range(8)]
     for flop in flops:
         nodes += [(f"{top}.{flop}.ma", "0"), (f"{top}.{flop}.sa", "{vdd}")]
@@ -63,6 +63,8 @@ def initial_state(top="xdut", words=None):
         nodes.append((f"{top}.xlat{bit}.q", "0"))
     for node in CONTROL_STATE:
         nodes.append((f"{top}.xctl.{node}", "0"))
+    if extracted is False:
+        lines.append("* Cell nodes as in the schematic array, cells/array.spice.")
     for start in range(0, len(nodes), 4):
         lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in nodes[start:start + 4]))
     return "\n".join(lines) + "\n"
@@ -75,3 +77,5 @@ CONTROL_STATE = ("ena", "end")
 if __name__ == "__main__":
     (HERE / "array.spice").write_text(array())
     (HERE / "sram32x8.ic").write_text(initial_state())
+    # for a deck that includes cells/array.spice itself, as the datasheet's example does
+    (HERE / "sram32x8_schematic.ic").write_text(initial_state(extracted=False))

@@ -38,9 +38,10 @@ A 16-cell bitline falls faster than the gate path can close the word line, and s
 
 ### Instantiation
 
-The macro is the subcircuit `sram32x8` in cells/sram32x8.spice. It needs the kit's combined model library, whose capacitor parameters (sw_fox_cap) scale the netlists' estimated wire loads, and the project's block subcircuits.
+The macro is the subcircuit `sram32x8` in cells/sram32x8.spice. It needs the kit's combined model library, whose capacitor parameters (sw_fox_cap) scale the netlists' estimated wire loads, and the project's block subcircuits. The deck below instantiates it with every input held low (the pin order is that of the Pins table) and measures the supply current.
 
 ```
+* sram32x8 with every input held low
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/bitcell_half.spice
 .include cells/bitcell.spice
@@ -56,13 +57,19 @@ The macro is the subcircuit `sram32x8` in cells/sram32x8.spice. It needs the kit
 .include cells/dff.spice
 .include cells/sram32x8.spice
 .param vdd=1.8
-.include cells/sram32x8.ic
+.include cells/sram32x8_schematic.ic
 
-xdut clk ce we a0 a1 a2 a3 a4 din0 din1 din2 din3 din4 din5 din6 din7
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 lvmode vdd vss sram32x8
+vdd vdd 0 {vdd}
+vss vss 0 0
+xdut vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vss vdd vss sram32x8
+
+.tran 10p 5n
+.meas tran i_vdd avg i(vdd) from=2n to=5n
+.end
 ```
 
-This deck, with a supply and every input tied low, was run once in ngspice 45 from the project's root. cells/array.spice is the array's schematic. The figures of this datasheet come from the drawn array extracted, which `signoff` puts in its place. cells/sram32x8.ic presets every cell and latch of an instance named xdut, its high nodes at the parameter vdd, and only saves the operating point search; a power-up run needs no preset (see Power-up).
+cells/array.spice is the array's schematic, and cells/sram32x8_schematic.ic presets its cells and every latch of an instance named xdut, with the high nodes at the parameter vdd. The preset only saves the operating point search, and a power-up run needs none (see Power-up). The figures of this datasheet come from the drawn array extracted, which `signoff` puts in place of the schematic, and its benches use cells/sram32x8.ic, which names the extracted array's nodes.
 
 ### Read and write
 
