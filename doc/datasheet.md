@@ -66,8 +66,13 @@ xdut vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 
 .tran 10p 5n
 .meas tran i_vdd avg i(vdd) from=2n to=5n
+.control
+set num_threads=1
+.endc
 .end
 ```
+
+Saved as example.sp in the project's root, the deck runs with `ngspice -b example.sp`. The .control block only keeps ngspice to one thread.
 
 cells/array.spice is the array's schematic, and cells/sram32x8_schematic.ic presets its cells and every latch of an instance named xdut, with the high nodes at the parameter vdd. The preset only saves the operating point search, and a power-up run needs none (see Power-up). The figures of this datasheet come from the drawn array extracted, which `signoff` puts in place of the schematic, and its benches use cells/sram32x8.ic, which names the extracted array's nodes.
 
