@@ -72,7 +72,7 @@ set num_threads=1
 .end
 ```
 
-Saved as example.sp in the project's root, the deck runs with `ngspice -b example.sp`. The .control block only keeps ngspice to one thread.
+Saved as example.sp in the project's root, the deck runs with `ngspice -b example.sp`. The .control block only keeps ngspice to one thread. Run in this way from a fresh clone of commit 007f0cb (ngspice 45, tt, 27 C, schematic array), it gave no warning, started every cell at its preset and printed i_vdd = -6.621770e-08 (66 nA drawn from the supply). It took 5 min 33 s and 5.5 CPU minutes, of which the transient itself took 31 s and the rest went to reading the kit's models and expanding the devices.
 
 cells/array.spice is the array's schematic, and cells/sram32x8_schematic.ic presets its cells and every latch of an instance named xdut, with the high nodes at the parameter vdd. The preset only saves the operating point search, and a power-up run needs none (see Power-up). The figures of this datasheet come from the drawn array extracted, which `signoff` puts in place of the schematic, and its benches use cells/sram32x8.ic, which names the extracted array's nodes.
 
