@@ -7,11 +7,12 @@ SIGNOFF ?= signoff
 # are cores, and two on a two-core machine.
 JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2)); else echo $$n; fi)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := cells/array.spice cells/sram32x8.ic cells/row_decoder.spice \
+GENERATED := cells/array.spice cells/sram32x8.ic cells/sram32x8_schematic.ic cells/row_decoder.spice \
   benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp benches/model_macro.sp benches/clock_hold.sp benches/units/clock_hold_long.sp benches/units/ce_idle.sp \
+  benches/short_low.sp \
   benches/power_up_idle.sp benches/array_march.sp
 
-.PHONY: all netlists generated test march units crossings energy-split plots clock-high clock-hold-long ce-idle power-corners layout model model-params signoff check clean
+.PHONY: all netlists generated test march units crossings energy-split plots clock-high clock-low clock-hold-long ce-idle power-corners layout model model-params signoff check clean
 
 all: netlists
 
@@ -89,6 +90,10 @@ plots: netlists layout
 
 clock-high: netlists layout
 	$(PYTHON) benches/units/clock_high.py
+
+# the shortest clock low and clock period at ss and sf, -40 C, each mode's lowest supply, outside CI
+clock-low: netlists layout
+	$(PYTHON) benches/units/clock_low.py
 
 # a read with CLK held high for 20 us at ff and at tt, 85 C, both modes, outside CI
 clock-hold-long: netlists layout
