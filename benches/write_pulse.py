@@ -22,6 +22,7 @@ WRITE_LOADS = [load for load in slice_tools.SLICE_LOADS if load[0] not in ("gclk
 
 PRESET = ("gwl0_v", "a0_q_v", "we_q_v", "d0_q_v", "q_start")
 VALUES = ("q1", "qb1", "q2", "qb2")
+CLOCK = ("clk_fall1", "clk_fall2")
 
 
 def writes(found, vdd):
@@ -29,8 +30,11 @@ def writes(found, vdd):
     smallest width over flip time, or None. A write is right when the cell started at 0 from its
     preset and holds the value at the end of its cycle. A time is None when an edge is missing,
     and the ratio stands only when both writes are right and both flipped after their word line
-    rose."""
-    missing = [name for name in PRESET + VALUES if name not in found]
+    rose.
+
+    A width counts only when the word line closed before CLK fell. One that closes later was
+    held open by the clock, so the write timer did not end it."""
+    missing = [name for name in PRESET + VALUES + CLOCK if name not in found]
     if missing:
         raise ValueError(f"the slice measured no {', '.join(missing)}")
     preset = (found["gwl0_v"] > 0.9 * vdd and found["a0_q_v"] > 0.9 * vdd and found["we_q_v"] < 0.1 * vdd
@@ -40,7 +44,9 @@ def writes(found, vdd):
     results, ratios = [], []
     for index, value in ((1, 1), (2, 0)):
         rise, fall, flip = (found.get(f"{name}{index}") for name in ("wl_rise", "wl_fall", "flip"))
-        width = fall - rise if rise is not None and fall is not None and fall > rise else None
+        clock_fall = found[f"clk_fall{index}"]
+        closed = rise is not None and fall is not None and rise < fall < clock_fall
+        width = fall - rise if closed else None
         flip_time = flip - rise if rise is not None and flip is not None and flip > rise else None
         right = preset and held[index]
         results.append((value, width, flip_time, right))
@@ -70,6 +76,10 @@ def main():
         sys.exit(f"{error}; see slice.log")
 
     print(f"writes_ok = {sum(right for *_, right in results)}")
+    for index, (value, *_) in enumerate(results, 1):
+        if f"wl_fall{index}" in found:
+            lead = found[f"clk_fall{index}"] - found[f"wl_fall{index}"]
+            print(f"wl_fall_before_clk{value}_ns = {lead * 1e9:.6g}")
     for value, width, flip_time, _ in results:
         if width is not None:
             print(f"wl_width{value}_ns = {width * 1e9:.6g}")

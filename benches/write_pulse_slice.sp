@@ -139,7 +139,7 @@ cdout dout 0 {50*cw*sw_fox_cap}
 .ic v(xctl.ena)=0 v(xctl.ena_n)={vdd} v(xctl.end)=0 v(xctl.end_n)={vdd}
 
 .tran 100p {tclk+1.5*per+6n} 0 1n
-.save v(lwl_l15) v(xc15.q) v(xc15.qb) v(gwl0) v(a0_q) v(we_q) v(d0_q) v(lwl_l0)
+.save v(clk) v(lwl_l15) v(xc15.q) v(xc15.qb) v(gwl0) v(a0_q) v(we_q) v(d0_q) v(lwl_l0)
 
 * the preset took: row 0 decoded, A0 set, WE and DIN0 low, the cell at 0
 .meas tran gwl0_v find v(gwl0) at={tclk-1.6n}
@@ -149,11 +149,15 @@ cdout dout 0 {50*cw*sw_fox_cap}
 .meas tran q_start find v(xc15.q) at={tclk}
 
 * each write: the word line's edges, the cell's flip, and its value once the word line has closed
+* CLK's fall is taken too, since a word line that falls only after it was not closed by the
+* write timer.
+.meas tran clk_fall1 when v(clk)={vdd/2} fall=1 td={tclk}
 .meas tran wl_rise1 when v(lwl_l15)={vdd/2} rise=1 td={tclk}
 .meas tran wl_fall1 when v(lwl_l15)={vdd/2} fall=1 td={tclk}
 .meas tran flip1 when v(xc15.q)=v(xc15.qb) cross=1 td={tclk}
 .meas tran q1 find v(xc15.q) at={tclk+per-0.5n}
 .meas tran qb1 find v(xc15.qb) at={tclk+per-0.5n}
+.meas tran clk_fall2 when v(clk)={vdd/2} fall=1 td={tclk+per}
 .meas tran wl_rise2 when v(lwl_l15)={vdd/2} rise=1 td={tclk+per}
 .meas tran wl_fall2 when v(lwl_l15)={vdd/2} fall=1 td={tclk+per}
 .meas tran flip2 when v(xc15.q)=v(xc15.qb) cross=1 td={tclk+per}

@@ -11,25 +11,60 @@ import write_pulse  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 
 
+def log(name):
+    return sense_margin.measures((CASES / name).read_text())
+
+
 @pytest.fixture
 def found():
-    return sense_margin.measures((CASES / "write_pulse_slice.log").read_text())
+    return log("write_pulse_slice.log")
 
 
 def test_widths_flips_and_the_smaller_ratio(found):
     results, ratio = write_pulse.writes(found, 1.4)
     (value1, width1, flip1, right1), (value0, width0, flip0, right0) = results
     assert (value1, value0, right1, right0) == (1, 0, True, True)
-    assert width1 == pytest.approx(10.02067e-9)
-    assert flip1 == pytest.approx(214.87e-12)
-    assert width0 == pytest.approx(10.0236e-9)
-    assert flip0 == pytest.approx(211.0e-12)
-    assert ratio == pytest.approx(10.02067 / 0.21487)
+    assert width1 == pytest.approx(1.29811e-9)
+    assert flip1 == pytest.approx(237.93e-12)
+    assert width0 == pytest.approx(1.3093e-9)
+    assert flip0 == pytest.approx(235.4e-12)
+    assert ratio == pytest.approx(1.29811 / 0.23793)
 
 
 def test_the_smaller_ratio_in_either_write(found):
     found["flip2"] = found["wl_rise2"] + 400e-12
-    assert write_pulse.writes(found, 1.4)[1] == pytest.approx(10.0236 / 0.4)
+    assert write_pulse.writes(found, 1.4)[1] == pytest.approx(1.3093 / 0.4)
+
+
+# The old log's CLK falls are put in by hand, at the fs run's figures: its stimulus was the same.
+def test_a_word_line_that_outlives_the_clock_gives_no_ratio():
+    found = log("write_pulse_wl_outlives_clk_tt.log")
+    with pytest.raises(ValueError):
+        write_pulse.writes(found, 1.4)
+    found["clk_fall1"], found["clk_fall2"] = 12.2364e-9, 32.2364e-9
+    results, ratio = write_pulse.writes(found, 1.4)
+    assert [right for *_, right in results] == [True, True]
+    assert [width for _, width, *_ in results] == [None, None]
+    assert ratio is None
+
+
+def test_a_width_counts_only_before_its_own_clock_fall(found):
+    found["clk_fall1"] = found["wl_fall1"] - 1e-12
+    results, ratio = write_pulse.writes(found, 1.4)
+    assert results[0][1] is None
+    assert results[1][1] == pytest.approx(1.3093e-9)
+    assert ratio is None
+
+    found = log("write_pulse_slice.log")
+    found["wl_fall2"] = found["clk_fall2"] + 1e-12
+    results, ratio = write_pulse.writes(found, 1.4)
+    assert results[0][1] == pytest.approx(1.29811e-9)
+    assert results[1][1] is None
+    assert ratio is None
+
+    found = log("write_pulse_slice.log")
+    found["clk_fall1"] = found["wl_fall1"] + 1e-12
+    assert write_pulse.writes(found, 1.4)[1] == pytest.approx(1.29811 / 0.23793)
 
 
 def test_a_write_that_did_not_take_voids_the_ratio(found):
@@ -62,6 +97,10 @@ def test_a_preset_that_did_not_take_voids_both_writes(found):
 
 def test_a_missing_or_garbled_log_fails(found):
     del found["q2"]
+    with pytest.raises(ValueError):
+        write_pulse.writes(found, 1.4)
+    found = log("write_pulse_slice.log")
+    del found["clk_fall2"]
     with pytest.raises(ValueError):
         write_pulse.writes(found, 1.4)
     with pytest.raises(ValueError):
