@@ -36,8 +36,17 @@ def test_the_smaller_ratio_in_either_write(found):
     assert write_pulse.writes(found, 1.4)[1] == pytest.approx(1.3093 / 0.4)
 
 
-# The old log's CLK falls are put in by hand, at the fs run's figures: its stimulus was the same.
 def test_a_word_line_that_outlives_the_clock_gives_no_ratio():
+    results, ratio = write_pulse.writes(log("write_pulse_wl_outlives_clk_fs.log"), 1.4)
+    assert [right for *_, right in results] == [True, True]
+    assert [width for _, width, *_ in results] == [None, None]
+    assert results[0][2] == pytest.approx(236.02e-12)
+    assert ratio is None
+
+
+# The older log predates the slice's CLK measure, so it fails as it stands. Given the CLK falls
+# of the fs run, which had the same stimulus, it gives no ratio either.
+def test_the_older_log_whose_word_line_outlives_the_clock():
     found = log("write_pulse_wl_outlives_clk_tt.log")
     with pytest.raises(ValueError):
         write_pulse.writes(found, 1.4)
