@@ -299,6 +299,17 @@ Write word line held for the whole clock high
    5.12 (fs, 85 C) to 7.89; the write_pulse row wants at least 2 at fs and ss, both
    temperatures.
 
+   The ratio alone could not tell the write delay from the clock. With WDONE tied off the
+   word line stays open until CLK falls and the ratio grows to about 47, so the row passed.
+   The slice now also measures CLK's fall in each write cycle, and a width counts only if
+   the word line fell before it, so a write held open by the clock prints no ratio and
+   fails the row. On the row slice at fs, 1.40 V (``signoff sim signoff/sram.toml
+   write_pulse --corner fs`` and ``--corner ss``, schematic slice with the extracted
+   array's wire loads) the word line closes 5.1 to 6.6 ns before CLK falls and the ratio
+   is 5.12 to 6.21. With the write delay left out (the planted fault
+   write_delay_left_out, run with tests/faults/run_broken.sh at fs) it falls 2.06 to
+   2.19 ns after CLK and the row is not measured, which fails it.
+
 Replica word line lighter than the drawn LWL
    *Symptom.* In the CI run on df2b240 the far LWL crossed 50% 81 to 205 ps after RWL, and
    the split at sense enable had fallen from 1.2 to 1.6 V on the schematic array to 0.9 to
