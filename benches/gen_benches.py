@@ -166,6 +166,11 @@ def march():
     cycles, counted = march_sequence()
     lines = header("* march: checkerboard and its inverse on words 0-3 and 28-31",
                    "Every right-block read expects the complement of the left-block read before it.", cycles, len(cycles) + 1)
+    # A truncation-error tolerance of 10 (ngspice's default is 7) takes a fifth fewer time
+    # points, and DOUT crosses within 1.4% of the default's times at ss in low-voltage mode.
+    # Trapezoidal steps at trtol 20 took half the points but moved DOUT by up to 20%.
+    tran = next(index for index, line in enumerate(lines) if line.startswith(".tran "))
+    lines.insert(tran, ".options trtol=10")
     checks, terms = bit_checks(cycles, counted)
     lines += ["", ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)", ""]
     lines += checks + summed("bits_ok", terms) + [".end"]

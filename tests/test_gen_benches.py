@@ -52,6 +52,13 @@ def test_march_deck_counts_128_bits_of_both_blocks():
     assert "va0 a0_in 0 pwl(" in deck and deck.split("va0 a0_in 0 pwl(")[1].split(")")[0].count("{1*vdd}") > 4
 
 
+def test_march_step_control_is_its_own():
+    march = gen_benches.march().splitlines()
+    assert march[march.index(".tran 100p {34*per} 0 1n") - 1] == ".options trtol=10"
+    # the access bench's figures move with the tolerance, so it keeps ngspice's default
+    assert "trtol" not in gen_benches.access()
+
+
 def test_read_data_follows_the_last_write():
     cycles = gen_benches.with_data([gen_benches.write(5, 0x12), gen_benches.write(5, 0x34), gen_benches.read(5)])
     assert cycles[-1].data == 0x34
