@@ -1686,6 +1686,200 @@ slice with the memoryless offset search, one .ic node a latch, and device bypass
 minutes there, within the 120 that CI gets but without much to spare; no 2-core machine was
 timed.
 
+Cost of the march, access and sense_margin benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We looked for cheaper runs of the three costliest benches without dropping a row, a corner, a
+temperature or a checked bit. Every run below is ``signoff sim`` on a copy of commit 36fb173
+with ``.options acct`` added to the deck (macro with the extracted array, mismatch off, one
+thread a run), made while other simulations shared the machine. Identical runs spread by
+about 10% in CPU time there (an access run at tt took 68 and 76 s with the same 655 time
+points), so time points and Newton iterations are given next to the seconds. A macro run
+simulates 3,235 MOSFETs in the macro and 88 in the bench's buf_2 drivers and loads.
+
+The march keeps its clock period. In a low-voltage access run at tt, -40 C each 20 ns cycle
+took about 155 accepted time points, and only about 17 of them fall in the last 4 ns of the
+two clock phases, where nothing moves. A shorter clock low could save a tenth at most, and
+the datasheet states the bench's clock high (5 ns and 10 ns) as the shortest write high time
+that was run, so the high phase cannot shrink either. The march rows name no temperature, so
+each corner already runs once in each mode.
+
+Every rejected time point is a truncation-error rejection: with itl4 raised from 10 to 40 an
+access run took exactly the same 655 points and 3,244 iterations. That leaves the step
+control, and the march now runs with a truncation-error tolerance of 10 (``.options
+trtol=10``, ngspice's default is 7). In the table the march's access is CLK's source edge to
+DOUT0 at half swing on the 14 counted reads that toggle DOUT0 (a measure added to the copies
+only).
+
+.. list-table:: March runs with three step controls (signoff sim, macro with the extracted array)
+   :header-rows: 1
+
+   * - Corner, mode
+     - Step control
+     - Bits
+     - Time points (rejected)
+     - Iterations
+     - CPU s
+     - DOUT0 against the default
+   * - tt, fast
+     - gear, trtol 7 (before)
+     - 128
+     - 6,162 (1,550)
+     - 29,262
+     - 403
+     -
+   * - tt, low-voltage
+     - gear, trtol 7 (before)
+     - 128
+     - 6,054 (1,458)
+     - 29,477
+     - 422
+     -
+   * - ss, low-voltage
+     - gear, trtol 7 (before)
+     - 128
+     - 6,734 (1,803)
+     - 33,675
+     - 432
+     - 7.13 to 7.29 ns
+   * - ff, fast
+     - gear, trtol 7 (before)
+     - 128
+     - 5,876 (1,487)
+     - 27,706
+     - 463
+     -
+   * - tt, low-voltage
+     - gear, trtol 10 (now)
+     - 128
+     - 5,083 (1,186)
+     - 26,313
+     - 385
+     -
+   * - ss, low-voltage
+     - gear, trtol 10 (now)
+     - 128
+     - 5,480 (1,356)
+     - 30,282
+     - 425
+     - -0.4 to +1.4%
+   * - ss, fast
+     - gear, trtol 10 (now)
+     - 128
+     - 5,182 (1,257)
+     - 27,572
+     - 445
+     -
+   * - ff, fast
+     - gear, trtol 10 (now)
+     - 128
+     - 4,676 (991)
+     - 23,793
+     - 372
+     - -0.4 to +0.2%
+   * - ff, low-voltage
+     - gear, trtol 10 (now)
+     - 128
+     - 4,689 (991)
+     - 23,289
+     - 369
+     -
+   * - ss, low-voltage
+     - trap, trtol 20
+     - 128
+     - 1,711 (50)
+     - 13,284
+     - 169
+     - +0.7 to +19.5%
+   * - ff, fast
+     - trap, trtol 20
+     - 127
+     - 1,940 (190)
+     - 14,283
+     - 207
+     -
+
+Trapezoidal steps with a tolerance of 20 halved the march (1,711 to 1,975 time points and 169
+to 250 CPU s a run at tt, ss, sf and fs) and read every bit there, but they moved DOUT0 by up
+to 19.5% at ss in low-voltage mode and lost bit 0 of word 28 at ff in fast mode, where the
+default control reads all 128. So the march stays on gear. With trtol 10 the march takes 16 to
+20% fewer time points and 10 to 14% fewer iterations where both controls ran at the same
+corner, and DOUT0 stays within 1.4% of the default's times.
+
+The access bench keeps ngspice's default control, because its figures are finer than the
+march's. On its three runs at tt, -40 C (fast 1.62 V, low-voltage 1.40 and 1.98 V):
+
+.. list-table:: Access runs at tt, -40 C against the default control (signoff sim, macro with the extracted array)
+   :header-rows: 1
+
+   * - Step control
+     - Time points
+     - t_access_ns
+     - lwl_skew_abs_ps
+     - wl_close_sae_ps
+     - unsel_droop_mv
+   * - gear, trtol 7 (default)
+     - 655, 650, 709
+     - 3.18, 5.24, 2.27
+     - 22.2, 14.5, 13.8
+     - 87.6, 127.1, 48.2
+     - 3.34, 2.97, 4.33
+   * - gear, trtol 10
+     - -21, -14, -18%
+     - +0.3, +1.4, +0.4%
+     - -4.2, -3.9, -5.1%
+     - -11.0, -2.8, -0.5%
+     - +2.3, -7.6, -13.1%
+   * - trap, trtol 7
+     - -38, -36, -35%
+     - +4.0, +3.2, +4.6%
+     - +35, +78, +33%
+     - +11.7, +0.3, +4.8%
+     - -0.6, -8.7, -5.1%
+
+Every access row names both temperatures in both modes at every corner, and
+access_lv_high_macro adds one run at sf, so the bench's 21 runs all stand. A run spends about
+9 s expanding the devices, 18 s in the operating point and 40 s in the transient. Each
+operating-point iteration costs about 0.2 s against 13 ms for a transient one, since every
+.ic node is visited in every iteration. Most runs converge directly in 86 to 93 iterations,
+while the march and the low-voltage run at 1.98 V fall back to gmin stepping (181 and 302
+iterations, 38 and 81 s). Going straight to gmin stepping (``noopiter``) raised a converging
+run's operating point from 18 to 33 s and cut the 1.98 V run's from 81 to 54 s, and a limit
+of 400 direct iterations made the 1.98 V run's operating point slower (143 s), so both were
+left out.
+
+A sense_margin sample costs about 6 CPU seconds: the slice deck 4.5 s (2.5 s expanding its
+957 devices under mismatch, 0.7 s parsing, 0.75 s operating point, 1.0 s transient), the
+offset search 1.2 s (14 transients of 90 devices) and the script's own parsing 0.3 s. A copy
+of the netlist without the extracted array took no less time to expand, and the transient
+is only a sixth of the sample, so the bench keeps its decks. Its 300 samples are the two
+rows' 30 at five corners in two modes.
+
+The two right-block sense-enable faults already aim at short_low, one run at sf. The table
+gives each bench's CPU minutes in the CI run on 0188302 and what we expect after this change.
+The march's figure scales its transient time by the iteration counts above and was not
+measured in a CI run.
+
+.. list-table:: CPU minutes of the three benches in CI, before and after
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes, CI run on 0188302
+     - CPU minutes expected now
+   * - march
+     - 10
+     - 83.8
+     - about 74 (trtol 10)
+   * - access
+     - 21
+     - 26.0
+     - 26.0 (unchanged)
+   * - sense_margin
+     - 300 samples
+     - 26.3
+     - 26.3 (unchanged)
+
 Sense margin
 ------------
 
