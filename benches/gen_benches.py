@@ -684,7 +684,22 @@ def short_low():
         for index in indices[1:]:
             slowest = f"max({slowest}, t_c{index})"
         lines.append(f".meas tran t_{group}_ns param='{slowest}*1e9'")
-    lines += [".meas tran t_access_ns param='max(t_after_read_ns, t_after_write_ns)'", ".end"]
+    lines.append(".meas tran t_access_ns param='max(t_after_read_ns, t_after_write_ns)'")
+
+    # A read that starts before the replica has recovered waits for it, and sense enable must
+    # wait with it for this access's block select instead of firing on the old bitlines.
+    lines.append("* sense enable after the block select of each read after a short low")
+    reads = AFTER_READ + AFTER_WRITE
+    for index in reads:
+        block = "r" if cycles[index].word & 1 else "l"
+        window = f"{low_edge(index)}-tlow/2"
+        lines += [f".meas tran t_bsel_c{index} when v(xdut.bsel_{block})={{vdd/2}} rise=1 td={{{window}}}",
+                  f".meas tran t_sae_c{index} when v(xdut.sae_{block})={{vdd/2}} rise=1 td={{{window}}}",
+                  f".meas tran sae_wait_c{index} param='t_sae_c{index}-t_bsel_c{index}'"]
+    earliest = f"sae_wait_c{reads[0]}"
+    for index in reads[1:]:
+        earliest = f"min({earliest}, sae_wait_c{index})"
+    lines += [f".meas tran sae_wait_ns param='{earliest}*1e9'", ".end"]
     assert total == 8 * (1 + len(AFTER_READ) + len(AFTER_WRITE))
     return "\n".join(lines) + "\n"
 

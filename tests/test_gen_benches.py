@@ -215,3 +215,19 @@ def test_short_low_deck_times_the_edges_from_tlow_and_thigh():
     assert ".tran 100p {per+8*(thigh+tlow)} 0 1n" in deck
     # inputs change halfway through the high phase before their cycle
     assert "{per+1*(thigh+tlow)+thigh/2+100p} {1*vdd}" in deck.split("vwe ")[1].split("\n")[0]
+
+
+def test_short_low_deck_times_sense_enable_from_the_same_reads_block_select():
+    deck = gen_benches.short_low()
+    cycles = gen_benches.short_low_sequence()
+    reads = gen_benches.AFTER_READ + gen_benches.AFTER_WRITE
+    for index in reads:
+        block = "r" if cycles[index].word & 1 else "l"
+        window = f"td={{per+{index}*(thigh+tlow)-tlow/2}}"
+        assert f".meas tran t_bsel_c{index} when v(xdut.bsel_{block})={{vdd/2}} rise=1 {window}" in deck
+        assert f".meas tran t_sae_c{index} when v(xdut.sae_{block})={{vdd/2}} rise=1 {window}" in deck
+        assert f".meas tran sae_wait_c{index} param='t_sae_c{index}-t_bsel_c{index}'" in deck
+    final = next(line for line in deck.split("\n") if line.startswith(".meas tran sae_wait_ns "))
+    assert all(f"sae_wait_c{index}" in final for index in reads) and final.count("min(") == len(reads) - 1
+    # both blocks are watched
+    assert "xdut.sae_l" in deck and "xdut.sae_r" in deck

@@ -23,15 +23,15 @@ from gen_benches import AFTER_READ, AFTER_WRITE  # noqa: E402
 ROOT = HERE.parents[1]
 OUT = ROOT / "build" / "plots"
 BENCH = "short_low_clock"
-STEPS = 6
+STEPS = 5
 TEMP = -40
 
 # corner, lvmode, vdd: the slow corners at each mode's lowest supply
 POINTS = [("ss", 0, 1.62), ("sf", 0, 1.62), ("ss", 1, 1.40), ("sf", 1, 1.40)]
 # clock low searched between these ends (ns); the upper one must pass
-LOW_RANGE = (0.3, 3.0)
+LOW_RANGE = (0.3, 1.0)
 # clock period at 50% duty (ns) by mode; the upper one is the bench's own period
-PERIOD_RANGE = {0: (2.0, 10.0), 1: (4.0, 20.0)}
+PERIOD_RANGE = {0: (4.0, 8.0), 1: (7.0, 14.0)}
 
 FULL = {"bits_first": 8, "bits_after_read": 8 * len(AFTER_READ), "bits_after_write": 8 * len(AFTER_WRITE)}
 # the reads each case counts, and its access figure
@@ -137,6 +137,7 @@ def main():
     parser.add_argument("--point", action="append", metavar="CORNER,LVMODE",
                         help="search only here (for example sf,1); default: ss and sf in both modes")
     parser.add_argument("--steps", type=int, default=STEPS, help="bisection steps after the reference run")
+    parser.add_argument("--jobs", type=int, default=2, help="macro runs at once (about 2.7 GB each)")
     parser.add_argument("--reuse", action="store_true", help="read runs already in build/plots")
     args = parser.parse_args()
     points = POINTS
@@ -159,9 +160,9 @@ def main():
             print(f"{corner} lvmode={lvmode} {case}: {error}", flush=True)
             return None
 
-    # two macro runs at once at most: one per worker, and a search that needs a run already
-    # started by the other worker waits for it
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # one macro run per worker, and a search that needs a run already started by another worker
+    # waits for it
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(attempt, tasks))
 
     rows, trials = [], []
