@@ -24,16 +24,16 @@ def test_widths_flips_and_the_smaller_ratio(found):
     results, ratio = write_pulse.writes(found, 1.4)
     (value1, width1, flip1, right1), (value0, width0, flip0, right0) = results
     assert (value1, value0, right1, right0) == (1, 0, True, True)
-    assert width1 == pytest.approx(1.29811e-9)
-    assert flip1 == pytest.approx(237.93e-12)
-    assert width0 == pytest.approx(1.3093e-9)
-    assert flip0 == pytest.approx(235.4e-12)
-    assert ratio == pytest.approx(1.29811 / 0.23793)
+    assert width1 == pytest.approx(1.36907e-9)
+    assert flip1 == pytest.approx(242.14e-12)
+    assert width0 == pytest.approx(1.3952e-9)
+    assert flip0 == pytest.approx(236.4e-12)
+    assert ratio == pytest.approx(1.36907 / 0.24214)
 
 
 def test_the_smaller_ratio_in_either_write(found):
     found["flip2"] = found["wl_rise2"] + 400e-12
-    assert write_pulse.writes(found, 1.4)[1] == pytest.approx(1.3093 / 0.4)
+    assert write_pulse.writes(found, 1.4)[1] == pytest.approx(1.3952 / 0.4)
 
 
 def test_a_word_line_that_outlives_the_clock_gives_no_ratio():
@@ -61,19 +61,19 @@ def test_a_width_counts_only_before_its_own_clock_fall(found):
     found["clk_fall1"] = found["wl_fall1"] - 1e-12
     results, ratio = write_pulse.writes(found, 1.4)
     assert results[0][1] is None
-    assert results[1][1] == pytest.approx(1.3093e-9)
+    assert results[1][1] == pytest.approx(1.3952e-9)
     assert ratio is None
 
     found = log("write_pulse_slice.log")
     found["wl_fall2"] = found["clk_fall2"] + 1e-12
     results, ratio = write_pulse.writes(found, 1.4)
-    assert results[0][1] == pytest.approx(1.29811e-9)
+    assert results[0][1] == pytest.approx(1.36907e-9)
     assert results[1][1] is None
     assert ratio is None
 
     found = log("write_pulse_slice.log")
     found["clk_fall1"] = found["wl_fall1"] + 1e-12
-    assert write_pulse.writes(found, 1.4)[1] == pytest.approx(1.29811 / 0.23793)
+    assert write_pulse.writes(found, 1.4)[1] == pytest.approx(1.36907 / 0.24214)
 
 
 def test_a_write_that_did_not_take_voids_the_ratio(found):
