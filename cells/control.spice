@@ -113,7 +113,7 @@ xmrg2n MARGIN2 MARGIN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xmrg3p DEC_DONE MARGIN2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmrg3n DEC_DONE MARGIN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ACT = DEC_DONE and CE_Q, fans out to eight gates
+* ACT = DEC_DONE and CE_Q, into eight gates with 12.9 um of gate
 xactpa ACT_N DEC_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xactpb ACT_N CE_Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xactna ACT_N DEC_DONE ACT_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3

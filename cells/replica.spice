@@ -72,7 +72,7 @@ xpos7 VSS POS7 RBL VSS VDD VSS bitcell_half
 * is scaled with it to hold the delay.
 crbl RBL VSS {120*0.1e-15*sw_fox_cap}
 
-* precharge, the two pull-ups of a real column
+* precharge, two pull-ups of twice a column's width
 xprea RBL PRE_N_REP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpreb RBL PRE_N_REP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

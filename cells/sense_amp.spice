@@ -23,7 +23,8 @@ xlatch_pb LATCHB LATCH VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0
 * reset, feet included
 * A latch node left short of VDD keeps part of the last decision and shows up
 * as offset. About 1 um of reset for every 20 fF of latch node restores it
-* within 0.8 ns at ss, -40 C, well inside the shortest clock low phase.
+* within 0.8 ns at ss, -40 C. SAE falls early in the ACT low phase and rises again only
+* after the next word line pulse, so the reset has the clock low and that pulse.
 xreset LATCH SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xresetb LATCHB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_foot FOOT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -35,7 +36,8 @@ xbuf_n BUFFER LATCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xbuf_pb BUFFERB LATCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbuf_nb BUFFERB LATCHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* drives 50 um of met2 and a 1.3 um latch input
+* drives 50 um of met2 and a 1.3 um latch input, and in column 0 another 30 um and the
+* control's 0.84 um decided gate
 xout_p OUT_N BUFFER VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xout_n OUT_N BUFFER VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xout_pb OUTB_N BUFFERB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -93,7 +93,7 @@ DOUT  ==================== last word read ============X====== D =====
                                        |<-- access -->|
 ```
 
-On a write the word line stays open for the control's own write delay (1.05 to 1.79 ns on the row slice at 1.40 V), then closes, whatever the clock high time. On a read the replica bitline ends the word line pulse, and sense enable fires as the word line closes. The precharge returns when CLK falls. Both stay ended for the rest of the clock high.
+On a write the word line opens with the access pulse and closes when the control's own write delay ends, however long CLK stays high. The delay counts from the start of the access and not from the word line. With the benches' clock the word line is open for 1.05 to 1.79 ns (row slice, 1.40 V), but after a short clock low that follows a read the pulse waits for the replica bitline to recover, so the write's word line opens late and is shorter by that wait. On a read the replica bitline ends the word line pulse, and sense enable fires as the word line closes. Once the word line has closed and, on a read, the amplifiers have decided, the block goes back to precharge and its write enable ends, inside the clock high. The word line stays closed for the rest of the clock high.
 
 ### Power-up
 
