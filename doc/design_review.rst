@@ -6,8 +6,10 @@ requirements and the plan. Each finding below came with a worked failing case. T
 keeps the case, its severity, the fix taken into the design, the test or run that covers it,
 and what the design shows now. Cases 11 to 15 come from the review of the first cut and of
 the second-stage plan, cases 16 to 25 from the review of the finished specification after the
-third stage (netlists read, block decks and macro runs with the extracted array), and cases 26
-to 28 from a second reading of the first plan.
+third stage (netlists read, block decks and macro runs with the extracted array), cases 26
+to 28 from a second reading of the first plan, and cases 29 to 35 from the review of the
+fourth stage (netlists, model and scripts read and run, and macro runs with the extracted
+array at every corner).
 
 .. list-table::
    :header-rows: 1
@@ -306,7 +308,7 @@ to 28 from a second reading of the first plan.
      - Not met. The whole .ci/run on a clean clone of 0188302, pinned to two cores with
        nothing else on the machine, took 119 minutes and 237 CPU minutes (march 84, access
        26, sense_margin 26, model 20, faults 33 CPU minutes); see the design notes and the
-       open items.
+       open items. Work on a CI run within these limits on two cores is in progress.
    * - 25
      - The plan's energy route recounts to about 2.2 pJ, not 2.0: after the first steps only
        0.39 pJ of bitline restore is left, pulsed latches and a lighter RBL give 0.15 to
@@ -346,3 +348,133 @@ to 28 from a second reading of the first plan.
      - Every macro row in CI; checkerboard_array.
      - Built. Every macro figure in CI comes from the macro with the extracted array; a
        bench run confirmed it by its presets, which only reach the flat cell nets.
+   * - 29
+     - A read after a short clock low. After a 1.0 ns clock low ACT was low for about 0.92 ns
+       (sf, -40 C, 1.40 V). The RBL keeper fought the replica precharge, so RBL had reached
+       only 0.67 V when ACT rose, the keeper pulled it back down and no word line opened
+       (BSEL 0.15 mV). SAE fired anyway, because BSEL_LOW is high before the pulse as well as
+       after it, and the amplifiers decided on the last read's bitlines (BL 1.27 V, BLB
+       0.60 V). On the macro with the extracted array, in low-voltage mode at 1.40 V with CLK
+       high for 10 ns, 20 of 40 bits read right at sf and 23 at ss, -40 C, and each read after
+       a read returned the previous word. A 1.5 ns low read 40 of 40, and so did fast mode at
+       ss, -40 C, 1.62 V after a 1.0 ns low.
+     - major
+     - The keeper is in series with an nfet gated by PRE_N_REP, so it lets go while the
+       replica precharges. Each block has a sense-enable flag, set when this cycle's block
+       select rises and cleared when the read qualifier falls, and SAE waits for it. A latch
+       keeps the replica precharge on until the read pulse starts, so a replica that has not
+       recovered by the next edge delays the read instead of losing it. The shortest clock
+       low is to be measured on the macro and stated.
+     - short_low bench in CI. Its row short_low wants 48 bits read after a 1.0 ns low with
+       CLK high for 10 ns at sf, -40 C, 1.40 V in low-voltage mode (macro, extracted
+       array). Faults sae_r_held_low and sae_r_wrong_block are aimed at it, and
+       sae_flag_left_out takes the flag out. The shortest clock low and period come from
+       ``make clock-low``.
+     - Built, not yet signed off. The design notes record 40 of 40 bits at sf and ss, -40 C,
+       1.40 V after a 1.0 ns low, both after a read and after a write of the complement
+       (Read after a short clock low returned the last word). No run of the short_low row on
+       the current circuit is recorded, and the open items still hold its 30 of 48 bits from
+       the circuit before the repair. The patch sae_flag_left_out has no fault entry in the
+       sign-off configuration yet. The clock-low search is still running, so no minimum
+       clock low is stated.
+   * - 30
+     - Bitline restore after a short clock low. The selected block's precharge stayed
+       released for the whole ACT high, after a read as after a write, so a full-swing
+       bitline was restored only while ACT was low, by 0.42/0.15 pull-ups and no equaliser.
+       In a copy with the keeper mended, the last read's low bitline was back at only 0.49 V
+       when ACT rose (sf, -40 C, 1.40 V). The new read pulled the other line to ground, and
+       with 0.61 V on the high side at sense enable the nMOS input pair barely conducted, so
+       24 of 40 bits read right. After a write held for 10 ns the row slice restored the low
+       line to 0.76 V in 0.95 ns at ss, -40 C. The specification names a precharge and
+       equalise stage, and the equaliser had been removed in the second stage.
+     - major
+     - KEEP_L and KEEP_R put a block back into precharge and end its WEN once its access is
+       over, inside the clock high: on a read when the flag is set and the column 0
+       amplifier has decided, on a write when WDONE has ended the pulse and the select has
+       fallen. The equaliser is back in the precharge cell.
+     - short_low bench, the reads after a read and after a write of the complement.
+     - Built, not yet signed off. The runs are those of 29.
+   * - 31
+     - The write_pulse row could not fail on a write timer that never ends the word line.
+       With the WDONE inputs of the pulse gate tied off the write LWL stays open until CLK
+       falls, the ratio grows to about 47 and passes its minimum of 2, and the march passes
+       too. The committed test input of the write_pulse script was such a write, with the
+       word line falling after CLK, and it passed.
+     - major
+     - The row slice measures CLK's fall in each write cycle, and a width counts only if the
+       word line closed before it. The test input was made again on the row slice
+       (fs, -40 C, 1.40 V), and the old one stays as a case that gives no ratio.
+     - write_pulse row at fs and ss, both temperatures, with the fault
+       write_delay_left_out.
+     - Fixed. On the row slice at fs and ss, 1.40 V, the word line closes 5.1 to 6.6 ns
+       before CLK falls and the ratio is 5.12 to 6.21. With write_delay_left_out (run with
+       tests/faults/run_broken.sh at fs) it falls 2.06 to 2.19 ns after CLK, no width counts
+       and the row fails (design notes, Write word line held for the whole clock high).
+       These runs were made on the control before the repair of 29 and 30. The fault was
+       made again on the current control, and no run of it or of the row on that control is
+       recorded yet.
+   * - 32
+     - The planted fault that slows the right block's sense enable (sae_r_pullup_length)
+       escaped, because the model bench stopped before it printed its figure. Every rung of the clock high
+       ladder lost its read, so the ladder fell back to the bench's 10 ns and the model
+       scaled it to 15.1 ns at 1.50 V. The testbench's in-range low-voltage reads run on a
+       fixed 20 ns clock, so a read was cut, the testbench failed and model_agreement was
+       never printed. The bench also takes min(32, nan) = 32 for a
+       missing low-voltage march.
+     - major
+     - The in-range supply checks run with a clock high that covers the model's read at
+       their supply, and a failed or missing march is handed on as a failing figure.
+     - The fault caught by model_agreement in both modes, and a test of the missing march.
+     - In progress. In the design as it stands the fault is still on the open items. It
+       fails model_agreement at 35.7% in fast mode, the bench still stops in low-voltage mode
+       (``make check`` on 1ae2362), and a missing low-voltage march still counts as 32 words.
+   * - 33
+     - The model presented cases that no transistor run backs as known. Its read high time
+       at ss, ff, sf and fs was the slice's (1.40 ns at ss, where the macro lost a read at
+       1.42 ns). Words and DOUT survived any supply dip above the cell's retention voltage,
+       although no project run lowered the macro below 1.40 V. Any clock low was accepted (a
+       1.3 ns low at tt read clean). Energy stayed known after a cycle with X on CE or WE and
+       for reads outside the supply range (a read at 2.10 V returned X and added 5.90 pJ),
+       and energy existed at tt only, while the specification asks for it per corner and
+       mode.
+     - major
+     - Values from macro runs at the same corner (the bench's clock high where no ladder
+       ran), DOUT X after a supply change, words X below the lowest supply that a macro run
+       held, X below the shortest clock low, energy unknown wherever no run backs it, and
+       read and write energy from macro runs at every corner.
+     - Model tests for each case, and model sets with energy at every corner.
+     - In progress. The model in the design takes the read high time at ss, ff, sf and fs
+       from the slice, keeps words and DOUT down to the cell's hold retention voltage
+       (0.158 V in the tt set), checks no clock low, keeps energy known after X on CE or WE
+       and outside the supply range, and has energy at tt only (open item
+       model_energy_corners).
+   * - 34
+     - The datasheet's instantiation example paired cells/array.spice, the schematic, with
+       cells/sram32x8.ic, which names the extracted array's nodes. Run as written at tt,
+       ngspice ignored all 256 presets with a warning each and took 4 min 14 s for 5 ns.
+     - minor
+     - The example is a whole deck that includes the schematic array and
+       cells/sram32x8_schematic.ic, a preset typed out by cells/gen_array.py with the
+       schematic's node names, and the datasheet gives the command that runs it on one
+       thread.
+     - The example run from a fresh clone, recorded.
+     - Fixed. Run as written from a fresh clone of 007f0cb (ngspice 45, tt, 27 C, schematic
+       array) it gave no warning, started every cell at its preset and drew 66 nA. It took
+       5 min 33 s and 5.5 CPU minutes, 31 s of it in the transient (datasheet,
+       Instantiation).
+   * - 35
+     - With the fourth stage's read loop, in which sense enable also waits for the block
+       select to fall, read access at ss, -40 C went from 3.35 to 3.89 ns (fast, 1.62 V) and
+       from 6.50 to 6.82 ns (low-voltage, 1.40 V), and a 4 ns clock period in fast mode at
+       ss read 28 of 48 bits (48 before). The datasheet gave no minimum cycle time.
+     - minor
+     - The minimum cycle time and clock low time of each mode measured on the macro at the
+       worst corner and stated, and access recorded with every change to the sense path in
+       the fifth stage.
+     - Datasheet timing table, one run each.
+     - Open. ``make clock-low`` bisects the shortest clock low after a read and after a
+       write, and the shortest period at 50% duty, on the short_low bench at ss and sf,
+       -40 C at each mode's lowest supply. Its runs are not finished, so the datasheet still
+       lists the minimum clock low as not characterised and gives no minimum period. The
+       datasheet's access figures come from the CI run on 0188302, before the repair of 29
+       and 30.
