@@ -330,9 +330,25 @@ Read after a short clock low returned the last word
    block back into precharge and end its WEN once the access is over: on a read when the
    flag is set and the column 0 amplifier has decided (one output low), on a write when
    WDONE has ended the pulse and the select has fallen. The restore then runs inside the
-   clock high, and the equaliser is back in the precharge cell. The short-low macro runs
-   read 40 of 40 bits at sf and ss, -40 C, 1.40 V after a 1.0 ns low, both a read after a
-   read and a read of the complement after a write (short_low bench).
+   clock high, and the equaliser is back in the precharge cell.
+
+   The replica's own precharge was still released by ACT alone, so with a low of about
+   half a nanosecond it ended before RBL had recovered, and the next read pulse could
+   start from a replica bitline that was still low. A NAND latch now releases the replica
+   precharge only once the read pulse has started (ACC_N) and holds it released until ACT
+   falls, so a replica that has not recovered by the edge keeps its precharge on and the
+   read comes late.
+
+   The make clock-low runs (macro, extracted array, -40 C, 1.0 ns down to 0.3 ns at the
+   source) read all 48 bits after a 1.0 ns low at ss and sf in both modes at 1.62 and
+   1.40 V, and the shortest passing low at the CLK pin is 0.40 ns in low-voltage mode and
+   0.27 ns in fast mode (datasheet, Timing). The CI bench short_low runs at the stated
+   minimum of 0.6 ns at the pin (0.69 ns at its source) at sf, -40 C, 1.40 V: 48 of 48
+   bits, and sense enable comes 2.03 ns after the block select of the same read at the
+   earliest. With the flag taken out (planted fault sae_flag_left_out) the bits still
+   read right there, but sense enable fires 1.25 ns before the block select of a read
+   that starts late, which the row short_low_sae_wait catches (``signoff sim
+   signoff/sram.toml short_low --corner sf`` and the same with tests/faults/run_broken.sh).
 
 Replica word line lighter than the drawn LWL
    *Symptom.* In the CI run on df2b240 the far LWL crossed 50% 81 to 205 ps after RWL, and

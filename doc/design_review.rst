@@ -364,19 +364,19 @@ array at every corner).
        select rises and cleared when the read qualifier falls, and SAE waits for it. A latch
        keeps the replica precharge on until the read pulse starts, so a replica that has not
        recovered by the next edge delays the read instead of losing it. The shortest clock
-       low is to be measured on the macro and stated.
-     - short_low bench in CI. Its row short_low wants 48 bits read after a 1.0 ns low with
-       CLK high for 10 ns at sf, -40 C, 1.40 V in low-voltage mode (macro, extracted
-       array). Faults sae_r_held_low and sae_r_wrong_block are aimed at it, and
-       sae_flag_left_out takes the flag out. The shortest clock low and period come from
-       ``make clock-low``.
-     - Built, not yet signed off. The design notes record 40 of 40 bits at sf and ss, -40 C,
-       1.40 V after a 1.0 ns low, both after a read and after a write of the complement
-       (Read after a short clock low returned the last word). No run of the short_low row on
-       the current circuit is recorded, and the open items still hold its 30 of 48 bits from
-       the circuit before the repair. The patch sae_flag_left_out has no fault entry in the
-       sign-off configuration yet. The clock-low search is still running, so no minimum
-       clock low is stated.
+       low is measured on the macro and stated.
+     - short_low bench in CI at the stated minimum low of 0.6 ns at the CLK pin, CLK high
+       for 10 ns, sf, -40 C, 1.40 V in low-voltage mode (macro, extracted array). Its row
+       short_low wants all 48 bits, and short_low_sae_wait wants sense enable after the
+       same read's block select. Faults sae_r_held_low and sae_r_wrong_block are aimed at
+       short_low, and sae_flag_left_out, which takes the flag out, at short_low_sae_wait.
+       The shortest clock low and period come from ``make clock-low``.
+     - Fixed. ``make clock-low`` read all 48 bits after a 1.0 ns low at ss and sf, -40 C in
+       both modes at their lowest supplies, and the datasheet states a minimum low of 0.4 ns
+       (fast) and 0.6 ns (low-voltage). At 0.6 ns, sf, the short_low bench read 48 of 48 bits
+       with sense enable 2.03 ns after the block select; with sae_flag_left_out sense enable
+       came 1.25 ns before it, and sae_r_held_low and sae_r_wrong_block read 32 of 48
+       (``signoff sim`` and tests/faults/run_broken.sh on the short_low bench at sf).
    * - 30
      - Bitline restore after a short clock low. The selected block's precharge stayed
        released for the whole ACT high, after a read as after a write, so a full-swing
@@ -393,7 +393,8 @@ array at every corner).
        amplifier has decided, on a write when WDONE has ended the pulse and the select has
        fallen. The equaliser is back in the precharge cell.
      - short_low bench, the reads after a read and after a write of the complement.
-     - Built, not yet signed off. The runs are those of 29.
+     - Fixed. The runs are those of 29, whose reads after a write of the complement all
+       read right down to the stated minimum low.
    * - 31
      - The write_pulse row could not fail on a write timer that never ends the word line.
        With the WDONE inputs of the pulse gate tied off the write LWL stays open until CLK
@@ -410,9 +411,10 @@ array at every corner).
        before CLK falls and the ratio is 5.12 to 6.21. With write_delay_left_out (run with
        tests/faults/run_broken.sh at fs) it falls 2.06 to 2.19 ns after CLK, no width counts
        and the row fails (design notes, Write word line held for the whole clock high).
-       These runs were made on the control before the repair of 29 and 30. The fault was
-       made again on the current control, and no run of it or of the row on that control is
-       recorded yet.
+       On the current control at fs, 1.40 V the word line closes 6.31 to 6.55 ns before CLK
+       falls and the ratio is 5.34 to 5.65; with the fault made again on that control it
+       falls 2.10 to 2.24 ns after CLK and the row is not measured, which fails it. The
+       test input was made again from the -40 C run.
    * - 32
      - The planted fault that slows the right block's sense enable (sae_r_pullup_length)
        escaped, because the model bench stopped before it printed its figure. Every rung of the clock high
@@ -472,9 +474,10 @@ array at every corner).
        worst corner and stated, and access recorded with every change to the sense path in
        the fifth stage.
      - Datasheet timing table, one run each.
-     - Open. ``make clock-low`` bisects the shortest clock low after a read and after a
+     - Fixed. ``make clock-low`` bisects the shortest clock low after a read and after a
        write, and the shortest period at 50% duty, on the short_low bench at ss and sf,
-       -40 C at each mode's lowest supply. Its runs are not finished, so the datasheet still
-       lists the minimum clock low as not characterised and gives no minimum period. The
-       datasheet's access figures come from the CI run on 0188302, before the repair of 29
-       and 30.
+       -40 C at each mode's lowest supply. The datasheet states, with 25% margin, a minimum
+       low of 0.4 ns and 0.6 ns and a minimum read period of 5.7 ns and 9.6 ns (fast and
+       low-voltage), and the access after a low at its minimum (4.43 and 7.48 ns at ss,
+       -40 C). ``make clock-high`` was run again on the current circuit, and its reference
+       runs give access 4.05 ns and 6.94 ns at ss, -40 C.

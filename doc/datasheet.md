@@ -128,14 +128,18 @@ Read access is measured from CLK at 50% to the last DOUT bit at 50%, with each D
 
 | Parameter | Fast mode | Low-voltage mode | Conditions, run |
 |---|---|---|---|
-| Read access, CLK to DOUT, max | 3.89 ns | 6.82 ns | ss, -40 C, at 1.62 V and 1.40 V, CI run |
+| Read access, CLK to DOUT, max | 4.05 ns | 6.94 ns | ss, -40 C, at 1.62 V and 1.40 V, reference runs of `make clock-high` on the bench's clock |
+| Read access after a clock low at its minimum, max | 4.43 ns | 7.48 ns | ss, -40 C, the `make clock-low` run nearest below the minimum low (0.30 and 0.56 ns) |
 | Read access at 1.98 V, max | | 2.93 ns (row slice, ss, 85 C); 2.27 ns on the macro at sf, -40 C | every corner at -40 and 85 C on the row slice, and the macro at the slice's worst point, CI run |
 | Read access, CLK to DOUT, typical | 3.05 ns at 1.62 V, 2.51 ns at 1.80 V | 4.68 ns at 1.40 V, 2.70 ns at 1.80 V | tt, 27 C, plot runs |
 | Minimum clock high time, reads | 1.9 ns | 3.9 ns | worst corner plus 25%, see below, plot runs |
-| Minimum clock high time, writes | 5 ns | 10 ns | the only write high times run |
+| Minimum clock high time, writes | 5 ns | 10 ns | the write high times of the march at every corner |
+| Minimum clock low time | 0.4 ns | 0.6 ns | worst corner plus 25%, see below, plot runs |
+| Minimum clock period, reads | 5.7 ns | 9.6 ns | 50% duty cycle, worst corner plus 25%, see below, plot runs |
+| Minimum clock period, writes | 5.7 ns | 10.6 ns | write high time plus the minimum clock low, and no shorter than a read's period |
 | Clock period used by the benches | 10 ns | 20 ns | 50% duty cycle |
 
-The control returns to precharge when CLK falls, but the falling edge reaches it through the same dummy decoder path as the rising one, so a read needs CLK high only until sense enable has fired and set the DOUT latch, less one dummy-path delay. The shortest high time was found by bisection on the access bench with CLK falling earlier (`make clock-high`): six steps between 1 ns and half the bench clock and, where every high time down to 1 ns passed, three more steps between 0.25 and 1 ns. A high time passes when both reads return their preset words and the access time is no more than 1% above that of the bench's own clock. The high time is measured at the CLK pin, after its buf_2 driver.
+The access ends when CLK falls (ACT falls, and a read whose sense enable has not fired yet is lost), but the falling edge reaches the control through the same dummy decoder path as the rising one, so a read needs CLK high only until sense enable has fired and set the DOUT latch, less one dummy-path delay. The shortest high time was found by bisection on the access bench with CLK falling earlier (`make clock-high`): six steps between 1 ns and half the bench clock and, where every high time down to 1 ns passed, three more steps between 0.25 and 1 ns. A high time passes when both reads return their preset words and the access time is no more than 1% above that of the bench's own clock. The high time is measured at the CLK pin, after its buf_2 driver.
 
 | Corner, mode, supply | Access, bench clock | Shortest passing high time | Access there | Longest failing high time | Runs |
 |---|---|---|---|---|---|
@@ -147,7 +151,32 @@ The points are in build/plots/clock_high_runs.csv, one run folder each under bui
 
 The minimum clock high time of a read is the shortest passing high time at ss, -40 C at the mode's lowest supply plus 25%, rounded up to 0.1 ns (1.48 ns to 1.9 ns, 3.05 ns to 3.9 ns). The margin covers the bisection step, mismatch and the corners that the search did not run, none of which was simulated with a short clock.
 
-Not characterised: set-up and hold times of CE, WE, A and DIN to their flip-flops (the flip-flop bench measures clock to Q only), the minimum clock low time, input capacitance and DOUT drive strength against load. There is no Liberty or other timing view.
+### Clock low and period
+
+A short clock low leaves the replica bitline and the bitlines of the last access little time to recover before the next edge. The bitlines are restored inside the clock high, once the word line has closed and the amplifiers have decided, so they do not depend on the low. The replica does: if RBL has not recovered by the next rising edge, its precharge stays on, the word line waits for it and the read comes late, and sense enable waits for this access's block select. Below the shortest passing low the edge is lost and the read returns the previous word.
+
+The shortest low was found by bisection on the short_low bench (`make clock-low`, benches/units/clock_low.py): CLK high for the bench's half period (5 ns fast, 10 ns low-voltage), the low set at the source between 0.3 and 1.0 ns in five steps, at ss and sf, -40 C, at each mode's lowest supply. The bench writes and reads eight words with alternating data, so three reads follow a read of the other block and two follow a write of the complement in the same block, and each case passes when all its bits read right. The period was searched the same way at 50% duty between 4 and 8 ns (fast) and 7 and 14 ns (low-voltage), with every read counted. Lows and periods are measured at the CLK pin, after its buf_2 driver.
+
+| Corner, mode, supply | Case | Shortest passing | Access there | Longest failing | Runs |
+|---|---|---|---|---|---|
+| ss, -40 C, fast, 1.62 V | read after a read | 0.25 ns (lowest run) | 4.49 ns | none | 7 |
+| ss, -40 C, fast, 1.62 V | read after a write | 0.25 ns (lowest run) | 3.91 ns | none | 7 |
+| sf, -40 C, fast, 1.62 V | read after a read | 0.27 ns | 3.75 ns | 0.25 ns (every bit of the reads after a read lost) | 7 |
+| sf, -40 C, fast, 1.62 V | read after a write | 0.25 ns (lowest run) | not measured | none | 7 |
+| ss, -40 C, low-voltage, 1.40 V | read after a read | 0.40 ns | 7.68 ns | 0.38 ns | 6 |
+| ss, -40 C, low-voltage, 1.40 V | read after a write | 0.40 ns | 6.83 ns | 0.38 ns | 6 |
+| sf, -40 C, low-voltage, 1.40 V | read after a read | 0.40 ns | 6.46 ns | 0.38 ns | 6 |
+| sf, -40 C, low-voltage, 1.40 V | read after a write | 0.11 ns (lowest run) | not measured | none | 7 |
+| ss, -40 C, fast, 1.62 V | period | 4.50 ns | 4.01 ns | 4.38 ns | 6 |
+| sf, -40 C, fast, 1.62 V | period | 4.00 ns (lowest run) | 3.40 ns | none | 7 |
+| ss, -40 C, low-voltage, 1.40 V | period | 7.66 ns | 6.94 ns | 7.44 ns | 6 |
+| sf, -40 C, low-voltage, 1.40 V | period | 7.00 ns (lowest run) | 5.86 ns | none | 7 |
+
+The points are in build/plots/clock_low_runs.csv and the summary in build/plots/clock_low.csv, one run folder each under build/plots/runs/clock_low (macro with the extracted array, mismatch off). At sf, where the reads after a write passed down to the lowest run, the last DOUT edge of those reads fell outside its measure window, so no access is given there. The period fails when the access no longer fits before the next edge, since each read is sampled just before it.
+
+The minimum clock low is the shortest passing low of the worst case and corner plus 25%, rounded up to 0.1 ns (0.27 ns to 0.4 ns in fast mode, 0.40 ns to 0.6 ns in low-voltage mode), and the minimum period is found the same way (4.50 ns to 5.7 ns, 7.66 ns to 9.6 ns). A read after a short low comes later than after a long one (4.43 ns at 0.30 ns low in fast mode, 7.48 ns at 0.56 ns low in low-voltage mode, ss, -40 C, against 4.05 and 6.94 ns on the bench's clock), and the table at the top gives it separately. A write needs its own high time (5 or 10 ns), so its period is that plus the minimum low. The short_low bench in CI reads after the low-voltage minimum (0.60 ns at the pin) at sf, -40 C, 1.40 V (rows short_low and short_low_sae_wait).
+
+Not characterised: set-up and hold times of CE, WE, A and DIN to their flip-flops (the flip-flop bench measures clock to Q only), input capacitance and DOUT drive strength against load. There is no Liberty or other timing view.
 
 ## Area
 
