@@ -77,11 +77,13 @@ model:
 	done
 
 # the model's parameter sets at every corner for users (model/sram32x8_corners.svh), outside CI.
-# The typical corner runs in both modes, since its macro figures belong to the run's mode.
+# Every corner runs in both modes, since a run's macro figures belong to its own mode. Away from
+# tt the rows that compare with the transistors measure nothing and signoff sim exits 1, so its
+# status is ignored here and gen_corners.py judges the runs: every set from a run in its own mode
+# whose march passed.
 model-params: netlists layout
-	$(SIGNOFF) sim signoff/sram.toml model --corner tt --at lvmode=0,1 --out build/model-params/tt
-	$(SIGNOFF) sim signoff/sram.toml model --corner ss,ff,sf,fs --at lvmode=0 --out build/model-params/corners
-	$(PYTHON) model/gen_corners.py model/sram32x8_corners.svh build/model-params/tt build/model-params/corners
+	-$(SIGNOFF) sim -j 2 signoff/sram.toml model --corner tt,ss,ff,sf,fs --at lvmode=0,1 --out build/model-params/runs
+	$(PYTHON) model/gen_corners.py model/sram32x8_corners.svh build/model-params/runs
 
 # the datasheet's plots (doc/*.png, needs matplotlib) and the clock high time, outside CI
 plots: netlists layout

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """model: the real-number model's parameter sets of a corner from a row slice, the cell margins and
-the retention voltage, and at the typical corner from the macro; its testbenches in Icarus; and
-its read access time against the macro at the corner's supply and at 1.98 V."""
+the macro in the run's mode; its testbenches in Icarus; and at the typical corner its read access
+time against the macro at the corner's supply and at 1.98 V."""
 import math
 import os
 import re
@@ -27,7 +27,7 @@ VDD_LOW = {0: 1.62, 1: 1.40}
 # the model's characterised supplies, the last one the top of both ranges
 SUPPLIES = (1.40, 1.62, 1.80, 1.98)
 VDD_TOP = SUPPLIES[-1]
-# The macro runs only where a row compares the model with it.
+# The top-supply macro run only where a row compares the model with it.
 MACRO_CORNER = "tt"
 # rungs of the macro's clock high ladder, as multiples of the slice's shortest high time
 RUNGS = (0.9, 1.05, 1.25, 1.6, 2.0)
@@ -35,6 +35,8 @@ RUNGS = (0.9, 1.05, 1.25, 1.6, 2.0)
 RUNG_SLACK = 0.02
 # The macro's writes run with the bench's 50% clock, and no shorter write was run.
 WRITE_HIGH_NS = {0: 5.0, 1: 10.0}
+# the macro deck's clock low before its last read
+LOW_SHORT_NS = 1.0
 EDGE = 2e-9
 SAMPLES = 20
 # bitline step of the trip sweeps; the crossing is interpolated between steps
@@ -218,8 +220,9 @@ def macro_deck(header, netlist, extra="", name="model_macro.sp", rungs=None):
     text = (HERE / name).read_text()
     if rungs is not None:
         line = ".param " + " ".join(f"high_{k}={{per/2}}" for k in range(1, len(RUNGS) + 1))
-        if len(rungs) != len(RUNGS) or text.count(line + "\n") != 1:
-            raise ValueError(f"benches/{name} holds no ladder of {len(RUNGS)} rungs")
+        low = f".param low_short={LOW_SHORT_NS:g}n"
+        if len(rungs) != len(RUNGS) or text.count(line + "\n") != 1 or text.count(low + "\n") != 1:
+            raise ValueError(f"benches/{name} holds no ladder of {len(RUNGS)} rungs and short clock low")
         text = text.replace(line, ".param " + " ".join(f"high_{k}={value!r}" for k, value in enumerate(rungs, 1)))
     kept, dropped = [], 0
     for line in text.split("\n"):
@@ -234,6 +237,14 @@ def macro_deck(header, netlist, extra="", name="model_macro.sp", rungs=None):
         raise ValueError(f"benches/{name} lost its parameter or include line")
     title, rest = kept[0], "\n".join(kept[1:])
     return f"{title}\n.include {header}{extra}\n.include {netlist}\n{rest}"
+
+
+def low_time(found, ordinary_ns):
+    """Shortest clock low before a read that the macro backs (ns): the deck's short low when the
+    read after it came back right on all eight bits, else its ordinary low."""
+    if not found.get("low_short_ns", 0) > 0 or "low_short_ok" not in found:
+        raise ValueError("the read after the short clock low measured nothing")
+    return found["low_short_ns"] if found["low_short_ok"] > 7.5 else ordinary_ns
 
 
 def ladder(found, rungs=len(RUNGS), slack=RUNG_SLACK, full_high_ns=None):
@@ -265,8 +276,8 @@ def ladder(found, rungs=len(RUNGS), slack=RUNG_SLACK, full_high_ns=None):
     return results[shortest][0], results[shortest - 1][0] if shortest > 0 else None
 
 
-def parameter_set(access_ns, read_high_ns, write_high_ns, v_measured, e_read_pj, e_write_pj, p_read, p_write,
-                  v_retention):
+def parameter_set(access_ns, read_high_ns, write_high_ns, read_low_ns, v_measured, e_read_pj, e_write_pj, p_read,
+                  p_write):
     """One corner's set of one mode, in the model's field order. access_ns maps each characterised
     supply to its access time; the others get -1."""
     points = [access_ns.get(supply, -1.0) for supply in SUPPLIES]
@@ -274,35 +285,40 @@ def parameter_set(access_ns, read_high_ns, write_high_ns, v_measured, e_read_pj,
     if unknown:
         raise ValueError(f"access times at supplies the model does not know: {sorted(unknown)}")
     for name, value in (("read high time", read_high_ns), ("write high time", write_high_ns),
-                        ("supply", v_measured), ("retention voltage", v_retention)):
+                        ("read low time", read_low_ns), ("supply", v_measured)):
         if not value > 0:
             raise ValueError(f"the {name} is missing")
     for name, value in (("read", p_read), ("write", p_write)):
         if not 0 <= value <= 1:
             raise ValueError(f"the {name} fail probability {value} is not a probability")
-    fields = points + [read_high_ns, write_high_ns, v_measured, e_read_pj, e_write_pj, p_read, p_write, v_retention]
+    fields = points + [read_high_ns, write_high_ns, read_low_ns, v_measured, e_read_pj, e_write_pj, p_read, p_write]
     return ",".join(f"{value:.6g}" for value in fields)
 
 
-def model_sets(corner, lvmode, vdd, access, high, macro, fails, v_retention):
+def model_sets(corner, lvmode, vdd, access, macro, fails):
     """The corner's two sets, named as the model's parameters. access maps (mode, supply) to
-    seconds, high maps mode to the slice's shortest read high time in seconds, fails maps mode
-    to (read, write) fail probabilities. macro holds the run mode's macro figures (t_high_read_ns,
-    e_read_pj, e_write_pj) or is empty; the other mode's energies stay uncharacterised."""
+    seconds, fails maps mode to (read, write) fail probabilities, and macro holds the run mode's
+    macro figures (t_high_read_ns, t_low_read_ns, e_read_pj, e_write_pj). No macro ran in the
+    other mode, so its clock times are the bench's own 50% clock and its energies stay unknown."""
     if corner not in CORNERS:
         raise ValueError(f"{corner} is none of {', '.join(CORNERS)}")
+    missing = [name for name in ("t_high_read_ns", "t_low_read_ns", "e_read_pj", "e_write_pj") if name not in macro]
+    if missing:
+        raise ValueError(f"the macro figures lack {', '.join(missing)}")
     sets = {}
     for mode, name in MODES.items():
         own = macro if mode == lvmode else {}
+        half = period(mode) / 2 * 1e9
         points = {supply: access[mode, supply] * 1e9 for supply in SUPPLIES if (mode, supply) in access}
         sets[f"{corner.upper()}_{name}"] = parameter_set(
-            points, own.get("t_high_read_ns", high[mode] * 1e9), WRITE_HIGH_NS[mode], vdd,
-            own.get("e_read_pj", -1.0), own.get("e_write_pj", -1.0), fails[mode][0], fails[mode][1], v_retention)
+            points, own.get("t_high_read_ns", half), WRITE_HIGH_NS[mode], own.get("t_low_read_ns", half), vdd,
+            own.get("e_read_pj", -1.0), own.get("e_write_pj", -1.0), fails[mode][0], fails[mode][1])
     return sets
 
 
 def icarus(folder, top, sources, parameters):
-    """Compile and run one testbench; returns its output, or exits when it fails."""
+    """Compile and run one testbench; returns whether it passed and its output. A testbench
+    that does not compile exits."""
     binary = folder / f"{top}.vvp"
     options = [f"-P{top}.{name}={value}" for name, value in parameters.items()]
     built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", top, *options, "-o", str(binary),
@@ -316,9 +332,17 @@ def icarus(folder, top, sources, parameters):
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
     text = done.stdout + done.stderr
     (folder / f"{top}.log").write_text(text)
-    if done.returncode or not re.search(rf"(?m)^{top}: PASS\s*$", text):
-        sys.exit(f"{top} failed; see {top}.log")
-    return text
+    passed = done.returncode == 0 and re.search(rf"(?m)^{top}: PASS\s*$", text) is not None
+    if not passed:
+        print(f"{top} failed; see {top}.log", file=sys.stderr)
+    return passed, text
+
+
+def march_words(passed, march):
+    """Words the model's march read back in both passes of both modes; 0 when a testbench failed,
+    whatever the march read."""
+    words = [march.get(f"march_words_ok_{name.lower()}", 0) for name in MODES.values()]
+    return min(words) if passed else 0
 
 
 def error_pct(model, transistors):
@@ -367,15 +391,13 @@ def main():
     found = timings(run(deck, folder / "slice_timing.log", [r"^timing "]))
     access = {(mode, supply): access_time(found, mode, supply) for mode, supply, _ in points}
 
-    # clock high time on the slice, on the slower read of each mode at the corner's supply
-    searches = []
-    for mode in MODES:
-        slice_vdd = min(SUPPLIES, key=lambda supply: abs(supply - vdd))
-        bit = max((1, 0), key=lambda value: found[mode, slice_vdd, value][0])
-        searches.append((mode, vdd, bit, found[mode, slice_vdd, bit][0]))
+    # clock high time on the slice, on the slower read of the run's mode at the corner's supply,
+    # which sets the macro's ladder
+    slice_vdd = min(SUPPLIES, key=lambda supply: abs(supply - vdd))
+    bit = max((1, 0), key=lambda value: found[lvmode, slice_vdd, value][0])
     deck = folder / "slice_high.sp"
-    deck.write_text(f"* model clock high time\n{body}{timing_control([], searches)}.end\n")
-    high = high_times(run(deck, folder / "slice_high.log", [r"^high_min 1 "]))
+    deck.write_text(f"* model clock high time\n{body}{timing_control([], [(lvmode, vdd, bit, found[lvmode, slice_vdd, bit][0])])}.end\n")
+    high = high_times(run(deck, folder / "slice_high.log", [rf"^high_min {lvmode} "]))
 
     # cell margins, each mode at its lowest supply, mismatch on with the run's fixed seed
     supplies = [VDD_LOW[mode] for mode in MODES]
@@ -394,30 +416,55 @@ def main():
                         f"wm_mean_{name}_mv": write[0] * 1e3, f"wm_sigma_{name}_mv": write[1] * 1e3,
                         f"p_read_fail_{name}": read[2], f"p_write_fail_{name}": write[2]})
 
-    # retention voltage at the corner's temperature
+    # retention voltage at the corner's temperature, printed only: the model keeps its words down
+    # to the lowest supply a macro run held
     try:
-        v_retention = retention.sweep(folder, header_text, netlist)[0]
+        figures["v_retention_v"] = retention.sweep(folder, header_text, netlist)[0]
     except (ValueError, RuntimeError) as error:
         sys.exit(f"retention: {error}")
 
-    # the macro with the drawn array at the typical corner: access, energy and the read clock
-    # high ladder in this run's mode, then access at the top supply
-    macro = {}
-    if corner == MACRO_CORNER:
-        deck = folder / "macro.sp"
-        deck.write_text(macro_deck(header, netlist, lvmode_line, rungs=[high[lvmode] * factor for factor in RUNGS]))
-        macro = slice_tools.measures(run(deck, folder / "macro.log"))
-        missing = [name for name in ("t_access_ns", "e_read_pj", "e_write_pj") if name not in macro]
-        if missing:
-            sys.exit(f"the macro run measured no {', '.join(missing)}; see macro.log")
-        try:
-            macro["t_high_read_ns"], failing = ladder(macro, full_high_ns=period(lvmode) / 2 * 1e9)
-        except ValueError as error:
-            sys.exit(f"macro clock high ladder: {error}; see macro.log")
-        figures["macro_high_read_ns"] = macro["t_high_read_ns"]
-        if failing is not None:
-            figures["macro_high_fail_ns"] = failing
+    # the macro with the drawn array in this run's mode: access, energy, the read clock high
+    # ladder and the read after a short clock low
+    deck = folder / "macro.sp"
+    deck.write_text(macro_deck(header, netlist, lvmode_line, rungs=[high[lvmode] * factor for factor in RUNGS]))
+    macro = slice_tools.measures(run(deck, folder / "macro.log"))
+    missing = [name for name in ("t_access_ns", "e_read_pj", "e_write_pj") if name not in macro]
+    if missing:
+        sys.exit(f"the macro run measured no {', '.join(missing)}; see macro.log")
+    half = period(lvmode) / 2 * 1e9
+    try:
+        macro["t_high_read_ns"], failing = ladder(macro, full_high_ns=half)
+        macro["t_low_read_ns"] = low_time(macro, half)
+    except ValueError as error:
+        sys.exit(f"macro clock times: {error}; see macro.log")
+    figures.update({"macro_high_read_ns": macro["t_high_read_ns"], "macro_low_read_ns": macro["t_low_read_ns"],
+                    "macro_low_short_ok": macro["low_short_ok"], "macro_access_ns": macro["t_access_ns"],
+                    "e_read_pj": macro["e_read_pj"], "e_write_pj": macro["e_write_pj"]})
+    if failing is not None:
+        figures["macro_high_fail_ns"] = failing
 
+    # the model in Icarus
+    sets = model_sets(corner, lvmode, vdd, access, macro, fails)
+    parameters = {"CORNER": f'"{corner}"', **{name: f'"{text}"' for name, text in sets.items()}, "SEED": 1}
+    sources = [ROOT / "model" / "sram32x8.sv"]
+    bench = sources + [ROOT / "model" / "tb_sram32x8.sv"]
+    march_passed, text = icarus(folder, "tb_sram32x8", bench, {**parameters, "VDD_V": vdd})
+    march = slice_tools.measures(text)
+    reset_passed, _ = icarus(folder, "tb_reset", sources + [ROOT / "model" / "tb_reset.sv"], {**parameters, "VDD_V": vdd})
+
+    for mode, upper in MODES.items():
+        for supply in SUPPLIES:
+            if (mode, supply) in access:
+                figures[f"slice_access_{upper.lower()}_{supply * 100:.0f}_ns"] = access[mode, supply] * 1e9
+    figures[f"slice_high_{MODES[lvmode].lower()}_ns"] = high[lvmode] * 1e9
+    for name in MODES.values():
+        figures[f"model_march_words_{name.lower()}"] = march.get(f"march_words_ok_{name.lower()}", 0)
+    figures["march_words_ok"] = march_words(march_passed and reset_passed, march)
+
+    # the comparison with the transistors, at the corner's supply and at the top one, by the
+    # model's own march in the run's mode whether or not the rest of its testbench passed
+    name = MODES[lvmode].lower()
+    if corner == MACRO_CORNER:
         top_header = folder / "header_top.spice"
         top_header.write_text(header_variant(header_text, vdd=VDD_TOP))
         deck = folder / "macro_top.sp"
@@ -425,35 +472,18 @@ def main():
         top = slice_tools.measures(run(deck, folder / "macro_top.log"))
         if "t_access_ns" not in top:
             sys.exit("the macro run at the top supply measured no t_access_ns; see macro_top.log")
-        macro["t_access_top_ns"] = top["t_access_ns"]
-
-    # the model in Icarus
-    sets = model_sets(corner, lvmode, vdd, access, high, macro, fails, v_retention)
-    parameters = {"CORNER": f'"{corner}"', **{name: f'"{text}"' for name, text in sets.items()}, "SEED": 1}
-    sources = [ROOT / "model" / "sram32x8.sv"]
-    bench = sources + [ROOT / "model" / "tb_sram32x8.sv"]
-    march = slice_tools.measures(icarus(folder, "tb_sram32x8", bench, {**parameters, "VDD_V": vdd}))
-    icarus(folder, "tb_reset", sources + [ROOT / "model" / "tb_reset.sv"], {**parameters, "VDD_V": vdd})
-
-    for mode, upper in MODES.items():
-        for supply in SUPPLIES:
-            if (mode, supply) in access:
-                figures[f"slice_access_{upper.lower()}_{supply * 100:.0f}_ns"] = access[mode, supply] * 1e9
-        figures[f"slice_high_{upper.lower()}_ns"] = high[mode] * 1e9
-    figures["v_retention_v"] = v_retention
-    figures["march_words_ok"] = min(march.get(f"march_words_ok_{name.lower()}", math.nan) for name in MODES.values())
-    name = MODES[lvmode].lower()
-    if macro:
-        model_ns = march.get(f"model_access_{name}_ns", math.nan)
         folder_top = folder / "top"
         folder_top.mkdir(exist_ok=True)
-        top_march = slice_tools.measures(icarus(folder_top, "tb_sram32x8", bench, {**parameters, "VDD_V": VDD_TOP}))
-        model_top_ns = top_march.get(f"model_access_{name}_ns", math.nan)
-        figures.update({"macro_access_ns": macro["t_access_ns"], "e_read_pj": macro["e_read_pj"],
-                        "e_write_pj": macro["e_write_pj"], "model_access_ns": model_ns,
-                        "macro_access_top_ns": macro["t_access_top_ns"], "model_access_top_ns": model_top_ns,
-                        "access_error_pct": error_pct(model_ns, macro["t_access_ns"]),
-                        "access_error_high_pct": error_pct(model_top_ns, macro["t_access_top_ns"])})
+        top_passed, text = icarus(folder_top, "tb_sram32x8", bench, {**parameters, "VDD_V": VDD_TOP})
+        top_march = slice_tools.measures(text)
+        figures["march_words_ok"] = min(figures["march_words_ok"], march_words(top_passed, top_march))
+        figures["macro_access_top_ns"] = top["t_access_ns"]
+        for model_key, error_key, found, macro_ns in (
+                ("model_access_ns", "access_error_pct", march, macro["t_access_ns"]),
+                ("model_access_top_ns", "access_error_high_pct", top_march, top["t_access_ns"])):
+            if f"model_access_{name}_ns" in found:
+                figures[model_key] = found[f"model_access_{name}_ns"]
+                figures[error_key] = error_pct(figures[model_key], macro_ns)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     for key, text in sets.items():

@@ -24,19 +24,17 @@ def runs(folders):
 
 
 def pick(found):
-    """Each corner's set of each mode, from the run in that mode where there is one. The typical
-    corner's macro figures (read clock high time, energies) belong to its own run's mode only."""
+    """Each corner's set of each mode, from the run in that mode: a run's macro figures (clock
+    times, energies) belong to its own mode only. The run's model march must have passed."""
     chosen = {}
     for corner in CORNERS:
         for mode, name in MODES.items():
             key = f"{corner.upper()}_{name}"
-            order = [(corner, mode), (corner, 1 - mode)]
-            sources = [found[run] for run in order if run in found and key in found[run][0]]
-            if not sources:
-                raise ValueError(f"no run printed the set {key}")
-            if corner == "tt" and (corner, mode) not in found:
-                raise ValueError(f"{key} needs the typical run in its own mode")
-            sets, log = sources[0]
+            if (corner, mode) not in found or key not in found[corner, mode][0]:
+                raise ValueError(f"no run in its own mode printed the set {key}")
+            sets, log = found[corner, mode]
+            if not re.search(r"(?m)^march_words_ok = 32\s*$", log.read_text()):
+                raise ValueError(f"{log}: the model's march did not pass")
             if len(sets[key].split(",")) != 12:
                 raise ValueError(f"{log}: the set {key} does not hold 12 numbers")
             chosen[key] = (sets[key], log)
@@ -48,8 +46,8 @@ def text(chosen, root):
              "// Parameter sets of model/sram32x8.sv at every corner, for instance",
              "//   sram32x8 #(`SRAM32X8_CORNERS, .CORNER(\"ss\")) memory (...);",
              "// Fields: access at 1.40, 1.62, 1.80 and 1.98 V (ns), shortest read and write clock high time (ns),",
-             "// their supply (V), read and write energy (pJ, -1 where not characterised), read and write",
-             "// cell-fail probability, retention voltage (V).", ""]
+             "// shortest clock low before a read (ns), their supply (V), read and write energy (pJ), read and",
+             "// write cell-fail probability.", ""]
     for key, (_, log) in chosen.items():
         lines.append(f"// {key}: {log.relative_to(root) if log.is_relative_to(root) else log}")
     lines += ["", "`define SRAM32X8_CORNERS \\"]

@@ -4,9 +4,10 @@
 // An access starts at the rising clock edge and is self-timed: a read puts the word on DOUT one access
 // time later, the access time following VDD piecewise linearly through the supplies at which the corner
 // was characterised. Each corner and mode has its own parameter set, picked by CORNER. Wherever no
-// transistor run backs the case the model gives X: VDD outside the mode's range at the edge, VDD below
-// the retention voltage at any time, a clock high time shorter than any that passed, an unknown control
-// input, or a failed cell draw. Every access adds its energy to an accumulator.
+// transistor run backs the case the model gives X: VDD outside the mode's range at the edge, a supply
+// move (DOUT until the next read), VDD below the lowest supply a macro run held (every word), a clock
+// high or low time shorter than any that passed, an unknown control input, or a failed cell draw.
+// Every access adds its energy to an accumulator, and energy_known drops for good where none is backed.
 module sram32x8 #(
     // tt, ss, ff, sf or fs
     parameter CORNER = "",
@@ -14,8 +15,9 @@ module sram32x8 #(
     // One string a corner and mode, twelve comma-separated numbers in this order:
     //   access at 1.40, 1.62, 1.80 and 1.98 V (ns, negative where not characterised),
     //   shortest passing read clock high time (ns), shortest write clock high time run (ns),
-    //   supply of the two high times and the energies (V), read and write energy (pJ, negative
-    //   when not characterised), read and write cell-fail probability, retention voltage (V).
+    //   shortest clock low time before a read that passed (ns), supply of the three times and
+    //   the energies (V), read and write energy (pJ, negative when not characterised), read and
+    //   write cell-fail probability.
     // model/sram32x8_corners.svh holds the characterised sets.
     parameter TT_FAST = "",
     parameter TT_LV = "",
@@ -32,6 +34,9 @@ module sram32x8 #(
     parameter real VDD_MIN_FAST = 1.62,
     parameter real VDD_MIN_LV = 1.40,
     parameter real VDD_MAX = 1.98,
+    // The power-up and idle bench lowers the idle macro to 1.40 V and reads it back, and no
+    // macro run went lower, so every word is lost below this supply.
+    parameter real VDD_HOLD = 1.40,
 
     parameter integer SEED = 1
 ) (
@@ -59,12 +64,12 @@ module sram32x8 #(
   real access_table[0:7];
   real high_read[0:1];
   real high_write[0:1];
+  real low_read[0:1];
   real v_measured[0:1];
   real e_read[0:1];
   real e_write[0:1];
   real p_read[0:1];
   real p_write[0:1];
-  real v_retention = 0.0;
   bit ready = 1'b0;
 
   // energy and access counts, read hierarchically by testbenches
@@ -82,6 +87,8 @@ module sram32x8 #(
   bit write_pending = 1'b0;
   bit access_read = 1'b0;
   real hold_ns;
+  real vdd_edge = 0.0;
+  realtime fall_time = 0.0;
   logic access_mode;
   logic [4:0] access_address;
   logic [7:0] access_word;
@@ -112,8 +119,13 @@ module sram32x8 #(
     return -1.0;
   endfunction
 
+  // a read's clock times follow the access time from the supply they were run at
   function automatic real read_high_ns(input logic lv, input real vdd);
     return high_read[lv] * access_ns(lv, vdd) / access_ns(lv, v_measured[lv]);
+  endfunction
+
+  function automatic real read_low_ns(input logic lv, input real vdd);
+    return low_read[lv] * access_ns(lv, vdd) / access_ns(lv, v_measured[lv]);
   endfunction
 
   function automatic bit in_range(input logic lv, input real vdd);
@@ -151,24 +163,23 @@ module sram32x8 #(
     for (int point = 0; point < 4; point++) access_table[lv * 4 + point] = field[point];
     high_read[lv] = field[4];
     high_write[lv] = field[5];
-    v_measured[lv] = field[6];
-    e_read[lv] = field[7];
-    e_write[lv] = field[8];
-    p_read[lv] = field[9];
-    p_write[lv] = field[10];
-    require(high_read[lv] > 0.0 && high_write[lv] > 0.0, $sformatf("%s has no clock high times", name));
+    low_read[lv] = field[6];
+    v_measured[lv] = field[7];
+    e_read[lv] = field[8];
+    e_write[lv] = field[9];
+    p_read[lv] = field[10];
+    p_write[lv] = field[11];
+    require(high_read[lv] > 0.0 && high_write[lv] > 0.0 && low_read[lv] > 0.0,
+            $sformatf("%s has no clock high or low times", name));
     require(v_measured[lv] >= (lv ? VDD_MIN_LV : VDD_MIN_FAST) - SAME_SUPPLY && v_measured[lv] <= VDD_MAX + SAME_SUPPLY,
             $sformatf("%s has its measured supply outside the mode's range", name));
     require(p_read[lv] >= 0.0 && p_read[lv] <= 1.0 && p_write[lv] >= 0.0 && p_write[lv] <= 1.0,
             $sformatf("%s has a fail probability that is not a probability", name));
-    require(field[11] > 0.0 && field[11] < (lv ? VDD_MIN_LV : VDD_MIN_FAST),
-            $sformatf("%s has no retention voltage below the mode's range", name));
-    if (field[11] > v_retention) v_retention = field[11];
   endtask
 
   initial begin
     logic [8*1024-1:0] fast, lv;
-    require(VDD_MIN_LV > 0.0 && VDD_MIN_LV <= VDD_MIN_FAST && VDD_MIN_FAST < VDD_MAX,
+    require(VDD_HOLD > 0.0 && VDD_HOLD <= VDD_MIN_LV && VDD_MIN_LV <= VDD_MIN_FAST && VDD_MIN_FAST < VDD_MAX,
             "supply ranges out of order");
     if (CORNER == "tt") begin fast = TT_FAST; lv = TT_LV; end
     else if (CORNER == "ss") begin fast = SS_FAST; lv = SS_LV; end
@@ -221,15 +232,21 @@ module sram32x8 #(
     if (we !== 1'b1) DOUT = 8'bx;
   endtask
 
-  // below the retention voltage every cell and the output latch lose their state
+  // below VDD_HOLD every cell and the output latch lose their state
   task automatic lose_data();
     abort_access();
     for (int word = 0; word < 32; word++) memory[word] = 8'bx;
     DOUT = 8'bx;
   endtask
 
+  // Any other supply move ends the open access, and DOUT stays X until a read completes.
   always @(VDD) begin
-    if (ready && !(VDD >= v_retention)) lose_data();
+    if (ready && !(VDD >= VDD_HOLD)) begin
+      lose_data();
+    end else if (ready && !(VDD >= vdd_edge - SAME_SUPPLY && VDD <= vdd_edge + SAME_SUPPLY)) begin
+      abort_access();
+      DOUT = 8'bx;
+    end
   end
 
   // access start
@@ -246,12 +263,15 @@ module sram32x8 #(
     address = A;
     data = DIN;
     vdd = VDD;
+    vdd_edge = vdd;
 
     // A new edge ends whatever is still open, so a read slower than the cycle gives X.
     if (access_open || read_pending || write_pending) abort_access();
+    if ($isunknown(ce) || $isunknown(we)) energy_known = 1'b0;
 
-    if (!ready || !(vdd >= v_retention)) begin
+    if (!ready || !(vdd >= VDD_HOLD)) begin
       lose_data();
+      if (ce !== 1'b0) energy_known = 1'b0;
     end else if (ce === 1'b0) begin
       // idle
     end else if (CLK !== 1'b1 || ce !== 1'b1 || $isunknown(we) || $isunknown(address)) begin
@@ -259,13 +279,17 @@ module sram32x8 #(
     end else begin
       if (we) writes = writes + 1;
       else reads = reads + 1;
-      if ($isunknown(lv)) energy_known = 1'b0;
-      else add_energy(we ? e_write[lv] : e_read[lv], vdd, lv);
 
       if ($isunknown(lv) || !in_range(lv, vdd)) begin
+        energy_known = 1'b0;
         if (we) memory[address] = 8'bx;
         else DOUT = 8'bx;
+      end else if (!we && $realtime - fall_time < read_low_ns(lv, vdd) - TIME_SLACK_NS) begin
+        // bitlines not yet restored from the access before
+        add_energy(e_read[lv], vdd, lv);
+        DOUT = 8'bx;
       end else begin
+        add_energy(we ? e_write[lv] : e_read[lv], vdd, lv);
         t_access = access_ns(lv, vdd);
         hold_ns = (we ? high_write[lv] : read_high_ns(lv, vdd)) - TIME_SLACK_NS;
         if (t_access <= 0.0 || hold_ns <= 0.0)
@@ -304,6 +328,7 @@ module sram32x8 #(
 
   // The control returns to precharge on the falling edge, so an access still open there fails.
   always @(negedge CLK) begin
+    fall_time = $realtime;
     if (access_open) abort_access();
   end
 

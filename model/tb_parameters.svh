@@ -14,6 +14,7 @@ parameter FS_LV = "";
 parameter real VDD_MIN_FAST = 1.62;
 parameter real VDD_MIN_LV = 1.40;
 parameter real VDD_MAX = 1.98;
+parameter real VDD_HOLD = 1.40;
 parameter integer SEED = 1;
 parameter real VDD_V = -1.0;
 
@@ -21,7 +22,7 @@ parameter real VDD_V = -1.0;
 `define SRAM32X8_SETS \
     .CORNER(CORNER), .TT_FAST(TT_FAST), .TT_LV(TT_LV), .SS_FAST(SS_FAST), .SS_LV(SS_LV), \
     .FF_FAST(FF_FAST), .FF_LV(FF_LV), .SF_FAST(SF_FAST), .SF_LV(SF_LV), .FS_FAST(FS_FAST), .FS_LV(FS_LV), \
-    .VDD_MIN_FAST(VDD_MIN_FAST), .VDD_MIN_LV(VDD_MIN_LV), .VDD_MAX(VDD_MAX)
+    .VDD_MIN_FAST(VDD_MIN_FAST), .VDD_MIN_LV(VDD_MIN_LV), .VDD_MAX(VDD_MAX), .VDD_HOLD(VDD_HOLD)
 
 // the testbench's pins on a model instance, with its own data output
 `define SRAM32X8_PINS(dout) \
@@ -64,5 +65,24 @@ function automatic real expected_access_ns(input logic lv, input real vdd);
 endfunction
 
 function automatic real expected_read_high_ns(input logic lv, input real vdd);
-  return set_table[lv][4] * expected_access_ns(lv, vdd) / expected_access_ns(lv, set_table[lv][6]);
+  return set_table[lv][4] * expected_access_ns(lv, vdd) / expected_access_ns(lv, set_table[lv][7]);
+endfunction
+
+function automatic real expected_read_low_ns(input logic lv, input real vdd);
+  return set_table[lv][6] * expected_access_ns(lv, vdd) / expected_access_ns(lv, set_table[lv][7]);
+endfunction
+
+// Each mode's clock period at a supply: the testbench's own, or longer wherever the set's read
+// high or low time at that supply needs it, with 10% to spare, so that a slow set cuts no read.
+localparam real PERIOD_FAST_NS = 10.0;
+localparam real PERIOD_LV_NS = 20.0;
+
+function automatic real cycle_period_ns(input logic lv, input real vdd);
+  real period;
+  period = lv ? PERIOD_LV_NS : PERIOD_FAST_NS;
+  if (expected_access_ns(lv, vdd) > 0.0) begin
+    if (2.2 * expected_read_high_ns(lv, vdd) > period) period = 2.2 * expected_read_high_ns(lv, vdd);
+    if (2.2 * expected_read_low_ns(lv, vdd) > period) period = 2.2 * expected_read_low_ns(lv, vdd);
+  end
+  return period;
 endfunction

@@ -5,9 +5,6 @@ module tb_reset;
 
   `include "tb_parameters.svh"
 
-  localparam real PERIOD_FAST_NS = 10.0;
-  localparam real PERIOD_LV_NS = 20.0;
-
   logic CLK = 1'b0;
   logic CE = 1'b0;
   logic WE = 1'bx;
@@ -68,7 +65,7 @@ module tb_reset;
   task automatic set_mode(input logic lv);
     idle(1);
     LVMODE = lv;
-    period_ns = lv ? PERIOD_LV_NS : PERIOD_FAST_NS;
+    period_ns = cycle_period_ns(lv, VDD_V);
     idle(2);
   endtask
 
@@ -80,6 +77,7 @@ module tb_reset;
     if (!(VDD_V >= VDD_MIN_FAST && VDD_V >= VDD_MIN_LV && VDD_V <= VDD_MAX))
       $fatal(1, "tb_reset: VDD_V = %g V must lie inside both modes' ranges", VDD_V);
     VDD = VDD_V;
+    period_ns = cycle_period_ns(1'b0, VDD_V);
 
     // reset sequence
     idle(4);

@@ -1,6 +1,6 @@
 `timescale 1ns / 1fs
 
-// Full march of the SRAM model in both modes, with supply, cell-fail, clock high and retention checks
+// Full march of the SRAM model in both modes, with supply, cell-fail, clock, energy and hold checks
 module tb_sram32x8;
 
   `include "tb_parameters.svh"
@@ -11,8 +11,7 @@ module tb_sram32x8;
   localparam real VDD_INSIDE_LV = 1.50;
   localparam real VDD_ABOVE = 2.10;
   localparam real VDD_BOTH = (VDD_MIN_FAST + VDD_MAX) / 2.0;
-  localparam real PERIOD_FAST_NS = 10.0;
-  localparam real PERIOD_LV_NS = 20.0;
+  localparam real VDD_MOVE = 0.05;
   localparam real TIME_TOLERANCE_NS = 1.0e-3;
 
   logic CLK = 1'b0;
@@ -60,7 +59,7 @@ module tb_sram32x8;
   task automatic set_mode(input logic lv, input real vdd);
     idle(1);
     LVMODE = lv;
-    period_ns = lv ? PERIOD_LV_NS : PERIOD_FAST_NS;
+    period_ns = cycle_period_ns(lv, vdd);
     VDD = vdd;
     idle(2);
   endtask
@@ -128,28 +127,28 @@ module tb_sram32x8;
                        expected_access_ns(lv, VDD_V)));
     end
 
-    if (set_table[lv][7] >= 0.0) $display("model_e_read_%s_pj = %.6f", name, e_read_pj);
-    if (set_table[lv][8] >= 0.0) $display("model_e_write_%s_pj = %.6f", name, e_write_pj);
+    if (set_table[lv][8] >= 0.0) $display("model_e_read_%s_pj = %.6f", name, e_read_pj);
+    if (set_table[lv][9] >= 0.0) $display("model_e_write_%s_pj = %.6f", name, e_write_pj);
   endtask
 
   // the figures the model took from its set, against the testbench's own reading of it
 
   task automatic hand_off_check(input logic lv, input string name);
-    real taken[0:5];
-    taken[0] = dut.high_read[lv];
-    taken[1] = dut.high_write[lv];
-    taken[2] = dut.e_read[lv];
-    taken[3] = dut.e_write[lv];
-    taken[4] = dut.p_read[lv];
-    taken[5] = dut.p_write[lv];
-    $display("model_p_read_fail_%s = %g", name, taken[4]);
-    $display("model_p_write_fail_%s = %g", name, taken[5]);
-    for (int index = 0; index < 6; index++) begin
-      real want;
-      want = set_table[lv][index < 2 ? index + 4 : index + 5];
-      if (taken[index] != want)
+    real taken[4:11];
+    taken[4] = dut.high_read[lv];
+    taken[5] = dut.high_write[lv];
+    taken[6] = dut.low_read[lv];
+    taken[7] = dut.v_measured[lv];
+    taken[8] = dut.e_read[lv];
+    taken[9] = dut.e_write[lv];
+    taken[10] = dut.p_read[lv];
+    taken[11] = dut.p_write[lv];
+    $display("model_p_read_fail_%s = %g", name, taken[10]);
+    $display("model_p_write_fail_%s = %g", name, taken[11]);
+    for (int index = 4; index < 12; index++) begin
+      if (taken[index] != set_table[lv][index])
         fail($sformatf("the %s model took %g for field %0d of its set, which holds %g", name, taken[index],
-                       index < 2 ? index + 4 : index + 5, want));
+                       index, set_table[lv][index]));
     end
   endtask
 
@@ -168,23 +167,25 @@ module tb_sram32x8;
     read(5'd4, value, delay_ns);
     inside_lv_clean = value === ~pattern(4);
 
-    set_mode(1'b1, VDD_BELOW_LV);
-    read(5'd5, value, delay_ns);
-    low_lv_x = all_x(value);
-    cycle(1'b1, 1'b1, 5'd6, 8'h0f);
-
-    set_mode(1'b1, VDD_INSIDE_LV);
-    read(5'd7, value, delay_ns);
-    inside_lv_clean = inside_lv_clean && value === ~pattern(7);
-    read(5'd6, value, delay_ns);
-    low_write_x = all_x(value);
-
     set_mode(1'b0, VDD_BOTH);
     read(5'd8, value, delay_ns);
     if (value !== ~pattern(8)) fail("a fast-mode read inside the range was not clean");
     set_mode(1'b0, VDD_ABOVE);
     read(5'd9, value, delay_ns);
     high_x = all_x(value);
+
+    // below the low-voltage range every word is lost as well
+    set_mode(1'b1, VDD_BELOW_LV);
+    read(5'd5, value, delay_ns);
+    low_lv_x = all_x(value);
+    cycle(1'b1, 1'b1, 5'd6, 8'h0f);
+
+    set_mode(1'b1, VDD_INSIDE_LV);
+    cycle(1'b1, 1'b1, 5'd7, 8'h70);
+    read(5'd7, value, delay_ns);
+    inside_lv_clean = inside_lv_clean && value === 8'h70;
+    read(5'd6, value, delay_ns);
+    low_write_x = all_x(value);
 
     $display("supply_low_fast_x = %0d", low_fast_x);
     $display("supply_low_lv_x = %0d", low_lv_x);
@@ -321,38 +322,159 @@ module tb_sram32x8;
     if (!long_write_clean) fail($sformatf("a %s write 10%% over its clock high time was wrong", name));
   endtask
 
-  // Supply dips between clock edges, 10% either side of the retention voltage. Last, since the
-  // deep dip clears the memory.
-  task automatic retention_checks();
-    logic [7:0] value;
-    real delay_ns, v_hold;
-    bit kept, dout_x, lost;
+  // Clock low times 10% either side of each mode's shortest low before a read, scaled like the
+  // high time. The first read of each pair holds CLK high up to the short low.
+  task automatic read_after_low(input logic [4:0] first, input logic [4:0] second, input real low_ns);
+    CE = 1'b1;
+    WE = 1'b0;
+    A = first;
+    #(period_ns / 4.0);
+    CLK = 1'b1;
+    #(period_ns / 2.0);
+    CLK = 1'b0;
+    A = second;
+    #(low_ns);
+    CLK = 1'b1;
+    rise_time = $realtime;
+    #(period_ns / 2.0);
+    CLK = 1'b0;
+    #(period_ns / 4.0);
+  endtask
 
-    v_hold = set_table[0][11] > set_table[1][11] ? set_table[0][11] : set_table[1][11];
+  task automatic clock_low_checks(input logic lv, input string name);
+    real low_ns;
+    bit short_low_x, long_low_clean;
+
+    set_mode(lv, VDD_BOTH);
+    low_ns = expected_read_low_ns(lv, VDD_BOTH);
+    cycle(1'b1, 1'b1, 5'd22, 8'h3c);
+    cycle(1'b1, 1'b1, 5'd23, 8'hc3);
+
+    read_after_low(5'd22, 5'd23, 0.9 * low_ns);
+    short_low_x = all_x(DOUT);
+    read_after_low(5'd22, 5'd23, 1.1 * low_ns);
+    long_low_clean = DOUT === 8'hc3;
+
+    $display("short_low_read_x_%s = %0d", name, short_low_x);
+    $display("long_low_read_clean_%s = %0d", name, long_low_clean);
+    if (!short_low_x) fail($sformatf("a %s read after a clock low 10%% short of its minimum was not X", name));
+    if (!long_low_clean) fail($sformatf("a %s read after a clock low 10%% over its minimum was wrong", name));
+  endtask
+
+  // A supply move between edges: DOUT is X until a read completes, a move within a millivolt
+  // keeps it, and a write does not bring it back.
+  task automatic supply_move_checks();
+    logic [7:0] value;
+    real delay_ns;
+    bit small_kept, moved_x, write_x, read_clean;
+
+    set_mode(1'b0, VDD_BOTH);
+    cycle(1'b1, 1'b1, 5'd24, 8'h81);
+    read(5'd24, value, delay_ns);
+
+    VDD = VDD_BOTH + 0.5e-3;
+    #(period_ns / 2.0);
+    small_kept = DOUT === 8'h81;
+    VDD = VDD_BOTH + VDD_MOVE;
+    #(period_ns / 2.0);
+    moved_x = all_x(DOUT);
+    cycle(1'b1, 1'b1, 5'd25, 8'h18);
+    write_x = all_x(DOUT);
+    read(5'd24, value, delay_ns);
+    read_clean = value === 8'h81;
+    VDD = VDD_BOTH;
+    idle(1);
+
+    $display("supply_small_move_kept = %0d", small_kept);
+    $display("supply_move_dout_x = %0d", moved_x);
+    $display("supply_move_write_x = %0d", write_x);
+    $display("supply_move_read_clean = %0d", read_clean);
+    if (!small_kept) fail("a supply move within the tolerance made DOUT X");
+    if (!moved_x) fail("a supply move between edges left DOUT known");
+    if (!write_x) fail("a write after a supply move made DOUT known");
+    if (!read_clean) fail("a read after a supply move was wrong");
+  endtask
+
+  // energy_known stays cleared once cleared, so every case starts from a set flag.
+  task automatic energy_checks();
+    logic [7:0] value;
+    real delay_ns;
+    bit ce_x, we_x, above, below, flag_right;
+    string kind_name, mode_name;
+
+    set_mode(1'b0, VDD_BOTH);
+    dut.energy_known = 1'b1;
+    cycle(1'bx, 1'b0, 5'd26, 8'bx);
+    ce_x = !dut.energy_known;
+    dut.energy_known = 1'b1;
+    cycle(1'b1, 1'bx, 5'd26, 8'bx);
+    we_x = !dut.energy_known;
+
+    set_mode(1'b0, VDD_ABOVE);
+    dut.energy_known = 1'b1;
+    read(5'd9, value, delay_ns);
+    above = !dut.energy_known;
+    set_mode(1'b0, VDD_BELOW_FAST);
+    dut.energy_known = 1'b1;
+    read(5'd9, value, delay_ns);
+    below = !dut.energy_known;
+
+    // inside the range the flag stays set exactly where the set holds the energy
+    for (int mode = 0; mode < 2; mode++) begin
+      for (int kind = 0; kind < 2; kind++) begin
+        set_mode(mode, VDD_BOTH);
+        dut.energy_known = 1'b1;
+        if (kind) cycle(1'b1, 1'b1, 5'd26, 8'h26);
+        else read(5'd9, value, delay_ns);
+        flag_right = dut.energy_known === (set_table[mode][kind ? 9 : 8] >= 0.0);
+        kind_name = kind ? "write" : "read";
+        mode_name = mode ? "lv" : "fast";
+        $display("energy_flag_%0s_%0s = %0d", kind_name, mode_name, flag_right);
+        if (!flag_right) fail($sformatf("energy_known is %0d after a %0s in mode %0d, whose set holds %g pJ",
+                                        dut.energy_known, kind_name, mode, set_table[mode][kind ? 9 : 8]));
+      end
+    end
+
+    $display("energy_unknown_ce_x = %0d", ce_x);
+    $display("energy_unknown_we_x = %0d", we_x);
+    $display("energy_unknown_above = %0d", above);
+    $display("energy_unknown_below = %0d", below);
+    if (!ce_x) fail("a cycle with X on CE left the energy known");
+    if (!we_x) fail("a cycle with X on WE left the energy known");
+    if (!above) fail("a read above the range left the energy known");
+    if (!below) fail("a read below the range left the energy known");
+  endtask
+
+  // Supply dips between clock edges just above and just below the lowest supply a macro run
+  // held. Last, since the deep dip clears the memory.
+  task automatic hold_checks();
+    logic [7:0] value;
+    real delay_ns;
+    bit kept, lost;
+
     set_mode(1'b1, VDD_BOTH);
     cycle(1'b1, 1'b1, 5'd20, 8'h99);
     cycle(1'b1, 1'b1, 5'd21, 8'h66);
     read(5'd20, value, delay_ns);
 
-    VDD = 1.1 * v_hold;
+    VDD = VDD_HOLD + 0.02;
     #(period_ns / 2.0);
     VDD = VDD_BOTH;
     read(5'd21, value, delay_ns);
     kept = value === 8'h66;
 
-    VDD = 0.9 * v_hold;
+    VDD = VDD_HOLD - 0.02;
     #(period_ns / 20.0);
     VDD = VDD_BOTH;
-    dout_x = all_x(DOUT);
     read(5'd20, value, delay_ns);
     lost = all_x(value);
+    read(5'd21, value, delay_ns);
+    lost = lost && all_x(value);
 
-    $display("retention_kept = %0d", kept);
-    $display("retention_dout_x = %0d", dout_x);
-    $display("retention_lost_x = %0d", lost);
-    if (!kept) fail("a dip to just above the retention voltage lost a word");
-    if (!dout_x) fail("a dip below the retention voltage between edges left DOUT known");
-    if (!lost) fail("a dip below the retention voltage between edges kept a word");
+    $display("hold_kept = %0d", kept);
+    $display("hold_lost_x = %0d", lost);
+    if (!kept) fail("a dip to just above the lowest held supply lost a word");
+    if (!lost) fail("a dip to just below the lowest held supply kept a word");
   endtask
 
   // run
@@ -390,7 +512,11 @@ module tb_sram32x8;
     control_checks();
     clock_high_checks(1'b0, "fast");
     clock_high_checks(1'b1, "lv");
-    retention_checks();
+    clock_low_checks(1'b0, "fast");
+    clock_low_checks(1'b1, "lv");
+    supply_move_checks();
+    energy_checks();
+    hold_checks();
 
     if (errors != 0) $fatal(1, "tb_sram32x8: FAIL with %0d errors", errors);
     $display("tb_sram32x8: PASS");

@@ -196,9 +196,8 @@ def test_macro_deck_drops_its_own_parameters_and_cells():
 
 ACCESS = {(0, 1.62): 2.62e-9, (0, 1.80): 2.14e-9, (0, 1.98): 1.93e-9,
           (1, 1.40): 4.19e-9, (1, 1.62): 3.05e-9, (1, 1.80): 2.37e-9, (1, 1.98): 2.02e-9}
-HIGH = {0: 0.56e-9, 1: 0.87e-9}
 FAILS = {0: (1e-5, 3e-7), 1: (2e-4, 7e-9)}
-MACRO = {"t_high_read_ns": 0.65, "e_read_pj": 4.08, "e_write_pj": 3.55}
+MACRO = {"t_high_read_ns": 0.65, "t_low_read_ns": 1.02, "e_read_pj": 4.08, "e_write_pj": 3.55}
 
 
 def fields(text):
@@ -206,33 +205,39 @@ def fields(text):
 
 
 def test_model_sets_put_each_figure_in_its_field():
-    sets = model.model_sets("ss", 1, 1.62, ACCESS, HIGH, MACRO, FAILS, 0.21)
+    sets = model.model_sets("ss", 1, 1.62, ACCESS, MACRO, FAILS)
     assert sorted(sets) == ["SS_FAST", "SS_LV"]
     fast, lv = fields(sets["SS_FAST"]), fields(sets["SS_LV"])
-    assert fast == pytest.approx([-1, 2.62, 2.14, 1.93, 0.56, 5.0, 1.62, -1, -1, 1e-5, 3e-7, 0.21])
-    assert lv == pytest.approx([4.19, 3.05, 2.37, 2.02, 0.65, 10.0, 1.62, 4.08, 3.55, 2e-4, 7e-9, 0.21])
-    fast_run = fields(model.model_sets("tt", 0, 1.8, ACCESS, HIGH, MACRO, FAILS, 0.21)["TT_FAST"])
-    assert fast_run[4] == pytest.approx(0.65) and fast_run[7:9] == pytest.approx([4.08, 3.55])
+    # no macro ran in fast mode: the bench's own 5 ns high and low, energies unknown
+    assert fast == pytest.approx([-1, 2.62, 2.14, 1.93, 5.0, 5.0, 5.0, 1.62, -1, -1, 1e-5, 3e-7])
+    assert lv == pytest.approx([4.19, 3.05, 2.37, 2.02, 0.65, 10.0, 1.02, 1.62, 4.08, 3.55, 2e-4, 7e-9])
+    fast_run = model.model_sets("tt", 0, 1.8, ACCESS, MACRO, FAILS)
+    assert fields(fast_run["TT_FAST"])[4:10] == pytest.approx([0.65, 5.0, 1.02, 1.8, 4.08, 3.55])
+    assert fields(fast_run["TT_LV"])[4:10] == pytest.approx([10.0, 10.0, 10.0, 1.8, -1, -1])
 
 
 def test_model_sets_refuse_what_the_model_cannot_hold():
     with pytest.raises(ValueError):
-        model.model_sets("xx", 0, 1.8, ACCESS, HIGH, {}, FAILS, 0.21)
+        model.model_sets("xx", 0, 1.8, ACCESS, MACRO, FAILS)
     with pytest.raises(ValueError):
-        model.model_sets("tt", 0, 1.8, ACCESS, HIGH, {}, {0: (1.5, 0.0), 1: (0.0, 0.0)}, 0.21)
+        model.model_sets("tt", 0, 1.8, ACCESS, MACRO, {0: (1.5, 0.0), 1: (0.0, 0.0)})
     with pytest.raises(ValueError):
-        model.parameter_set({1.7: 2.0}, 0.5, 5.0, 1.8, -1, -1, 0, 0, 0.2)
+        model.parameter_set({1.7: 2.0}, 0.5, 5.0, 1.0, 1.8, -1, -1, 0, 0)
     with pytest.raises(ValueError):
-        model.model_sets("tt", 0, 1.8, ACCESS, HIGH, {}, FAILS, float("nan"))
+        model.parameter_set({1.8: 2.0}, 0.5, 5.0, float("nan"), 1.8, -1, -1, 0, 0)
+    for name in MACRO:
+        with pytest.raises(ValueError):
+            model.model_sets("tt", 0, 1.8, ACCESS, {key: value for key, value in MACRO.items() if key != name}, FAILS)
 
 
 def test_energies_and_fail_probabilities_reach_the_model(tmp_path):
     """The sets from model_sets through Icarus: each mode's energies come back scaled by the
     square of the supply, and a read fail probability of 1 in one mode fails that mode only."""
     sources = [ROOT / "model" / "sram32x8.sv", ROOT / "model" / "tb_sram32x8.sv"]
-    sets = model.model_sets("tt", 1, 1.8, ACCESS, HIGH, MACRO, FAILS, 0.21)
+    sets = model.model_sets("tt", 1, 1.8, ACCESS, MACRO, FAILS)
     parameters = {"CORNER": '"tt"', **{name: f'"{text}"' for name, text in sets.items()}, "SEED": 1, "VDD_V": 1.62}
-    text = model.icarus(tmp_path, "tb_sram32x8", sources, parameters)
+    passed, text = model.icarus(tmp_path, "tb_sram32x8", sources, parameters)
+    assert passed, text
     figures = model.slice_tools.measures(text)
     scale = (1.62 / 1.8) ** 2
     assert figures["model_e_read_lv_pj"] == pytest.approx(4.08 * scale, rel=1e-4)
@@ -240,13 +245,36 @@ def test_energies_and_fail_probabilities_reach_the_model(tmp_path):
     assert "model_e_read_fast_pj" not in figures and "model_e_write_fast_pj" not in figures
     assert [figures[f"model_p_{kind}_fail_{mode}"] for mode in ("fast", "lv") for kind in ("read", "write")] == \
         [pytest.approx(value, rel=1e-4) for value in (1e-5, 3e-7, 2e-4, 7e-9)]
+    assert model.march_words(passed, figures) == 32
 
-    failing = model.model_sets("tt", 1, 1.8, ACCESS, HIGH, MACRO, {0: (0.0, 0.0), 1: (1.0, 0.0)}, 0.21)
+    failing = model.model_sets("tt", 1, 1.8, ACCESS, MACRO, {0: (0.0, 0.0), 1: (1.0, 0.0)})
     parameters.update({name: f'"{text}"' for name, text in failing.items()})
-    with pytest.raises(SystemExit):
-        model.icarus(tmp_path, "tb_sram32x8", sources, parameters)
-    march = (tmp_path / "tb_sram32x8.log").read_text()
-    assert "march_words_ok_fast = 32" in march and "march_words_ok_lv = 0" in march
+    passed, text = model.icarus(tmp_path, "tb_sram32x8", sources, parameters)
+    assert not passed
+    assert "march_words_ok_fast = 32" in text and "march_words_ok_lv = 0" in text
+    assert model.march_words(passed, model.slice_tools.measures(text)) == 0
+
+
+def test_slow_read_clock_times_from_the_macro_cut_no_read(tmp_path):
+    """The macro's fallback clock high and low (the bench's own 10 ns) with a low-voltage set:
+    the testbench stretches its clock at each supply, so the march and the supply checks pass."""
+    sources = [ROOT / "model" / "sram32x8.sv", ROOT / "model" / "tb_sram32x8.sv"]
+    slow = dict(MACRO, t_high_read_ns=10.0, t_low_read_ns=10.0)
+    sets = model.model_sets("tt", 1, 1.8, ACCESS, slow, FAILS)
+    parameters = {"CORNER": '"tt"', **{name: f'"{text}"' for name, text in sets.items()}, "SEED": 1, "VDD_V": 1.8}
+    passed, text = model.icarus(tmp_path, "tb_sram32x8", sources, parameters)
+    assert passed, text
+    assert "supply_inside_lv_clean = 1" in text
+
+
+def test_march_words_of_a_failed_or_missing_march():
+    assert model.march_words(True, {"march_words_ok_fast": 32, "march_words_ok_lv": 32}) == 32
+    assert model.march_words(True, {"march_words_ok_fast": 32, "march_words_ok_lv": 27}) == 27
+    assert model.march_words(True, {"march_words_ok_fast": 30, "march_words_ok_lv": 32}) == 30
+    # a missing low-voltage march is no march, not min(32, nan) = 32
+    assert model.march_words(True, {"march_words_ok_fast": 32}) == 0
+    assert model.march_words(True, {}) == 0
+    assert model.march_words(False, {"march_words_ok_fast": 32, "march_words_ok_lv": 32}) == 0
 
 
 # the macro's clock high ladder
@@ -291,11 +319,22 @@ def test_ladder_order_and_its_ends():
         model.ladder({key: value for key, value in found.items() if key != "t_fall"})
 
 
+def test_low_time_is_the_short_low_only_when_its_read_was_right():
+    assert model.low_time({"low_short_ns": 1.02, "low_short_ok": 8}, 10.0) == pytest.approx(1.02)
+    assert model.low_time({"low_short_ns": 1.02, "low_short_ok": 7}, 10.0) == pytest.approx(10.0)
+    assert model.low_time({"low_short_ns": 1.02, "low_short_ok": 0}, 5.0) == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        model.low_time({"low_short_ok": 8}, 10.0)
+    with pytest.raises(ValueError):
+        model.low_time({"low_short_ns": 1.02}, 10.0)
+
+
 def test_macro_deck_sets_the_ladder():
     rungs_s = [0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9]
     text = model.macro_deck(Path("/run/header.spice"), Path("/run/cells.spice"), rungs=rungs_s)
     assert ".param high_1=5e-10 high_2=6e-10 high_3=7e-10 high_4=8e-10 high_5=9e-10" in text
     assert "high_1={per/2}" not in text and "rung_5_ok" in text
+    assert ".param low_short=1n" in text and "low_short_ok" in text and "{10*per+per-low_short}" in text
     with pytest.raises(ValueError):
         model.macro_deck(Path("/run/header.spice"), Path("/run/cells.spice"), rungs=rungs_s[:4])
     with pytest.raises(ValueError):
