@@ -29,7 +29,7 @@ xblv lvmode_in 0 0 vdrv vdrv lvmode sky130_fd_sc_hd__buf_2
 
 * timing path as in the macro
 xctl clk ce we ce_q we_q a0_q a0_qn rbl_done clk_ce gclk_a gclk_d acc bsel_l bsel_r
-+ pre_n_l pre_n_r pre_n_rep wen_l wen_r sae_l sae_r vdd 0 control
++ pre_n_l pre_n_r pre_n_rep wen_l wen_r out_n outb_n vdd vdd sae_l sae_r vdd 0 control
 xdec a1_q a2_q a3_q a4_q a1_qn a2_qn a3_qn a4_qn gwl0 gwl1 gwl2 gwl3 gwl4 gwl5 gwl6 gwl7
 + gwl8 gwl9 gwl10 gwl11 gwl12 gwl13 gwl14 gwl15 vdd 0 row_decoder
 xrep acc lvmode pre_n_rep rbl_done vdd 0 replica
@@ -139,7 +139,7 @@ cdout dout 0 {50*cw*sw_fox_cap}
 .ic v(xctl.ena)=0 v(xctl.ena_n)={vdd} v(xctl.end)=0 v(xctl.end_n)={vdd}
 
 .tran 100p {tclk+1.5*per+6n} 0 1n
-.save v(lwl_l15) v(xc15.q) v(xc15.qb) v(gwl0) v(a0_q) v(we_q) v(d0_q) v(lwl_l0)
+.save v(clk) v(lwl_l15) v(xc15.q) v(xc15.qb) v(gwl0) v(a0_q) v(we_q) v(d0_q) v(lwl_l0)
 
 * the preset took: row 0 decoded, A0 set, WE and DIN0 low, the cell at 0
 .meas tran gwl0_v find v(gwl0) at={tclk-1.6n}
@@ -149,11 +149,15 @@ cdout dout 0 {50*cw*sw_fox_cap}
 .meas tran q_start find v(xc15.q) at={tclk}
 
 * each write: the word line's edges, the cell's flip, and its value once the word line has closed
+* CLK's fall is taken too, since a word line that falls only after it was not closed by the
+* write timer.
+.meas tran clk_fall1 when v(clk)={vdd/2} fall=1 td={tclk}
 .meas tran wl_rise1 when v(lwl_l15)={vdd/2} rise=1 td={tclk}
 .meas tran wl_fall1 when v(lwl_l15)={vdd/2} fall=1 td={tclk}
 .meas tran flip1 when v(xc15.q)=v(xc15.qb) cross=1 td={tclk}
 .meas tran q1 find v(xc15.q) at={tclk+per-0.5n}
 .meas tran qb1 find v(xc15.qb) at={tclk+per-0.5n}
+.meas tran clk_fall2 when v(clk)={vdd/2} fall=1 td={tclk+per}
 .meas tran wl_rise2 when v(lwl_l15)={vdd/2} rise=1 td={tclk+per}
 .meas tran wl_fall2 when v(lwl_l15)={vdd/2} fall=1 td={tclk+per}
 .meas tran flip2 when v(xc15.q)=v(xc15.qb) cross=1 td={tclk+per}
