@@ -77,13 +77,14 @@ model:
 	  if [ $$status -ne 0 ] || [ "$$(tail -n 1 build/model/$$top.log)" != "$$top: PASS" ]; then exit 1; fi; \
 	done
 
-# the model's parameter sets at every corner for users (model/sram32x8_corners.svh), outside CI.
-# Every corner runs in both modes, since a run's macro figures belong to its own mode. Away from
-# tt the rows that compare with the transistors measure nothing and signoff sim exits 1, so its
-# status is ignored here and gen_corners.py judges the runs: every set from a run in its own mode
-# whose march passed.
+# the model's parameter sets at every corner (model/sram32x8_corners.svh), outside CI. The model
+# bench in CI reads their macro figures back where it runs no macro. Every corner runs in both
+# modes with the macro (MODEL_MACRO=every), since a run's macro figures belong to its own mode.
+# Away from tt the rows that compare with the transistors measure nothing and signoff sim exits 1,
+# so its status is ignored here and gen_corners.py judges the runs: every set from a run in its
+# own mode whose march passed.
 model-params: netlists layout
-	-$(SIGNOFF) sim -j 2 signoff/sram.toml model --corner tt,ss,ff,sf,fs --at lvmode=0,1 --out build/model-params/runs
+	-MODEL_MACRO=every $(SIGNOFF) sim -j 2 signoff/sram.toml model --corner tt,ss,ff,sf,fs --at lvmode=0,1 --out build/model-params/runs
 	$(PYTHON) model/gen_corners.py model/sram32x8_corners.svh build/model-params/runs
 
 # the datasheet's plots (doc/*.png, needs matplotlib) and the clock high time, outside CI

@@ -282,10 +282,9 @@ def ladder_measures(cycles, first):
 
 
 def model_macro():
-    """The access reads, a ladder of reads with shorter clock high times, a write that flips every
-    cell of the last word read and a read that checks it, then a read of the complement in the
-    same block after a clock low of low_short."""
-    presets = {0: 0x00, 1: 0xFF, 31: 0xFF}
+    """The access reads, a ladder of reads with shorter clock high times, then a write that flips
+    every cell of the last word read and a read that checks it."""
+    presets = {0: 0x00, 31: 0xFF}
     first = 3
     cycles = preset_reads(presets, [0, 31, 0] + [31, 0] * (RUNGS // 2) + [31] * (RUNGS % 2))
     # The write flips the word the last rung read, so DIN toggles and the address stays, as
@@ -294,24 +293,19 @@ def model_macro():
     write_index = len(cycles)
     cycles += [write(last, presets[last] ^ 0xFF), read(last)]
     cycles[-1].data = presets[last] ^ 0xFF
-    short_index = len(cycles)
-    cycles += preset_reads(presets, [1])
-    if cycles[short_index].data != cycles[short_index - 1].data ^ 0xFF or (1 ^ last) & 1:
-        raise ValueError("the read after the short low must flip every bit in the same block")
-    lines = header("* model_macro: the macro's access time, energy and shortest read clock high and low times",
+    lines = header("* model_macro: the macro's access time, energy and shortest read clock high time",
                    "Included by benches/model.py, which drops the parameter and include lines above and sets the rungs.",
                    cycles, len(cycles) + 1, presets=presets)
     points = ["0", "0"]
     for index in range(len(cycles)):
         rung = index - first + 1
-        high = f"high_{rung}" if 1 <= rung <= RUNGS else "per-low_short" if index == short_index - 1 else "per/2"
+        high = f"high_{rung}" if 1 <= rung <= RUNGS else "per/2"
         rise = index + 1
         points += [at(rise), "0", f"{{{rise:g}*per+{EDGE}}}", "{vdd}", f"{{{rise:g}*per+{high}}}", "{vdd}",
                    f"{{{rise:g}*per+{high}+{EDGE}}}", "0"]
     lines = [line if not line.startswith("vclk ") else "vclk clk_in 0 pwl(" + " ".join(points) + ")" for line in lines]
     period = lines.index(".param per={10n*(1+lvmode)}")
-    lines[period + 1:period + 1] = [".param " + " ".join(f"high_{rung}={{per/2}}" for rung in range(1, RUNGS + 1)),
-                                    "* clock low at the pin before the last read", ".param low_short=1n"]
+    lines.insert(period + 1, ".param " + " ".join(f"high_{rung}={{per/2}}" for rung in range(1, RUNGS + 1)))
     checks, terms = bit_checks(cycles, [write_index + 1])
     lines += [line.replace(".save v(clk)", ".save i(vdd) v(clk)") for line in ACCESS_SAVES]
     lines += access_measures(cycles, 1, 2)
@@ -321,12 +315,8 @@ def model_macro():
               f".meas tran q_write integ i(vdd) from={{{write_index + 0.5:g}*per}} to={{{write_index + 1.5:g}*per}}",
               "* the written word reads back, else no write energy"] + checks + summed("write_ok", terms) + [
               ".meas tran e_read_pj param='-q_read*vdd/2*1e12 / (read_ok > 15.5)'",
-              ".meas tran e_write_pj param='-q_write*vdd*1e12 / (write_ok > 7.5)'"]
-    checks, terms = bit_checks(cycles, [short_index])
-    lines += ["* the read after the short clock low",
-              f".meas tran low_short_s trig v(clk) val={{vdd/2}} fall={short_index} "
-              f"targ v(clk) val={{vdd/2}} rise={short_index + 1}",
-              ".meas tran low_short_ns param='low_short_s*1e9'"] + checks + summed("low_short_ok", terms) + [".end"]
+              ".meas tran e_write_pj param='-q_write*vdd*1e12 / (write_ok > 7.5)'",
+              ".end"]
     return "\n".join(lines) + "\n"
 
 

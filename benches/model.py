@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """model: the real-number model's parameter sets of a corner from a row slice, the cell margins and
-the macro in the run's mode; its testbenches in Icarus; and at the typical corner its read access
-time against the macro at the corner's supply and at 1.98 V."""
+macro runs; its testbenches in Icarus; and at the typical corner its read access time against the
+macro at the corner's supply and at 1.98 V."""
 import math
 import os
 import re
@@ -17,7 +17,6 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import sense_margin as slice_tools  # noqa: E402
-import retention  # noqa: E402
 import snm  # noqa: E402
 
 MODES = {0: "FAST", 1: "LV"}
@@ -27,16 +26,17 @@ VDD_LOW = {0: 1.62, 1: 1.40}
 # the model's characterised supplies, the last one the top of both ranges
 SUPPLIES = (1.40, 1.62, 1.80, 1.98)
 VDD_TOP = SUPPLIES[-1]
-# The top-supply macro run only where a row compares the model with it.
+# The macro runs in CI at the corner where rows compare the model with it. Elsewhere its figures
+# come from the committed sets of make model-params, which sets MODEL_MACRO=every.
 MACRO_CORNER = "tt"
+CORNERS_FILE = ROOT / "model" / "sram32x8_corners.svh"
+FIELDS = 11
 # rungs of the macro's clock high ladder, as multiples of the slice's shortest high time
 RUNGS = (0.9, 1.05, 1.25, 1.6, 2.0)
 # a rung passes when its read ends right within this fraction of the full-clock access time
 RUNG_SLACK = 0.02
 # The macro's writes run with the bench's 50% clock, and no shorter write was run.
 WRITE_HIGH_NS = {0: 5.0, 1: 10.0}
-# the macro deck's clock low before its last read
-LOW_SHORT_NS = 1.0
 EDGE = 2e-9
 SAMPLES = 20
 # bitline step of the trip sweeps; the crossing is interpolated between steps
@@ -220,9 +220,8 @@ def macro_deck(header, netlist, extra="", name="model_macro.sp", rungs=None):
     text = (HERE / name).read_text()
     if rungs is not None:
         line = ".param " + " ".join(f"high_{k}={{per/2}}" for k in range(1, len(RUNGS) + 1))
-        low = f".param low_short={LOW_SHORT_NS:g}n"
-        if len(rungs) != len(RUNGS) or text.count(line + "\n") != 1 or text.count(low + "\n") != 1:
-            raise ValueError(f"benches/{name} holds no ladder of {len(RUNGS)} rungs and short clock low")
+        if len(rungs) != len(RUNGS) or text.count(line + "\n") != 1:
+            raise ValueError(f"benches/{name} holds no ladder of {len(RUNGS)} rungs")
         text = text.replace(line, ".param " + " ".join(f"high_{k}={value!r}" for k, value in enumerate(rungs, 1)))
     kept, dropped = [], 0
     for line in text.split("\n"):
@@ -237,14 +236,6 @@ def macro_deck(header, netlist, extra="", name="model_macro.sp", rungs=None):
         raise ValueError(f"benches/{name} lost its parameter or include line")
     title, rest = kept[0], "\n".join(kept[1:])
     return f"{title}\n.include {header}{extra}\n.include {netlist}\n{rest}"
-
-
-def low_time(found, ordinary_ns):
-    """Shortest clock low before a read that the macro backs (ns): the deck's short low when the
-    read after it came back right on all eight bits, else its ordinary low."""
-    if not found.get("low_short_ns", 0) > 0 or "low_short_ok" not in found:
-        raise ValueError("the read after the short clock low measured nothing")
-    return found["low_short_ns"] if found["low_short_ok"] > 7.5 else ordinary_ns
 
 
 def ladder(found, rungs=len(RUNGS), slack=RUNG_SLACK, full_high_ns=None):
@@ -276,43 +267,60 @@ def ladder(found, rungs=len(RUNGS), slack=RUNG_SLACK, full_high_ns=None):
     return results[shortest][0], results[shortest - 1][0] if shortest > 0 else None
 
 
-def parameter_set(access_ns, read_high_ns, write_high_ns, read_low_ns, v_measured, e_read_pj, e_write_pj, p_read,
-                  p_write):
+def parameter_set(access_ns, read_high_ns, write_high_ns, v_measured, e_read_pj, e_write_pj, p_read, p_write):
     """One corner's set of one mode, in the model's field order. access_ns maps each characterised
     supply to its access time; the others get -1."""
     points = [access_ns.get(supply, -1.0) for supply in SUPPLIES]
     unknown = set(access_ns) - set(SUPPLIES)
     if unknown:
         raise ValueError(f"access times at supplies the model does not know: {sorted(unknown)}")
-    for name, value in (("read high time", read_high_ns), ("write high time", write_high_ns),
-                        ("read low time", read_low_ns), ("supply", v_measured)):
+    for name, value in (("read high time", read_high_ns), ("write high time", write_high_ns), ("supply", v_measured)):
         if not value > 0:
             raise ValueError(f"the {name} is missing")
     for name, value in (("read", p_read), ("write", p_write)):
         if not 0 <= value <= 1:
             raise ValueError(f"the {name} fail probability {value} is not a probability")
-    fields = points + [read_high_ns, write_high_ns, read_low_ns, v_measured, e_read_pj, e_write_pj, p_read, p_write]
+    fields = points + [read_high_ns, write_high_ns, v_measured, e_read_pj, e_write_pj, p_read, p_write]
     return ",".join(f"{value:.6g}" for value in fields)
 
 
-def model_sets(corner, lvmode, vdd, access, macro, fails):
+def committed_figures(text, corner, vdd):
+    """{mode: macro figures} of a corner from the committed sets (make model-params): the read
+    clock high time and the energies of each mode whose set holds FIELDS numbers at this supply."""
+    found = {}
+    for mode, name in MODES.items():
+        match = re.search(rf'\.{corner.upper()}_{name}\("([^"]*)"\)', text)
+        if not match:
+            continue
+        try:
+            fields = [float(value) for value in match[1].split(",")]
+        except ValueError:
+            continue
+        if len(fields) != FIELDS or abs(fields[6] - vdd) > 1e-6 or not fields[4] > 0:
+            continue
+        found[mode] = {"t_high_read_ns": fields[4], "e_read_pj": fields[7], "e_write_pj": fields[8]}
+    return found
+
+
+def model_sets(corner, vdd, access, macro, fails):
     """The corner's two sets, named as the model's parameters. access maps (mode, supply) to
-    seconds, fails maps mode to (read, write) fail probabilities, and macro holds the run mode's
-    macro figures (t_high_read_ns, t_low_read_ns, e_read_pj, e_write_pj). No macro ran in the
-    other mode, so its clock times are the bench's own 50% clock and its energies stay unknown."""
+    seconds, fails maps mode to (read, write) fail probabilities, and macro maps a mode to its
+    macro figures (t_high_read_ns, e_read_pj, e_write_pj). A mode with no macro figures gets the
+    bench's own 50% clock high, the only one run there, and unknown energies."""
     if corner not in CORNERS:
         raise ValueError(f"{corner} is none of {', '.join(CORNERS)}")
-    missing = [name for name in ("t_high_read_ns", "t_low_read_ns", "e_read_pj", "e_write_pj") if name not in macro]
-    if missing:
-        raise ValueError(f"the macro figures lack {', '.join(missing)}")
+    for mode, figures in macro.items():
+        missing = [name for name in ("t_high_read_ns", "e_read_pj", "e_write_pj") if name not in figures]
+        if missing:
+            raise ValueError(f"the macro figures of mode {mode} lack {', '.join(missing)}")
     sets = {}
     for mode, name in MODES.items():
-        own = macro if mode == lvmode else {}
+        own = macro.get(mode, {})
         half = period(mode) / 2 * 1e9
         points = {supply: access[mode, supply] * 1e9 for supply in SUPPLIES if (mode, supply) in access}
         sets[f"{corner.upper()}_{name}"] = parameter_set(
-            points, own.get("t_high_read_ns", half), WRITE_HIGH_NS[mode], own.get("t_low_read_ns", half), vdd,
-            own.get("e_read_pj", -1.0), own.get("e_write_pj", -1.0), fails[mode][0], fails[mode][1])
+            points, own.get("t_high_read_ns", half), WRITE_HIGH_NS[mode], vdd, own.get("e_read_pj", -1.0),
+            own.get("e_write_pj", -1.0), fails[mode][0], fails[mode][1])
     return sets
 
 
@@ -391,14 +399,6 @@ def main():
     found = timings(run(deck, folder / "slice_timing.log", [r"^timing "]))
     access = {(mode, supply): access_time(found, mode, supply) for mode, supply, _ in points}
 
-    # clock high time on the slice, on the slower read of the run's mode at the corner's supply,
-    # which sets the macro's ladder
-    slice_vdd = min(SUPPLIES, key=lambda supply: abs(supply - vdd))
-    bit = max((1, 0), key=lambda value: found[lvmode, slice_vdd, value][0])
-    deck = folder / "slice_high.sp"
-    deck.write_text(f"* model clock high time\n{body}{timing_control([], [(lvmode, vdd, bit, found[lvmode, slice_vdd, bit][0])])}.end\n")
-    high = high_times(run(deck, folder / "slice_high.log", [rf"^high_min {lvmode} "]))
-
     # cell margins, each mode at its lowest supply, mismatch on with the run's fixed seed
     supplies = [VDD_LOW[mode] for mode in MODES]
     margin_header = folder / "header_mismatch.spice"
@@ -416,35 +416,49 @@ def main():
                         f"wm_mean_{name}_mv": write[0] * 1e3, f"wm_sigma_{name}_mv": write[1] * 1e3,
                         f"p_read_fail_{name}": read[2], f"p_write_fail_{name}": write[2]})
 
-    # retention voltage at the corner's temperature, printed only: the model keeps its words down
-    # to the lowest supply a macro run held
-    try:
-        figures["v_retention_v"] = retention.sweep(folder, header_text, netlist)[0]
-    except (ValueError, RuntimeError) as error:
-        sys.exit(f"retention: {error}")
+    # Macro figures of the modes that no macro run here covers come from the committed sets.
+    # make model-params makes those sets, so its runs read none and leave the other mode unknown.
+    every = os.environ.get("MODEL_MACRO") == "every"
+    macro_here = every or corner == MACRO_CORNER
+    macro_by_mode = {} if every else committed_figures(CORNERS_FILE.read_text(), corner, vdd)
+    if macro_here:
+        macro_by_mode.pop(lvmode, None)
+    for mode, name in MODES.items():
+        source = "macro" if macro_here and mode == lvmode else "file" if mode in macro_by_mode else "none"
+        print(f"model_source {name} {source}")
+        figures[f"committed_{name.lower()}"] = int(source == "file")
 
-    # the macro with the drawn array in this run's mode: access, energy, the read clock high
-    # ladder and the read after a short clock low
-    deck = folder / "macro.sp"
-    deck.write_text(macro_deck(header, netlist, lvmode_line, rungs=[high[lvmode] * factor for factor in RUNGS]))
-    macro = slice_tools.measures(run(deck, folder / "macro.log"))
-    missing = [name for name in ("t_access_ns", "e_read_pj", "e_write_pj") if name not in macro]
-    if missing:
-        sys.exit(f"the macro run measured no {', '.join(missing)}; see macro.log")
-    half = period(lvmode) / 2 * 1e9
-    try:
-        macro["t_high_read_ns"], failing = ladder(macro, full_high_ns=half)
-        macro["t_low_read_ns"] = low_time(macro, half)
-    except ValueError as error:
-        sys.exit(f"macro clock times: {error}; see macro.log")
-    figures.update({"macro_high_read_ns": macro["t_high_read_ns"], "macro_low_read_ns": macro["t_low_read_ns"],
-                    "macro_low_short_ok": macro["low_short_ok"], "macro_access_ns": macro["t_access_ns"],
-                    "e_read_pj": macro["e_read_pj"], "e_write_pj": macro["e_write_pj"]})
-    if failing is not None:
-        figures["macro_high_fail_ns"] = failing
+    if macro_here:
+        # clock high time on the slice, on the slower read of the run's mode at the corner's
+        # supply, which centres the macro's ladder
+        slice_vdd = min(SUPPLIES, key=lambda supply: abs(supply - vdd))
+        bit = max((1, 0), key=lambda value: found[lvmode, slice_vdd, value][0])
+        deck = folder / "slice_high.sp"
+        deck.write_text(f"* model clock high time\n{body}"
+                        f"{timing_control([], [(lvmode, vdd, bit, found[lvmode, slice_vdd, bit][0])])}.end\n")
+        high = high_times(run(deck, folder / "slice_high.log", [rf"^high_min {lvmode} "]))
+        figures[f"slice_high_{MODES[lvmode].lower()}_ns"] = high[lvmode] * 1e9
+
+        # the macro with the drawn array in this run's mode: access, energy and the read clock
+        # high ladder
+        deck = folder / "macro.sp"
+        deck.write_text(macro_deck(header, netlist, lvmode_line, rungs=[high[lvmode] * factor for factor in RUNGS]))
+        macro = slice_tools.measures(run(deck, folder / "macro.log"))
+        missing = [name for name in ("t_access_ns", "e_read_pj", "e_write_pj") if name not in macro]
+        if missing:
+            sys.exit(f"the macro run measured no {', '.join(missing)}; see macro.log")
+        try:
+            macro["t_high_read_ns"], failing = ladder(macro, full_high_ns=period(lvmode) / 2 * 1e9)
+        except ValueError as error:
+            sys.exit(f"macro clock high ladder: {error}; see macro.log")
+        macro_by_mode[lvmode] = macro
+        figures.update({"macro_high_read_ns": macro["t_high_read_ns"], "macro_access_ns": macro["t_access_ns"],
+                        "e_read_pj": macro["e_read_pj"], "e_write_pj": macro["e_write_pj"]})
+        if failing is not None:
+            figures["macro_high_fail_ns"] = failing
 
     # the model in Icarus
-    sets = model_sets(corner, lvmode, vdd, access, macro, fails)
+    sets = model_sets(corner, vdd, access, macro_by_mode, fails)
     parameters = {"CORNER": f'"{corner}"', **{name: f'"{text}"' for name, text in sets.items()}, "SEED": 1}
     sources = [ROOT / "model" / "sram32x8.sv"]
     bench = sources + [ROOT / "model" / "tb_sram32x8.sv"]
@@ -456,7 +470,6 @@ def main():
         for supply in SUPPLIES:
             if (mode, supply) in access:
                 figures[f"slice_access_{upper.lower()}_{supply * 100:.0f}_ns"] = access[mode, supply] * 1e9
-    figures[f"slice_high_{MODES[lvmode].lower()}_ns"] = high[lvmode] * 1e9
     for name in MODES.values():
         figures[f"model_march_words_{name.lower()}"] = march.get(f"march_words_ok_{name.lower()}", 0)
     figures["march_words_ok"] = march_words(march_passed and reset_passed, march)
@@ -479,7 +492,7 @@ def main():
         figures["march_words_ok"] = min(figures["march_words_ok"], march_words(top_passed, top_march))
         figures["macro_access_top_ns"] = top["t_access_ns"]
         for model_key, error_key, found, macro_ns in (
-                ("model_access_ns", "access_error_pct", march, macro["t_access_ns"]),
+                ("model_access_ns", "access_error_pct", march, macro_by_mode[lvmode]["t_access_ns"]),
                 ("model_access_top_ns", "access_error_high_pct", top_march, top["t_access_ns"])):
             if f"model_access_{name}_ns" in found:
                 figures[model_key] = found[f"model_access_{name}_ns"]

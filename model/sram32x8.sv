@@ -6,18 +6,18 @@
 // was characterised. Each corner and mode has its own parameter set, picked by CORNER. Wherever no
 // transistor run backs the case the model gives X: VDD outside the mode's range at the edge, a supply
 // move (DOUT until the next read), VDD below the lowest supply a macro run held (every word), a clock
-// high or low time shorter than any that passed, an unknown control input, or a failed cell draw.
+// high time shorter than any that passed, a clock low shorter than CLOCK_LOW_MIN_NS before an access,
+// an unknown control input, or a failed cell draw.
 // Every access adds its energy to an accumulator, and energy_known drops for good where none is backed.
 module sram32x8 #(
     // tt, ss, ff, sf or fs
     parameter CORNER = "",
 
-    // One string a corner and mode, twelve comma-separated numbers in this order:
+    // One string a corner and mode, eleven comma-separated numbers in this order:
     //   access at 1.40, 1.62, 1.80 and 1.98 V (ns, negative where not characterised),
     //   shortest passing read clock high time (ns), shortest write clock high time run (ns),
-    //   shortest clock low time before a read that passed (ns), supply of the three times and
-    //   the energies (V), read and write energy (pJ, negative when not characterised), read and
-    //   write cell-fail probability.
+    //   supply of the two times and the energies (V), read and write energy (pJ, negative when
+    //   not characterised), read and write cell-fail probability.
     // model/sram32x8_corners.svh holds the characterised sets.
     parameter TT_FAST = "",
     parameter TT_LV = "",
@@ -37,6 +37,10 @@ module sram32x8 #(
     // The power-up and idle bench lowers the idle macro to 1.40 V and reads it back, and no
     // macro run went lower, so every word is lost below this supply.
     parameter real VDD_HOLD = 1.40,
+    // Shortest clock low at the CLK pin before an access, in both modes and at every corner and
+    // supply. An access after a shorter low gives X. The figure stands until the clock-low
+    // search (make clock-low) gives the macro's own.
+    parameter real CLOCK_LOW_MIN_NS = 0.7,
 
     parameter integer SEED = 1
 ) (
@@ -51,7 +55,7 @@ module sram32x8 #(
     input wire VSS
 );
 
-  localparam integer FIELDS = 12;
+  localparam integer FIELDS = 11;
   // Two supplies closer than this are one point.
   localparam real SAME_SUPPLY = 1.0e-3;
   // A clock high time this much short of the minimum still passes, so a clock of exactly the
@@ -64,7 +68,6 @@ module sram32x8 #(
   real access_table[0:7];
   real high_read[0:1];
   real high_write[0:1];
-  real low_read[0:1];
   real v_measured[0:1];
   real e_read[0:1];
   real e_write[0:1];
@@ -87,6 +90,7 @@ module sram32x8 #(
   bit write_pending = 1'b0;
   bit access_read = 1'b0;
   real hold_ns;
+  real low_min_ns = CLOCK_LOW_MIN_NS;
   real vdd_edge = 0.0;
   realtime fall_time = 0.0;
   logic access_mode;
@@ -124,10 +128,6 @@ module sram32x8 #(
     return high_read[lv] * access_ns(lv, vdd) / access_ns(lv, v_measured[lv]);
   endfunction
 
-  function automatic real read_low_ns(input logic lv, input real vdd);
-    return low_read[lv] * access_ns(lv, vdd) / access_ns(lv, v_measured[lv]);
-  endfunction
-
   function automatic bit in_range(input logic lv, input real vdd);
     return vdd >= (lv ? VDD_MIN_LV : VDD_MIN_FAST) && vdd <= VDD_MAX && access_ns(lv, vdd) > 0.0;
   endfunction
@@ -157,20 +157,18 @@ module sram32x8 #(
   task automatic load_set(input logic lv, input logic [8*1024-1:0] text, input string name);
     real field[0:FIELDS-1];
     integer count;
-    count = $sscanf(text, "%f,%f,%f,%f,%f,%f,%f,%f,%f,%f,%f,%f", field[0], field[1], field[2], field[3],
-                    field[4], field[5], field[6], field[7], field[8], field[9], field[10], field[11]);
+    count = $sscanf(text, "%f,%f,%f,%f,%f,%f,%f,%f,%f,%f,%f", field[0], field[1], field[2], field[3],
+                    field[4], field[5], field[6], field[7], field[8], field[9], field[10]);
     require(count == FIELDS, $sformatf("%s holds %0d numbers, not %0d", name, count, FIELDS));
     for (int point = 0; point < 4; point++) access_table[lv * 4 + point] = field[point];
     high_read[lv] = field[4];
     high_write[lv] = field[5];
-    low_read[lv] = field[6];
-    v_measured[lv] = field[7];
-    e_read[lv] = field[8];
-    e_write[lv] = field[9];
-    p_read[lv] = field[10];
-    p_write[lv] = field[11];
-    require(high_read[lv] > 0.0 && high_write[lv] > 0.0 && low_read[lv] > 0.0,
-            $sformatf("%s has no clock high or low times", name));
+    v_measured[lv] = field[6];
+    e_read[lv] = field[7];
+    e_write[lv] = field[8];
+    p_read[lv] = field[9];
+    p_write[lv] = field[10];
+    require(high_read[lv] > 0.0 && high_write[lv] > 0.0, $sformatf("%s has no clock high times", name));
     require(v_measured[lv] >= (lv ? VDD_MIN_LV : VDD_MIN_FAST) - SAME_SUPPLY && v_measured[lv] <= VDD_MAX + SAME_SUPPLY,
             $sformatf("%s has its measured supply outside the mode's range", name));
     require(p_read[lv] >= 0.0 && p_read[lv] <= 1.0 && p_write[lv] >= 0.0 && p_write[lv] <= 1.0,
@@ -181,6 +179,7 @@ module sram32x8 #(
     logic [8*1024-1:0] fast, lv;
     require(VDD_HOLD > 0.0 && VDD_HOLD <= VDD_MIN_LV && VDD_MIN_LV <= VDD_MIN_FAST && VDD_MIN_FAST < VDD_MAX,
             "supply ranges out of order");
+    require(CLOCK_LOW_MIN_NS > 0.0, "no shortest clock low");
     if (CORNER == "tt") begin fast = TT_FAST; lv = TT_LV; end
     else if (CORNER == "ss") begin fast = SS_FAST; lv = SS_LV; end
     else if (CORNER == "ff") begin fast = FF_FAST; lv = FF_LV; end
@@ -284,10 +283,11 @@ module sram32x8 #(
         energy_known = 1'b0;
         if (we) memory[address] = 8'bx;
         else DOUT = 8'bx;
-      end else if (!we && $realtime - fall_time < read_low_ns(lv, vdd) - TIME_SLACK_NS) begin
-        // bitlines not yet restored from the access before
-        add_energy(e_read[lv], vdd, lv);
-        DOUT = 8'bx;
+      end else if ($realtime - fall_time < low_min_ns - TIME_SLACK_NS) begin
+        // bitlines and replica not yet restored from the access before
+        add_energy(we ? e_write[lv] : e_read[lv], vdd, lv);
+        if (we) memory[address] = 8'bx;
+        else DOUT = 8'bx;
       end else begin
         add_energy(we ? e_write[lv] : e_read[lv], vdd, lv);
         t_access = access_ns(lv, vdd);

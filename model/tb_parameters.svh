@@ -30,11 +30,11 @@ parameter real VDD_V = -1.0;
     .VDD(VDD), .VSS(1'b0)
 
 // The testbench's own copy of the corner's figures, read from the same strings independently of the model.
-real set_table[0:1][0:11];
+real set_table[0:1][0:10];
 
 task automatic read_sets();
   logic [8*1024-1:0] text;
-  real field[0:11];
+  real field[0:10];
   integer count;
   for (int mode = 0; mode < 2; mode++) begin
     if (CORNER == "tt") text = mode ? TT_LV : TT_FAST;
@@ -43,10 +43,10 @@ task automatic read_sets();
     else if (CORNER == "sf") text = mode ? SF_LV : SF_FAST;
     else if (CORNER == "fs") text = mode ? FS_LV : FS_FAST;
     else $fatal(1, "testbench: CORNER %0s is none of tt, ss, ff, sf and fs", CORNER);
-    count = $sscanf(text, "%f,%f,%f,%f,%f,%f,%f,%f,%f,%f,%f,%f", field[0], field[1], field[2], field[3],
-                    field[4], field[5], field[6], field[7], field[8], field[9], field[10], field[11]);
-    if (count != 12) $fatal(1, "testbench: the set of mode %0d holds %0d numbers, not 12", mode, count);
-    for (int index = 0; index < 12; index++) set_table[mode][index] = field[index];
+    count = $sscanf(text, "%f,%f,%f,%f,%f,%f,%f,%f,%f,%f,%f", field[0], field[1], field[2], field[3],
+                    field[4], field[5], field[6], field[7], field[8], field[9], field[10]);
+    if (count != 11) $fatal(1, "testbench: the set of mode %0d holds %0d numbers, not 11", mode, count);
+    for (int index = 0; index < 11; index++) set_table[mode][index] = field[index];
   end
 endtask
 
@@ -65,15 +65,11 @@ function automatic real expected_access_ns(input logic lv, input real vdd);
 endfunction
 
 function automatic real expected_read_high_ns(input logic lv, input real vdd);
-  return set_table[lv][4] * expected_access_ns(lv, vdd) / expected_access_ns(lv, set_table[lv][7]);
-endfunction
-
-function automatic real expected_read_low_ns(input logic lv, input real vdd);
-  return set_table[lv][6] * expected_access_ns(lv, vdd) / expected_access_ns(lv, set_table[lv][7]);
+  return set_table[lv][4] * expected_access_ns(lv, vdd) / expected_access_ns(lv, set_table[lv][6]);
 endfunction
 
 // Each mode's clock period at a supply: the testbench's own, or longer wherever the set's read
-// high or low time at that supply needs it, with 10% to spare, so that a slow set cuts no read.
+// high time at that supply needs it, with 10% to spare, so that a slow set cuts no read.
 localparam real PERIOD_FAST_NS = 10.0;
 localparam real PERIOD_LV_NS = 20.0;
 
@@ -82,7 +78,6 @@ function automatic real cycle_period_ns(input logic lv, input real vdd);
   period = lv ? PERIOD_LV_NS : PERIOD_FAST_NS;
   if (expected_access_ns(lv, vdd) > 0.0) begin
     if (2.2 * expected_read_high_ns(lv, vdd) > period) period = 2.2 * expected_read_high_ns(lv, vdd);
-    if (2.2 * expected_read_low_ns(lv, vdd) > period) period = 2.2 * expected_read_low_ns(lv, vdd);
   end
   return period;
 endfunction

@@ -127,25 +127,24 @@ module tb_sram32x8;
                        expected_access_ns(lv, VDD_V)));
     end
 
-    if (set_table[lv][8] >= 0.0) $display("model_e_read_%s_pj = %.6f", name, e_read_pj);
-    if (set_table[lv][9] >= 0.0) $display("model_e_write_%s_pj = %.6f", name, e_write_pj);
+    if (set_table[lv][7] >= 0.0) $display("model_e_read_%s_pj = %.6f", name, e_read_pj);
+    if (set_table[lv][8] >= 0.0) $display("model_e_write_%s_pj = %.6f", name, e_write_pj);
   endtask
 
   // the figures the model took from its set, against the testbench's own reading of it
 
   task automatic hand_off_check(input logic lv, input string name);
-    real taken[4:11];
+    real taken[4:10];
     taken[4] = dut.high_read[lv];
     taken[5] = dut.high_write[lv];
-    taken[6] = dut.low_read[lv];
-    taken[7] = dut.v_measured[lv];
-    taken[8] = dut.e_read[lv];
-    taken[9] = dut.e_write[lv];
-    taken[10] = dut.p_read[lv];
-    taken[11] = dut.p_write[lv];
-    $display("model_p_read_fail_%s = %g", name, taken[10]);
-    $display("model_p_write_fail_%s = %g", name, taken[11]);
-    for (int index = 4; index < 12; index++) begin
+    taken[6] = dut.v_measured[lv];
+    taken[7] = dut.e_read[lv];
+    taken[8] = dut.e_write[lv];
+    taken[9] = dut.p_read[lv];
+    taken[10] = dut.p_write[lv];
+    $display("model_p_read_fail_%s = %g", name, taken[9]);
+    $display("model_p_write_fail_%s = %g", name, taken[10]);
+    for (int index = 4; index < 11; index++) begin
       if (taken[index] != set_table[lv][index])
         fail($sformatf("the %s model took %g for field %0d of its set, which holds %g", name, taken[index],
                        index, set_table[lv][index]));
@@ -322,9 +321,10 @@ module tb_sram32x8;
     if (!long_write_clean) fail($sformatf("a %s write 10%% over its clock high time was wrong", name));
   endtask
 
-  // Clock low times 10% either side of each mode's shortest low before a read, scaled like the
-  // high time. The first read of each pair holds CLK high up to the short low.
-  task automatic read_after_low(input logic [4:0] first, input logic [4:0] second, input real low_ns);
+  // Clock low times 10% either side of the shortest low before an access, the same in both modes
+  // and at every supply. The first access of each pair holds CLK high up to the short low.
+  task automatic access_after_low(input logic [4:0] first, input logic second_we, input logic [4:0] second,
+                                  input logic [7:0] data, input real low_ns);
     CE = 1'b1;
     WE = 1'b0;
     A = first;
@@ -332,7 +332,9 @@ module tb_sram32x8;
     CLK = 1'b1;
     #(period_ns / 2.0);
     CLK = 1'b0;
+    WE = second_we;
     A = second;
+    DIN = data;
     #(low_ns);
     CLK = 1'b1;
     rise_time = $realtime;
@@ -342,23 +344,35 @@ module tb_sram32x8;
   endtask
 
   task automatic clock_low_checks(input logic lv, input string name);
-    real low_ns;
-    bit short_low_x, long_low_clean;
+    logic [7:0] value;
+    real delay_ns, low_ns;
+    bit short_read_x, long_read_clean, short_write_x, long_write_clean;
 
     set_mode(lv, VDD_BOTH);
-    low_ns = expected_read_low_ns(lv, VDD_BOTH);
+    low_ns = dut.low_min_ns;
     cycle(1'b1, 1'b1, 5'd22, 8'h3c);
     cycle(1'b1, 1'b1, 5'd23, 8'hc3);
 
-    read_after_low(5'd22, 5'd23, 0.9 * low_ns);
-    short_low_x = all_x(DOUT);
-    read_after_low(5'd22, 5'd23, 1.1 * low_ns);
-    long_low_clean = DOUT === 8'hc3;
+    access_after_low(5'd22, 1'b0, 5'd23, 8'bx, 0.9 * low_ns);
+    short_read_x = all_x(DOUT);
+    access_after_low(5'd22, 1'b0, 5'd23, 8'bx, 1.1 * low_ns);
+    long_read_clean = DOUT === 8'hc3;
 
-    $display("short_low_read_x_%s = %0d", name, short_low_x);
-    $display("long_low_read_clean_%s = %0d", name, long_low_clean);
-    if (!short_low_x) fail($sformatf("a %s read after a clock low 10%% short of its minimum was not X", name));
-    if (!long_low_clean) fail($sformatf("a %s read after a clock low 10%% over its minimum was wrong", name));
+    access_after_low(5'd23, 1'b1, 5'd22, 8'h42, 0.9 * low_ns);
+    read(5'd22, value, delay_ns);
+    short_write_x = all_x(value);
+    access_after_low(5'd22, 1'b1, 5'd23, 8'h24, 1.1 * low_ns);
+    read(5'd23, value, delay_ns);
+    long_write_clean = value === 8'h24;
+
+    $display("short_low_read_x_%s = %0d", name, short_read_x);
+    $display("long_low_read_clean_%s = %0d", name, long_read_clean);
+    $display("short_low_write_x_%s = %0d", name, short_write_x);
+    $display("long_low_write_clean_%s = %0d", name, long_write_clean);
+    if (!short_read_x) fail($sformatf("a %s read after a clock low 10%% short of its minimum was not X", name));
+    if (!long_read_clean) fail($sformatf("a %s read after a clock low 10%% over its minimum was wrong", name));
+    if (!short_write_x) fail($sformatf("a %s write after a clock low 10%% short of its minimum did not store X", name));
+    if (!long_write_clean) fail($sformatf("a %s write after a clock low 10%% over its minimum was wrong", name));
   endtask
 
   // A supply move between edges: DOUT is X until a read completes, a move within a millivolt
@@ -426,12 +440,12 @@ module tb_sram32x8;
         dut.energy_known = 1'b1;
         if (kind) cycle(1'b1, 1'b1, 5'd26, 8'h26);
         else read(5'd9, value, delay_ns);
-        flag_right = dut.energy_known === (set_table[mode][kind ? 9 : 8] >= 0.0);
+        flag_right = dut.energy_known === (set_table[mode][kind ? 8 : 7] >= 0.0);
         kind_name = kind ? "write" : "read";
         mode_name = mode ? "lv" : "fast";
         $display("energy_flag_%0s_%0s = %0d", kind_name, mode_name, flag_right);
         if (!flag_right) fail($sformatf("energy_known is %0d after a %0s in mode %0d, whose set holds %g pJ",
-                                        dut.energy_known, kind_name, mode, set_table[mode][kind ? 9 : 8]));
+                                        dut.energy_known, kind_name, mode, set_table[mode][kind ? 8 : 7]));
       end
     end
 
