@@ -11,7 +11,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
 def numbers(first):
-    return ",".join(str(first + index) for index in range(12))
+    return ",".join(str(first + index) for index in range(gen_corners.FIELDS))
 
 
 def write_run(folder, corner, lvmode, sets):

@@ -83,9 +83,9 @@ def expected_figures(parameters):
         fields = corner_set(parameters, mode)
         expected[f"march_words_ok_{name}"] = 32
         expected[f"model_access_{name}_ns"] = access_line_ns(parameters, mode, vdd)
-        for kind, index in (("read", 8), ("write", 9)):
+        for kind, index in (("read", 7), ("write", 8)):
             if fields[index] >= 0:
-                expected[f"model_e_{kind}_{name}_pj"] = fields[index] * (vdd / fields[7]) ** 2
+                expected[f"model_e_{kind}_{name}_pj"] = fields[index] * (vdd / fields[6]) ** 2
     for name in ("supply_low_fast_x", "supply_low_lv_x", "fail_model_fast_x", "fail_model_lv_x", "powerup_x",
                  "supply_small_move_kept", "supply_move_dout_x", "supply_move_write_x", "supply_move_read_clean",
                  "energy_unknown_ce_x", "energy_unknown_we_x", "energy_unknown_above", "energy_unknown_below",
@@ -93,7 +93,8 @@ def expected_figures(parameters):
         expected[name] = 1
     for mode in ("fast", "lv"):
         for name in ("short_high_read_x", "long_high_read_clean", "short_high_write_x", "long_high_write_clean",
-                     "short_low_read_x", "long_low_read_clean", "energy_flag_read", "energy_flag_write"):
+                     "short_low_read_x", "long_low_read_clean", "short_low_write_x", "long_low_write_clean",
+                     "energy_flag_read", "energy_flag_write"):
             expected[f"{name}_{mode}"] = 1
     return expected
 
@@ -137,14 +138,14 @@ def test_stand_in_parameters_make_a_swap_or_factor_of_two_visible(parameters):
     lv = access_line_ns(parameters, "LV", vdd)
     assert abs(fast - lv) > 1.0
     assert 2 * fast != pytest.approx(lv, abs=0.1)
-    assert corner_set(parameters, "LV")[9] < 0
+    assert corner_set(parameters, "LV")[8] < 0
     fast_set, lv_set = corner_set(parameters, "FAST"), corner_set(parameters, "LV")
-    for index in (4, 5, 6, 8):
+    for index in (4, 5, 7):
         assert fast_set[index] != pytest.approx(lv_set[index])
 
 
 def test_expected_access_line_by_hand():
-    line = {"CORNER": '"tt"', "TT_FAST": '"-1,4,3,2,1,5,1,1.8,1,1,0,0"'}
+    line = {"CORNER": '"tt"', "TT_FAST": '"-1,4,3,2,1,5,1.8,1,1,0,0"'}
     assert access_line_ns(line, "FAST", 1.71) == pytest.approx(3.5)
     assert access_line_ns(line, "FAST", 1.89) == pytest.approx(2.5)
     with pytest.raises(ValueError):
@@ -173,24 +174,24 @@ def test_reset_passes(parameters, tmp_path):
 # conditions the benches must reject
 
 @pytest.mark.parametrize("mode, index, value", [
-    ("FAST", 10, 0.5),
-    ("LV", 11, 1),
+    ("FAST", 9, 0.5),
+    ("LV", 10, 1),
     ("FAST", 5, 6.0),
     ("LV", 5, 30.0),
-    ("FAST", 6, 0),
-    ("LV", 7, 1.3),
-], ids=["read_fails", "write_fails", "fast_write_high_over_clock", "lv_write_high_over_clock", "no_read_low",
+    ("FAST", 4, 0),
+    ("LV", 6, 1.3),
+], ids=["read_fails", "write_fails", "fast_write_high_over_clock", "lv_write_high_over_clock", "no_read_high",
         "supply_below_range"])
 def test_march_fails_on_a_set(parameters, tmp_path, mode, index, value):
     passed, output, _ = run_bench("tb_sram32x8", with_field(parameters, mode, index, value), tmp_path)
     assert not passed, output
 
 
-# A slow but valid set: clock high and low times of 10 ns at 1.80 V in both modes, 15 to 18 ns
-# at the low-voltage reads at 1.50 V. The testbench's clock follows the set, so no read is cut.
+# A slow but valid set: a read clock high time of 10 ns at 1.80 V, 15 to 18 ns at the low-voltage
+# reads at 1.50 V. The testbench's clock follows the set, so no read is cut.
 @pytest.mark.parametrize("mode", ["FAST", "LV"])
 def test_march_passes_on_slow_read_clock_times(parameters, tmp_path, mode):
-    changed = with_field(with_field(parameters, mode, 4, 10.0), mode, 6, 10.0)
+    changed = with_field(parameters, mode, 4, 10.0)
     passed, output, figures = run_bench("tb_sram32x8", changed, tmp_path)
     assert passed, output
     assert disagreements(figures, changed) == [], output
@@ -211,7 +212,7 @@ def test_march_fails_outside_the_fast_range(parameters, tmp_path):
 
 
 def test_cell_failures_are_reproducible(parameters, tmp_path):
-    parameters = with_field(parameters, "FAST", 10, 0.01)
+    parameters = with_field(parameters, "FAST", 9, 0.01)
     first = run_bench("tb_sram32x8", parameters, tmp_path)
     second = run_bench("tb_sram32x8", parameters, tmp_path)
     assert not first[0]
@@ -229,7 +230,7 @@ def test_missing_parameter_fails(parameters, tmp_path, top, missing):
 
 
 @pytest.mark.parametrize("top", BENCHES)
-@pytest.mark.parametrize("name, value", [("VDD_MIN_FAST", "fast"), ("TT_LV", '"12,9,6,5,5,10,1.8,1,-1,0,0"'),
+@pytest.mark.parametrize("name, value", [("VDD_MIN_FAST", "fast"), ("TT_LV", '"12,9,6,5,5,10,1.8,1,-1,0"'),
                                          ("TT_FAST", '"-1,4,3,x,2.5,5,1.8,1.5,2,0,0,0.3"'), ("CORNER", '"xx"'),
                                          ("CORNER", "tt"), ("NO_SUCH_PARAMETER", "1.0")])
 def test_garbled_parameter_value_fails(parameters, tmp_path, top, name, value):
@@ -255,21 +256,35 @@ def test_words_are_lost_below_the_lowest_held_supply(parameters, tmp_path, hold,
         assert figures["hold_kept"] == 1 and figures["hold_lost_x"] == 1, output
 
 
-@pytest.mark.parametrize("fast_low, lv_low", [(1.2, 10.0), (5.0, 10.0), (1.2, 1.5)],
-                         ids=["short_fast", "half_period_both", "short_both"])
-def test_read_after_a_short_clock_low_is_x(parameters, tmp_path, fast_low, lv_low):
-    changed = with_field(with_field(parameters, "FAST", 6, fast_low), "LV", 6, lv_low)
-    passed, output, figures = run_bench("tb_sram32x8", changed, tmp_path)
+LOW_DEFAULT = "    parameter real CLOCK_LOW_MIN_NS = 0.7,"
+
+
+def test_the_shortest_clock_low_is_one_parameter():
+    text = (MODEL / "sram32x8.sv").read_text()
+    assert text.count(LOW_DEFAULT + "\n") == 1
+    # the testbenches read the instance's figure and keep no copy of their own
+    for path in MODEL.glob("tb_*"):
+        assert "CLOCK_LOW_MIN_NS" not in path.read_text(), path
+
+
+@pytest.mark.parametrize("low", ["0.7", "2.0", "4.5"])
+def test_an_access_after_a_short_clock_low_is_x(parameters, tmp_path, low):
+    """The model's shortest clock low moved in a copy: reads and writes 10% either side of it."""
+    shutil.copytree(MODEL, tmp_path / "model")
+    source = tmp_path / "model" / "sram32x8.sv"
+    source.write_text(source.read_text().replace(LOW_DEFAULT, LOW_DEFAULT.replace("0.7", low)))
+    passed, output, figures = run_bench("tb_sram32x8", parameters, tmp_path, model=tmp_path / "model")
     assert passed, output
     for mode in ("fast", "lv"):
-        assert figures[f"short_low_read_x_{mode}"] == 1 and figures[f"long_low_read_clean_{mode}"] == 1, output
+        for name in ("short_low_read_x", "long_low_read_clean", "short_low_write_x", "long_low_write_clean"):
+            assert figures[f"{name}_{mode}"] == 1, output
 
 
 @pytest.mark.parametrize("lv_write", ["-1", "3.0"])
 def test_energy_unknown_where_no_run_backs_it(parameters, tmp_path, lv_write):
     """X on CE or WE, reads outside the range and a mode whose set has no energy clear the flag;
     a mode whose set holds both energies keeps it."""
-    changed = with_field(parameters, "LV", 9, lv_write)
+    changed = with_field(parameters, "LV", 8, lv_write)
     passed, output, figures = run_bench("tb_sram32x8", changed, tmp_path)
     assert passed, output
     for name in ("energy_unknown_ce_x", "energy_unknown_we_x", "energy_unknown_above", "energy_unknown_below",
