@@ -392,6 +392,34 @@ Ten macro runs at once ran out of memory
    *Fix.* No more than six macro runs at once outside CI; CI itself runs half as many jobs
    as there are cores (JOBS in the Makefile).
 
+A planted fault that stopped the model bench
+   *Symptom.* The fault that slows the right block's sense enable
+   (tests/faults/sae_r_pullup_length.patch) was not caught in low-voltage mode. The model
+   bench exited with an error before it printed access_error_pct, so model_agreement had no
+   figure to fail.
+
+   *Cause.* Every rung of the macro's clock high ladder lost its read, so the bench took its
+   own clock high, 10 ns, as the set's read high time. The model scales that time with the
+   access time, to 15.1 ns at 1.50 V, while the testbench's in-range low-voltage reads ran on
+   a fixed 20 ns clock. The falling edge cut the read, the testbench failed, and the bench
+   stopped. The bench also took min(32, nan) = 32 for a missing low-voltage march.
+
+   *Fix.* The testbenches run each mode at a period of at least 2.2 times the set's read
+   high time at the supply of the check, so the supply alone decides whether a read inside
+   the range comes back clean. A failed or missing march gives march_words_ok = 0, and
+   access_error_pct is printed from the model's own march whether or not the rest of the
+   testbench passed. In a copy with the fault (tests/faults/run_broken.sh, tt, on commit
+   80c2559) model_agreement now fails in both modes, at 23.2% (fast) and 33.8%
+   (low-voltage), and model_vdd_high at 32.0% and 30.2%, with the model's march at 32 of 32
+   words. The low-voltage run took the bench's 10 ns clock high as before and passed its
+   testbench.
+
+   The macro runs in CI at tt only. There the bench took 351 and 340 CPU seconds in the two
+   modes (its own count, cpu_s, on 80c2559, two macro runs at a time on the shared machine),
+   and 56 to 66 s at a corner without the macro (ss), so CI's five corners come to about
+   15.5 CPU minutes, against 20.2 in the CI run on 0188302. The fault's two runs took 340
+   and 376 s.
+
 Crossings
 ---------
 
@@ -554,7 +582,8 @@ tests/faults/ and say in their first lines that they are test bugs.
      - function_tt missed, 96 bits in both modes, then 64 bits with the new order
    * - sae_r_pullup_length: the right block's SAE pull-up 1.5 um long instead of 0.15 um
      - model, tt, both modes, extracted array
-     - model_agreement missed, 39.9% (fast) and 36.9% (low-voltage) against 15%
+     - model_agreement missed, 39.9% (fast) and 36.9% (low-voltage) against 15%; on the
+       current read loop 23.2% and 33.8% (run_broken.sh on 80c2559)
 
 With the first march order both SAE_R faults failed function_tt, but neither reached the 64
 bits or fewer that the design review asks for. The bits can be counted from the march order
@@ -1252,55 +1281,60 @@ supply. The supply current once powered, before the first access, was 0.081 uA (
 while other runs shared the machine.
 
 The model's parameter sets of all five corners (``make model-params``, written to
-model/sram32x8_corners.svh by model/gen_corners.py). The typical corner runs once in each mode,
-since its macro figures (energies and the read clock high time from the macro's ladder) belong to
-the run's mode. The other corners run once in fast mode: the row slice times both modes at each
-characterised supply, and no macro runs there, so their energies stay unknown in the model.
+model/sram32x8_corners.svh by model/gen_corners.py, runs on commit 0a4737b). Every corner runs
+once in each mode with the macro, since a run's macro figures (the read clock high time and
+the energies) belong to its own mode. Every rung above the one given read right at every
+corner, and every march read 32 of 32 words. The ten runs took 20.8 minutes on two jobs and
+40.8 CPU minutes (the bench's own count, 195 to 319 s a run).
 
-.. list-table:: Model parameter sets (row slice; tt high times and energies from the macro)
+.. list-table:: Model parameter sets (access from the row slice, clock high times and energies from the macro at the corner's supply)
    :header-rows: 1
 
-   * - Corner
-     - Fast mode at 1.62 V
-     - Low-voltage mode at 1.40 V
-     - Fast mode at 1.98 V
-     - Low-voltage mode at 1.98 V
-     - Retention voltage at the corner's temperature
-   * - tt, 27 C
-     - 3.07 ns
-     - 4.69 ns
-     - 2.15 ns
-     - 2.31 ns
-     - 0.158 V
-   * - ss, -40 C
-     - 3.90 ns
-     - 6.77 ns
-     - 2.49 ns
-     - 2.70 ns
-     - 0.297 V
-   * - ff, 85 C
-     - 2.53 ns
-     - 3.56 ns
-     - 1.87 ns
-     - 1.99 ns
-     - 0.150 V
-   * - sf, 85 C
-     - 3.09 ns
-     - 4.54 ns
-     - 2.23 ns
-     - 2.39 ns
-     - 0.257 V
-   * - fs, -40 C
-     - 3.05 ns
-     - 4.92 ns
-     - 2.04 ns
-     - 2.19 ns
-     - 0.183 V
+   * - Corner and supply
+     - Access, fast mode at 1.62 V (ns)
+     - Access, low-voltage mode at 1.40 V (ns)
+     - Read clock high, fast (ns)
+     - Read clock high, low-voltage (ns)
+     - Read and write energy, fast (pJ)
+     - Read and write energy, low-voltage (pJ)
+   * - tt, 27 C, 1.80 V
+     - 3.16
+     - 4.82
+     - 1.20
+     - 1.50
+     - 4.75, 2.12
+     - 4.63, 2.12
+   * - ss, -40 C, 1.62 V
+     - 4.02
+     - 6.94
+     - 1.89
+     - 2.29
+     - 3.83, 2.43
+     - 3.68, 1.66
+   * - ff, 85 C, 1.98 V
+     - 2.60
+     - 3.64
+     - 0.91
+     - 1.11
+     - 6.19, 2.97
+     - 6.33, 3.21
+   * - sf, 85 C, 1.62 V
+     - 3.18
+     - 4.69
+     - 1.60
+     - 1.89
+     - 3.82, 1.71
+     - 3.72, 1.71
+   * - fs, -40 C, 1.62 V
+     - 3.14
+     - 5.04
+     - 1.58
+     - 1.88
+     - 3.77, 1.68
+     - 3.67, 1.68
 
-At tt the model's access lies within 0.35% (fast) and 0.03% (low-voltage) of the macro's at
-1.80 V and within 0.59% and 0.70% at 1.98 V. The two typical runs took 637 and 303 CPU seconds
-(the first while four other macro runs shared the machine), and each other corner 83 to 94 CPU
-seconds.
+At tt the model's access lies within 0.62% (fast) and 0.67% (low-voltage) of the macro's at
+1.80 V and within 0.10% and 0.36% at 1.98 V (see Real-number model).
 
 Deselected cycles on a running clock (``make ce-idle``, benches/units/ce_idle.sp): word 5 is
 read, then CE stays low for four cycles while WE, A and DIN present a write of 0x5A to word 6,
@@ -1401,7 +1435,9 @@ and SIGNOFF FAIL on the macro: every row as in the CI run above, and five of six
 caught. sae_r_pullup_length was still not caught. With the ladder mended its fast-mode run
 gives a figure, but in low-voltage mode the model's read high time becomes the bench's 10 ns,
 and the model's own march, whose clock is shorter, then fails, so the bench stops again. The
-fault stands on the open items until the model bench hands a failed march on as a figure.
+testbenches now stretch their clock to the set's read high time, and the fault fails
+model_agreement in both modes (see Design failures, A planted fault that stopped the model
+bench).
 
 Read access is measured from CLK at 50% to the last DOUT bit at 50%, on word 31 after word 0
 and word 0 after word 31, so every row bit and the block change and every output moves. The
@@ -2010,9 +2046,12 @@ Real-number model
 
 The model (model/sram32x8.sv) is a behavioural SystemVerilog module with the macro's pins
 and a real VDD input. Its figures are parameters, and the command bench ``model``
-(benches/model.py) fills them from transistor runs at the corner it runs at, every time it
-runs. Nothing is typed in and nothing is kept between runs. The bench makes four kinds of
-simulation, all through signoff's header and netlist:
+(benches/model.py) fills them from transistor runs at the corner it runs at. The slice and
+the cell margins run afresh every time. The macro runs in CI at tt only, where the rows
+compare the model with it, so at the other corners, and for the other mode at tt, the bench
+reads the macro's figures back from model/sram32x8_corners.svh, which ``make model-params``
+generates with the macro at every corner and mode (MODEL_MACRO=every). The bench makes up to
+five kinds of simulation, all through signoff's header and netlist:
 
 .. list-table:: What the model bench simulates
    :header-rows: 1
@@ -2026,20 +2065,24 @@ simulation, all through signoff's header and netlist:
        extracted array), reads of 1 and of 0, both modes, at each mode's lowest supply and at
        the corner's
      - T_ACCESS_*_LOW_NS and T_ACCESS_*_HIGH_NS, the slower of the two reads
-   * - clock high search
-     - the same slice with CLK falling early, six bisection steps a mode at the corner's
-       supply, on the slower read
-     - T_HIGH_MIN_*_NS, the shortest high time that still reads right within 2% of the full
-       access time
+   * - clock high search (with the macro only)
+     - the same slice with CLK falling early, six bisection steps in the run's mode at the
+       corner's supply, on the slower read
+     - the centre of the macro's clock high ladder
    * - cell margins
      - 20 read butterflies and 20 write trips, each its own mismatch draw with the run's
        fixed seed, at 1.62 V and 1.40 V
      - P_READ_FAIL_* and P_WRITE_FAIL_*, the normal tail below zero margin from the
        samples' mean and sigma
-   * - macro
-     - sram32x8 with the extracted array: reads of word 31 after 0 and 0 after 31, a write
-       that flips every cell of word 0 and a read that checks it (benches/model_macro.sp)
-     - the transistors' access time, and the read and write energy of the run's mode
+   * - macro (tt in CI, every corner in ``make model-params``)
+     - sram32x8 with the extracted array at the run's corner and mode: reads of word 31 after
+       0 and 0 after 31, five reads with shorter clock high times (the ladder), then a write
+       that flips every cell of word 31 and a read that checks it (benches/model_macro.sp)
+     - the transistors' access time, the shortest read clock high time, and the read and
+       write energy of the run's mode
+   * - macro at 1.98 V (tt only)
+     - the access deck at the top supply
+     - the transistors' access time there, for model_vdd_high
 
 The access time is the model's one main figure. Between the two characterised supplies of a
 mode it is a straight line, and below the mode's lowest supply the model reads X. Then
@@ -2049,10 +2092,25 @@ unknown output from the end of the first read on). access_error_pct is the dista
 model's access time, as measured in the Icarus run, from the macro's t_access_ns, in percent
 of the latter.
 
-In the CI runs on clean clones of commits 7601b21 and df2b240 (schematic blocks, extracted
-array) the bench read the figures below, the same in both. ``signoff sim signoff/sram.toml
-model --corner tt --at lvmode=0,1`` gave the same timing and energy before the margin decks were split (see Write trips that
-flipped together in one sweep).
+Every clock high time and energy of a set comes from a macro run at the set's corner and mode:
+the read clock high time from the ladder (the bench's own clock high where every rung lost its
+read) and the energies from the same run. A set whose committed figures are missing, or were
+made at another supply, keeps the bench's own clock high (5 and 10 ns) and no energy, so the
+model reports its energy as unknown. The shortest clock low is one parameter of the model,
+CLOCK_LOW_MIN_NS (0.7 ns at the pin), for reads and writes in both modes, until the
+clock-low search gives the macro's own figure. The model gives X wherever no run backs the
+case, as the datasheet lists. The lowest supply that keeps the words is 1.40 V, the lowest
+that a macro run held (the power-up and idle bench), and not the cell's retention voltage,
+since no run took the periphery below 1.40 V and back.
+
+The committed sets hold figures of the circuit they were made on (their file names the
+commit), and CI does not make them again. A change to the circuit therefore needs ``make
+model-params`` again before the model's clock high times and energies away from tt are
+the circuit's. The slice's access times and the cell margins follow the circuit in every
+CI run.
+
+``signoff sim signoff/sram.toml model --corner tt -j 1`` on commit 80c2559 (schematic blocks,
+extracted array) read the figures below.
 
 .. list-table:: Model bench at tt, 1.8 V, 27 C
    :header-rows: 1
@@ -2061,46 +2119,49 @@ flipped together in one sweep).
      - Fast mode
      - Low-voltage mode
    * - slice access at the mode's lowest supply (ns)
-     - 2.620 (1.62 V)
-     - 4.192 (1.40 V)
+     - 3.163 (1.62 V)
+     - 4.822 (1.40 V)
    * - slice access at 1.8 V (ns), the model's
-     - 2.138
-     - 2.374
+     - 2.593
+     - 2.780
    * - macro access at 1.8 V (ns)
-     - 2.134
-     - 2.387
+     - 2.577
+     - 2.762
    * - access_error_pct
-     - 0.21
-     - 0.55
-   * - shortest clock high time at 1.8 V (ns)
-     - 0.56
-     - 0.87
+     - 0.62
+     - 0.67
+   * - model and macro access at 1.98 V (ns)
+     - 2.221 and 2.219
+     - 2.383 and 2.375
+   * - access_error_high_pct
+     - 0.10
+     - 0.36
+   * - shortest read clock high time at 1.8 V (ns), and the longest rung that lost a read
+     - 1.20 (1.01)
+     - 1.50 (1.27)
    * - read energy, write energy at 1.8 V (pJ)
-     - 4.08, 3.55
-     - 4.14, 5.11
+     - 4.75, 2.12
+     - 4.63, 2.12
    * - read SNM mean and sigma at the mode's lowest supply (mV)
      - 389, 11.0
      - 329, 11.1
    * - write trip mean and sigma (mV)
-     - 608, 18.3
-     - 498, 18.0
+     - 608, 18.9
+     - 498, 18.5
 
-The slice's fast-mode access at 1.62 V (2.620 ns) also lies within 0.1% of the CI access
-bench at tt, 1.62 V (2.623 ns). The cell-fail probabilities come out below 1e-80, since the
-means lie 27 sigmas or more above zero at tt. They are figures of a normal tail far beyond
-what 20 samples can show, and they say only that no cell of this corner is expected to
-fail. A run cost 3.8 CPU minutes in the CI run on 7601b21 (228 and 231 s by the bench's own
-count of its children: slices about 1.3, margins 0.2, macro 2.0, Icarus under a second) and
-4.4 in the run on df2b240 (269 and 260 s), so the row's two runs and the fault's two cost
-about 17.
+The cell-fail probabilities come out below 1e-150, since the means lie 27 sigmas or more
+above zero at tt. They are figures of a normal tail far beyond what 20 samples can show, and
+they say only that no cell of this corner is expected to fail.
 
 The slice reads the left block only, so the model takes the right block's timing to be the
 left block's. The planted fault tests/faults/sae_r_pullup_length.patch breaks exactly that:
 the right block's SAE pull-up is typed 1.5 um long instead of 0.15 um. The macro's worst read
-moves from 2.13 to 3.56 ns in fast mode and from 2.39 to 3.76 ns in low-voltage mode, while the
-model keeps 2.14 and 2.37 ns, so access_error_pct reads 39.9% and 36.9% and model_agreement
-fails (tests/faults/run_broken.sh, tt, both modes). The model's own figures do not move under
-this fault; the figure that moves is the bench's access_error_pct.
+moves from 2.58 to 3.38 ns in fast mode and from 2.76 to 4.20 ns in low-voltage mode, while the
+model keeps 2.59 and 2.78 ns, so access_error_pct reads 23.2% and 33.8% and model_agreement
+fails (tests/faults/run_broken.sh, tt, both modes, on 80c2559). Every rung of the clock high
+ladder loses its read under this fault, so the model's read high time becomes the bench's own
+(5 and 10 ns), and the march still reads all 32 words (see Design failures, A planted fault
+that stopped the model bench).
 
 Array layout
 ------------

@@ -233,8 +233,10 @@ to 28 from a second reading of the first plan.
        modes; pytest tests of the X cases and of the bench's hand-off.
      - Built. The model bench runs at all five corners and model_march reads 32 of 32 words
        on every corner's sets; the model is within 0.35% (fast) and 0.03% (low-voltage) of
-       the macro at 1.8 V and within 0.59% and 0.70% at 1.98 V at tt (CI run). Its energies
-       are characterised at tt only (open item model_energy_corners).
+       the macro at 1.8 V and within 0.59% and 0.70% at 1.98 V at tt (CI run). Its read
+       clock high times and energies now come from the macro at every corner and mode
+       (``make model-params``), and its shortest clock low is 0.7 ns until the clock-low
+       search backs a figure (open item model_clock_low).
    * - 19
      - Standby is 12.1 uA at ff, 1.98 V, 85 C, and 11.9 uA of it flows through off pfets of
        0.15 um length in the periphery and the LWL drivers; the cells take 0.018 uA. The

@@ -109,7 +109,7 @@ With CLK and CE low the macro holds its words, and the supply and LVMODE may cha
 4. CLK and CE low. VDD raised to 1.80 V over 200 ns, then LVMODE cleared.
 5. Reads in fast mode on a 10 ns clock.
 
-Every word read back right at both supplies. DOUT is not promised across a change of supply, so read again after one. The data retention voltage of the cell is 0.36 V at worst (sf, -40 C; 0.15 to 0.36 V over the corners and temperatures) (hold butterfly with mismatch, 30 cells, every corner at -40 and 85 C, mean minus 3 sigma of the hold SNM above zero, CI run). It is the lowest supply at which the cells keep their data while idle. No macro run lowered the supply below 1.40 V, so the periphery's behaviour on the way down to it and back is not shown; the supply must be back in the mode's range before the first access.
+Every word read back right at both supplies. DOUT is not promised across a change of supply, so read again after one. The data retention voltage of the cell is 0.36 V at worst (sf, -40 C; 0.15 to 0.36 V over the corners and temperatures) (hold butterfly with mismatch, 30 cells, every corner at -40 and 85 C, mean minus 3 sigma of the hold SNM above zero, CI run). It is the lowest supply at which the cells keep their data while idle. No macro run lowered the supply below 1.40 V, so the periphery's behaviour on the way down to it and back is not shown; the supply must be back in the mode's range before the first access. The model therefore loses every word below 1.40 V.
 
 ### Clock high times that were run
 
@@ -200,20 +200,24 @@ Read energy misses its limit. The design reads 4.16 pJ per access in the CI run 
 
 Standby leakage misses its stretch limit by a factor of 13 (12.6 uA at ff, 1.98 V, 85 C against 1 uA), in the stored pattern and in its complement alike. The macro has no standby mode, so all of its devices leak at full supply. No attempt to lower it has been made yet, and the row stands in signoff/pending under the project's own key stretch:standby_leakage.
 
-Six planted faults of the macro and one of the array run in CI. In the CI run five of the macro's were caught (a cell pull-up at the pull-down's size by write_margin, the right block's sense enable held low and its read qualifier on the wrong block by function_tt at 64 bits, the keeper left out by clock_hold_rbl at 904 mV, the idle taps on RWL by reads_lv_high at sf, -40 C), and the array's strap contact by LVS. The sixth, the right block's sense-enable pull-up at ten times its length, made the model bench stop with an error instead of a figure, which signoff does not count as a catch. After a first mend of the bench the fast-mode run catches it, but the low-voltage run still stops, so the fault stands on the open items (see Real-number model).
+Six planted faults of the macro and one of the array run in CI. In the CI run five of the macro's were caught (a cell pull-up at the pull-down's size by write_margin, the right block's sense enable held low and its read qualifier on the wrong block by function_tt at 64 bits, the keeper left out by clock_hold_rbl at 904 mV, the idle taps on RWL by reads_lv_high at sf, -40 C), and the array's strap contact by LVS. The sixth, the right block's sense-enable pull-up at ten times its length, made the model bench stop with an error instead of a figure, which signoff does not count as a catch. With the bench mended, a run of the fault's copy fails model_agreement in both modes (see Real-number model).
 
 ## Real-number model
 
 model/sram32x8.sv is a behavioural SystemVerilog model of the macro for system simulation, with the same pins and VDD as a real-valued input. It reads each word one access time after the rising clock edge, holds DOUT otherwise, and adds each access's energy to a counter. It gives X on DOUT, and in the memory where a write may have gone wrong, wherever no transistor run backs the case:
 
 - VDD outside the mode's range at a clock edge (below 1.62 V in fast mode or 1.40 V in low-voltage mode, above 1.98 V),
-- VDD below the retention voltage at any time, which loses every word,
+- a supply move of more than 1 mV between clock edges, which ends the open access and leaves DOUT X until the next read completes,
+- VDD below 1.40 V at any time, which loses every word, since no macro run held its data below the 1.40 V of the power-up and idle bench,
 - a read whose clock high time is shorter than the shortest that passed on the macro, scaled with the access time to the supply, or a write with a clock high time shorter than the bench's (5 ns in fast mode, 10 ns in low-voltage mode),
+- a read or write whose clock low before its rising edge is shorter than CLOCK_LOW_MIN_NS,
 - an unknown control input, or a failed cell draw.
 
-DOUT and the memory power up unknown, and the first read defines DOUT.
+DOUT and the memory power up unknown, and the first read defines DOUT. The flag energy_known is cleared for good after a cycle with X on CE or WE, after an access outside the mode's range, and after an access in a mode whose set carries no energy.
 
-Each corner and mode has its own parameter set, picked by the parameter CORNER. A set holds the read access at 1.40 (low-voltage mode only), 1.62, 1.80 and 1.98 V, with straight lines between them, the shortest read and write clock high times, the read and write energies, the read and write cell-fail probabilities and the retention voltage. model/sram32x8_corners.svh holds the sets of all five corners (`make model-params`, generated from the model bench's runs; the design notes give the figures):
+CLOCK_LOW_MIN_NS is one parameter of the model, 0.7 ns at the CLK pin in both modes and at every corner. No macro run backs it yet. The clock-low search (`make clock-low`) measures the macro's shortest low at ss and sf, -40 C, at each mode's lowest supply, and its figure replaces this one when it lands. Until then the model may read clean after a low at which the macro loses bits (open items model_clock_low and short_low).
+
+Each corner and mode has its own parameter set, picked by the parameter CORNER. A set holds the read access at 1.40 (low-voltage mode only), 1.62, 1.80 and 1.98 V, with straight lines between them, the shortest read and write clock high times, the read and write energies and the read and write cell-fail probabilities. model/sram32x8_corners.svh holds the sets of all five corners in both modes. `make model-params` generates it from the model bench's runs, each with the macro at its own corner and mode (the design notes give the figures):
 
 ```
 `include "sram32x8_corners.svh"
@@ -224,26 +228,26 @@ sram32x8 #(`SRAM32X8_CORNERS, .CORNER("ss")) memory (.CLK(clk), .CE(ce), .WE(we)
 | Parameter | Taken from |
 |---|---|
 | Read access at each supply | row slice (control, replica, decoder, flip-flops and one left-block column, array wire loads from the extraction), the slower of a read of 1 and of 0 |
-| Shortest read clock high time | tt: the macro, a ladder of five clock high times around the slice's. Other corners: the slice, six bisection steps |
+| Shortest read clock high time | the macro at the set's corner and mode, a ladder of five clock high times around the slice's shortest; the bench's own clock high (5 ns, 10 ns) where every rung lost its read |
 | Shortest write clock high time | the macro's bench clock, 5 ns and 10 ns, the only write high times run |
-| Read and write energy | tt: the macro run of the bench in each mode. Not characterised at the other corners, where the model reports its energy as unknown |
+| Read and write energy | the same macro run |
 | Read and write cell-fail probability | 20 mismatch samples of the read butterfly and of the write trip at the mode's lowest supply, the normal tail below zero margin |
-| Retention voltage | the cell's hold butterfly with mismatch (the retention bench), at the corner's temperature |
+| Shortest clock low (CLOCK_LOW_MIN_NS) | 0.7 ns in the model's source, not yet from a run |
 
-In CI the `model` bench characterises every corner, runs the model's march over all 32 words in both modes and its reset test in Icarus on that corner's sets, and at tt compares the model's access time with the macro at 1.80 V (model_agreement) and at 1.98 V (model_vdd_high).
+In CI the `model` bench runs at every corner. It times the row slice and draws the cell margins afresh, takes the read clock high times and energies from the committed sets, runs the model's march over all 32 words in both modes and its reset test in Icarus, and at tt runs the macro in both modes. There the run's own mode takes its macro figures from that run, and the model's access time is compared with the macro at 1.80 V (model_agreement) and at 1.98 V (model_vdd_high). A corner or mode whose committed set is missing or was made at another supply gets the bench's own clock high and unknown energy.
 
 | Figure at tt, 27 C | Fast mode | Low-voltage mode | Source |
 |---|---|---|---|
-| model read access at 1.80 V | 2.519 ns | 2.694 ns | model |
-| macro read access at 1.80 V | 2.510 ns | 2.695 ns | macro, extracted array |
-| access_error_pct (model_agreement, at most 15%) | 0.35% | 0.03% | model against the macro |
-| model and macro read access at 1.98 V | 2.152 and 2.139 ns | 2.315 and 2.299 ns | model, macro with the extracted array |
-| access_error_high_pct (model_vdd_high, at most 15%) | 0.59% | 0.70% | model against the macro |
+| model read access at 1.80 V | 2.593 ns | 2.780 ns | model |
+| macro read access at 1.80 V | 2.577 ns | 2.762 ns | macro, extracted array |
+| access_error_pct (model_agreement, at most 15%) | 0.62% | 0.67% | model against the macro |
+| model and macro read access at 1.98 V | 2.221 and 2.219 ns | 2.383 and 2.375 ns | model, macro with the extracted array |
+| access_error_high_pct (model_vdd_high, at most 15%) | 0.10% | 0.36% | model against the macro |
 | shortest read clock high time | 1.20 ns (1.01 ns lost a read) | 1.50 ns (1.27 ns lost a read) | macro, extracted array |
-| read energy, write energy | 4.34 pJ, 1.54 pJ | 4.21 pJ, 1.54 pJ | macro, extracted array |
+| read energy, write energy | 4.75 pJ, 2.12 pJ | 4.63 pJ, 2.12 pJ | macro, extracted array |
 | cell-fail probability, read and write | below 1e-150 | below 1e-150 | bitcell schematic, 20 samples |
 
-These figures are from the model bench in the CI run. The cell-fail probabilities extrapolate a normal tail far beyond what 20 samples show, and say only that no cell is expected to fail. The model takes the right block's timing to be the left block's, since its slice reads the left block. The comparison with the macro checks that: a planted slip that slows the right block's sense enable (a pull-up typed ten times its length) leaves the model at 2.52 ns and takes the macro to 3.92 ns, so model_agreement fails at 35.7% (fast mode, one run of the fault's copy with tests/faults/run_broken.sh on commit 1ae2362). In the CI run on 0188302 the same copy made the model bench stop with an error, because every rung of its clock high ladder lost the read. The bench now takes the bench's own clock high in that case, which catches the fault in fast mode; in low-voltage mode the model's own march then fails on its shorter clock and the bench still stops (`make check` on 1ae2362), so the fault is on the open items.
+These figures are from `signoff sim signoff/sram.toml model --corner tt -j 1` on commit 80c2559. The read energy is the mean of the model deck's two reads on the current circuit. The read_energy row's 4.16 pJ is the energy bench's in the CI run on 0188302, before the read-loop changes of commits 237c38f and b0d58c0, so the two are not from the same circuit. The cell-fail probabilities extrapolate a normal tail far beyond what 20 samples show, and say only that no cell is expected to fail. The model takes the right block's timing to be the left block's, since its slice reads the left block. The comparison with the macro checks that: a planted slip that slows the right block's sense enable (a pull-up typed ten times its length) leaves the model at 2.59 and 2.78 ns and takes the macro to 3.38 and 4.20 ns, so model_agreement fails at 23.2% in fast mode and 33.8% in low-voltage mode (one run of the fault's copy with tests/faults/run_broken.sh on 80c2559). The ladder loses every rung there, so the model's read high time becomes the bench's own, and its march still reads all 32 words.
 
 ## Read energy by block group
 
