@@ -427,9 +427,11 @@ array at every corner).
      - The in-range supply checks run with a clock high that covers the model's read at
        their supply, and a failed or missing march is handed on as a failing figure.
      - The fault caught by model_agreement in both modes, and a test of the missing march.
-     - In progress. In the design as it stands the fault is still on the open items. It
-       fails model_agreement at 35.7% in fast mode, the bench still stops in low-voltage mode
-       (``make check`` on 1ae2362), and a missing low-voltage march still counts as 32 words.
+     - Done. The testbenches run each mode at a period of at least 2.2 times the set's read
+       high time at the supply of the check, and a failed or missing march gives
+       march_words_ok = 0 (pytest). A run of the fault's copy at tt on 80c2559 fails
+       model_agreement at 23.2% (fast) and 33.8% (low-voltage) with the model's march at 32
+       of 32 words, and the fault has left the open items.
    * - 33
      - The model presented cases that no transistor run backs as known. Its read high time
        at ss, ff, sf and fs was the slice's (1.40 ns at ss, where the macro lost a read at
@@ -445,11 +447,14 @@ array at every corner).
        held, X below the shortest clock low, energy unknown wherever no run backs it, and
        read and write energy from macro runs at every corner.
      - Model tests for each case, and model sets with energy at every corner.
-     - In progress. The model in the design takes the read high time at ss, ff, sf and fs
-       from the slice, keeps words and DOUT down to the cell's hold retention voltage
-       (0.158 V in the tt set), checks no clock low, keeps energy known after X on CE or WE
-       and outside the supply range, and has energy at tt only (open item
-       model_energy_corners).
+     - Done, but for the clock low. Each set's read clock high time and energies come from
+       the macro at its own corner and mode (``make model-params`` on 0a4737b, read back by
+       the CI bench away from tt), DOUT is X after a supply move until the next read, every
+       word is X below 1.40 V, energy_known drops after X on CE or WE, outside the range and
+       in a set without energy, and a read or write after a clock low shorter than
+       CLOCK_LOW_MIN_NS gives X. That parameter is 0.7 ns at the pin and no macro run backs it
+       yet (open item model_clock_low). Each case has a check in the model's testbench, run
+       by the pytest tests.
    * - 34
      - The datasheet's instantiation example paired cells/array.spice, the schematic, with
        cells/sram32x8.ic, which names the extracted array's nodes. Run as written at tt,
