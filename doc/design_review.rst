@@ -237,8 +237,8 @@ array at every corner).
        on every corner's sets; the model is within 0.35% (fast) and 0.03% (low-voltage) of
        the macro at 1.8 V and within 0.59% and 0.70% at 1.98 V at tt (CI run). Its read
        clock high times and energies now come from the macro at every corner and mode
-       (``make model-params``), and its shortest clock low is 0.7 ns until the clock-low
-       search backs a figure (open item model_clock_low).
+       (``make model-params``), and its shortest clock low in each mode is the datasheet's
+       minimum from the clock-low search (0.4 and 0.6 ns).
    * - 19
      - Standby is 12.1 uA at ff, 1.98 V, 85 C, and 11.9 uA of it flows through off pfets of
        0.15 um length in the periphery and the LWL drivers; the cells take 0.018 uA. The
@@ -449,14 +449,15 @@ array at every corner).
        held, X below the shortest clock low, energy unknown wherever no run backs it, and
        read and write energy from macro runs at every corner.
      - Model tests for each case, and model sets with energy at every corner.
-     - Done, but for the clock low. Each set's read clock high time and energies come from
+     - Fixed. Each set's read clock high time and energies come from
        the macro at its own corner and mode (``make model-params`` on 0a4737b, read back by
        the CI bench away from tt), DOUT is X after a supply move until the next read, every
        word is X below 1.40 V, energy_known drops after X on CE or WE, outside the range and
        in a set without energy, and a read or write after a clock low shorter than
-       CLOCK_LOW_MIN_NS gives X. That parameter is 0.7 ns at the pin and no macro run backs it
-       yet (open item model_clock_low). Each case has a check in the model's testbench, run
-       by the pytest tests.
+       the mode's minimum gives X. The minimums are the datasheet's (0.4 ns fast, 0.6 ns
+       low-voltage, from ``make clock-low``). Each case has a check in the model's testbench,
+       run by the pytest tests, and the planted bug model_short_low_fast_in_both_modes, which
+       checks both modes against the fast minimum, is caught.
    * - 34
      - The datasheet's instantiation example paired cells/array.spice, the schematic, with
        cells/sram32x8.ic, which names the extracted array's nodes. Run as written at tt,

@@ -6,7 +6,7 @@
 // was characterised. Each corner and mode has its own parameter set, picked by CORNER. Wherever no
 // transistor run backs the case the model gives X: VDD outside the mode's range at the edge, a supply
 // move (DOUT until the next read), VDD below the lowest supply a macro run held (every word), a clock
-// high time shorter than any that passed, a clock low shorter than CLOCK_LOW_MIN_NS before an access,
+// high time shorter than any that passed, a clock low shorter than the mode's CLOCK_LOW_MIN before an access,
 // an unknown control input, or a failed cell draw.
 // Every access adds its energy to an accumulator, and energy_known drops for good where none is backed.
 module sram32x8 #(
@@ -37,10 +37,11 @@ module sram32x8 #(
     // The power-up and idle bench lowers the idle macro to 1.40 V and reads it back, and no
     // macro run went lower, so every word is lost below this supply.
     parameter real VDD_HOLD = 1.40,
-    // Shortest clock low at the CLK pin before an access, in both modes and at every corner and
-    // supply. An access after a shorter low gives X. The figure stands until the clock-low
-    // search (make clock-low) gives the macro's own.
-    parameter real CLOCK_LOW_MIN_NS = 0.7,
+    // Shortest clock low at the CLK pin before an access, by mode, at every corner and supply:
+    // the datasheet's minimum, from the clock-low search (make clock-low) at ss and sf, -40 C,
+    // plus 25%. An access after a shorter low gives X.
+    parameter real CLOCK_LOW_MIN_FAST_NS = 0.4,
+    parameter real CLOCK_LOW_MIN_LV_NS = 0.6,
 
     parameter integer SEED = 1
 ) (
@@ -90,7 +91,8 @@ module sram32x8 #(
   bit write_pending = 1'b0;
   bit access_read = 1'b0;
   real hold_ns;
-  real low_min_ns = CLOCK_LOW_MIN_NS;
+  real low_min_fast_ns = CLOCK_LOW_MIN_FAST_NS;
+  real low_min_lv_ns = CLOCK_LOW_MIN_LV_NS;
   real vdd_edge = 0.0;
   realtime fall_time = 0.0;
   logic access_mode;
@@ -179,7 +181,7 @@ module sram32x8 #(
     logic [8*1024-1:0] fast, lv;
     require(VDD_HOLD > 0.0 && VDD_HOLD <= VDD_MIN_LV && VDD_MIN_LV <= VDD_MIN_FAST && VDD_MIN_FAST < VDD_MAX,
             "supply ranges out of order");
-    require(CLOCK_LOW_MIN_NS > 0.0, "no shortest clock low");
+    require(CLOCK_LOW_MIN_FAST_NS > 0.0 && CLOCK_LOW_MIN_LV_NS > 0.0, "no shortest clock low");
     if (CORNER == "tt") begin fast = TT_FAST; lv = TT_LV; end
     else if (CORNER == "ss") begin fast = SS_FAST; lv = SS_LV; end
     else if (CORNER == "ff") begin fast = FF_FAST; lv = FF_LV; end
@@ -283,7 +285,7 @@ module sram32x8 #(
         energy_known = 1'b0;
         if (we) memory[address] = 8'bx;
         else DOUT = 8'bx;
-      end else if ($realtime - fall_time < low_min_ns - TIME_SLACK_NS) begin
+      end else if ($realtime - fall_time < (lv ? low_min_lv_ns : low_min_fast_ns) - TIME_SLACK_NS) begin
         // bitlines and replica not yet restored from the access before
         add_energy(we ? e_write[lv] : e_read[lv], vdd, lv);
         if (we) memory[address] = 8'bx;

@@ -321,8 +321,7 @@ module tb_sram32x8;
     if (!long_write_clean) fail($sformatf("a %s write 10%% over its clock high time was wrong", name));
   endtask
 
-  // Clock low times 10% either side of the shortest low before an access, the same in both modes
-  // and at every supply. The first access of each pair holds CLK high up to the short low.
+  // Clock low times 10% either side of the mode's shortest low before an access, at every supply. The first access of each pair holds CLK high up to the short low.
   task automatic access_after_low(input logic [4:0] first, input logic second_we, input logic [4:0] second,
                                   input logic [7:0] data, input real low_ns);
     CE = 1'b1;
@@ -349,7 +348,7 @@ module tb_sram32x8;
     bit short_read_x, long_read_clean, short_write_x, long_write_clean;
 
     set_mode(lv, VDD_BOTH);
-    low_ns = dut.low_min_ns;
+    low_ns = lv ? dut.low_min_lv_ns : dut.low_min_fast_ns;
     cycle(1'b1, 1'b1, 5'd22, 8'h3c);
     cycle(1'b1, 1'b1, 5'd23, 8'hc3);
 

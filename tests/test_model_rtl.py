@@ -256,23 +256,28 @@ def test_words_are_lost_below_the_lowest_held_supply(parameters, tmp_path, hold,
         assert figures["hold_kept"] == 1 and figures["hold_lost_x"] == 1, output
 
 
-LOW_DEFAULT = "    parameter real CLOCK_LOW_MIN_NS = 0.7,"
+LOW_DEFAULTS = {"FAST": "    parameter real CLOCK_LOW_MIN_FAST_NS = 0.4,",
+                "LV": "    parameter real CLOCK_LOW_MIN_LV_NS = 0.6,"}
 
 
-def test_the_shortest_clock_low_is_one_parameter():
+def test_the_shortest_clock_low_is_one_parameter_a_mode():
     text = (MODEL / "sram32x8.sv").read_text()
-    assert text.count(LOW_DEFAULT + "\n") == 1
-    # the testbenches read the instance's figure and keep no copy of their own
+    for line in LOW_DEFAULTS.values():
+        assert text.count(line + "\n") == 1
+    # the testbenches read the instance's figures and keep no copy of their own
     for path in MODEL.glob("tb_*"):
-        assert "CLOCK_LOW_MIN_NS" not in path.read_text(), path
+        assert "CLOCK_LOW_MIN" not in path.read_text(), path
 
 
-@pytest.mark.parametrize("low", ["0.7", "2.0", "4.5"])
-def test_an_access_after_a_short_clock_low_is_x(parameters, tmp_path, low):
-    """The model's shortest clock low moved in a copy: reads and writes 10% either side of it."""
+@pytest.mark.parametrize("fast, lv", [("0.4", "0.6"), ("0.7", "2.0"), ("4.5", "0.3")])
+def test_an_access_after_a_short_clock_low_is_x(parameters, tmp_path, fast, lv):
+    """The model's shortest clock lows moved in a copy: reads and writes 10% either side of each."""
     shutil.copytree(MODEL, tmp_path / "model")
     source = tmp_path / "model" / "sram32x8.sv"
-    source.write_text(source.read_text().replace(LOW_DEFAULT, LOW_DEFAULT.replace("0.7", low)))
+    text = source.read_text()
+    for mode, low in (("FAST", fast), ("LV", lv)):
+        text = text.replace(LOW_DEFAULTS[mode], LOW_DEFAULTS[mode].rsplit("=", 1)[0] + f"= {low},")
+    source.write_text(text)
     passed, output, figures = run_bench("tb_sram32x8", parameters, tmp_path, model=tmp_path / "model")
     assert passed, output
     for mode in ("fast", "lv"):

@@ -239,12 +239,12 @@ model/sram32x8.sv is a behavioural SystemVerilog model of the macro for system s
 - a supply move of more than 1 mV between clock edges, which ends the open access and leaves DOUT X until the next read completes,
 - VDD below 1.40 V at any time, which loses every word, since no macro run held its data below the 1.40 V of the power-up and idle bench,
 - a read whose clock high time is shorter than the shortest that passed on the macro, scaled with the access time to the supply, or a write with a clock high time shorter than the bench's (5 ns in fast mode, 10 ns in low-voltage mode),
-- a read or write whose clock low before its rising edge is shorter than CLOCK_LOW_MIN_NS,
+- a read or write whose clock low before its rising edge is shorter than the mode's minimum (CLOCK_LOW_MIN_FAST_NS, CLOCK_LOW_MIN_LV_NS),
 - an unknown control input, or a failed cell draw.
 
 DOUT and the memory power up unknown, and the first read defines DOUT. The flag energy_known is cleared for good after a cycle with X on CE or WE, after an access outside the mode's range, and after an access in a mode whose set carries no energy.
 
-CLOCK_LOW_MIN_NS is one parameter of the model, 0.7 ns at the CLK pin in both modes and at every corner. No macro run backs it yet. The clock-low search (`make clock-low`) measures the macro's shortest low at ss and sf, -40 C, at each mode's lowest supply, and its figure replaces this one when it lands. Until then the model may read clean after a low at which the macro loses bits (open items model_clock_low and short_low).
+The shortest clock low is one parameter a mode, 0.4 ns (fast) and 0.6 ns (low-voltage) at the CLK pin, the same at every corner and supply. These are the datasheet's minimums (Timing, Clock low and period): the shortest low that read right on the macro at ss and sf, -40 C, at the mode's lowest supply, plus 25%.
 
 Each corner and mode has its own parameter set, picked by the parameter CORNER. A set holds the read access at 1.40 (low-voltage mode only), 1.62, 1.80 and 1.98 V, with straight lines between them, the shortest read and write clock high times, the read and write energies and the read and write cell-fail probabilities. model/sram32x8_corners.svh holds the sets of all five corners in both modes. `make model-params` generates it from the model bench's runs, each with the macro at its own corner and mode (the design notes give the figures):
 
@@ -261,7 +261,7 @@ sram32x8 #(`SRAM32X8_CORNERS, .CORNER("ss")) memory (.CLK(clk), .CE(ce), .WE(we)
 | Shortest write clock high time | the macro's bench clock, 5 ns and 10 ns, the only write high times run |
 | Read and write energy | the same macro run |
 | Read and write cell-fail probability | 20 mismatch samples of the read butterfly and of the write trip at the mode's lowest supply, the normal tail below zero margin |
-| Shortest clock low (CLOCK_LOW_MIN_NS) | 0.7 ns in the model's source, not yet from a run |
+| Shortest clock low (CLOCK_LOW_MIN_FAST_NS, CLOCK_LOW_MIN_LV_NS) | the datasheet's minimum clock low, from `make clock-low` on the macro at ss and sf, -40 C, plus 25%, in the model's source |
 
 In CI the `model` bench runs at every corner. It times the row slice and draws the cell margins afresh, takes the read clock high times and energies from the committed sets, runs the model's march over all 32 words in both modes and its reset test in Icarus, and at tt runs the macro in both modes. There the run's own mode takes its macro figures from that run, and the model's access time is compared with the macro at 1.80 V (model_agreement) and at 1.98 V (model_vdd_high). A corner or mode whose committed set is missing or was made at another supply gets the bench's own clock high and unknown energy.
 
