@@ -2112,8 +2112,8 @@ Every clock high time and energy of a set comes from a macro run at the set's co
 the read clock high time from the ladder (the bench's own clock high where every rung lost its
 read) and the energies from the same run. A set whose committed figures are missing, or were
 made at another supply, keeps the bench's own clock high (5 and 10 ns) and no energy, so the
-model reports its energy as unknown. The shortest clock low is one parameter of the model,
-by mode (0.4 ns fast and 0.6 ns low-voltage at the pin, the datasheet's minimums from the
+model reports its energy as unknown. The shortest clock low is one parameter of the model a
+mode (0.4 ns fast and 0.6 ns low-voltage at the pin, the datasheet's minimums from the
 clock-low search), for reads and writes. The model gives X wherever no run backs the
 case, as the datasheet lists. The lowest supply that keeps the words is 1.40 V, the lowest
 that a macro run held (the power-up and idle bench), and not the cell's retention voltage,

@@ -115,7 +115,7 @@ Every word read back right at both supplies. DOUT is not promised across a chang
 
 | Case | Clock high | Corners | Result | Run |
 |---|---|---|---|---|
-| Read, shortest passing | 0.93 to 3.05 ns | ss, -40 C at each mode's lowest supply, tt at 1.80 V | both reads right at full access time | `make clock-high` (see Timing) |
+| Read, shortest passing | 1.02 to 3.05 ns | ss, -40 C at each mode's lowest supply, tt at 1.80 V | both reads right at full access time | `make clock-high` (see Timing) |
 | Read, held | 600 ns | ff, 1.98 V, 85 C, both modes | one word line pulse and one sense enable, DOUT held, RBL within 0.40 mV of ground | CI run, clock_hold rows |
 | Read, held | 20 us | ff, 1.98 V, 85 C and tt, 1.80 V, 85 C, both modes | one word line pulse and one sense enable, DOUT held, RBL within 0.40 mV of ground, supply current 13.1 to 13.2 uA (ff) and 1.44 uA (tt) over the hold | `make clock-hold-long` |
 | Write | 5 ns (fast), 10 ns (low-voltage) | every corner | every word written and read back | CI run, march rows |
@@ -143,11 +143,11 @@ The access ends when CLK falls (ACT falls, and a read whose sense enable has not
 
 | Corner, mode, supply | Access, bench clock | Shortest passing high time | Access there | Longest failing high time | Runs |
 |---|---|---|---|---|---|
-| ss, -40 C, low-voltage, 1.40 V | 6.82 ns | 3.05 ns | 6.82 ns | 2.91 ns (read right, 1.0% late) | 7 |
-| ss, -40 C, fast, 1.62 V | 3.90 ns | 1.48 ns | 3.88 ns | 1.42 ns (a read lost) | 7 |
-| tt, 27 C, fast, 1.80 V | 2.51 ns | 0.93 ns | 2.50 ns | 0.84 ns (a read lost) | 11 |
+| ss, -40 C, low-voltage, 1.40 V | 6.94 ns | 3.05 ns | 6.98 ns | 2.92 ns (a read lost) | 7 |
+| ss, -40 C, fast, 1.62 V | 4.05 ns | 1.48 ns | 4.01 ns | 1.42 ns (a read lost) | 7 |
+| tt, 27 C, fast, 1.80 V | 2.58 ns | 1.02 ns | 2.59 ns | 0.93 ns (a read lost) | 11 |
 
-The points are in build/plots/clock_high_runs.csv, one run folder each under build/plots/runs/clock_high (macro with the extracted array, mismatch off). Below the shortest passing high time a read is lost, except at the last failing step of the low-voltage search, where both reads came back right but 1.0% slower than with the bench's clock. Because the falling edge reaches the control only through the dummy decoder path, the read in low-voltage mode at ss, -40 C needs CLK high for 3.05 ns although sense enable comes 5.2 ns after the edge.
+The points are in build/plots/clock_high_runs.csv, one run folder each under build/plots/runs/clock_high (macro with the extracted array, mismatch off). These runs were made on the circuit with the repaired read loop (see the design notes, Read after a short clock low returned the last word). Below the shortest passing high time a read is lost. Because the falling edge reaches the control only through the dummy decoder path, the read in low-voltage mode at ss, -40 C needs CLK high for 3.05 ns although sense enable comes later than that (5.7 ns after the edge for the first read after a read in the `make clock-low` run at ss, -40 C, 1.40 V with a 1.0 ns low).
 
 The minimum clock high time of a read is the shortest passing high time at ss, -40 C at the mode's lowest supply plus 25%, rounded up to 0.1 ns (1.48 ns to 1.9 ns, 3.05 ns to 3.9 ns). The margin covers the bisection step, mismatch and the corners that the search did not run, none of which was simulated with a short clock.
 
