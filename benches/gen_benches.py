@@ -199,6 +199,15 @@ def address():
     return "\n".join(lines) + "\n"
 
 
+def dout_access(name, window, direction):
+    """Clock to each DOUT bit and to the slowest, every edge searched after `window`."""
+    lines = [f".meas tran {name}_b{bit} trig v(clk) val={{vdd/2}} rise=1 {window} "
+             f"targ v(dout{bit}) val={{vdd/2}} {direction}=1 {window}" for bit in range(8)]
+    lines.append(f".meas tran {name} param='" + "max(" * 7 + f"{name}_b0, " +
+                 ", ".join(f"{name}_b{bit})" for bit in range(1, 8)) + "'")
+    return lines
+
+
 def access_measures(cycles, rise, fall):
     """Access time and bitline timing of two reads: word 31 (right block, all ones) in cycle rise
     and word 0 (left block, all zeros) in cycle fall. Every figure is void unless both read back."""
@@ -206,11 +215,7 @@ def access_measures(cycles, rise, fall):
     for name, index, direction, block, row, line in (("rise", rise, "rise", "r", 15, "blb"), ("fall", fall, "fall", "l", 0, "bl")):
         start = edge(index)
         window = f"td={{{start}-0.5n}}"
-        for bit in range(8):
-            measures.append(f".meas tran t_{name}_b{bit} trig v(clk) val={{vdd/2}} rise=1 {window} "
-                            f"targ v(dout{bit}) val={{vdd/2}} {direction}=1 {window}")
-        measures.append(f".meas tran t_{name} param='" + "max(" * 7 + f"t_{name}_b0, " +
-                        ", ".join(f"t_{name}_b{bit})" for bit in range(1, 8)) + "'")
+        measures += dout_access(f"t_{name}", window, direction)
         measures.append(f".meas tran t_sae_{name} trig v(clk) val={{vdd/2}} rise=1 {window} "
                         f"targ v(xdut.sae_{block}) val={{vdd/2}} rise=1 {window}")
         measures.append(f".meas tran bl_{name} find v(xdut.bl_{block}0) when v(xdut.sae_{block})={{vdd/2}} rise=1 {window}")
@@ -674,12 +679,7 @@ def short_low():
     for group, indices in (("after_read", AFTER_READ), ("after_write", AFTER_WRITE)):
         for index in indices:
             direction = "rise" if cycles[index].data & 1 else "fall"
-            window = f"{low_edge(index)}-tlow/2"
-            for bit in range(8):
-                lines.append(f".meas tran t_c{index}_b{bit} trig v(clk) val={{vdd/2}} rise=1 td={{{window}}} "
-                             f"targ v(dout{bit}) val={{vdd/2}} {direction}=1 td={{{window}}}")
-            lines.append(f".meas tran t_c{index} param='" + "max(" * 7 + f"t_c{index}_b0, " +
-                         ", ".join(f"t_c{index}_b{bit})" for bit in range(1, 8)) + "'")
+            lines += dout_access(f"t_c{index}", f"td={{{low_edge(index)}-tlow/2}}", direction)
         slowest = f"t_c{indices[0]}"
         for index in indices[1:]:
             slowest = f"max({slowest}, t_c{index})"
