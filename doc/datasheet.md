@@ -131,7 +131,7 @@ Read access is measured from CLK at 50% to the last DOUT bit at 50%, with each D
 | Read access, CLK to DOUT, max | 4.05 ns | 6.94 ns | ss, -40 C, at 1.62 V and 1.40 V, reference runs of `make clock-high` on the bench's clock |
 | Read access after a clock low at its minimum, max | 4.43 ns | 7.48 ns | ss, -40 C, the `make clock-low` run nearest below the minimum low (0.30 and 0.56 ns) |
 | Read access at 1.98 V, max | | 2.93 ns (row slice, ss, 85 C); 2.27 ns on the macro at sf, -40 C | every corner at -40 and 85 C on the row slice, and the macro at the slice's worst point, CI run |
-| Read access, CLK to DOUT, typical | 3.05 ns at 1.62 V, 2.51 ns at 1.80 V | 4.68 ns at 1.40 V, 2.70 ns at 1.80 V | tt, 27 C, plot runs |
+| Read access, CLK to DOUT, typical | 3.16 ns at 1.62 V, 2.58 ns at 1.80 V | 4.85 ns at 1.40 V, 2.76 ns at 1.80 V | tt, 27 C, plot runs |
 | Minimum clock high time, reads | 1.9 ns | 3.9 ns | worst corner plus 25%, see below, plot runs |
 | Minimum clock high time, writes | 5 ns | 10 ns | the write high times of the march at every corner |
 | Minimum clock low time | 0.4 ns | 0.6 ns | worst corner plus 25%, see below, plot runs |
@@ -147,7 +147,7 @@ The access ends when CLK falls (ACT falls, and a read whose sense enable has not
 | ss, -40 C, fast, 1.62 V | 4.05 ns | 1.48 ns | 4.01 ns | 1.42 ns (a read lost) | 7 |
 | tt, 27 C, fast, 1.80 V | 2.58 ns | 1.02 ns | 2.59 ns | 0.93 ns (a read lost) | 11 |
 
-The points are in build/plots/clock_high_runs.csv, one run folder each under build/plots/runs/clock_high (macro with the extracted array, mismatch off). These runs were made on the circuit with the repaired read loop (see the design notes, Read after a short clock low returned the last word). Below the shortest passing high time a read is lost. Because the falling edge reaches the control only through the dummy decoder path, the read in low-voltage mode at ss, -40 C needs CLK high for 3.05 ns although sense enable comes later than that (5.7 ns after the edge for the first read after a read in the `make clock-low` run at ss, -40 C, 1.40 V with a 1.0 ns low).
+The points are in build/plots/clock_high_runs.csv, one run folder each under build/plots/runs/clock_high (macro with the extracted array, mismatch off). These runs were made on the circuit with the repaired read loop (see the design notes, Read after a short clock low returned the last word). Below the shortest passing high time a read is lost. Because the falling edge reaches the control only through the dummy decoder path, the read in low-voltage mode at ss, -40 C needs CLK high for 3.05 ns although sense enable comes 5.35 ns after the edge (plot run at ss, -40 C, 1.40 V).
 
 The minimum clock high time of a read is the shortest passing high time at ss, -40 C at the mode's lowest supply plus 25%, rounded up to 0.1 ns (1.48 ns to 1.9 ns, 3.05 ns to 3.9 ns). The margin covers the bisection step, mismatch and the corners that the search did not run, none of which was simulated with a short clock.
 
@@ -321,22 +321,22 @@ Read of word 31 (row 15, right block) after word 0 in each mode at tt, 27 C: fas
 
 | Mode, supply | LWL_R15 | SAE_R | DOUT0 | Read access |
 |---|---|---|---|---|
-| fast, 1.62 V | 1.52 ns | 2.26 ns | 2.96 ns | 3.05 ns |
-| low-voltage, 1.40 V | 2.18 ns | 3.55 ns | 4.58 ns | 4.68 ns |
+| fast, 1.62 V | 1.53 ns | 2.33 ns | 3.04 ns | 3.16 ns |
+| low-voltage, 1.40 V | 2.20 ns | 3.65 ns | 4.69 ns | 4.85 ns |
 
-The word line closes before sense enable fires, so the amplifier resolves on bitlines that no cell pulls any more. The low bitline reaches ground before sense enable in both modes. The high bitline stays at VDD until sense enable and then falls by about 0.4 V (fast) and 0.3 V (low-voltage) under the amplifier's kickback, until the precharge restores it after CLK falls. Sense enable comes 0.75 ns after the LWL in fast mode and 1.37 ns after it in low-voltage mode.
+The word line closes before sense enable fires, so the amplifier resolves on bitlines that no cell pulls any more. The low bitline reaches ground before sense enable in both modes. The high bitline stays at VDD until sense enable and then falls by about 0.35 V (fast) and 0.25 V (low-voltage) under the amplifier's kickback, until the precharge restores both lines once the amplifiers have decided, well inside the clock high. Sense enable comes 0.80 ns after the LWL in fast mode and 1.45 ns after it in low-voltage mode.
 
 ![Read access against supply](access_vs_supply.png)
 
-Read access against supply at tt, 27 C, in both modes, and at ss, -40 C at each mode's lowest supply (plot runs, macro with the extracted array). The dashed part runs the fast mode below its range, at 1.40 and 1.50 V. The points are in build/plots/access.csv. The two ss points agree with the CI run to the last digit printed.
+Read access against supply at tt, 27 C, in both modes, and at ss, -40 C at each mode's lowest supply (plot runs, macro with the extracted array). The dashed part runs the fast mode below its range, at 1.40 and 1.50 V. The points are in build/plots/access.csv. The two ss points agree with the reference runs of `make clock-high` to the last digit printed.
 
 | Supply | Low-voltage mode, tt | Fast mode, tt | Low-voltage mode, ss, -40 C | Fast mode, ss, -40 C |
 |---|---|---|---|---|
-| 1.40 V | 4.68 ns | 4.37 ns (below its range) | 6.82 ns | |
-| 1.50 V | 3.92 ns | 3.64 ns (below its range) | | |
-| 1.62 V | 3.27 ns | 3.05 ns | | 3.90 ns |
-| 1.80 V | 2.70 ns | 2.51 ns | | |
-| 1.98 V | 2.30 ns | 2.14 ns | | |
+| 1.40 V | 4.85 ns | 4.50 ns (below its range) | 6.94 ns | |
+| 1.50 V | 4.05 ns | 3.78 ns (below its range) | | |
+| 1.62 V | 3.38 ns | 3.16 ns | | 4.06 ns |
+| 1.80 V | 2.76 ns | 2.58 ns | | |
+| 1.98 V | 2.38 ns | 2.22 ns | | |
 
 At tt the low-voltage mode costs 7 to 8% of access time at the same supply.
 
