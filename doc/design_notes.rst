@@ -1377,6 +1377,15 @@ RWL to SAE takes 0.68 ns in fast mode and 0.93 ns in low-voltage mode at tt, 1.6
 times) and 0.86 against 1.19 ns at ss, 1.62 V (1.39 times), below the 1.5 that the plan aimed
 at. The fixed delay of the block select's fall sits in both modes and dilutes the ratio.
 
+The read-loop repair (Read after a short clock low returned the last word) came after those
+runs, so the clock high search and the plots ran once more on its circuit, beside the new
+clock-low search (``make clock-low``, 56 runs and 114 CPU minutes by ngspice's own times,
+three at once; ``make clock-high``, 25 runs and 34 CPU minutes; ``make plots``, 13 runs).
+Read access at ss, -40 C is now 4.05 ns (fast, 1.62 V) and 6.94 ns (low-voltage, 1.40 V), and
+at tt 3.16 ns (fast, 1.62 V) and 4.85 ns (low-voltage, 1.40 V); sense enable follows the LWL
+by 0.80 and 1.45 ns at tt. The shortest passing read clock high time did not move (1.48 and
+3.05 ns at ss, -40 C). The datasheet gives the clock low and period figures.
+
 Timing and CI time
 ------------------
 
