@@ -6,8 +6,10 @@ requirements and the plan. Each finding below came with a worked failing case. T
 keeps the case, its severity, the fix taken into the design, the test or run that covers it,
 and what the design shows now. Cases 11 to 15 come from the review of the first cut and of
 the second-stage plan, cases 16 to 25 from the review of the finished specification after the
-third stage (netlists read, block decks and macro runs with the extracted array), and cases 26
-to 28 from a second reading of the first plan.
+third stage (netlists read, block decks and macro runs with the extracted array), cases 26
+to 28 from a second reading of the first plan, and cases 29 to 35 from the review of the
+fourth stage (netlists, model and scripts read and run, and macro runs with the extracted
+array at every corner).
 
 .. list-table::
    :header-rows: 1
@@ -233,8 +235,10 @@ to 28 from a second reading of the first plan.
        modes; pytest tests of the X cases and of the bench's hand-off.
      - Built. The model bench runs at all five corners and model_march reads 32 of 32 words
        on every corner's sets; the model is within 0.35% (fast) and 0.03% (low-voltage) of
-       the macro at 1.8 V and within 0.59% and 0.70% at 1.98 V at tt (CI run). Its energies
-       are characterised at tt only (open item model_energy_corners).
+       the macro at 1.8 V and within 0.59% and 0.70% at 1.98 V at tt (CI run). Its read
+       clock high times and energies now come from the macro at every corner and mode
+       (``make model-params``), and its shortest clock low in each mode is the datasheet's
+       minimum from the clock-low search (0.4 and 0.6 ns).
    * - 19
      - Standby is 12.1 uA at ff, 1.98 V, 85 C, and 11.9 uA of it flows through off pfets of
        0.15 um length in the periphery and the LWL drivers; the cells take 0.018 uA. The
@@ -306,7 +310,7 @@ to 28 from a second reading of the first plan.
      - Not met. The whole .ci/run on a clean clone of 0188302, pinned to two cores with
        nothing else on the machine, took 119 minutes and 237 CPU minutes (march 84, access
        26, sense_margin 26, model 20, faults 33 CPU minutes); see the design notes and the
-       open items.
+       open items. Work on a CI run within these limits on two cores is in progress.
    * - 25
      - The plan's energy route recounts to about 2.2 pJ, not 2.0: after the first steps only
        0.39 pJ of bitline restore is left, pulsed latches and a lighter RBL give 0.15 to
@@ -346,3 +350,142 @@ to 28 from a second reading of the first plan.
      - Every macro row in CI; checkerboard_array.
      - Built. Every macro figure in CI comes from the macro with the extracted array; a
        bench run confirmed it by its presets, which only reach the flat cell nets.
+   * - 29
+     - A read after a short clock low. After a 1.0 ns clock low ACT was low for about 0.92 ns
+       (sf, -40 C, 1.40 V). The RBL keeper fought the replica precharge, so RBL had reached
+       only 0.67 V when ACT rose, the keeper pulled it back down and no word line opened
+       (BSEL 0.15 mV). SAE fired anyway, because BSEL_LOW is high before the pulse as well as
+       after it, and the amplifiers decided on the last read's bitlines (BL 1.27 V, BLB
+       0.60 V). On the macro with the extracted array, in low-voltage mode at 1.40 V with CLK
+       high for 10 ns, 20 of 40 bits read right at sf and 23 at ss, -40 C, and each read after
+       a read returned the previous word. A 1.5 ns low read 40 of 40, and so did fast mode at
+       ss, -40 C, 1.62 V after a 1.0 ns low.
+     - major
+     - The keeper is in series with an nfet gated by PRE_N_REP, so it lets go while the
+       replica precharges. Each block has a sense-enable flag, set when this cycle's block
+       select rises and cleared when the read qualifier falls, and SAE waits for it. A latch
+       keeps the replica precharge on until the read pulse starts, so a replica that has not
+       recovered by the next edge delays the read instead of losing it. The shortest clock
+       low is measured on the macro and stated.
+     - short_low bench in CI at the stated minimum low of 0.6 ns at the CLK pin, CLK high
+       for 10 ns, sf, -40 C, 1.40 V in low-voltage mode (macro, extracted array). Its row
+       short_low wants all 48 bits, and short_low_sae_wait wants sense enable after the
+       same read's block select. Faults sae_r_held_low and sae_r_wrong_block are aimed at
+       short_low, and sae_flag_left_out, which takes the flag out, at short_low_sae_wait.
+       The shortest clock low and period come from ``make clock-low``.
+     - Fixed. ``make clock-low`` read all 48 bits after a 1.0 ns low at ss and sf, -40 C in
+       both modes at their lowest supplies, and the datasheet states a minimum low of 0.4 ns
+       (fast) and 0.6 ns (low-voltage). At 0.6 ns, sf, the short_low bench read 48 of 48 bits
+       with sense enable 2.03 ns after the block select; with sae_flag_left_out sense enable
+       came 1.25 ns before it, and sae_r_held_low and sae_r_wrong_block read 32 of 48
+       (``signoff sim`` and tests/faults/run_broken.sh on the short_low bench at sf).
+   * - 30
+     - Bitline restore after a short clock low. The selected block's precharge stayed
+       released for the whole ACT high, after a read as after a write, so a full-swing
+       bitline was restored only while ACT was low, by 0.42/0.15 pull-ups and no equaliser.
+       In a copy with the keeper mended, the last read's low bitline was back at only 0.49 V
+       when ACT rose (sf, -40 C, 1.40 V). The new read pulled the other line to ground, and
+       with 0.61 V on the high side at sense enable the nMOS input pair barely conducted, so
+       24 of 40 bits read right. After a write held for 10 ns the row slice restored the low
+       line to 0.76 V in 0.95 ns at ss, -40 C. The specification names a precharge and
+       equalise stage, and the equaliser had been removed in the second stage.
+     - major
+     - KEEP_L and KEEP_R put a block back into precharge and end its WEN once its access is
+       over, inside the clock high: on a read when the flag is set and the column 0
+       amplifier has decided, on a write when WDONE has ended the pulse and the select has
+       fallen. The equaliser is back in the precharge cell.
+     - short_low bench, the reads after a read and after a write of the complement.
+     - Fixed. The runs are those of 29, whose reads after a write of the complement all
+       read right down to the stated minimum low.
+   * - 31
+     - The write_pulse row could not fail on a write timer that never ends the word line.
+       With the WDONE inputs of the pulse gate tied off the write LWL stays open until CLK
+       falls, the ratio grows to about 47 and passes its minimum of 2, and the march passes
+       too. The committed test input of the write_pulse script was such a write, with the
+       word line falling after CLK, and it passed.
+     - major
+     - The row slice measures CLK's fall in each write cycle, and a width counts only if the
+       word line closed before it. The test input was made again on the row slice
+       (fs, -40 C, 1.40 V), and the old one stays as a case that gives no ratio.
+     - write_pulse row at fs and ss, both temperatures, with the fault
+       write_delay_left_out.
+     - Fixed. On the row slice at fs and ss, 1.40 V, the word line closes 5.1 to 6.6 ns
+       before CLK falls and the ratio is 5.12 to 6.21. With write_delay_left_out (run with
+       tests/faults/run_broken.sh at fs) it falls 2.06 to 2.19 ns after CLK, no width counts
+       and the row fails (design notes, Write word line held for the whole clock high).
+       On the current control at fs, 1.40 V the word line closes 6.31 to 6.55 ns before CLK
+       falls and the ratio is 5.34 to 5.65; with the fault made again on that control it
+       falls 2.10 to 2.24 ns after CLK and the row is not measured, which fails it. The
+       test input was made again from the -40 C run.
+   * - 32
+     - The planted fault that slows the right block's sense enable (sae_r_pullup_length)
+       escaped, because the model bench stopped before it printed its figure. Every rung of the clock high
+       ladder lost its read, so the ladder fell back to the bench's 10 ns and the model
+       scaled it to 15.1 ns at 1.50 V. The testbench's in-range low-voltage reads run on a
+       fixed 20 ns clock, so a read was cut, the testbench failed and model_agreement was
+       never printed. The bench also takes min(32, nan) = 32 for a
+       missing low-voltage march.
+     - major
+     - The in-range supply checks run with a clock high that covers the model's read at
+       their supply, and a failed or missing march is handed on as a failing figure.
+     - The fault caught by model_agreement in both modes, and a test of the missing march.
+     - Done. The testbenches run each mode at a period of at least 2.2 times the set's read
+       high time at the supply of the check, and a failed or missing march gives
+       march_words_ok = 0 (pytest). A run of the fault's copy at tt on 80c2559 fails
+       model_agreement at 23.2% (fast) and 33.8% (low-voltage) with the model's march at 32
+       of 32 words, and the fault has left the open items.
+   * - 33
+     - The model presented cases that no transistor run backs as known. Its read high time
+       at ss, ff, sf and fs was the slice's (1.40 ns at ss, where the macro lost a read at
+       1.42 ns). Words and DOUT survived any supply dip above the cell's retention voltage,
+       although no project run lowered the macro below 1.40 V. Any clock low was accepted (a
+       1.3 ns low at tt read clean). Energy stayed known after a cycle with X on CE or WE and
+       for reads outside the supply range (a read at 2.10 V returned X and added 5.90 pJ),
+       and energy existed at tt only, while the specification asks for it per corner and
+       mode.
+     - major
+     - Values from macro runs at the same corner (the bench's clock high where no ladder
+       ran), DOUT X after a supply change, words X below the lowest supply that a macro run
+       held, X below the shortest clock low, energy unknown wherever no run backs it, and
+       read and write energy from macro runs at every corner.
+     - Model tests for each case, and model sets with energy at every corner.
+     - Fixed. Each set's read clock high time and energies come from
+       the macro at its own corner and mode (``make model-params`` on 0a4737b, read back by
+       the CI bench away from tt), DOUT is X after a supply move until the next read, every
+       word is X below 1.40 V, energy_known drops after X on CE or WE, outside the range and
+       in a set without energy, and a read or write after a clock low shorter than
+       the mode's minimum gives X. The minimums are the datasheet's (0.4 ns fast, 0.6 ns
+       low-voltage, from ``make clock-low``). Each case has a check in the model's testbench,
+       run by the pytest tests, and the planted bug model_short_low_fast_in_both_modes, which
+       checks both modes against the fast minimum, is caught.
+   * - 34
+     - The datasheet's instantiation example paired cells/array.spice, the schematic, with
+       cells/sram32x8.ic, which names the extracted array's nodes. Run as written at tt,
+       ngspice ignored all 256 presets with a warning each and took 4 min 14 s for 5 ns.
+     - minor
+     - The example is a whole deck that includes the schematic array and
+       cells/sram32x8_schematic.ic, a preset typed out by cells/gen_array.py with the
+       schematic's node names, and the datasheet gives the command that runs it on one
+       thread.
+     - The example run from a fresh clone, recorded.
+     - Fixed. Run as written from a fresh clone of 007f0cb (ngspice 45, tt, 27 C, schematic
+       array) it gave no warning, started every cell at its preset and drew 66 nA. It took
+       5 min 33 s and 5.5 CPU minutes, 31 s of it in the transient (datasheet,
+       Instantiation).
+   * - 35
+     - With the fourth stage's read loop, in which sense enable also waits for the block
+       select to fall, read access at ss, -40 C went from 3.35 to 3.89 ns (fast, 1.62 V) and
+       from 6.50 to 6.82 ns (low-voltage, 1.40 V), and a 4 ns clock period in fast mode at
+       ss read 28 of 48 bits (48 before). The datasheet gave no minimum cycle time.
+     - minor
+     - The minimum cycle time and clock low time of each mode measured on the macro at the
+       worst corner and stated, and access recorded with every change to the sense path in
+       the fifth stage.
+     - Datasheet timing table, one run each.
+     - Fixed. ``make clock-low`` bisects the shortest clock low after a read and after a
+       write, and the shortest period at 50% duty, on the short_low bench at ss and sf,
+       -40 C at each mode's lowest supply. The datasheet states, with 25% margin, a minimum
+       low of 0.4 ns and 0.6 ns and a minimum read period of 5.7 ns and 9.6 ns (fast and
+       low-voltage), and the access after a low at its minimum (4.43 and 7.48 ns at ss,
+       -40 C). ``make clock-high`` was run again on the current circuit, and its reference
+       runs give access 4.05 ns and 6.94 ns at ss, -40 C.

@@ -93,7 +93,7 @@ DOUT  ==================== last word read ============X====== D =====
                                        |<-- access -->|
 ```
 
-On a write the word line stays open for the control's own write delay (1.05 to 1.79 ns on the row slice at 1.40 V), then closes, whatever the clock high time. On a read the replica bitline ends the word line pulse, and sense enable fires as the word line closes. The precharge returns when CLK falls. Both stay ended for the rest of the clock high.
+On a write the word line opens with the access pulse and closes when the control's own write delay ends, however long CLK stays high. The delay counts from the start of the access and not from the word line. With the benches' clock the word line is open for 1.05 to 1.79 ns (row slice, 1.40 V), but after a short clock low that follows a read the pulse waits for the replica bitline to recover, so the write's word line opens late and is shorter by that wait. On a read the replica bitline ends the word line pulse, and sense enable fires as the word line closes. Once the word line has closed and, on a read, the amplifiers have decided, the block goes back to precharge and its write enable ends, inside the clock high. The word line stays closed for the rest of the clock high.
 
 ### Power-up
 
@@ -109,13 +109,13 @@ With CLK and CE low the macro holds its words, and the supply and LVMODE may cha
 4. CLK and CE low. VDD raised to 1.80 V over 200 ns, then LVMODE cleared.
 5. Reads in fast mode on a 10 ns clock.
 
-Every word read back right at both supplies. DOUT is not promised across a change of supply, so read again after one. The data retention voltage of the cell is 0.36 V at worst (sf, -40 C; 0.15 to 0.36 V over the corners and temperatures) (hold butterfly with mismatch, 30 cells, every corner at -40 and 85 C, mean minus 3 sigma of the hold SNM above zero, CI run). It is the lowest supply at which the cells keep their data while idle. No macro run lowered the supply below 1.40 V, so the periphery's behaviour on the way down to it and back is not shown; the supply must be back in the mode's range before the first access.
+Every word read back right at both supplies. DOUT is not promised across a change of supply, so read again after one. The data retention voltage of the cell is 0.36 V at worst (sf, -40 C; 0.15 to 0.36 V over the corners and temperatures) (hold butterfly with mismatch, 30 cells, every corner at -40 and 85 C, mean minus 3 sigma of the hold SNM above zero, CI run). It is the lowest supply at which the cells keep their data while idle. No macro run lowered the supply below 1.40 V, so the periphery's behaviour on the way down to it and back is not shown; the supply must be back in the mode's range before the first access. The model therefore loses every word below 1.40 V.
 
 ### Clock high times that were run
 
 | Case | Clock high | Corners | Result | Run |
 |---|---|---|---|---|
-| Read, shortest passing | 0.93 to 3.05 ns | ss, -40 C at each mode's lowest supply, tt at 1.80 V | both reads right at full access time | `make clock-high` (see Timing) |
+| Read, shortest passing | 1.02 to 3.05 ns | ss, -40 C at each mode's lowest supply, tt at 1.80 V | both reads right at full access time | `make clock-high` (see Timing) |
 | Read, held | 600 ns | ff, 1.98 V, 85 C, both modes | one word line pulse and one sense enable, DOUT held, RBL within 0.40 mV of ground | CI run, clock_hold rows |
 | Read, held | 20 us | ff, 1.98 V, 85 C and tt, 1.80 V, 85 C, both modes | one word line pulse and one sense enable, DOUT held, RBL within 0.40 mV of ground, supply current 13.1 to 13.2 uA (ff) and 1.44 uA (tt) over the hold | `make clock-hold-long` |
 | Write | 5 ns (fast), 10 ns (low-voltage) | every corner | every word written and read back | CI run, march rows |
@@ -128,26 +128,55 @@ Read access is measured from CLK at 50% to the last DOUT bit at 50%, with each D
 
 | Parameter | Fast mode | Low-voltage mode | Conditions, run |
 |---|---|---|---|
-| Read access, CLK to DOUT, max | 3.89 ns | 6.82 ns | ss, -40 C, at 1.62 V and 1.40 V, CI run |
+| Read access, CLK to DOUT, max | 4.05 ns | 6.94 ns | ss, -40 C, at 1.62 V and 1.40 V, reference runs of `make clock-high` on the bench's clock |
+| Read access after a clock low at its minimum, max | 4.43 ns | 7.48 ns | ss, -40 C, the `make clock-low` run nearest below the minimum low (0.30 and 0.56 ns) |
 | Read access at 1.98 V, max | | 2.93 ns (row slice, ss, 85 C); 2.27 ns on the macro at sf, -40 C | every corner at -40 and 85 C on the row slice, and the macro at the slice's worst point, CI run |
-| Read access, CLK to DOUT, typical | 3.05 ns at 1.62 V, 2.51 ns at 1.80 V | 4.68 ns at 1.40 V, 2.70 ns at 1.80 V | tt, 27 C, plot runs |
+| Read access, CLK to DOUT, typical | 3.16 ns at 1.62 V, 2.58 ns at 1.80 V | 4.85 ns at 1.40 V, 2.76 ns at 1.80 V | tt, 27 C, plot runs |
 | Minimum clock high time, reads | 1.9 ns | 3.9 ns | worst corner plus 25%, see below, plot runs |
-| Minimum clock high time, writes | 5 ns | 10 ns | the only write high times run |
+| Minimum clock high time, writes | 5 ns | 10 ns | the write high times of the march at every corner |
+| Minimum clock low time | 0.4 ns | 0.6 ns | worst corner plus 25%, see below, plot runs |
+| Minimum clock period, reads | 5.7 ns | 9.6 ns | 50% duty cycle, worst corner plus 25%, see below, plot runs |
+| Minimum clock period, writes | 5.7 ns | 10.6 ns | write high time plus the minimum clock low, and no shorter than a read's period |
 | Clock period used by the benches | 10 ns | 20 ns | 50% duty cycle |
 
-The control returns to precharge when CLK falls, but the falling edge reaches it through the same dummy decoder path as the rising one, so a read needs CLK high only until sense enable has fired and set the DOUT latch, less one dummy-path delay. The shortest high time was found by bisection on the access bench with CLK falling earlier (`make clock-high`): six steps between 1 ns and half the bench clock and, where every high time down to 1 ns passed, three more steps between 0.25 and 1 ns. A high time passes when both reads return their preset words and the access time is no more than 1% above that of the bench's own clock. The high time is measured at the CLK pin, after its buf_2 driver.
+The access ends when CLK falls (ACT falls, and a read whose sense enable has not fired yet is lost), but the falling edge reaches the control through the same dummy decoder path as the rising one, so a read needs CLK high only until sense enable has fired and set the DOUT latch, less one dummy-path delay. The shortest high time was found by bisection on the access bench with CLK falling earlier (`make clock-high`): six steps between 1 ns and half the bench clock and, where every high time down to 1 ns passed, three more steps between 0.25 and 1 ns. A high time passes when both reads return their preset words and the access time is no more than 1% above that of the bench's own clock. The high time is measured at the CLK pin, after its buf_2 driver.
 
 | Corner, mode, supply | Access, bench clock | Shortest passing high time | Access there | Longest failing high time | Runs |
 |---|---|---|---|---|---|
-| ss, -40 C, low-voltage, 1.40 V | 6.82 ns | 3.05 ns | 6.82 ns | 2.91 ns (read right, 1.0% late) | 7 |
-| ss, -40 C, fast, 1.62 V | 3.90 ns | 1.48 ns | 3.88 ns | 1.42 ns (a read lost) | 7 |
-| tt, 27 C, fast, 1.80 V | 2.51 ns | 0.93 ns | 2.50 ns | 0.84 ns (a read lost) | 11 |
+| ss, -40 C, low-voltage, 1.40 V | 6.94 ns | 3.05 ns | 6.98 ns | 2.92 ns (a read lost) | 7 |
+| ss, -40 C, fast, 1.62 V | 4.05 ns | 1.48 ns | 4.01 ns | 1.42 ns (a read lost) | 7 |
+| tt, 27 C, fast, 1.80 V | 2.58 ns | 1.02 ns | 2.59 ns | 0.93 ns (a read lost) | 11 |
 
-The points are in build/plots/clock_high_runs.csv, one run folder each under build/plots/runs/clock_high (macro with the extracted array, mismatch off). Below the shortest passing high time a read is lost, except at the last failing step of the low-voltage search, where both reads came back right but 1.0% slower than with the bench's clock. Because the falling edge reaches the control only through the dummy decoder path, the read in low-voltage mode at ss, -40 C needs CLK high for 3.05 ns although sense enable comes 5.2 ns after the edge.
+The points are in build/plots/clock_high_runs.csv, one run folder each under build/plots/runs/clock_high (macro with the extracted array, mismatch off). These runs were made on the circuit with the repaired read loop (see the design notes, Read after a short clock low returned the last word). Below the shortest passing high time a read is lost. Because the falling edge reaches the control only through the dummy decoder path, the read in low-voltage mode at ss, -40 C needs CLK high for 3.05 ns although sense enable comes 5.35 ns after the edge (plot run at ss, -40 C, 1.40 V).
 
 The minimum clock high time of a read is the shortest passing high time at ss, -40 C at the mode's lowest supply plus 25%, rounded up to 0.1 ns (1.48 ns to 1.9 ns, 3.05 ns to 3.9 ns). The margin covers the bisection step, mismatch and the corners that the search did not run, none of which was simulated with a short clock.
 
-Not characterised: set-up and hold times of CE, WE, A and DIN to their flip-flops (the flip-flop bench measures clock to Q only), the minimum clock low time, input capacitance and DOUT drive strength against load. There is no Liberty or other timing view.
+### Clock low and period
+
+A short clock low leaves the replica bitline and the bitlines of the last access little time to recover before the next edge. The bitlines are restored inside the clock high, once the word line has closed and the amplifiers have decided, so they do not depend on the low. The replica does: if RBL has not recovered by the next rising edge, its precharge stays on, the word line waits for it and the read comes late, and sense enable waits for this access's block select. Below the shortest passing low the edge is lost and the read returns the previous word.
+
+The shortest low was found by bisection on the short_low bench (`make clock-low`, benches/units/clock_low.py): CLK high for the bench's half period (5 ns fast, 10 ns low-voltage), the low set at the source between 0.3 and 1.0 ns in five steps, at ss and sf, -40 C, at each mode's lowest supply. The bench writes and reads eight words with alternating data, so three reads follow a read of the other block and two follow a write of the complement in the same block, and each case passes when all its bits read right. The period was searched the same way at 50% duty between 4 and 8 ns (fast) and 7 and 14 ns (low-voltage), with every read counted. Lows and periods are measured at the CLK pin, after its buf_2 driver.
+
+| Corner, mode, supply | Case | Shortest passing | Access there | Longest failing | Runs |
+|---|---|---|---|---|---|
+| ss, -40 C, fast, 1.62 V | read after a read | 0.25 ns (lowest run) | 4.49 ns | none | 7 |
+| ss, -40 C, fast, 1.62 V | read after a write | 0.25 ns (lowest run) | 3.91 ns | none | 7 |
+| sf, -40 C, fast, 1.62 V | read after a read | 0.27 ns | 3.75 ns | 0.25 ns (every bit of the reads after a read lost) | 7 |
+| sf, -40 C, fast, 1.62 V | read after a write | 0.25 ns (lowest run) | not measured | none | 7 |
+| ss, -40 C, low-voltage, 1.40 V | read after a read | 0.40 ns | 7.68 ns | 0.38 ns | 6 |
+| ss, -40 C, low-voltage, 1.40 V | read after a write | 0.40 ns | 6.83 ns | 0.38 ns | 6 |
+| sf, -40 C, low-voltage, 1.40 V | read after a read | 0.40 ns | 6.46 ns | 0.38 ns | 6 |
+| sf, -40 C, low-voltage, 1.40 V | read after a write | 0.11 ns (lowest run) | not measured | none | 7 |
+| ss, -40 C, fast, 1.62 V | period | 4.50 ns | 4.01 ns | 4.38 ns | 6 |
+| sf, -40 C, fast, 1.62 V | period | 4.00 ns (lowest run) | 3.40 ns | none | 7 |
+| ss, -40 C, low-voltage, 1.40 V | period | 7.66 ns | 6.94 ns | 7.44 ns | 6 |
+| sf, -40 C, low-voltage, 1.40 V | period | 7.00 ns (lowest run) | 5.86 ns | none | 7 |
+
+The points are in build/plots/clock_low_runs.csv and the summary in build/plots/clock_low.csv, one run folder each under build/plots/runs/clock_low (macro with the extracted array, mismatch off). At sf, where the reads after a write passed down to the lowest run, the last DOUT edge of those reads fell outside its measure window, so no access is given there. The period fails when the access no longer fits before the next edge, since each read is sampled just before it.
+
+The minimum clock low is the shortest passing low of the worst case and corner plus 25%, rounded up to 0.1 ns (0.27 ns to 0.4 ns in fast mode, 0.40 ns to 0.6 ns in low-voltage mode), and the minimum period is found the same way (4.50 ns to 5.7 ns, 7.66 ns to 9.6 ns). A read after a short low comes later than after a long one (4.43 ns at 0.30 ns low in fast mode, 7.48 ns at 0.56 ns low in low-voltage mode, ss, -40 C, against 4.05 and 6.94 ns on the bench's clock), and the table at the top gives it separately. A write needs its own high time (5 or 10 ns), so its period is that plus the minimum low. The short_low bench in CI reads after the low-voltage minimum (0.60 ns at the pin) at sf, -40 C, 1.40 V (rows short_low and short_low_sae_wait).
+
+Not characterised: set-up and hold times of CE, WE, A and DIN to their flip-flops (the flip-flop bench measures clock to Q only), input capacitance and DOUT drive strength against load. There is no Liberty or other timing view.
 
 ## Area
 
@@ -200,20 +229,24 @@ Read energy misses its limit. The design reads 4.16 pJ per access in the CI run 
 
 Standby leakage misses its stretch limit by a factor of 13 (12.6 uA at ff, 1.98 V, 85 C against 1 uA), in the stored pattern and in its complement alike. The macro has no standby mode, so all of its devices leak at full supply. No attempt to lower it has been made yet, and the row stands in signoff/pending under the project's own key stretch:standby_leakage.
 
-Six planted faults of the macro and one of the array run in CI. In the CI run five of the macro's were caught (a cell pull-up at the pull-down's size by write_margin, the right block's sense enable held low and its read qualifier on the wrong block by function_tt at 64 bits, the keeper left out by clock_hold_rbl at 904 mV, the idle taps on RWL by reads_lv_high at sf, -40 C), and the array's strap contact by LVS. The sixth, the right block's sense-enable pull-up at ten times its length, made the model bench stop with an error instead of a figure, which signoff does not count as a catch. After a first mend of the bench the fast-mode run catches it, but the low-voltage run still stops, so the fault stands on the open items (see Real-number model).
+Six planted faults of the macro and one of the array run in CI. In the CI run five of the macro's were caught (a cell pull-up at the pull-down's size by write_margin, the right block's sense enable held low and its read qualifier on the wrong block by function_tt at 64 bits, the keeper left out by clock_hold_rbl at 904 mV, the idle taps on RWL by reads_lv_high at sf, -40 C), and the array's strap contact by LVS. The sixth, the right block's sense-enable pull-up at ten times its length, made the model bench stop with an error instead of a figure, which signoff does not count as a catch. With the bench mended, a run of the fault's copy fails model_agreement in both modes (see Real-number model).
 
 ## Real-number model
 
 model/sram32x8.sv is a behavioural SystemVerilog model of the macro for system simulation, with the same pins and VDD as a real-valued input. It reads each word one access time after the rising clock edge, holds DOUT otherwise, and adds each access's energy to a counter. It gives X on DOUT, and in the memory where a write may have gone wrong, wherever no transistor run backs the case:
 
 - VDD outside the mode's range at a clock edge (below 1.62 V in fast mode or 1.40 V in low-voltage mode, above 1.98 V),
-- VDD below the retention voltage at any time, which loses every word,
+- a supply move of more than 1 mV between clock edges, which ends the open access and leaves DOUT X until the next read completes,
+- VDD below 1.40 V at any time, which loses every word, since no macro run held its data below the 1.40 V of the power-up and idle bench,
 - a read whose clock high time is shorter than the shortest that passed on the macro, scaled with the access time to the supply, or a write with a clock high time shorter than the bench's (5 ns in fast mode, 10 ns in low-voltage mode),
+- a read or write whose clock low before its rising edge is shorter than the mode's minimum (CLOCK_LOW_MIN_FAST_NS, CLOCK_LOW_MIN_LV_NS),
 - an unknown control input, or a failed cell draw.
 
-DOUT and the memory power up unknown, and the first read defines DOUT.
+DOUT and the memory power up unknown, and the first read defines DOUT. The flag energy_known is cleared for good after a cycle with X on CE or WE, after an access outside the mode's range, and after an access in a mode whose set carries no energy.
 
-Each corner and mode has its own parameter set, picked by the parameter CORNER. A set holds the read access at 1.40 (low-voltage mode only), 1.62, 1.80 and 1.98 V, with straight lines between them, the shortest read and write clock high times, the read and write energies, the read and write cell-fail probabilities and the retention voltage. model/sram32x8_corners.svh holds the sets of all five corners (`make model-params`, generated from the model bench's runs; the design notes give the figures):
+The shortest clock low is one parameter a mode, 0.4 ns (fast) and 0.6 ns (low-voltage) at the CLK pin, the same at every corner and supply. These are the datasheet's minimums (Timing, Clock low and period): the shortest low that read right on the macro at ss and sf, -40 C, at the mode's lowest supply, plus 25%.
+
+Each corner and mode has its own parameter set, picked by the parameter CORNER. A set holds the read access at 1.40 (low-voltage mode only), 1.62, 1.80 and 1.98 V, with straight lines between them, the shortest read and write clock high times, the read and write energies and the read and write cell-fail probabilities. model/sram32x8_corners.svh holds the sets of all five corners in both modes. `make model-params` generates it from the model bench's runs, each with the macro at its own corner and mode (the design notes give the figures):
 
 ```
 `include "sram32x8_corners.svh"
@@ -224,26 +257,26 @@ sram32x8 #(`SRAM32X8_CORNERS, .CORNER("ss")) memory (.CLK(clk), .CE(ce), .WE(we)
 | Parameter | Taken from |
 |---|---|
 | Read access at each supply | row slice (control, replica, decoder, flip-flops and one left-block column, array wire loads from the extraction), the slower of a read of 1 and of 0 |
-| Shortest read clock high time | tt: the macro, a ladder of five clock high times around the slice's. Other corners: the slice, six bisection steps |
+| Shortest read clock high time | the macro at the set's corner and mode, a ladder of five clock high times around the slice's shortest; the bench's own clock high (5 ns, 10 ns) where every rung lost its read |
 | Shortest write clock high time | the macro's bench clock, 5 ns and 10 ns, the only write high times run |
-| Read and write energy | tt: the macro run of the bench in each mode. Not characterised at the other corners, where the model reports its energy as unknown |
+| Read and write energy | the same macro run |
 | Read and write cell-fail probability | 20 mismatch samples of the read butterfly and of the write trip at the mode's lowest supply, the normal tail below zero margin |
-| Retention voltage | the cell's hold butterfly with mismatch (the retention bench), at the corner's temperature |
+| Shortest clock low (CLOCK_LOW_MIN_FAST_NS, CLOCK_LOW_MIN_LV_NS) | the datasheet's minimum clock low, from `make clock-low` on the macro at ss and sf, -40 C, plus 25%, in the model's source |
 
-In CI the `model` bench characterises every corner, runs the model's march over all 32 words in both modes and its reset test in Icarus on that corner's sets, and at tt compares the model's access time with the macro at 1.80 V (model_agreement) and at 1.98 V (model_vdd_high).
+In CI the `model` bench runs at every corner. It times the row slice and draws the cell margins afresh, takes the read clock high times and energies from the committed sets, runs the model's march over all 32 words in both modes and its reset test in Icarus, and at tt runs the macro in both modes. There the run's own mode takes its macro figures from that run, and the model's access time is compared with the macro at 1.80 V (model_agreement) and at 1.98 V (model_vdd_high). A corner or mode whose committed set is missing or was made at another supply gets the bench's own clock high and unknown energy.
 
 | Figure at tt, 27 C | Fast mode | Low-voltage mode | Source |
 |---|---|---|---|
-| model read access at 1.80 V | 2.519 ns | 2.694 ns | model |
-| macro read access at 1.80 V | 2.510 ns | 2.695 ns | macro, extracted array |
-| access_error_pct (model_agreement, at most 15%) | 0.35% | 0.03% | model against the macro |
-| model and macro read access at 1.98 V | 2.152 and 2.139 ns | 2.315 and 2.299 ns | model, macro with the extracted array |
-| access_error_high_pct (model_vdd_high, at most 15%) | 0.59% | 0.70% | model against the macro |
+| model read access at 1.80 V | 2.593 ns | 2.780 ns | model |
+| macro read access at 1.80 V | 2.577 ns | 2.762 ns | macro, extracted array |
+| access_error_pct (model_agreement, at most 15%) | 0.62% | 0.67% | model against the macro |
+| model and macro read access at 1.98 V | 2.221 and 2.219 ns | 2.383 and 2.375 ns | model, macro with the extracted array |
+| access_error_high_pct (model_vdd_high, at most 15%) | 0.10% | 0.36% | model against the macro |
 | shortest read clock high time | 1.20 ns (1.01 ns lost a read) | 1.50 ns (1.27 ns lost a read) | macro, extracted array |
-| read energy, write energy | 4.34 pJ, 1.54 pJ | 4.21 pJ, 1.54 pJ | macro, extracted array |
+| read energy, write energy | 4.75 pJ, 2.12 pJ | 4.63 pJ, 2.12 pJ | macro, extracted array |
 | cell-fail probability, read and write | below 1e-150 | below 1e-150 | bitcell schematic, 20 samples |
 
-These figures are from the model bench in the CI run. The cell-fail probabilities extrapolate a normal tail far beyond what 20 samples show, and say only that no cell is expected to fail. The model takes the right block's timing to be the left block's, since its slice reads the left block. The comparison with the macro checks that: a planted slip that slows the right block's sense enable (a pull-up typed ten times its length) leaves the model at 2.52 ns and takes the macro to 3.92 ns, so model_agreement fails at 35.7% (fast mode, one run of the fault's copy with tests/faults/run_broken.sh on commit 1ae2362). In the CI run on 0188302 the same copy made the model bench stop with an error, because every rung of its clock high ladder lost the read. The bench now takes the bench's own clock high in that case, which catches the fault in fast mode; in low-voltage mode the model's own march then fails on its shorter clock and the bench still stops (`make check` on 1ae2362), so the fault is on the open items.
+These figures are from `signoff sim signoff/sram.toml model --corner tt -j 1` on commit 80c2559. The read energy is the mean of the model deck's two reads on the current circuit. The read_energy row's 4.16 pJ is the energy bench's in the CI run on 0188302, before the read-loop changes of commits 237c38f and b0d58c0, so the two are not from the same circuit. The cell-fail probabilities extrapolate a normal tail far beyond what 20 samples show, and say only that no cell is expected to fail. The model takes the right block's timing to be the left block's, since its slice reads the left block. The comparison with the macro checks that: a planted slip that slows the right block's sense enable (a pull-up typed ten times its length) leaves the model at 2.59 and 2.78 ns and takes the macro to 3.38 and 4.20 ns, so model_agreement fails at 23.2% in fast mode and 33.8% in low-voltage mode (one run of the fault's copy with tests/faults/run_broken.sh on 80c2559). The ladder loses every rung there, so the model's read high time becomes the bench's own, and its march still reads all 32 words.
 
 ## Read energy by block group
 
@@ -288,22 +321,22 @@ Read of word 31 (row 15, right block) after word 0 in each mode at tt, 27 C: fas
 
 | Mode, supply | LWL_R15 | SAE_R | DOUT0 | Read access |
 |---|---|---|---|---|
-| fast, 1.62 V | 1.52 ns | 2.26 ns | 2.96 ns | 3.05 ns |
-| low-voltage, 1.40 V | 2.18 ns | 3.55 ns | 4.58 ns | 4.68 ns |
+| fast, 1.62 V | 1.53 ns | 2.33 ns | 3.04 ns | 3.16 ns |
+| low-voltage, 1.40 V | 2.20 ns | 3.65 ns | 4.69 ns | 4.85 ns |
 
-The word line closes before sense enable fires, so the amplifier resolves on bitlines that no cell pulls any more. The low bitline reaches ground before sense enable in both modes. The high bitline stays at VDD until sense enable and then falls by about 0.4 V (fast) and 0.3 V (low-voltage) under the amplifier's kickback, until the precharge restores it after CLK falls. Sense enable comes 0.75 ns after the LWL in fast mode and 1.37 ns after it in low-voltage mode.
+The word line closes before sense enable fires, so the amplifier resolves on bitlines that no cell pulls any more. The low bitline reaches ground before sense enable in both modes. The high bitline stays at VDD until sense enable and then falls by about 0.35 V (fast) and 0.25 V (low-voltage) under the amplifier's kickback, until the precharge restores both lines once the amplifiers have decided, well inside the clock high. Sense enable comes 0.80 ns after the LWL in fast mode and 1.45 ns after it in low-voltage mode.
 
 ![Read access against supply](access_vs_supply.png)
 
-Read access against supply at tt, 27 C, in both modes, and at ss, -40 C at each mode's lowest supply (plot runs, macro with the extracted array). The dashed part runs the fast mode below its range, at 1.40 and 1.50 V. The points are in build/plots/access.csv. The two ss points agree with the CI run to the last digit printed.
+Read access against supply at tt, 27 C, in both modes, and at ss, -40 C at each mode's lowest supply (plot runs, macro with the extracted array). The dashed part runs the fast mode below its range, at 1.40 and 1.50 V. The points are in build/plots/access.csv. The two ss points agree with the reference runs of `make clock-high` to the last digit printed.
 
 | Supply | Low-voltage mode, tt | Fast mode, tt | Low-voltage mode, ss, -40 C | Fast mode, ss, -40 C |
 |---|---|---|---|---|
-| 1.40 V | 4.68 ns | 4.37 ns (below its range) | 6.82 ns | |
-| 1.50 V | 3.92 ns | 3.64 ns (below its range) | | |
-| 1.62 V | 3.27 ns | 3.05 ns | | 3.90 ns |
-| 1.80 V | 2.70 ns | 2.51 ns | | |
-| 1.98 V | 2.30 ns | 2.14 ns | | |
+| 1.40 V | 4.85 ns | 4.50 ns (below its range) | 6.94 ns | |
+| 1.50 V | 4.05 ns | 3.78 ns (below its range) | | |
+| 1.62 V | 3.38 ns | 3.16 ns | | 4.06 ns |
+| 1.80 V | 2.76 ns | 2.58 ns | | |
+| 1.98 V | 2.38 ns | 2.22 ns | | |
 
 At tt the low-voltage mode costs 7 to 8% of access time at the same supply.
 
