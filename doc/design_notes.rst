@@ -1801,7 +1801,7 @@ only).
      - 128
      - 6,734 (1,803)
      - 33,675
-     - 432
+     - 427
      - 7.13 to 7.29 ns
    * - ff, fast
      - gear, trtol 7 (before)
@@ -1810,6 +1810,13 @@ only).
      - 27,706
      - 463
      -
+   * - tt, fast
+     - gear, trtol 10 (now)
+     - 128
+     - 4,896 (1,062)
+     - 25,103
+     - 373
+     -
    * - tt, low-voltage
      - gear, trtol 10 (now)
      - 128
@@ -1817,20 +1824,27 @@ only).
      - 26,313
      - 385
      -
+   * - ss, fast
+     - gear, trtol 7 (before)
+     - 128
+     - 6,441 (1,719)
+     - 31,985
+     - 449
+     - 4.13 to 4.24 ns
    * - ss, low-voltage
      - gear, trtol 10 (now)
      - 128
      - 5,480 (1,356)
      - 30,282
-     - 425
+     - 401
      - -0.4 to +1.4%
    * - ss, fast
      - gear, trtol 10 (now)
      - 128
      - 5,182 (1,257)
      - 27,572
-     - 445
-     -
+     - 396
+     - -0.1 to +1.2%
    * - ff, fast
      - gear, trtol 10 (now)
      - 128
@@ -1864,8 +1878,13 @@ Trapezoidal steps with a tolerance of 20 halved the march (1,711 to 1,975 time p
 to 250 CPU s a run at tt, ss, sf and fs) and read every bit there, but they moved DOUT0 by up
 to 19.5% at ss in low-voltage mode and lost bit 0 of word 28 at ff in fast mode, where the
 default control reads all 128. So the march stays on gear. With trtol 10 the march takes 16 to
-20% fewer time points and 10 to 14% fewer iterations where both controls ran at the same
-corner, and DOUT0 stays within 1.4% of the default's times.
+21% fewer time points and 10 to 14% fewer iterations where both controls ran at the same
+corner, its measured CPU time fell by 6 to 20% on the shared machine, and DOUT0 stays within
+1.4% of the default's times. The trtol 10 runs cover tt, ss and ff in both modes; sf and fs
+were not run with it. Both ss runs of each control were made again on the merged tree of
+commit 2aa5a86, whose cells differ from 36fb173 in comments only, and gave the same time
+points, iterations and bits; the ss figures in the table are from those runs (the first ss
+runs with trtol 10 took 445 and 425 CPU s).
 
 The access bench keeps ngspice's default control, because its figures are finer than the
 march's. On its three runs at tt, -40 C (fast 1.62 V, low-voltage 1.40 and 1.98 V):
