@@ -1880,8 +1880,9 @@ to 19.5% at ss in low-voltage mode and lost bit 0 of word 28 at ff in fast mode,
 default control reads all 128. So the march stays on gear. With trtol 10 the march takes 16 to
 21% fewer time points and 10 to 14% fewer iterations where both controls ran at the same
 corner, its measured CPU time fell by 6 to 20% on the shared machine, and DOUT0 stays within
-1.4% of the default's times. The trtol 10 runs cover tt, ss and ff in both modes; sf and fs
-were not run with it. Both ss runs of each control were made again on the merged tree of
+1.4% of the default's times. The trtol 10 runs cover tt, ss, ff and fs in both modes (fs on the
+merged tree below, 128 bits in each mode, 5,038 and 5,166 time points, 335 and 347 CPU s);
+sf was not run with it. Both ss runs of each control were made again on the merged tree of
 commit 2aa5a86, whose cells differ from 36fb173 in comments only, and gave the same time
 points, iterations and bits; the ss figures in the table are from those runs (the first ss
 runs with trtol 10 took 445 and 425 CPU s).
