@@ -174,9 +174,9 @@ xbselrdn BSEL_R BSEL_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 * ACC, a scaled copy of a block select, so that RWL rises with the LWL
 * ACC rises on reads only, so the replica never runs on a write.
 * The load is the replica's two RWL drivers, 60 um of met2 to the replica, six
-* gate-only LWL driver dummies and a 1 um nfet gate: the count that makes RWL
-* rise within 30 ps of the far LWL at tt and ss (design notes, replica skew,
-* attempts A to F). The nand and inverter are wider than 0.3 of their BSEL
+* gate-only LWL driver dummies and the replica precharge latch's 1.02 um of gate:
+* the count that makes RWL rise within 30 ps of the far LWL at tt and ss (design
+* notes, replica skew, attempts A to G). The nand and inverter are wider than 0.3 of their BSEL
 * twins because narrow devices lose more than their width at ss, -40 C.
 xaccdpa ACC_N PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xaccdpb ACC_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -190,8 +190,6 @@ xaccload3 VSS ACC VSS VDD VSS lwl_driver
 xaccload4 VSS ACC VSS VDD VSS lwl_driver
 xaccload5 VSS ACC VSS VDD VSS lwl_driver
 xaccload6 VSS ACC VSS VDD VSS lwl_driver
-xacccap VSS ACC VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* xacccap: half a dummy driver's input gate, the step between six dummies (tt up to +37 ps) and seven (ss down to -31 ps)
 
 * sense-enable flags
 * A block's flag is set when its select rises in this cycle and cleared when its read qualifier
@@ -282,18 +280,19 @@ xprerdp PRE_N_R PRE_R_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as
 xprerdn PRE_N_R PRE_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * replica precharge
-* A NAND latch set by ACC_N and cleared by ACT releases the replica precharge once the read
-* pulse has started and holds it released until ACT falls. A replica that has not recovered
-* by the next edge keeps its precharge on, so the pulse waits for RBL_DONE to fall and the
-* read comes late instead of not at all. Writes never set it.
-xrepspa REP_Q ACC_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrepspb REP_Q REP_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrepsna REP_Q ACC_N REPS_MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
-xrepsnb REPS_MID REP_Q_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
-xreprpa REP_Q_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreprpb REP_Q_N REP_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreprna REP_Q_N REP_Q REPR_MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
-xreprnb REPR_MID ACT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+* A latch set by ACC and cleared by ACT releases the replica precharge once the read pulse
+* has started and holds it released until ACT falls. A replica that has not recovered by the
+* next edge keeps its precharge on, so the pulse waits for RBL_DONE to fall and the read comes
+* late instead of not at all. Writes never set it. It takes ACC and not ACC_N because on ACC_N
+* its gates slowed RWL by 25 to 50 ps at ss; on ACC they stand in for the 1 um trim gate.
+xreppa REP_Q_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreppb REP_Q_N REP_Q REPP_MID VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+xreppc REPP_MID ACC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+xrepna REP_Q_N ACT REPN_MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xrepnb REPN_MID ACC VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.09 as=0.174 pd=1.5 ps=1.78
+xrepnc REPN_MID REP_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.09 as=0.174 pd=1.5 ps=1.78
+xrepqp REP_Q REP_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrepqn REP_Q REP_Q_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprerepp PRE_N_REP REP_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xprerepn PRE_N_REP REP_Q_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
