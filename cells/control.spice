@@ -174,7 +174,7 @@ xbselrdn BSEL_R BSEL_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 * ACC, a scaled copy of a block select, so that RWL rises with the LWL
 * ACC rises on reads only, so the replica never runs on a write.
 * The load is the replica's two RWL drivers, 60 um of met2 to the replica, six
-* gate-only LWL driver dummies and the replica precharge latch's 1.02 um of gate:
+* gate-only LWL driver dummies and the replica precharge latch's 0.84 um of gate:
 * the count that makes RWL rise within 30 ps of the far LWL at tt and ss (design
 * notes, replica skew, attempts A to G). The nand and inverter are wider than 0.3 of their BSEL
 * twins because narrow devices lose more than their width at ss, -40 C.
@@ -289,7 +289,7 @@ xreppa REP_Q_N ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xreppb REP_Q_N REP_Q REPP_MID VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
 xreppc REPP_MID ACC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
 xrepna REP_Q_N ACT REPN_MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
-xrepnb REPN_MID ACC VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.09 as=0.174 pd=1.5 ps=1.78
+xrepnb REPN_MID ACC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
 xrepnc REPN_MID REP_Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.09 as=0.174 pd=1.5 ps=1.78
 xrepqp REP_Q REP_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrepqn REP_Q REP_Q_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
