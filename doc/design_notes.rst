@@ -377,6 +377,16 @@ Replica word line lighter than the drawn LWL
      of the two reads at each point: 1.8 to 6.1 (tt, fast, 1.62 V), 13.3 to 15.4 (tt, LV,
      1.40 V), 15.9 to 24.7 (ss, fast, 1.62 V, RWL later) and 15.9 to 16.7 (ss, LV, 1.40 V),
      both temperatures (``signoff sim signoff/sram.toml access`` at each point).
+   - G: the replica precharge latch (Read after a short clock low returned the last word)
+     first took its set input from ACC_N, whose load grew by 1.26 um of gate. RWL then came
+     after the far LWL by 45 to 48 ps (ss, fast) and 50 to 68 ps (ss, LV), and both rows
+     failed in a make check of ba7eacd. With the latch set by ACC and its 1.02 um of gate
+     there in place of the 1 um nfet: -10.5 and -18.3 (ss, fast), -6.2 and -29.2 (ss, LV),
+     +2.8 to +19.3 at tt (positive is RWL earlier).
+   - H (kept): the latch's ACC nfet at 0.42 um (0.84 um of gate on ACC): 9.2 to 16.8 (ss,
+     fast) and 3.9 to 24.9 (ss, LV), RWL later, and 4.4 to 10.8 (tt, fast) and 15.6 to 21.4
+     (tt, LV), both temperatures. Access at ss, -40 C is 4.02 ns (fast, 1.62 V) and 6.90 ns
+     (LV, 1.40 V) (``signoff sim signoff/sram.toml access --corner ss`` and ``--corner tt``).
 
    Rows lwl_skew_fast and lwl_skew_lv hold the magnitude at 30 ps at tt and ss, both
    temperatures, and wl_close_fast and wl_close_lv want the far LWL to have fallen through

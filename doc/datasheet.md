@@ -128,7 +128,7 @@ Read access is measured from CLK at 50% to the last DOUT bit at 50%, with each D
 
 | Parameter | Fast mode | Low-voltage mode | Conditions, run |
 |---|---|---|---|
-| Read access, CLK to DOUT, max | 4.05 ns | 6.94 ns | ss, -40 C, at 1.62 V and 1.40 V, reference runs of `make clock-high` on the bench's clock |
+| Read access, CLK to DOUT, max | 4.02 ns | 6.90 ns | ss, -40 C, at 1.62 V and 1.40 V, access bench (`signoff sim signoff/sram.toml access --corner ss`) |
 | Read access after a clock low at its minimum, max | 4.43 ns | 7.48 ns | ss, -40 C, the `make clock-low` run nearest below the minimum low (0.30 and 0.56 ns) |
 | Read access at 1.98 V, max | | 2.93 ns (row slice, ss, 85 C); 2.27 ns on the macro at sf, -40 C | every corner at -40 and 85 C on the row slice, and the macro at the slice's worst point, CI run |
 | Read access, CLK to DOUT, typical | 3.16 ns at 1.62 V, 2.58 ns at 1.80 V | 4.85 ns at 1.40 V, 2.76 ns at 1.80 V | tt, 27 C, plot runs |
@@ -172,9 +172,9 @@ The shortest low was found by bisection on the short_low bench (`make clock-low`
 | ss, -40 C, low-voltage, 1.40 V | period | 7.66 ns | 6.94 ns | 7.44 ns | 6 |
 | sf, -40 C, low-voltage, 1.40 V | period | 7.00 ns (lowest run) | 5.86 ns | none | 7 |
 
-The points are in build/plots/clock_low_runs.csv and the summary in build/plots/clock_low.csv, one run folder each under build/plots/runs/clock_low (macro with the extracted array, mismatch off). At sf, where the reads after a write passed down to the lowest run, the last DOUT edge of those reads fell outside its measure window, so no access is given there. The period fails when the access no longer fits before the next edge, since each read is sampled just before it.
+These searches, the clock high search and the plots ran on the circuit of b0d58c0, before the replica precharge latch took its set input from ACC in place of ACC_N (design notes, Replica word line lighter than the drawn LWL, attempts G and H), which made the read 0.03 to 0.04 ns faster at ss, -40 C. On the final circuit the shortest passing points were run again and still pass: clock low 0.27 ns (sf, fast), 0.40 ns (sf and ss, low-voltage), all 48 bits, and clock high 1.48 ns (ss, fast, access 3.99 ns) and 3.05 ns (ss, low-voltage, access 6.94 ns), both within 1% of the bench clock's access. The points are in build/plots/clock_low_runs.csv and the summary in build/plots/clock_low.csv, one run folder each under build/plots/runs/clock_low (macro with the extracted array, mismatch off). At sf, where the reads after a write passed down to the lowest run, the last DOUT edge of those reads fell outside its measure window, so no access is given there. The period fails when the access no longer fits before the next edge, since each read is sampled just before it.
 
-The minimum clock low is the shortest passing low of the worst case and corner plus 25%, rounded up to 0.1 ns (0.27 ns to 0.4 ns in fast mode, 0.40 ns to 0.6 ns in low-voltage mode), and the minimum period is found the same way (4.50 ns to 5.7 ns, 7.66 ns to 9.6 ns). A read after a short low comes later than after a long one (4.43 ns at 0.30 ns low in fast mode, 7.48 ns at 0.56 ns low in low-voltage mode, ss, -40 C, against 4.05 and 6.94 ns on the bench's clock), and the table at the top gives it separately. A write needs its own high time (5 or 10 ns), so its period is that plus the minimum low. The short_low bench in CI reads after the low-voltage minimum (0.60 ns at the pin) at sf, -40 C, 1.40 V (rows short_low and short_low_sae_wait).
+The minimum clock low is the shortest passing low of the worst case and corner plus 25%, rounded up to 0.1 ns (0.27 ns to 0.4 ns in fast mode, 0.40 ns to 0.6 ns in low-voltage mode), and the minimum period is found the same way (4.50 ns to 5.7 ns, 7.66 ns to 9.6 ns). A read after a short low comes later than after a long one (4.43 ns at 0.30 ns low in fast mode, 7.48 ns at 0.56 ns low in low-voltage mode, ss, -40 C, against 4.05 and 6.94 ns on the bench's clock in the same runs), and the table at the top gives it separately. A write needs its own high time (5 or 10 ns), so its period is that plus the minimum low. The short_low bench in CI reads after the low-voltage minimum (0.60 ns at the pin) at sf, -40 C, 1.40 V (rows short_low and short_low_sae_wait).
 
 Not characterised: set-up and hold times of CE, WE, A and DIN to their flip-flops (the flip-flop bench measures clock to Q only), input capacitance and DOUT drive strength against load. There is no Liberty or other timing view.
 
