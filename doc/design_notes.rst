@@ -335,9 +335,10 @@ Read after a short clock low returned the last word
    The replica's own precharge was still released by ACT alone, so with a low of about
    half a nanosecond it ended before RBL had recovered, and the next read pulse could
    start from a replica bitline that was still low. A NAND latch now releases the replica
-   precharge only once the read pulse has started (ACC_N) and holds it released until ACT
+   precharge only once the read pulse has started (ACC) and holds it released until ACT
    falls, so a replica that has not recovered by the edge keeps its precharge on and the
-   read comes late.
+   read comes late. Its set input was ACC_N at first, which slowed RWL past the far LWL
+   (Replica word line lighter than the drawn LWL, attempts G and H).
 
    The make clock-low runs (macro, extracted array, -40 C, 1.0 ns down to 0.3 ns at the
    source) read all 48 bits after a 1.0 ns low at ss and sf in both modes at 1.62 and
