@@ -1312,7 +1312,12 @@ model/sram32x8_corners.svh by model/gen_corners.py, runs on commit 0a4737b). Eve
 once in each mode with the macro, since a run's macro figures (the read clock high time and
 the energies) belong to its own mode. Every rung above the one given read right at every
 corner, and every march read 32 of 32 words. The ten runs took 20.8 minutes on two jobs and
-40.8 CPU minutes (the bench's own count, 195 to 319 s a run).
+40.8 CPU minutes (the bench's own count, 195 to 319 s a run). These sets were made before the
+replica precharge latch took its set input from ACC (Replica word line lighter than the drawn
+LWL, attempts G and H), which made the read at ss, -40 C 0.03 to 0.04 ns faster and moved the
+clock high search's shortest points by nothing that its steps resolve. They were not made
+again, so their read clock high times and energies belong to that circuit; at tt the CI run
+compares the model with the final circuit's own macro run.
 
 .. list-table:: Model parameter sets (access from the row slice, clock high times and energies from the macro at the corner's supply)
    :header-rows: 1
