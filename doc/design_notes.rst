@@ -949,8 +949,10 @@ Read energy attempts
 
 The fourth stage's circuit (replica keeper, second replica word line, write delay, replica
 load matched to the drawn LWL) reads 4.16 pJ with the extracted array in the CI run on
-0188302, against 3.90 pJ before it; these changes were not split by group. The attempts
-below are those of the second stage.
+0188302, against 3.90 pJ before it; these changes were not split by group. The read-loop
+repair of the fourth stage's review (sense-enable flags, the precharge and WEN ended once the
+access is over, the equaliser and the replica precharge latch) took it to 4.59 pJ in the CI
+run on b980b8a, not split by group either. The attempts below are those of the second stage.
 
 Three attempts were made in the second stage, each on top of the one before, and all three
 were kept. The frozen cells (bitcell, bitcell_half, lwl_driver and array) were not changed.
@@ -1976,6 +1978,70 @@ measured in a CI run.
      - 300 samples
      - 26.3
      - 26.3 (unchanged)
+
+Two-core CI run of b980b8a
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole ``.ci/run`` on a clean clone of b980b8a with an empty HOME, pinned to two cores
+(``taskset -c 0,1 /usr/bin/time -v .ci/run``) with nothing else on the machine, exited 0
+after 98 minutes 59 seconds and 190 CPU minutes (11,033 s user, 392 s system), within the
+100 minutes and 220 CPU minutes allowed, so ci_time left the open items. The margin on the
+wall clock is one minute, and the 150 CPU minutes aimed at were not reached. The array
+configuration signed off (SIGNOFF PASS), and the sram configuration ended SIGNOFF OPEN with
+29 of 30 rows met and read_energy (4.59 pJ) on the open items. All eight planted faults of the
+macro were caught. The sram spec check took 78 minutes of wall time and the faults 15.
+
+The CPU minutes of each bench are ngspice's own elapsed times, one thread a run, summed over
+the run folders (for the command benches, their own cpu_s where they print it):
+
+.. list-table:: CPU minutes by bench, CI run on b980b8a
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - march
+     - 10
+     - 56.5
+   * - sense_margin
+     - 300 samples
+     - 27.2
+   * - access
+     - 21
+     - 26.1
+   * - model
+     - 5 corners, macro at tt in both modes
+     - 14.0
+   * - address
+     - 1
+     - 7.3
+   * - power_up_idle
+     - 1
+     - 4.5
+   * - clock_hold
+     - 2
+     - 2.9
+   * - energy, leakage
+     - 1 each
+     - 4.5
+   * - short_low
+     - 1
+     - 2.2
+   * - write_margin, lv_high, write_pulse
+     - 300 samples, and one command run a corner
+     - 4.0
+   * - faults: sae_r_pullup_length (model bench)
+     - 1 copy
+     - 10.7
+   * - faults: the other seven
+     - 7 copies
+     - 12.4
+
+The snm and retention benches print no time of their own and are not in the table. The rest
+of the 190 minutes is those two, the netlisting, the array's DRC, LVS and extraction, the
+pytest tests and the Python around the runs. The march cost 56.5 CPU minutes here against
+67 in a make check of ba7eacd with four jobs beside other simulations, which shows again how
+much a shared machine adds (A CI run slowed by simulations beside it).
 
 Sense margin
 ------------

@@ -307,10 +307,11 @@ array at every corner).
        CI.
      - a whole .ci/run on a clean clone pinned to two cores, within 100 minutes and 220 CPU
        minutes.
-     - Not met. The whole .ci/run on a clean clone of 0188302, pinned to two cores with
-       nothing else on the machine, took 119 minutes and 237 CPU minutes (march 84, access
-       26, sense_margin 26, model 20, faults 33 CPU minutes); see the design notes and the
-       open items. Work on a CI run within these limits on two cores is in progress.
+     - Met. The whole .ci/run on a clean clone of 0188302 had taken 119 minutes and 237 CPU
+       minutes. On a clean clone of b980b8a with an empty HOME, pinned to two cores with
+       nothing else on the machine, it took 98 minutes 59 seconds and 190 CPU minutes and
+       exited 0 (design notes, Two-core CI run of b980b8a). The wall clock has one minute to
+       spare.
    * - 25
      - The plan's energy route recounts to about 2.2 pJ, not 2.0: after the first steps only
        0.39 pJ of bitline restore is left, pulsed latches and a lighter RBL give 0.15 to
@@ -433,7 +434,8 @@ array at every corner).
        high time at the supply of the check, and a failed or missing march gives
        march_words_ok = 0 (pytest). A run of the fault's copy at tt on 80c2559 fails
        model_agreement at 23.2% (fast) and 33.8% (low-voltage) with the model's march at 32
-       of 32 words, and the fault has left the open items.
+       of 32 words, and the fault has left the open items. The CI run on b980b8a caught it with
+       the other seven faults of the macro.
    * - 33
      - The model presented cases that no transistor run backs as known. Its read high time
        at ss, ff, sf and fs was the slice's (1.40 ns at ss, where the macro lost a read at

@@ -29,7 +29,7 @@ LVMODE only chooses the replica taps. In fast mode eight replica cells pull the 
 |---|---|---|
 | Supply | 1.62 to 1.98 V | 1.40 to 1.98 V |
 | Replica taps pulling RBL | 8 | 1 |
-| Read access, worst corner, lowest supply | 3.89 ns | 6.82 ns |
+| Read access, worst corner, lowest supply | 4.02 ns | 6.90 ns |
 | Clock period of the benches | 10 ns | 20 ns |
 
 A 16-cell bitline falls faster than the gate path can close the word line, and sense enable waits for the word line to close, so the bitlines split fully in both modes (1.42 to 1.96 V at sense enable in the CI run). Low-voltage mode buys time for a cell weakened by mismatch, a slow corner or a low supply, and it costs access time. Only the low-voltage mode is signed off below 1.62 V, so a system that lowers its supply below 1.62 V sets LVMODE first (see Using the macro).
@@ -199,37 +199,39 @@ Every row of the specification and every row of the project's own, with its wors
 | function_tt: checkerboard and inverse, fast mode | 128 bits | 128 | tt | macro, extracted array | met |
 | checkerboard_fast | 128 bits | 128 | every corner | macro, extracted array | met |
 | checkerboard_lv, 1.40 V | 128 bits | 128 | every corner | macro, extracted array | met |
-| access_fast, 1.62 V | at most 5 ns | 3.89 ns | ss, -40 C | macro, extracted array | met |
-| access_lv, 1.40 V | at most 12 ns | 6.82 ns | ss, -40 C | macro, extracted array | met |
+| access_fast, 1.62 V | at most 5 ns | 4.02 ns | ss, -40 C | macro, extracted array | met |
+| access_lv, 1.40 V | at most 12 ns | 6.90 ns | ss, -40 C | macro, extracted array | met |
 | read_snm, 1.40 V, mean - 3 sigma of 30 samples | at least 50 mV | 240 mV | sf, -40 C | bitcell schematic | met |
 | write_margin, 1.40 V, mean - 3 sigma of 30 samples | at least 150 mV | 342 mV | fs, 85 C | bitcell schematic | met |
-| sense_margin_fast, 1.62 V, sigma of offset over split, 30 samples | at most 0.2 | 0.0055 | ff | row slice, extracted array wire loads | met |
-| sense_margin_lv, 1.40 V, sigma of offset over split, 30 samples | at most 0.2 | 0.0055 | ff | row slice, extracted array wire loads | met |
-| read_energy, fast mode, 1.8 V, 27 C | at most 2 pJ | 4.16 pJ | tt | macro, extracted array | missed, pending |
+| sense_margin_fast, 1.62 V, sigma of offset over split, 30 samples | at most 0.2 | 0.0054 | ff | row slice, extracted array wire loads | met |
+| sense_margin_lv, 1.40 V, sigma of offset over split, 30 samples | at most 0.2 | 0.0054 | ff | row slice, extracted array wire loads | met |
+| read_energy, fast mode, 1.8 V, 27 C | at most 2 pJ | 4.59 pJ | tt | macro, extracted array | missed, pending |
 | standby_leakage, 1.98 V, 85 C (stretch) | at most 1 uA | 12.6 uA | ff | macro, extracted array | missed, no attempt yet, pending (stretch) |
 | unselected_droop, 1.40 V (stretch) | under 20 mV | 3.5 mV | sf, -40 C | macro, extracted array | met |
-| model_agreement: model read access against the macro's, tt, 1.8 V | at most 15% | 0.35% | tt, fast mode | model against the macro, extracted array | met |
-| model_vdd_high (own): the same at 1.98 V | at most 15% | 0.70% | tt, low-voltage mode | model against the macro, extracted array | met |
+| model_agreement: model read access against the macro's, tt, 1.8 V | at most 15% | 0.71% | tt, fast mode | model against the macro, extracted array | met |
+| model_vdd_high (own): the same at 1.98 V | at most 15% | 0.14% | tt, low-voltage mode | model against the macro, extracted array | met |
 | model_march (own): the model's march on the corner's sets, both modes | 32 words | 32 | every corner | model in Icarus | met |
 | address_tt (own): 32 words of distinct data read back | 32 words | 32 | tt | macro, extracted array | met |
-| lwl_skew_fast, lwl_skew_lv (own): far LWL against RWL at half swing | within 30 ps | 24.7 ps (fast), 16.7 ps (low-voltage) | ss | macro, extracted array | met |
-| wl_close_fast, wl_close_lv (own): far LWL fallen before SAE rises | at least 0 ps | 22.3 ps (fast), 19.0 ps (low-voltage) | fs, 85 C | macro, extracted array | met |
-| clock_hold_rbl (own): RBL over a 600 ns clock high after a read | at most 50 mV | 0.40 mV | ff, 1.98 V, 85 C, both modes | macro, extracted array | met |
+| lwl_skew_fast, lwl_skew_lv (own): far LWL against RWL at half swing | within 30 ps | 16.8 ps (fast), 24.9 ps (low-voltage) | ss, -40 C | macro, extracted array | met |
+| wl_close_fast, wl_close_lv (own): far LWL fallen before SAE rises | at least 0 ps | 46.9 ps (fast), 64.6 ps (low-voltage) | fs, 85 C | macro, extracted array | met |
+| clock_hold_rbl (own): RBL over a 600 ns clock high after a read | at most 50 mV | 0.56 mV | ff, 1.98 V, 85 C, both modes | macro, extracted array | met |
 | clock_hold_wl, clock_hold_sae, clock_hold_dout (own): pulses and DOUT in that hold | 1, 1, 16 bits | 1, 1, 16 | ff, 1.98 V, 85 C, both modes | macro, extracted array | met |
 | power_up_idle (own): power-up without presets, supply step to 1.40 V and back | 96 bits | 96 | tt | macro, extracted array | met |
-| access_lv_high (own): low-voltage read access at 1.98 V | at most 12 ns | 2.93 ns | ss, 85 C | row slice, extracted array wire loads | met |
+| access_lv_high (own): low-voltage read access at 1.98 V | at most 12 ns | 3.01 ns | ss, 85 C | row slice, extracted array wire loads | met |
 | reads_lv_high (own): both reads right there | 2 reads | 2 | every corner, -40 and 85 C | row slice, extracted array wire loads | met |
-| access_lv_high_macro (own): the slice's worst point on the macro | at most 12 ns | 2.27 ns | sf, -40 C | macro, extracted array | met |
-| write_pulse (own): write LWL width over the cell's flip time, 1.40 V | at least 2 | 5.12 | fs, 85 C | row slice, extracted array wire loads | met |
+| access_lv_high_macro (own): the slice's worst point on the macro | at most 12 ns | 2.33 ns | sf, -40 C | macro, extracted array | met |
+| short_low (own): reads after the minimum clock low of 0.6 ns at the pin, after a read and after a write of the complement, 1.40 V | 48 bits | 48 | sf, -40 C | macro, extracted array | met |
+| short_low_sae_wait (own): sense enable after the same read's block select | at least 0 ns | 1.99 ns | sf, -40 C | macro, extracted array | met |
+| write_pulse (own): write LWL width over the cell's flip time, 1.40 V | at least 2 | 5.33 | fs, 85 C | row slice, extracted array wire loads | met |
 | retention_voltage (own, printed): lowest hold supply with mean - 3 sigma of the hold SNM above zero | at most 1.40 V | 0.36 V | sf, -40 C | bitcell schematic | met |
 | checkerboard_array: all 256 cells, both phases, 1.40 V | 512 bits | 512 | sf and fs, -40 and 85 C | extracted array alone | met |
 | DRC and LVS of the array | no error, match | no error, 1,728 devices and 52 ports match | | drawn array | met |
 
-Read energy misses its limit. The design reads 4.16 pJ per access in the CI run against 2 pJ. Three recorded attempts took the schematic array from 5.02 to 3.62 pJ, the extracted array read 3.90 pJ before the fourth stage, and the keeper, the second replica word line and the heavier replica load added 0.26 pJ (design notes, Read energy attempts). The row stays open.
+Read energy misses its limit. The design reads 4.59 pJ per access in the CI run on b980b8a against 2 pJ. Three recorded attempts took the schematic array from 5.02 to 3.62 pJ, the extracted array read 3.90 pJ before the fourth stage, the keeper, the second replica word line and the heavier replica load took it to 4.16 pJ, and the read-loop repair (sense-enable flags, the precharge that starts once the access is over, the equaliser and the replica precharge latch) to 4.59 pJ; these runs did not split the last step by part (design notes, Read energy attempts). The row stays open.
 
 Standby leakage misses its stretch limit by a factor of 13 (12.6 uA at ff, 1.98 V, 85 C against 1 uA), in the stored pattern and in its complement alike. The macro has no standby mode, so all of its devices leak at full supply. No attempt to lower it has been made yet, and the row stands in signoff/pending under the project's own key stretch:standby_leakage.
 
-Six planted faults of the macro and one of the array run in CI. In the CI run five of the macro's were caught (a cell pull-up at the pull-down's size by write_margin, the right block's sense enable held low and its read qualifier on the wrong block by function_tt at 64 bits, the keeper left out by clock_hold_rbl at 904 mV, the idle taps on RWL by reads_lv_high at sf, -40 C), and the array's strap contact by LVS. The sixth, the right block's sense-enable pull-up at ten times its length, made the model bench stop with an error instead of a figure, which signoff does not count as a catch. With the bench mended, a run of the fault's copy fails model_agreement in both modes (see Real-number model).
+Eight planted faults of the macro and one of the array run in CI, and the CI run on b980b8a caught all of them: a cell pull-up at the pull-down's size by write_margin, the right block's sense enable held low and its read qualifier on the wrong block by short_low, the sense-enable flags left out by short_low_sae_wait, the keeper left out by clock_hold_rbl, the idle taps on RWL by reads_lv_high, the write delay left out by write_pulse, the right block's sense-enable pull-up at ten times its length by model_agreement, and the array's strap contact by LVS.
 
 ## Real-number model
 
