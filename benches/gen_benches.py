@@ -204,12 +204,19 @@ def address():
     return "\n".join(lines) + "\n"
 
 
+def nested(op, terms):
+    """op(op(a, b), c) and so on, since ngspice's max and min take two arguments."""
+    expression = terms[0]
+    for term in terms[1:]:
+        expression = f"{op}({expression}, {term})"
+    return expression
+
+
 def dout_access(name, window, direction):
     """Clock to each DOUT bit and to the slowest, every edge searched after `window`."""
     lines = [f".meas tran {name}_b{bit} trig v(clk) val={{vdd/2}} rise=1 {window} "
              f"targ v(dout{bit}) val={{vdd/2}} {direction}=1 {window}" for bit in range(8)]
-    lines.append(f".meas tran {name} param='" + "max(" * 7 + f"{name}_b0, " +
-                 ", ".join(f"{name}_b{bit})" for bit in range(1, 8)) + "'")
+    lines.append(f".meas tran {name} param='{nested('max', [f'{name}_b{bit}' for bit in range(8)])}'")
     return lines
 
 
@@ -284,8 +291,7 @@ def ladder_measures(cycles, first):
         for bit in range(8):
             lines.append(f".meas tran rung_{rung}_b{bit} trig v(clk) val={{vdd/2}} rise=1 {window} "
                          f"targ v(dout{bit}) val={{vdd/2}} {direction}=1 {window}")
-        lines.append(f".meas tran rung_{rung}_ns param='" + "max(" * 7 + f"rung_{rung}_b0, " +
-                     ", ".join(f"rung_{rung}_b{bit})" for bit in range(1, 8)) + "*1e9'")
+        lines.append(f".meas tran rung_{rung}_ns param='{nested('max', [f'rung_{rung}_b{bit}' for bit in range(8)])}*1e9'")
         checks, terms = bit_checks(cycles, [index])
         lines += checks + summed(f"rung_{rung}_ok", terms)
     return lines
@@ -685,9 +691,7 @@ def short_low():
         for index in indices:
             direction = "rise" if cycles[index].data & 1 else "fall"
             lines += dout_access(f"t_c{index}", f"td={{{low_edge(index)}-tlow/2}}", direction)
-        slowest = f"t_c{indices[0]}"
-        for index in indices[1:]:
-            slowest = f"max({slowest}, t_c{index})"
+        slowest = nested("max", [f"t_c{index}" for index in indices])
         lines.append(f".meas tran t_{group}_ns param='{slowest}*1e9'")
     lines.append(".meas tran t_access_ns param='max(t_after_read_ns, t_after_write_ns)'")
 
@@ -701,9 +705,7 @@ def short_low():
         lines += [f".meas tran t_bsel_c{index} when v(xdut.bsel_{block})={{vdd/2}} rise=1 td={{{window}}}",
                   f".meas tran t_sae_c{index} when v(xdut.sae_{block})={{vdd/2}} rise=1 td={{{window}}}",
                   f".meas tran sae_wait_c{index} param='t_sae_c{index}-t_bsel_c{index}'"]
-    earliest = f"sae_wait_c{reads[0]}"
-    for index in reads[1:]:
-        earliest = f"min({earliest}, sae_wait_c{index})"
+    earliest = nested("min", [f"sae_wait_c{index}" for index in reads])
     lines += [f".meas tran sae_wait_ns param='{earliest}*1e9'", ".end"]
     assert total == 8 * (1 + len(AFTER_READ) + len(AFTER_WRITE))
     return "\n".join(lines) + "\n"
