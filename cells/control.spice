@@ -176,8 +176,8 @@ xbselrdn BSEL_R BSEL_R_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 * The load is the replica's two RWL drivers, 60 um of met2 to the replica, six
 * gate-only LWL driver dummies and the replica precharge latch's 0.84 um of gate:
 * the count that makes RWL rise within 30 ps of the far LWL at tt and ss (design
-* notes, replica skew, attempts A to G). The nand and inverter are wider than 0.3 of their BSEL
-* twins because narrow devices lose more than their width at ss, -40 C.
+* notes, replica skew, attempts A to H). The nand and inverter are wider than 0.3
+* of their BSEL twins because narrow devices lose more than their width at ss, -40 C.
 xaccdpa ACC_N PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xaccdpb ACC_N WE_Q_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xaccdna ACC_N PULSE ACCD_MID VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.09 pd=1.78 ps=1.5

@@ -321,7 +321,8 @@ module tb_sram32x8;
     if (!long_write_clean) fail($sformatf("a %s write 10%% over its clock high time was wrong", name));
   endtask
 
-  // Clock low times 10% either side of the mode's shortest low before an access, at every supply. The first access of each pair holds CLK high up to the short low.
+  // Clock low times 10% either side of the mode's shortest low before an access, at every supply.
+  // The first access of each pair holds CLK high up to the short low.
   task automatic access_after_low(input logic [4:0] first, input logic second_we, input logic [4:0] second,
                                   input logic [7:0] data, input real low_ns);
     CE = 1'b1;
