@@ -9,7 +9,7 @@ JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2)); else echo 
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/array.spice cells/sram32x8.ic cells/sram32x8_schematic.ic cells/row_decoder.spice \
   benches/units/decoder_unit.sp benches/units/dff_unit.sp benches/march.sp benches/address.sp benches/access.sp benches/energy.sp benches/leakage.sp benches/model_macro.sp benches/clock_hold.sp benches/units/clock_hold_long.sp benches/units/ce_idle.sp \
-  benches/short_low.sp \
+  benches/short_low.sp benches/flop_inputs.sp \
   benches/power_up_idle.sp benches/array_march.sp
 
 .PHONY: all netlists generated test march units crossings energy-split plots clock-high clock-low clock-hold-long ce-idle power-corners layout model model-params signoff check clean

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Types out the macro benches (march, address, access, energy, leakage, power_up_idle, model_macro, clock_hold,
-short_low, ce_idle) as plain ngspice decks."""
+short_low, flop_inputs, ce_idle) as plain ngspice decks."""
 import sys
 from pathlib import Path
 
@@ -711,10 +711,63 @@ def short_low():
     return "\n".join(lines) + "\n"
 
 
+# flop_inputs: every input from a kit flip-flop on the macro's own CLK net, as a synchronous system drives it
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+# the flip-flop's slave storage node, which Q follows without inversion
+FLOP_STATE = "a_891_413#"
+FLOP_CLOCK_EXTRA = "50p"
+
+
+def flop_inputs_sequence():
+    """Opposite data in both blocks and the first and last rows, then every word read back."""
+    cycles = [write(0, 0x55), write(30, 0xAA), write(1, 0x55), write(31, 0xAA)]
+    cycles += [read(0), read(30), read(1), read(31), read(0)]
+    return with_data(cycles)
+
+
+def flop_inputs():
+    """The flip-flops take each cycle's inputs at the rising edge before the macro's, so their Q
+    moves to the next cycle's values one clock-to-Q after the edge at which the macro takes them.
+    They start holding the first cycle, and their D inputs run one cycle ahead of the macro."""
+    cycles = flop_inputs_sequence()
+    lines = header("* flop_inputs: writes and reads with every input from a flip-flop clocked by the macro's CLK",
+                   "The flip-flops' Q moves one clock-to-Q after each rising edge at the CLK pin; their slave nodes start at the first cycle.",
+                   cycles, len(cycles) + 1)
+    presets = []
+    for pin in PINS:
+        name = pin.lower()
+        levels = [cycle.level(pin) for cycle in cycles]
+        source = lines.index(next(line for line in lines if line.startswith(f"v{name} {name}_in 0 ")))
+        lines[source] = f"v{name} {name}_in 0 {pwl(levels[1:] + levels[-1:])}"
+        lines[source + 1] = f"xb{name} {name}_in 0 0 vdrv vdrv {name}_d sky130_fd_sc_hd__buf_2"
+        lines.insert(source + 2, f"xf{name} clk {name}_d 0 0 vdrv vdrv {name} {FLOP}")
+        presets.append(f"v(xf{name}.{FLOP_STATE})={{{levels[0]}*vdd}}")
+    # CLK stays high 50 ps past half the period at the source, so that its high at the pin, after
+    # its buf_2 and the flip-flops' clock load, is no shorter than the 5 ns write high time
+    points = ["0", "0"]
+    for index in range(len(cycles)):
+        rise, fall = index + 1, f"{index + 1.5:g}*per+{FLOP_CLOCK_EXTRA}"
+        points += [at(rise), "0", f"{{{rise:g}*per+{EDGE}}}", "{vdd}", f"{{{fall}}}", "{vdd}", f"{{{fall}+{EDGE}}}", "0"]
+    lines = [line if not line.startswith("vclk ") else "vclk clk_in 0 pwl(" + " ".join(points) + ")" for line in lines]
+    drivers = lines.index("* inputs through buf_2 drivers, 100 ps edges")
+    lines[drivers] = "* inputs through buf_2 drivers and flip-flops on the CLK pin, 100 ps edges"
+    lines[drivers:drivers] = [".ic " + " ".join(presets[start:start + 4]) for start in range(0, len(presets), 4)] + [""]
+    reads = [index for index, cycle in enumerate(cycles) if cycle.op == "read"]
+    checks, terms = bit_checks(cycles, reads)
+    pins = ["clk"] + [pin.lower() for pin in PINS] + [f"dout{bit}" for bit in range(8)]
+    lines += ["", ".save " + " ".join(f"v({pin})" for pin in pins), ""]
+    lines += checks + summed("bits_ok", terms)
+    # without the quit, batch mode runs the analysis a second time after the control block
+    lines += ["", "* the pin waveforms for the model's run on the same stimulus",
+              ".control", "run", "wrdata flop_inputs_pins.txt " + " ".join(f"v({pin})" for pin in pins), "quit", ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     for name, build in (("march", march), ("address", address), ("access", access), ("energy", energy), ("leakage", leakage),
                         ("model_macro", model_macro), ("power_up_idle", power_up), ("clock_hold", clock_hold),
-                        ("short_low", short_low)):
+                        ("short_low", short_low), ("flop_inputs", flop_inputs)):
         (HERE / f"{name}.sp").write_text(build())
     # the 20 us hold of a 32 kHz clock, outside CI
     (HERE / "units" / "clock_hold_long.sp").write_text(clock_hold(hold_ns=20000, step_ns=10).replace(

@@ -238,3 +238,27 @@ def test_short_low_deck_times_sense_enable_from_the_same_reads_block_select():
     assert all(f"sae_wait_c{index}" in final for index in reads) and final.count("min(") == len(reads) - 1
     # both blocks are watched
     assert "xdut.sae_l" in deck and "xdut.sae_r" in deck
+
+
+def test_flop_inputs_deck_drives_every_pin_from_a_flip_flop_one_cycle_ahead():
+    deck = gen_benches.flop_inputs()
+    cycles = gen_benches.flop_inputs_sequence()
+    lines = deck.split("\n")
+    for pin in gen_benches.PINS:
+        name = pin.lower()
+        assert f"xf{name} clk {name}_d 0 0 vdrv vdrv {name} sky130_fd_sc_hd__dfxtp_1" in lines
+        assert f"xb{name} {name}_in 0 0 vdrv vdrv {name}_d sky130_fd_sc_hd__buf_2" in lines
+        # the flip-flop starts holding the first cycle, and its D already carries the second
+        assert f"v(xf{name}.a_891_413#)={{{cycles[0].level(pin)}*vdd}}" in deck
+        source = next(line for line in lines if line.startswith(f"v{name} {name}_in 0 "))
+        assert source.startswith(f"v{name} {name}_in 0 pwl(0 {{{cycles[1].level(pin)}*vdd}}")
+    # A0 of cycle 2 (word 1) reaches D at 1.5 periods, and the flip-flops take it at the edge of
+    # cycle 1 (2 periods), so that it reaches the pin as the macro takes cycle 1
+    assert cycles[2].word == 1 and cycles[1].word & 1 == 0
+    assert "{1.5*per} {0*vdd} {1.5*per+100p} {1*vdd}" in next(line for line in lines if line.startswith("va0 "))
+    # reads sampled before the edge after their own, as in the other decks
+    assert ".meas tran v_c8_b0 find v(dout0) at={(10)*per-200p}" in deck
+    assert deck.count(".meas tran v_c") == 40
+    # CLK high 50 ps past half the period at the source, and one quit after the waveforms
+    assert "{1.5*per+50p} {vdd} {1.5*per+50p+100p} 0" in next(line for line in lines if line.startswith("vclk "))
+    assert lines.count("quit") == 1 and lines.index("quit") > lines.index("run")
