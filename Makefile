@@ -12,7 +12,7 @@ GENERATED := cells/array.spice cells/sram32x8.ic cells/sram32x8_schematic.ic cel
   benches/short_low.sp benches/flop_inputs.sp \
   benches/power_up_idle.sp benches/array_march.sp
 
-.PHONY: all netlists generated test march units crossings energy-split plots clock-high clock-low clock-hold-long ce-idle power-corners layout model model-params signoff check clean
+.PHONY: all netlists generated test march units crossings energy-split plots clock-high clock-low input-window clock-hold-long ce-idle power-corners layout model model-params signoff check clean
 
 all: netlists
 
@@ -97,6 +97,11 @@ clock-high: netlists layout
 # the shortest clock low and clock period at ss and sf, -40 C, each mode's lowest supply, outside CI
 clock-low: netlists layout
 	$(PYTHON) benches/units/clock_low.py
+
+# reads and writes whose inputs move as CLK falls, after each mode's minimum clock low, at ss and
+# sf, -40 C and ff, 85 C, both modes, outside CI
+input-window: netlists layout
+	$(PYTHON) benches/units/input_window.py
 
 # a read with CLK held high for 20 us at ff and at tt, 85 C, both modes, outside CI
 clock-hold-long: netlists layout

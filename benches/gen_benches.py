@@ -645,10 +645,12 @@ def short_low():
     cycles = short_low_sequence()
     count = len(cycles)
     lines = header("* short_low: reads after a short clock low, after a read and after a write of the complement",
-                   "Every rising edge but the first follows a low of tlow; inputs change halfway through each high.",
+                   "Every rising edge but the first follows a low of tlow; inputs change move*thigh into each high.",
                    cycles, count + 1, presets=SHORT_LOW_PRESETS)
     period = lines.index(".param per={10n*(1+lvmode)}")
     lines.insert(period + 1, ".param tlow=1n thigh={per/2}")
+    # halfway through the high by default; at 1 the inputs move with CLK's fall at the source
+    lines.insert(period + 2, ".param move=0.5")
 
     clock_points = ["0", "0"]
     for index in range(count):
@@ -661,7 +663,7 @@ def short_low():
         points = ["0", f"{{{levels[0]}*vdd}}"]
         for index in range(1, count):
             if levels[index] != levels[index - 1]:
-                change = f"{low_edge(index - 1)}+thigh/2"
+                change = f"{low_edge(index - 1)}+move*thigh"
                 points += [f"{{{change}}}", f"{{{levels[index - 1]}*vdd}}", f"{{{change}+{EDGE}}}", f"{{{levels[index]}*vdd}}"]
         sources[f"v{pin.lower()}"] = f"v{pin.lower()} {pin.lower()}_in 0 pwl(" + " ".join(points) + ")"
     lines = [sources.get(line.split(" ", 1)[0], line) for line in lines]
@@ -670,12 +672,16 @@ def short_low():
     def sample(index):
         return f"{{{low_edge(index + 1)}-200p}}"
 
-    lines += ["", ".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)", "",
+    lines += ["", ".save v(clk) v(a0) v(a1) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)", "",
               "* clock phases at the CLK pin",
               ".meas tran clk_low trig v(clk) val={vdd/2} fall=1 targ v(clk) val={vdd/2} rise=2",
               ".meas tran clk_high trig v(clk) val={vdd/2} rise=2 targ v(clk) val={vdd/2} fall=2",
               ".meas tran clk_low_ns param='clk_low*1e9'",
-              ".meas tran clk_high_ns param='clk_high*1e9'"]
+              ".meas tran clk_high_ns param='clk_high*1e9'",
+              "* input set-up at the pins: A0 rising before the second edge, A1 falling before the third",
+              ".meas tran setup_rise trig v(a0) val={vdd/2} rise=1 targ v(clk) val={vdd/2} rise=2",
+              ".meas tran setup_fall trig v(a1) val={vdd/2} fall=1 targ v(clk) val={vdd/2} rise=3",
+              ".meas tran setup_ns param='min(setup_rise, setup_fall)*1e9'"]
     groups = {}
     for group, indices in (("first", (0,)), ("after_read", AFTER_READ), ("after_write", AFTER_WRITE)):
         checks, terms = bit_checks(cycles, indices, sample=sample)

@@ -220,8 +220,15 @@ def test_short_low_deck_times_the_edges_from_tlow_and_thigh():
     # the last read is sampled just before the edge that would follow it
     assert ".meas tran v_c7_b0 find v(dout0) at={per+8*(thigh+tlow)-200p}" in deck
     assert ".tran 100p {per+8*(thigh+tlow)} 0 1n" in deck
-    # inputs change halfway through the high phase before their cycle
-    assert "{per+1*(thigh+tlow)+thigh/2+100p} {1*vdd}" in deck.split("vwe ")[1].split("\n")[0]
+    # inputs change halfway through the high phase before their cycle unless move is set
+    assert "{per+1*(thigh+tlow)+move*thigh+100p} {1*vdd}" in deck.split("vwe ")[1].split("\n")[0]
+    assert ".param move=0.5" in deck
+    # set-up at the pins, before the second and third edges, whose cycles move A0 up and A1 down
+    cycles = gen_benches.short_low_sequence()
+    assert (cycles[0].word ^ cycles[1].word) & 1 and cycles[1].word & 1
+    assert (cycles[1].word ^ cycles[2].word) & 2 and not cycles[2].word & 2
+    assert ".meas tran setup_rise trig v(a0) val={vdd/2} rise=1 targ v(clk) val={vdd/2} rise=2" in deck
+    assert ".meas tran setup_fall trig v(a1) val={vdd/2} fall=1 targ v(clk) val={vdd/2} rise=3" in deck
 
 
 def test_short_low_deck_times_sense_enable_from_the_same_reads_block_select():
