@@ -7,7 +7,8 @@
 // transistor run backs the case the model gives X: VDD outside the mode's range at the edge, a supply
 // move (DOUT until the next read), VDD below the lowest supply a macro run held (every word), a clock
 // high time shorter than any that passed, a clock low shorter than the mode's CLOCK_LOW_MIN before an access,
-// an unknown control input, or a failed cell draw.
+// CE, WE, A or DIN moving inside its window (from the mode's INPUT_SETUP before a rising edge until CLK
+// falls), an unknown control input, or a failed cell draw.
 // Every access adds its energy to an accumulator, and energy_known drops for good where none is backed.
 module sram32x8 #(
     // tt, ss, ff, sf or fs
@@ -42,6 +43,13 @@ module sram32x8 #(
     // plus 25%. An access after a shorter low gives X.
     parameter real CLOCK_LOW_MIN_FAST_NS = 0.4,
     parameter real CLOCK_LOW_MIN_LV_NS = 0.6,
+    // CE, WE, A and DIN must stand still from this set-up time before a rising edge at the CLK pin
+    // until CLK falls, by mode. The macro's flip-flops take them through the clock gate, after the
+    // pin's edge, so an input that moves soon after the edge can replace the value it held there.
+    // The set-up times are the datasheet's, run on the macro with the inputs moving as CLK fell
+    // after the minimum clock low (make input-window).
+    parameter real INPUT_SETUP_FAST_NS = 0.4,
+    parameter real INPUT_SETUP_LV_NS = 0.6,
 
     parameter integer SEED = 1
 ) (
@@ -57,6 +65,8 @@ module sram32x8 #(
 );
 
   localparam integer FIELDS = 11;
+  // {CE, WE, A, DIN}
+  localparam integer INPUTS = 15;
   // Two supplies closer than this are one point.
   localparam real SAME_SUPPLY = 1.0e-3;
   // A clock high time this much short of the minimum still passes, so a clock of exactly the
@@ -93,12 +103,23 @@ module sram32x8 #(
   real hold_ns;
   real low_min_fast_ns = CLOCK_LOW_MIN_FAST_NS;
   real low_min_lv_ns = CLOCK_LOW_MIN_LV_NS;
+  real setup_fast_ns = INPUT_SETUP_FAST_NS;
+  real setup_lv_ns = INPUT_SETUP_LV_NS;
   real vdd_edge = 0.0;
   realtime fall_time = 0.0;
   logic access_mode;
   logic [4:0] access_address;
   logic [7:0] access_word;
   integer seed_state = SEED;
+
+  // input window: when each input bit last moved, the pins at the last rising edge and what the
+  // access took from them (X where a bit moved within the set-up time)
+  realtime input_moved[0:INPUTS-1];
+  logic [INPUTS-1:0] inputs_last = 'x;
+  logic [INPUTS-1:0] inputs_at_edge;
+  logic [INPUTS-1:0] inputs_taken;
+  bit window_open = 1'b0;
+  realtime move_due = -1.0;
 
   // equations
 
@@ -182,6 +203,7 @@ module sram32x8 #(
     require(VDD_HOLD > 0.0 && VDD_HOLD <= VDD_MIN_LV && VDD_MIN_LV <= VDD_MIN_FAST && VDD_MIN_FAST < VDD_MAX,
             "supply ranges out of order");
     require(CLOCK_LOW_MIN_FAST_NS > 0.0 && CLOCK_LOW_MIN_LV_NS > 0.0, "no shortest clock low");
+    require(INPUT_SETUP_FAST_NS > 0.0 && INPUT_SETUP_LV_NS > 0.0, "no input set-up time");
     if (CORNER == "tt") begin fast = TT_FAST; lv = TT_LV; end
     else if (CORNER == "ss") begin fast = SS_FAST; lv = SS_LV; end
     else if (CORNER == "ff") begin fast = FF_FAST; lv = FF_LV; end
@@ -224,14 +246,32 @@ module sram32x8 #(
     access_open = 1'b0;
   endtask
 
-  // unknown controls: what might have been written is lost, and what might have been read is X
+  // unknown controls: every word that the address may name and a write may have reached is lost,
+  // and what might have been read is X
   task automatic corrupt(input logic we, input logic [4:0] address);
-    if (we !== 1'b0) begin
-      if ($isunknown(address)) for (int word = 0; word < 32; word++) memory[word] = 8'bx;
-      else memory[address] = 8'bx;
-    end
+    if (we !== 1'b0)
+      for (int word = 0; word < 32; word++) if (5'(word) ==? address) memory[word] = 8'bx;
     if (we !== 1'b1) DOUT = 8'bx;
   endtask
+
+  // An input moved while CLK was still high after the edge, so the flip-flops may hold either value.
+  // A read takes no DIN, and an edge with CE low that stays low starts nothing.
+  task automatic disturb(input logic [INPUTS-1:0] merged);
+    logic ce, we;
+    logic [4:0] address;
+    {ce, we, address} = merged[INPUTS-1:8];
+    if (ce === 1'b0) return;
+    if ($isunknown(ce) || $isunknown(we)) energy_known = 1'b0;
+    if (ce === 1'b1 && we === 1'b0 && merged[INPUTS-1:8] === inputs_taken[INPUTS-1:8]) return;
+    abort_access();
+    corrupt(we, address);
+  endtask
+
+  function automatic real setup_ns(input logic lv);
+    if (lv === 1'b0) return setup_fast_ns;
+    if (lv === 1'b1) return setup_lv_ns;
+    return setup_fast_ns > setup_lv_ns ? setup_fast_ns : setup_lv_ns;
+  endfunction
 
   // below VDD_HOLD every cell and the output latch lose their state
   task automatic lose_data();
@@ -250,6 +290,31 @@ module sram32x8 #(
     end
   end
 
+  // input moves
+
+  initial for (int index = 0; index < INPUTS; index++) input_moved[index] = 0.0;
+
+  always @(CE, WE, A, DIN) begin
+    logic [INPUTS-1:0] inputs;
+    inputs = {CE, WE, A, DIN};
+    for (int index = 0; index < INPUTS; index++)
+      if (inputs[index] !== inputs_last[index]) input_moved[index] = $realtime;
+    inputs_last = inputs;
+    if (ready && window_open && CLK === 1'b1) move_due <= #(TIME_SLACK_NS) $realtime;
+  end
+
+  // A move while CLK is high is judged TIME_SLACK_NS later, so that one in the same time step as
+  // CLK's fall counts as after it, whichever the simulator takes first.
+  always @(move_due) begin
+    logic [INPUTS-1:0] merged;
+    if (fall_time < move_due) begin
+      merged = inputs_taken;
+      for (int index = 0; index < INPUTS; index++)
+        if (inputs_last[index] !== inputs_at_edge[index]) merged[index] = 1'bx;
+      if (merged !== inputs_taken) disturb(merged);
+    end
+  end
+
   // access start
 
   always @(posedge CLK) begin
@@ -258,11 +323,13 @@ module sram32x8 #(
     logic [7:0] data;
     real vdd, t_access;
 
-    ce = CE;
-    we = WE;
     lv = LVMODE;
-    address = A;
-    data = DIN;
+    inputs_at_edge = {CE, WE, A, DIN};
+    inputs_taken = inputs_at_edge;
+    for (int index = 0; index < INPUTS; index++)
+      if ($realtime - input_moved[index] < setup_ns(lv) - TIME_SLACK_NS) inputs_taken[index] = 1'bx;
+    {ce, we, address, data} = inputs_taken;
+    window_open = 1'b1;
     vdd = VDD;
     vdd_edge = vdd;
 
@@ -331,6 +398,7 @@ module sram32x8 #(
   // The control returns to precharge on the falling edge, so an access still open there fails.
   always @(negedge CLK) begin
     fall_time = $realtime;
+    window_open = 1'b0;
     if (access_open) abort_access();
   end
 

@@ -1,6 +1,6 @@
 `timescale 1ns / 1fs
 
-// Full march of the SRAM model in both modes, with supply, cell-fail, clock, energy and hold checks
+// Full march of the SRAM model in both modes, with supply, cell-fail, clock, input window, energy and hold checks
 module tb_sram32x8;
 
   `include "tb_parameters.svh"
@@ -322,19 +322,17 @@ module tb_sram32x8;
   endtask
 
   // Clock low times 10% either side of the mode's shortest low before an access, at every supply.
-  // The first access of each pair holds CLK high up to the short low.
-  task automatic access_after_low(input logic [4:0] first, input logic second_we, input logic [4:0] second,
-                                  input logic [7:0] data, input real low_ns);
+  // Each check repeats one access after the low, so that no input moves inside its window.
+  task automatic access_after_low(input logic we, input logic [4:0] address, input logic [7:0] data,
+                                  input real low_ns);
     CE = 1'b1;
-    WE = 1'b0;
-    A = first;
+    WE = we;
+    A = address;
+    DIN = data;
     #(period_ns / 4.0);
     CLK = 1'b1;
     #(period_ns / 2.0);
     CLK = 1'b0;
-    WE = second_we;
-    A = second;
-    DIN = data;
     #(low_ns);
     CLK = 1'b1;
     rise_time = $realtime;
@@ -353,15 +351,15 @@ module tb_sram32x8;
     cycle(1'b1, 1'b1, 5'd22, 8'h3c);
     cycle(1'b1, 1'b1, 5'd23, 8'hc3);
 
-    access_after_low(5'd22, 1'b0, 5'd23, 8'bx, 0.9 * low_ns);
+    access_after_low(1'b0, 5'd23, 8'bx, 0.9 * low_ns);
     short_read_x = all_x(DOUT);
-    access_after_low(5'd22, 1'b0, 5'd23, 8'bx, 1.1 * low_ns);
+    access_after_low(1'b0, 5'd23, 8'bx, 1.1 * low_ns);
     long_read_clean = DOUT === 8'hc3;
 
-    access_after_low(5'd23, 1'b1, 5'd22, 8'h42, 0.9 * low_ns);
+    access_after_low(1'b1, 5'd22, 8'h42, 0.9 * low_ns);
     read(5'd22, value, delay_ns);
     short_write_x = all_x(value);
-    access_after_low(5'd22, 1'b1, 5'd23, 8'h24, 1.1 * low_ns);
+    access_after_low(1'b1, 5'd23, 8'h24, 1.1 * low_ns);
     read(5'd23, value, delay_ns);
     long_write_clean = value === 8'h24;
 
@@ -373,6 +371,109 @@ module tb_sram32x8;
     if (!long_read_clean) fail($sformatf("a %s read after a clock low 10%% over its minimum was wrong", name));
     if (!short_write_x) fail($sformatf("a %s write after a clock low 10%% short of its minimum did not store X", name));
     if (!long_write_clean) fail($sformatf("a %s write after a clock low 10%% over its minimum was wrong", name));
+  endtask
+
+  // Inputs moving near the rising edge. The set-up checks take A0 or DIN to their values 10% either
+  // side of the mode's set-up time before the edge; the hold checks move them while CLK is high, as a
+  // flip-flop on the same edge does, or as CLK falls.
+  task automatic late_inputs(input logic we, input logic [4:0] stale_address, input logic [7:0] stale_data,
+                             input logic [4:0] address, input logic [7:0] data, input real lead_ns);
+    CE = 1'b1;
+    WE = we;
+    A = stale_address;
+    DIN = stale_data;
+    #(period_ns / 4.0 - lead_ns);
+    A = address;
+    DIN = data;
+    #(lead_ns);
+    CLK = 1'b1;
+    rise_time = $realtime;
+    #(period_ns / 2.0);
+    CLK = 1'b0;
+    #(period_ns / 4.0);
+  endtask
+
+  // A lag of half a period or more moves the inputs as CLK falls.
+  task automatic moving_inputs(input logic we, input logic [4:0] address, input logic [7:0] data,
+                               input logic [4:0] next_address, input logic [7:0] next_data, input real lag_ns);
+    CE = 1'b1;
+    WE = we;
+    A = address;
+    DIN = data;
+    #(period_ns / 4.0);
+    CLK = 1'b1;
+    rise_time = $realtime;
+    if (lag_ns < period_ns / 2.0) begin
+      #(lag_ns);
+      A = next_address;
+      DIN = next_data;
+      #(period_ns / 2.0 - lag_ns);
+      CLK = 1'b0;
+    end else begin
+      #(period_ns / 2.0);
+      CLK = 1'b0;
+      A = next_address;
+      DIN = next_data;
+    end
+    #(period_ns / 4.0);
+  endtask
+
+  task automatic input_window_checks(input logic lv, input string name);
+    logic [7:0] value, other;
+    real delay_ns, setup_ns;
+    bit setup_read_x, setup_read_clean, setup_write_x, setup_write_clean;
+    bit hold_read_x, hold_write_x, hold_din_read_clean, fall_clean;
+
+    set_mode(lv, VDD_BOTH);
+    setup_ns = lv ? dut.setup_lv_ns : dut.setup_fast_ns;
+    cycle(1'b1, 1'b1, 5'd24, 8'h5a);
+    cycle(1'b1, 1'b1, 5'd25, 8'ha5);
+    cycle(1'b1, 1'b1, 5'd29, 8'h77);
+    cycle(1'b1, 1'b1, 5'd31, 8'h11);
+
+    late_inputs(1'b0, 5'd24, 8'bx, 5'd25, 8'bx, 0.9 * setup_ns);
+    setup_read_x = all_x(DOUT);
+    late_inputs(1'b0, 5'd24, 8'bx, 5'd25, 8'bx, 1.1 * setup_ns);
+    setup_read_clean = DOUT === 8'ha5;
+    late_inputs(1'b1, 5'd26, 8'h00, 5'd26, 8'hff, 0.9 * setup_ns);
+    read(5'd26, value, delay_ns);
+    setup_write_x = all_x(value);
+    late_inputs(1'b1, 5'd27, 8'h00, 5'd27, 8'h3c, 1.1 * setup_ns);
+    read(5'd27, value, delay_ns);
+    setup_write_clean = value === 8'h3c;
+
+    // a flip-flop's clock to Q after the edge
+    moving_inputs(1'b0, 5'd24, 8'bx, 5'd25, 8'bx, 0.2);
+    hold_read_x = all_x(DOUT);
+    moving_inputs(1'b1, 5'd28, 8'h81, 5'd29, 8'h18, 0.2);
+    read(5'd28, value, delay_ns);
+    read(5'd29, other, delay_ns);
+    hold_write_x = all_x(value) && all_x(other);
+    moving_inputs(1'b0, 5'd24, 8'h00, 5'd24, 8'hff, 0.2);
+    hold_din_read_clean = DOUT === 8'h5a;
+
+    moving_inputs(1'b1, 5'd30, 8'h99, 5'd31, 8'h66, period_ns / 2.0);
+    moving_inputs(1'b0, 5'd30, 8'bx, 5'd31, 8'bx, period_ns / 2.0);
+    fall_clean = DOUT === 8'h99;
+    read(5'd31, value, delay_ns);
+    fall_clean = fall_clean && value === 8'h11;
+
+    $display("setup_read_x_%s = %0d", name, setup_read_x);
+    $display("setup_read_clean_%s = %0d", name, setup_read_clean);
+    $display("setup_write_x_%s = %0d", name, setup_write_x);
+    $display("setup_write_clean_%s = %0d", name, setup_write_clean);
+    $display("hold_read_x_%s = %0d", name, hold_read_x);
+    $display("hold_write_x_%s = %0d", name, hold_write_x);
+    $display("hold_din_read_clean_%s = %0d", name, hold_din_read_clean);
+    $display("fall_clean_%s = %0d", name, fall_clean);
+    if (!setup_read_x) fail($sformatf("a %s read whose address came 10%% inside the set-up time was not X", name));
+    if (!setup_read_clean) fail($sformatf("a %s read whose address came 10%% before the set-up time was wrong", name));
+    if (!setup_write_x) fail($sformatf("a %s write whose data came 10%% inside the set-up time did not store X", name));
+    if (!setup_write_clean) fail($sformatf("a %s write whose data came 10%% before the set-up time was wrong", name));
+    if (!hold_read_x) fail($sformatf("a %s read whose address moved 0.2 ns after the edge was not X", name));
+    if (!hold_write_x) fail($sformatf("a %s write whose address moved 0.2 ns after the edge left a clean word", name));
+    if (!hold_din_read_clean) fail($sformatf("a %s read whose DIN moved while CLK was high was wrong", name));
+    if (!fall_clean) fail($sformatf("a %s access whose inputs moved as CLK fell was wrong", name));
   endtask
 
   // A supply move between edges: DOUT is X until a read completes, a move within a millivolt
@@ -528,6 +629,8 @@ module tb_sram32x8;
     clock_high_checks(1'b1, "lv");
     clock_low_checks(1'b0, "fast");
     clock_low_checks(1'b1, "lv");
+    input_window_checks(1'b0, "fast");
+    input_window_checks(1'b1, "lv");
     supply_move_checks();
     energy_checks();
     hold_checks();

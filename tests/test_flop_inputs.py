@@ -162,6 +162,13 @@ def test_a_macro_that_reads_the_complement_misses_every_bit(tmp_path, monkeypatc
     assert figures["model_known_misses"] == 40, output
 
 
+def test_inputs_from_flip_flops_on_the_same_edge_are_x(tmp_path, monkeypatch, capsys):
+    status, output, figures = run_main(tmp_path, monkeypatch, capsys, *pin_waves(lag=0.2e-9, dout_flip=0xFF))
+    assert status == 0, output
+    assert figures["model_x_bits"] == 40 and figures["model_known_misses"] == 0, output
+    assert figures["first_move_ns"] == pytest.approx(0.2, abs=0.01), output
+
+
 def test_a_run_short_of_the_last_sample_fails(tmp_path, monkeypatch, capsys):
     time, waves = pin_waves()
     keep = time < 9.5 * PERIOD

@@ -94,7 +94,8 @@ def expected_figures(parameters):
     for mode in ("fast", "lv"):
         for name in ("short_high_read_x", "long_high_read_clean", "short_high_write_x", "long_high_write_clean",
                      "short_low_read_x", "long_low_read_clean", "short_low_write_x", "long_low_write_clean",
-                     "energy_flag_read", "energy_flag_write"):
+                     "setup_read_x", "setup_read_clean", "setup_write_x", "setup_write_clean", "hold_read_x",
+                     "hold_write_x", "hold_din_read_clean", "fall_clean", "energy_flag_read", "energy_flag_write"):
             expected[f"{name}_{mode}"] = 1
     return expected
 
@@ -258,30 +259,52 @@ def test_words_are_lost_below_the_lowest_held_supply(parameters, tmp_path, hold,
 
 LOW_DEFAULTS = {"FAST": "    parameter real CLOCK_LOW_MIN_FAST_NS = 0.4,",
                 "LV": "    parameter real CLOCK_LOW_MIN_LV_NS = 0.6,"}
+SETUP_DEFAULTS = {"FAST": "    parameter real INPUT_SETUP_FAST_NS = 0.4,",
+                  "LV": "    parameter real INPUT_SETUP_LV_NS = 0.6,"}
 
 
-def test_the_shortest_clock_low_is_one_parameter_a_mode():
+@pytest.mark.parametrize("defaults, name", [(LOW_DEFAULTS, "CLOCK_LOW_MIN"), (SETUP_DEFAULTS, "INPUT_SETUP")])
+def test_the_clock_low_and_input_setup_are_one_parameter_a_mode(defaults, name):
     text = (MODEL / "sram32x8.sv").read_text()
-    for line in LOW_DEFAULTS.values():
+    for line in defaults.values():
         assert text.count(line + "\n") == 1
     # the testbenches read the instance's figures and keep no copy of their own
     for path in MODEL.glob("tb_*"):
-        assert "CLOCK_LOW_MIN" not in path.read_text(), path
+        assert name not in path.read_text(), path
+
+
+def model_with(tmp_path, defaults, values):
+    """A copy of the model with the given default of each mode."""
+    shutil.copytree(MODEL, tmp_path / "model")
+    source = tmp_path / "model" / "sram32x8.sv"
+    text = source.read_text()
+    for mode, value in values.items():
+        text = text.replace(defaults[mode], defaults[mode].rsplit("=", 1)[0] + f"= {value},")
+    source.write_text(text)
+    return tmp_path / "model"
 
 
 @pytest.mark.parametrize("fast, lv", [("0.4", "0.6"), ("0.7", "2.0"), ("4.5", "0.3")])
 def test_an_access_after_a_short_clock_low_is_x(parameters, tmp_path, fast, lv):
     """The model's shortest clock lows moved in a copy: reads and writes 10% either side of each."""
-    shutil.copytree(MODEL, tmp_path / "model")
-    source = tmp_path / "model" / "sram32x8.sv"
-    text = source.read_text()
-    for mode, low in (("FAST", fast), ("LV", lv)):
-        text = text.replace(LOW_DEFAULTS[mode], LOW_DEFAULTS[mode].rsplit("=", 1)[0] + f"= {low},")
-    source.write_text(text)
-    passed, output, figures = run_bench("tb_sram32x8", parameters, tmp_path, model=tmp_path / "model")
+    model = model_with(tmp_path, LOW_DEFAULTS, {"FAST": fast, "LV": lv})
+    passed, output, figures = run_bench("tb_sram32x8", parameters, tmp_path, model=model)
     assert passed, output
     for mode in ("fast", "lv"):
         for name in ("short_low_read_x", "long_low_read_clean", "short_low_write_x", "long_low_write_clean"):
+            assert figures[f"{name}_{mode}"] == 1, output
+
+
+@pytest.mark.parametrize("fast, lv", [("0.4", "0.6"), ("1.5", "0.2"), ("0.1", "2.0")])
+def test_an_input_inside_its_window_is_x(parameters, tmp_path, fast, lv):
+    """The model's set-up times moved in a copy: inputs 10% either side of each before the edge,
+    0.2 ns after it and as CLK falls."""
+    model = model_with(tmp_path, SETUP_DEFAULTS, {"FAST": fast, "LV": lv})
+    passed, output, figures = run_bench("tb_sram32x8", parameters, tmp_path, model=model)
+    assert passed, output
+    for mode in ("fast", "lv"):
+        for name in ("setup_read_x", "setup_read_clean", "setup_write_x", "setup_write_clean", "hold_read_x",
+                     "hold_write_x", "hold_din_read_clean", "fall_clean"):
             assert figures[f"{name}_{mode}"] == 1, output
 
 
