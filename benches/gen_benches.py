@@ -761,8 +761,14 @@ def flop_inputs():
     reads = [index for index, cycle in enumerate(cycles) if cycle.op == "read"]
     checks, terms = bit_checks(cycles, reads)
     pins = ["clk"] + [pin.lower() for pin in PINS] + [f"dout{bit}" for bit in range(8)]
-    lines += ["", ".save " + " ".join(f"v({pin})" for pin in pins), ""]
+    clocks = ["clk_ce", "gclk_a", "gclk_d"]
+    lines += ["", ".save " + " ".join(f"v({pin})" for pin in pins + [f"xdut.{clock}" for clock in clocks]), ""]
     lines += checks + summed("bits_ok", terms)
+    # the flip-flops' clocks inside the macro after CLK at the pin, at the second edge (a write)
+    lines += ["", "* the macro's own flip-flop clocks after CLK at the pin, second edge"]
+    for clock in clocks:
+        lines += [f".meas tran {clock}_delay trig v(clk) val={{vdd/2}} rise=2 targ v(xdut.{clock}) val={{vdd/2}} rise=2",
+                  f".meas tran {clock}_ns param='{clock}_delay*1e9'"]
     # without the quit, batch mode runs the analysis a second time after the control block
     lines += ["", "* the pin waveforms for the model's run on the same stimulus",
               ".control", "run", "wrdata flop_inputs_pins.txt " + " ".join(f"v({pin})" for pin in pins), "quit", ".endc",

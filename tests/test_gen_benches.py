@@ -269,3 +269,7 @@ def test_flop_inputs_deck_drives_every_pin_from_a_flip_flop_one_cycle_ahead():
     # CLK high 50 ps past half the period at the source, and one quit after the waveforms
     assert "{1.5*per+50p} {vdd} {1.5*per+50p+100p} 0" in next(line for line in lines if line.startswith("vclk "))
     assert lines.count("quit") == 1 and lines.index("quit") > lines.index("run")
+    # the macro's flip-flop clocks, timed from the pin at a write's edge
+    for clock in ("clk_ce", "gclk_a", "gclk_d"):
+        assert f".meas tran {clock}_delay trig v(clk) val={{vdd/2}} rise=2 targ v(xdut.{clock}) val={{vdd/2}} rise=2" in lines
+    assert cycles[1].op == "write"
