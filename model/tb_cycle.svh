@@ -1,5 +1,6 @@
 // Shared by the SRAM model's testbenches, included after their pins and period_ns are declared:
-// the error count and one clock cycle (a quarter period of set-up, half a period high, a quarter low).
+// the error count, the input drive and one clock cycle (a quarter period of set-up, half a period
+// high, a quarter low).
 
 integer errors = 0;
 realtime rise_time;  // the last rising clock edge
@@ -9,11 +10,15 @@ task automatic fail(input string message);
   $display("error at %0t: %s", $realtime, message);
 endtask
 
-task automatic cycle(input logic ce, input logic we, input logic [4:0] address, input logic [7:0] data);
+task automatic drive(input logic ce, input logic we, input logic [4:0] address, input logic [7:0] data);
   CE = ce;
   WE = we;
   A = address;
   DIN = data;
+endtask
+
+task automatic cycle(input logic ce, input logic we, input logic [4:0] address, input logic [7:0] data);
+  drive(ce, we, address, data);
   #(period_ns / 4.0);
   CLK = 1'b1;
   rise_time = $realtime;

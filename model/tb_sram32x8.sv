@@ -235,10 +235,7 @@ module tb_sram32x8;
 
   task automatic short_cycle(input logic we, input logic [4:0] address, input logic [7:0] data,
                              input real high_ns);
-    CE = 1'b1;
-    WE = we;
-    A = address;
-    DIN = data;
+    drive(1'b1, we, address, data);
     #(period_ns / 4.0);
     CLK = 1'b1;
     #(high_ns);
@@ -325,10 +322,7 @@ module tb_sram32x8;
   // Each check repeats one access after the low, so that no input moves inside its window.
   task automatic access_after_low(input logic we, input logic [4:0] address, input logic [7:0] data,
                                   input real low_ns);
-    CE = 1'b1;
-    WE = we;
-    A = address;
-    DIN = data;
+    drive(1'b1, we, address, data);
     #(period_ns / 4.0);
     CLK = 1'b1;
     #(period_ns / 2.0);
@@ -378,10 +372,7 @@ module tb_sram32x8;
   // flip-flop on the same edge does, or as CLK falls.
   task automatic late_inputs(input logic we, input logic [4:0] stale_address, input logic [7:0] stale_data,
                              input logic [4:0] address, input logic [7:0] data, input real lead_ns);
-    CE = 1'b1;
-    WE = we;
-    A = stale_address;
-    DIN = stale_data;
+    drive(1'b1, we, stale_address, stale_data);
     #(period_ns / 4.0 - lead_ns);
     A = address;
     DIN = data;
@@ -396,10 +387,7 @@ module tb_sram32x8;
   // A lag of half a period or more moves the inputs as CLK falls.
   task automatic moving_inputs(input logic we, input logic [4:0] address, input logic [7:0] data,
                                input logic [4:0] next_address, input logic [7:0] next_data, input real lag_ns);
-    CE = 1'b1;
-    WE = we;
-    A = address;
-    DIN = data;
+    drive(1'b1, we, address, data);
     #(period_ns / 4.0);
     CLK = 1'b1;
     rise_time = $realtime;
