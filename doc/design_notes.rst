@@ -447,6 +447,47 @@ A planted fault that stopped the model bench
    15.5 CPU minutes, against 20.2 in the CI run on 0188302. The fault's two runs took 340
    and 376 s.
 
+Inputs from flip-flops on the same edge taken early
+   *Symptom.* With every input driven by a kit sky130_fd_sc_hd__dfxtp_1 flip-flop clocked by
+   the macro's own CLK net (flop_inputs bench, fast mode, ff, 85 C, 1.98 V, macro with the
+   extracted array), the macro read 32 of its 40 read bits wrong: the writes and reads went to
+   the next cycle's word with its data. The model, run on the same pin waveforms, read all 40
+   bits clean (row flop_inputs_model, 32 bits against at most 0, ``signoff sim
+   signoff/sram.toml flop_inputs --corner ff`` on 251c6e5, before the model's repair).
+
+   *Cause.* The address and data flip-flops are clocked by GCLK_A and GCLK_D, which leave the
+   clock gate 0.179 and 0.184 ns after CLK at the pin at ff, 85 C, 1.98 V and 0.376 and
+   0.387 ns at ss, -40 C, 1.62 V, and the CE flip-flop by CLK_CE, 0.088 and 0.195 ns after
+   it (``signoff sim signoff/sram.toml flop_inputs --corner ss,ff`` on 2e62319). The kit
+   flip-flops' outputs reached the pins 0.135 ns after CLK at ff, so the macro's flip-flops
+   took the new values. At ss, -40 C they came 0.381 ns after CLK, 5 ps after GCLK_A, and
+   every bit read right, with no margin to spare. Every bench had changed its inputs as CLK
+   fell (short_low halfway through the clock high), and the model sampled every input at the
+   rising edge and never looked at one that moved after it.
+
+   *Fix.* The circuit is unchanged. The datasheet states the input window: CE, WE, A and DIN
+   steady from the set-up time before the rising edge until CLK falls, with the minimum clock
+   low (0.4 and 0.6 ns) as the set-up time. ``make input-window`` ran the short_low bench with
+   the inputs changing together with CLK's fall at the source and the low 30 ps short of the
+   minimum there, at ss and sf, -40 C and ff, 85 C in both modes: 48 of 48 bits at each
+   point, with 0.351 to 0.372 ns of set-up at the pins in fast mode and 0.518 to 0.573 ns in
+   low-voltage mode (datasheet, Input set-up and hold). The model takes a bit that moved
+   within its mode's set-up time (INPUT_SETUP_FAST_NS, INPUT_SETUP_LV_NS) as X, and a move
+   while CLK is high ends the open access as failed, with X on DOUT for a read and in every
+   word that the address may name for a write. On the same ff run's waveforms it now gives X
+   on all 40 bits, so flop_inputs_model reads 0. Two planted bugs of the model, each leaving
+   out one side of the window, are caught by its testbench.
+
+   Two things met on the way. The buf_2 on CLK, loaded by the fifteen flip-flops, shortened
+   the high at the pin to 4.97 ns (ss) and 4.98 ns (ff), and the model gives X for a write
+   whose clock high is shorter than 5 ns, so the bench holds CLK high 50 ps past half the
+   period at the source. The model's write high time is the march's at its source, while its
+   other clock times are taken at the pin; that difference is not mended. With a
+   truncation-error tolerance of 10, as the march uses, the same ff run read 20 bits right in
+   place of 8: the race follows the step control, so the deck keeps ngspice's default. A run
+   of the bench took about 3 minutes and 2.9 CPU minutes (ss and ff at once on the 8-core
+   machine, Magic's extraction of the array included); it runs in CI at ff only.
+
 Crossings
 ---------
 
@@ -2419,8 +2460,11 @@ read) and the energies from the same run. A set whose committed figures are miss
 made at another supply, keeps the bench's own clock high (5 and 10 ns) and no energy, so the
 model reports its energy as unknown. The shortest clock low is one parameter of the model a
 mode (0.4 ns fast and 0.6 ns low-voltage at the pin, the datasheet's minimums from the
-clock-low search), for reads and writes. The model gives X wherever no run backs the
-case, as the datasheet lists. The lowest supply that keeps the words is 1.40 V, the lowest
+clock-low search), for reads and writes, and so is the input set-up time, with the same
+values from ``make input-window``. The model gives X wherever no run backs the case, as the
+datasheet lists. The flop_inputs bench replays the pin waveforms of a macro run on the model
+(model/tb_replay.sv) with the committed set of the run's corner, so that the two see the same
+stimulus. The lowest supply that keeps the words is 1.40 V, the lowest
 that a macro run held (the power-up and idle bench), and not the cell's retention voltage,
 since no run took the periphery below 1.40 V and back.
 

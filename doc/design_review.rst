@@ -491,3 +491,10 @@ array at every corner).
        low-voltage), and the access after a low at its minimum (4.43 and 7.48 ns at ss,
        -40 C). ``make clock-high`` was run again on the current circuit, and its reference
        runs give access 4.05 ns and 6.94 ns at ss, -40 C.
+   * - 36
+     - Inputs from flip-flops on CLK's rising edge beat GCLK_A at ff, 85 C: 32 of 40 bits
+       wrong, model clean.
+     - major
+     - Input window stated; model X inside it.
+     - flop_inputs_model; make input-window.
+     - Fixed in the model and datasheet.

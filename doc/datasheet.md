@@ -10,7 +10,7 @@ Unless a figure says otherwise, it comes from the CI run on a clean clone of com
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | The rising edge captures CE, WE, A and DIN and starts an access |
+| CLK | in | The rising edge captures CE, WE, A and DIN and starts an access; see Timing for their set-up and hold |
 | CE | in | Chip enable, 1 = access this cycle |
 | WE | in | 1 = write, 0 = read |
 | A[4:0] | in | Word address. A0 picks the block (0 = left), A[4:1] the row |
@@ -78,7 +78,7 @@ cells/array.spice is the array's schematic, and cells/sram32x8_schematic.ic pres
 
 ### Read and write
 
-Every input is captured at the rising edge of CLK. A write stores DIN in word A and leaves DOUT alone. A read puts word A on DOUT one access time after the edge, and DOUT holds it until the next read completes. With CE low the macro does nothing, whatever WE, A and DIN are: four deselected cycles that presented a write left DOUT and the array as they were at ss, -40 C and ff, 85 C in both modes (`make ce-idle`). A deselected cycle drew 0.11 pJ at ss, 1.62 V, and 0.43 pJ (10 ns clock) and 0.68 pJ (20 ns clock) at ff, 1.98 V, of which leakage is about 0.24 and 0.48 pJ.
+Every input is captured at the rising edge of CLK. CE, WE, A and DIN must be steady from the set-up time before the rising edge until the hold time after it (Timing). The flip-flops take them through the clock gate, later than the edge at the pin, so an input that changes soon after the rising edge is taken in place of the old one. Inputs from flip-flops clocked by the same rising edge, which read 32 of 40 bits wrong in fast mode at ff, 85 C, must therefore be launched on the falling edge, or delayed until CLK has fallen. A write stores DIN in word A and leaves DOUT alone. A read puts word A on DOUT one access time after the edge, and DOUT holds it until the next read completes. With CE low the macro does nothing, whatever WE, A and DIN are: four deselected cycles that presented a write left DOUT and the array as they were at ss, -40 C and ff, 85 C in both modes (`make ce-idle`). A deselected cycle drew 0.11 pJ at ss, 1.62 V, and 0.43 pJ (10 ns clock) and 0.68 pJ (20 ns clock) at ff, 1.98 V, of which leakage is about 0.24 and 0.48 pJ.
 
 ```
                   write word 5                 read word 5
@@ -138,6 +138,8 @@ Read access is measured from CLK at 50% to the last DOUT bit at 50%, with each D
 | Minimum clock period, reads | 5.7 ns | 9.6 ns | 50% duty cycle, worst corner plus 25%, see below, plot runs |
 | Minimum clock period, writes | 5.7 ns | 10.6 ns | write high time plus the minimum clock low, and no shorter than a read's period |
 | Clock period used by the benches | 10 ns | 20 ns | 50% duty cycle |
+| Input set-up time, CE, WE, A and DIN to CLK rising, min | 0.4 ns | 0.6 ns | the minimum clock low; inputs moved as CLK fell and read right at ss and sf, -40 C and ff, 85 C, see below (`make input-window`) |
+| Input hold time, CE, WE, A and DIN after CLK rising | until CLK falls | until CLK falls | the same runs, and every bench; inputs from flip-flops on the rising edge failed, see below |
 
 The access ends when CLK falls (ACT falls, and a read whose sense enable has not fired yet is lost), but the falling edge reaches the control through the same dummy decoder path as the rising one, so a read needs CLK high only until sense enable has fired and set the DOUT latch, less one dummy-path delay. The shortest high time was found by bisection on the access bench with CLK falling earlier (`make clock-high`): six steps between 1 ns and half the bench clock and, where every high time down to 1 ns passed, three more steps between 0.25 and 1 ns. A high time passes when both reads return their preset words and the access time is no more than 1% above that of the bench's own clock. The high time is measured at the CLK pin, after its buf_2 driver.
 
@@ -176,7 +178,22 @@ These searches, the clock high search and the plots ran on the circuit of b0d58c
 
 The minimum clock low is the shortest passing low of the worst case and corner plus 25%, rounded up to 0.1 ns (0.27 ns to 0.4 ns in fast mode, 0.40 ns to 0.6 ns in low-voltage mode), and the minimum period is found the same way (4.50 ns to 5.7 ns, 7.66 ns to 9.6 ns). A read after a short low comes later than after a long one (4.43 ns at 0.30 ns low in fast mode, 7.48 ns at 0.56 ns low in low-voltage mode, ss, -40 C, against 4.05 and 6.94 ns on the bench's clock in the same runs), and the table at the top gives it separately. A write needs its own high time (5 or 10 ns), so its period is that plus the minimum low. The short_low bench in CI reads after the low-voltage minimum (0.60 ns at the pin) at sf, -40 C, 1.40 V (rows short_low and short_low_sae_wait).
 
-Not characterised: set-up and hold times of CE, WE, A and DIN to their flip-flops (the flip-flop bench measures clock to Q only), input capacitance and DOUT drive strength against load. There is no Liberty or other timing view.
+### Input set-up and hold
+
+CE, WE, A and DIN may change only while CLK is low, and must then be steady for at least the minimum clock low before the next rising edge. Every bench changes its inputs as CLK falls (short_low halfway through the clock high), and `make input-window` (benches/units/input_window.py) runs the short_low bench with the inputs changing at the source together with CLK's fall and the clock low 30 ps short of the minimum at the source, so that the inputs reach the pins less than the set-up time before the edge. Each point writes and reads eight words, and every bit read right (macro with the extracted array, mismatch off):
+
+| Corner, mode, supply | Clock low at the pin | Set-up at the pins | Bits read right |
+|---|---|---|---|
+| ss, -40 C, fast, 1.62 V | 0.328 ns | 0.359 ns | 48 of 48 |
+| sf, -40 C, fast, 1.62 V | 0.324 ns | 0.351 ns | 48 of 48 |
+| ff, 85 C, fast, 1.98 V | 0.357 ns | 0.372 ns | 48 of 48 |
+| ss, -40 C, low-voltage, 1.40 V | 0.475 ns | 0.524 ns | 48 of 48 |
+| sf, -40 C, low-voltage, 1.40 V | 0.478 ns | 0.518 ns | 48 of 48 |
+| ff, 85 C, low-voltage, 1.98 V | 0.558 ns | 0.573 ns | 48 of 48 |
+
+The set-up time at the pins is measured from an address pin's 50% point to CLK's, for a rising and a falling input. The hold runs until CLK falls because the address and data flip-flops take their inputs on GCLK_A and GCLK_D, which rise 0.18 ns after CLK at the pin at ff, 85 C, 1.98 V and 0.38 to 0.39 ns at ss, -40 C, 1.62 V, and the CE flip-flop on CLK_CE, 0.09 and 0.19 ns after it (flop_inputs bench, fast mode, `signoff sim signoff/sram.toml flop_inputs --corner ss,ff`). The flop_inputs bench drives every input from a kit sky130_fd_sc_hd__dfxtp_1 flip-flop clocked by the macro's own CLK net, so that the inputs move one clock-to-Q after each rising edge. It writes 0x55 to word 0, 0xAA to word 30, 0x55 to word 1 and 0xAA to word 31 and reads words 0, 30, 1, 31 and 0. At ff, 85 C, 1.98 V the flip-flops' outputs reached the pins 0.14 ns after CLK, the macro took them in place of the values they held at the edge, and 32 of the 40 read bits were wrong. At ss, -40 C, 1.62 V they reached the pins 0.381 ns after CLK, 5 ps after GCLK_A, and every bit read right, with no margin to spare. Inputs from flip-flops on the rising edge are therefore outside the window.
+
+Not characterised: input capacitance and DOUT drive strength against load. There is no Liberty or other timing view.
 
 ## Area
 
@@ -223,6 +240,7 @@ Every row of the specification and every row of the project's own, with its wors
 | short_low (own): reads after the minimum clock low of 0.6 ns at the pin, after a read and after a write of the complement, 1.40 V | 48 bits | 48 | sf, -40 C | macro, extracted array | met |
 | short_low_sae_wait (own): sense enable after the same read's block select | at least 0 ns | 1.99 ns | sf, -40 C | macro, extracted array | met |
 | write_pulse (own): write LWL width over the cell's flip time, 1.40 V | at least 2 | 5.33 | fs, 85 C | row slice, extracted array wire loads | met |
+| flop_inputs_model (own): read bits that the model gives as 0 or 1 where the macro reads otherwise, inputs from flip-flops on CLK, fast mode, 1.98 V | 0 bits | 0 (the macro read 32 of 40 bits wrong, the model gave X on all 40) | ff, 85 C | model against the macro, extracted array; `signoff sim` on 2e62319 | met |
 | retention_voltage (own, printed): lowest hold supply with mean - 3 sigma of the hold SNM above zero | at most 1.40 V | 0.36 V | sf, -40 C | bitcell schematic | met |
 | checkerboard_array: all 256 cells, both phases, 1.40 V | 512 bits | 512 | sf and fs, -40 and 85 C | extracted array alone | met |
 | DRC and LVS of the array | no error, match | no error, 1,728 devices and 52 ports match | | drawn array | met |
@@ -242,11 +260,12 @@ model/sram32x8.sv is a behavioural SystemVerilog model of the macro for system s
 - VDD below 1.40 V at any time, which loses every word, since no macro run held its data below the 1.40 V of the power-up and idle bench,
 - a read whose clock high time is shorter than the shortest that passed on the macro, scaled with the access time to the supply, or a write with a clock high time shorter than the bench's (5 ns in fast mode, 10 ns in low-voltage mode),
 - a read or write whose clock low before its rising edge is shorter than the mode's minimum (CLOCK_LOW_MIN_FAST_NS, CLOCK_LOW_MIN_LV_NS),
+- CE, WE, A or DIN moving inside its window, from the mode's set-up time before a rising edge (INPUT_SETUP_FAST_NS, INPUT_SETUP_LV_NS) until CLK falls: a bit that moved within the set-up time is taken as X, and a move while CLK is high gives X on DOUT for a read and in every word that a write may have reached (a read whose DIN alone moves, and a cycle with CE low that stays low, keep their result),
 - an unknown control input, or a failed cell draw.
 
 DOUT and the memory power up unknown, and the first read defines DOUT. The flag energy_known is cleared for good after a cycle with X on CE or WE, after an access outside the mode's range, and after an access in a mode whose set carries no energy.
 
-The shortest clock low is one parameter a mode, 0.4 ns (fast) and 0.6 ns (low-voltage) at the CLK pin, the same at every corner and supply. These are the datasheet's minimums (Timing, Clock low and period): the shortest low that read right on the macro at ss and sf, -40 C, at the mode's lowest supply, plus 25%.
+The shortest clock low is one parameter a mode, 0.4 ns (fast) and 0.6 ns (low-voltage) at the CLK pin, the same at every corner and supply. These are the datasheet's minimums (Timing, Clock low and period): the shortest low that read right on the macro at ss and sf, -40 C, at the mode's lowest supply, plus 25%. The input set-up time is one parameter a mode too, with the same values, from the runs of Timing, Input set-up and hold.
 
 Each corner and mode has its own parameter set, picked by the parameter CORNER. A set holds the read access at 1.40 (low-voltage mode only), 1.62, 1.80 and 1.98 V, with straight lines between them, the shortest read and write clock high times, the read and write energies and the read and write cell-fail probabilities. model/sram32x8_corners.svh holds the sets of all five corners in both modes. `make model-params` generates it from the model bench's runs, each with the macro at its own corner and mode (the design notes give the figures):
 
@@ -264,6 +283,7 @@ sram32x8 #(`SRAM32X8_CORNERS, .CORNER("ss")) memory (.CLK(clk), .CE(ce), .WE(we)
 | Read and write energy | the same macro run |
 | Read and write cell-fail probability | 20 mismatch samples of the read butterfly and of the write trip at the mode's lowest supply, the normal tail below zero margin |
 | Shortest clock low (CLOCK_LOW_MIN_FAST_NS, CLOCK_LOW_MIN_LV_NS) | the datasheet's minimum clock low, from `make clock-low` on the macro at ss and sf, -40 C, plus 25%, in the model's source |
+| Input set-up time (INPUT_SETUP_FAST_NS, INPUT_SETUP_LV_NS) | the datasheet's input set-up time, from `make input-window` on the macro at ss and sf, -40 C and ff, 85 C, in the model's source |
 
 In CI the `model` bench runs at every corner. It times the row slice and draws the cell margins afresh, takes the read clock high times and energies from the committed sets, runs the model's march over all 32 words in both modes and its reset test in Icarus, and at tt runs the macro in both modes. There the run's own mode takes its macro figures from that run, and the model's access time is compared with the macro at 1.80 V (model_agreement) and at 1.98 V (model_vdd_high). A corner or mode whose committed set is missing or was made at another supply gets the bench's own clock high and unknown energy.
 
@@ -279,6 +299,8 @@ In CI the `model` bench runs at every corner. It times the row slice and draws t
 | cell-fail probability, read and write | below 1e-150 | below 1e-150 | bitcell schematic, 20 samples |
 
 These figures are from `signoff sim signoff/sram.toml model --corner tt -j 1` on commit 80c2559. The read energy is the mean of the model deck's two reads on the current circuit. The read_energy row's 4.16 pJ is the energy bench's in the CI run on 0188302, before the read-loop changes of commits 237c38f and b0d58c0, so the two are not from the same circuit. The cell-fail probabilities extrapolate a normal tail far beyond what 20 samples show, and say only that no cell is expected to fail. The model takes the right block's timing to be the left block's, since its slice reads the left block. The comparison with the macro checks that: a planted slip that slows the right block's sense enable (a pull-up typed ten times its length) leaves the model at 2.59 and 2.78 ns and takes the macro to 3.38 and 4.20 ns, so model_agreement fails at 23.2% in fast mode and 33.8% in low-voltage mode (one run of the fault's copy with tests/faults/run_broken.sh on 80c2559). The ladder loses every rung there, so the model's read high time becomes the bench's own, and its march still reads all 32 words.
+
+The flop_inputs bench in CI runs the macro at ff, 85 C, 1.98 V in fast mode with every input from a flip-flop on the rising edge (Timing, Input set-up and hold), replays the run's pin waveforms on the model with the committed ff set in Icarus (model/tb_replay.sv), and counts the read bits that the model gives as 0 or 1 where the macro reads otherwise (flop_inputs_model, at most 0). The model gives X on all 40.
 
 ## Read energy by block group
 
