@@ -461,9 +461,9 @@ Inputs from flip-flops on the same edge taken early
    it (``signoff sim signoff/sram.toml flop_inputs --corner ss,ff`` on 2e62319). The kit
    flip-flops' outputs reached the pins 0.135 ns after CLK at ff, so the macro's flip-flops
    took the new values. At ss, -40 C they came 0.381 ns after CLK, 5 ps after GCLK_A, and
-   every bit read right, with no margin to spare. Every bench had changed its inputs as CLK
-   fell (short_low halfway through the clock high), and the model sampled every input at the
-   rising edge and never looked at one that moved after it.
+   every bit read right, with no margin to spare. Every other bench had changed its inputs as
+   CLK fell or while it was low (short_low halfway through the clock high), and the model
+   sampled every input at the rising edge and never looked at one that moved after it.
 
    *Fix.* The circuit is unchanged. The datasheet states the input window: CE, WE, A and DIN
    steady from the set-up time before the rising edge until CLK falls, with the minimum clock
@@ -2083,6 +2083,74 @@ of the 190 minutes is those two, the netlisting, the array's DRC, LVS and extrac
 pytest tests and the Python around the runs. The march cost 56.5 CPU minutes here against
 67 in a make check of ba7eacd with four jobs beside other simulations, which shows again how
 much a shared machine adds (A CI run slowed by simulations beside it).
+
+Two-core CI run of 099e811
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole ``.ci/run`` on a clean clone of 099e811 with an empty HOME, pinned to two cores
+(``taskset -c 0,1 /usr/bin/time -v .ci/run``) with nothing else on the machine, exited 0
+after 108 minutes 52 seconds and 212 CPU minutes (12,305 s user, 410 s system), within the
+220 CPU minutes but over the 100 minutes allowed, so ci_time is on the open items again. The
+array configuration signed off (SIGNOFF PASS, 7 minutes), and the sram configuration ended
+SIGNOFF OPEN with 30 of 31 rows met and read_energy (4.59 pJ) on the open items, after
+89.5 minutes of spec and 12.0 minutes of faults. All eight planted faults of the macro were
+caught, and flop_inputs_model read 0 bits at ff.
+
+.. list-table:: CPU minutes by bench, CI runs on b980b8a and 099e811 (ngspice's elapsed time summed over the run folders; the command benches by their own cpu_s)
+   :header-rows: 1
+
+   * - Bench
+     - b980b8a
+     - 099e811
+   * - march (10 runs)
+     - 56.5
+     - 60.8
+   * - access (21 runs)
+     - 26.1
+     - 34.5
+   * - sense_margin (300 samples)
+     - 27.2
+     - 26.6
+   * - model
+     - 14.0
+     - 16.1
+   * - address
+     - 7.3
+     - 8.6
+   * - clock_hold, power_up_idle, energy, leakage, short_low
+     - 14.1
+     - 17.8
+   * - flop_inputs (1 run, its own wall time)
+     - 
+     - 3.0
+   * - faults (8 copies)
+     - 23.1
+     - 22.1
+
+The benches that did not change took 19 CPU minutes more than on b980b8a, and most of it is
+the runs' own speed. The 21 access runs of this CI run took 63 to 134 s each for the same
+three reads, while the same deck (tt, -40 C, fast mode) took 67 s alone and 70 and 74 s as a
+pair on cores 0 and 1 outside CI, so the spread follows what ran beside each macro run on the
+machine's shared memory, not the deck. flop_inputs added 3.0 CPU minutes, about 1.5 minutes
+of wall time.
+
+.. list-table:: Attempts on ci_time
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - 1. The fault that reruns the model bench (sae_r_pullup_length, 10.7 CPU minutes in one
+       fault run) listed first, since signoff runs the faults two at a time in the order
+       listed and each fault's runs one after another (092196b).
+     - Faults 12.0 minutes of wall time for 22.1 CPU minutes, against 15 minutes for 23.1 on
+       b980b8a.
+
+At 194% of two cores the run is bound by its CPU minutes, so the wall time cannot fall below
+about 106 minutes, and 100 minutes needs about 18 CPU minutes fewer. The access bench runs the
+21 corner, mode and temperature points that the locked rows name, each an operating point and
+three reads (about 15 s and 44 s of a 67 s run alone, 652 time points), and no step-control
+change was taken there, since its figures are the specification's access times (Cost of the
+march, access and sense_margin benches).
 
 Sense margin
 ------------

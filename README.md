@@ -26,7 +26,7 @@ sram32x8 is a 32-word by 8-bit SRAM hard macro for the SKY130 process, built as 
 
 ## Results
 
-Every row of the specification, with its worst figure, the run that made it and whether it comes from the model, the schematic or the extracted layout, is in one table in the datasheet ([doc/datasheet.md](doc/datasheet.md), Results against the specification). In the CI run on a clean clone of commit 0188302 every row is met except read_energy (4.16 pJ against 2 pJ, after three recorded attempts) and the stretch row standby_leakage (12.6 uA against 1 uA). Both stand with their best figures in [signoff/pending](signoff/pending), the list of open items that CI prints. The drawn array is 108.3 x 27.9 um (3,022 um2), clean in DRC and matched by LVS (Array layout, in doc/).
+Every row of the specification, with its worst figure, the run that made it and whether it comes from the model, the schematic or the extracted layout, is in one table in the datasheet ([doc/datasheet.md](doc/datasheet.md), Results against the specification). In the CI run on a clean clone of commit 099e811 every row is met except read_energy (4.59 pJ against 2 pJ, after three recorded attempts) and the stretch row standby_leakage (12.6 uA against 1 uA). Both stand with their best figures in [signoff/pending](signoff/pending), the list of open items that CI prints. The drawn array is 108.3 x 27.9 um (3,022 um2), clean in DRC and matched by LVS (Array layout, in doc/).
 
 ## Pins
 
@@ -55,7 +55,7 @@ Pass the tests (the command that CI runs):
 
     make check
 
-`make check` regenerates the typed-out netlists and decks and checks that they equal the committed ones, runs the pytest tests of the measurement scripts and of the model (its Icarus testbenches with their planted bugs), draws the array (`make layout`), then runs `signoff run` on each configuration in `signoff/` on half the cores and prints the open items. On a clean clone of b980b8a with an empty HOME, pinned to two cores (`taskset -c 0,1`) with nothing else on the machine, the whole of `.ci/run` took 98 minutes 59 seconds and 190 CPU minutes (11,033 s user, 392 s system), against the 100 minutes and 220 CPU minutes allowed, and exited 0: array SIGNOFF PASS, sram SIGNOFF OPEN with read_energy on the open items, and all eight planted faults of the macro caught (design notes, Timing and CI time).
+`make check` regenerates the typed-out netlists and decks and checks that they equal the committed ones, runs the pytest tests of the measurement scripts and of the model (its Icarus testbenches with their planted bugs), draws the array (`make layout`), then runs `signoff run` on each configuration in `signoff/` on half the cores and prints the open items. On a clean clone of 099e811 with an empty HOME, pinned to two cores (`taskset -c 0,1`) with nothing else on the machine, the whole of `.ci/run` took 108 minutes 52 seconds and 212 CPU minutes (12,305 s user, 410 s system) and exited 0: array SIGNOFF PASS, sram SIGNOFF OPEN with read_energy on the open items, and all eight planted faults of the macro caught. That is within the 220 CPU minutes allowed but over the 100 minutes, so ci_time stands on the open items (design notes, Two-core CI run of 099e811).
 
 More targets run outside CI: `make model` runs the model's testbenches on the stand-in parameters of tests/cases/model_params.txt, `make plots` runs the datasheet's plots (doc/plots.py), `make clock-high` the search for the shortest clock high time and `make clock-low` the search for the shortest clock low time and clock period, `make input-window` runs reads and writes whose inputs move as CLK falls after each mode's minimum clock low at ss, sf and ff, `make units` runs the block benches (sense amplifier offset, flip-flop, decoder, timing slice) at tt, `make crossings` runs each block's shortest bench where the specification's ranges cross (benches/units/crossings.toml), `make energy-split` puts each block group of the macro on its own supply and reports the read energy of each, `make clock-hold-long` holds CLK high for 20 us after a read at ff and tt, 85 C, `make ce-idle` runs deselected cycles on a running clock at ss and ff, `make power-corners` runs the power-up and idle bench at the corners that CI leaves out, and `make model-params` writes the model's parameter sets of all five corners (model/sram32x8_corners.svh), whose macro figures the model bench in CI reads back, so it must run again after a change to the circuit. `tests/faults/run_broken.sh PATCH BENCH` runs one bench on a copy of the project with a deliberate test bug.
 

@@ -180,7 +180,7 @@ The minimum clock low is the shortest passing low of the worst case and corner p
 
 ### Input set-up and hold
 
-CE, WE, A and DIN may change only while CLK is low, and must then be steady for at least the minimum clock low before the next rising edge. Every bench changes its inputs as CLK falls (short_low halfway through the clock high), and `make input-window` (benches/units/input_window.py) runs the short_low bench with the inputs changing at the source together with CLK's fall and the clock low 30 ps short of the minimum at the source, so that the inputs reach the pins less than the set-up time before the edge. Each point writes and reads eight words, and every bit read right (macro with the extracted array, mismatch off):
+CE, WE, A and DIN may change only while CLK is low, and must then be steady for at least the minimum clock low before the next rising edge. The benches change their inputs as CLK falls or while it is low (short_low halfway through the clock high, and flop_inputs, below, just after the rising edge), and `make input-window` (benches/units/input_window.py) runs the short_low bench with the inputs changing at the source together with CLK's fall and the clock low 30 ps short of the minimum at the source, so that the inputs reach the pins less than the set-up time before the edge. Each point writes and reads eight words, and every bit read right (macro with the extracted array, mismatch off):
 
 | Corner, mode, supply | Clock low at the pin | Set-up at the pins | Bits read right |
 |---|---|---|---|
@@ -240,7 +240,7 @@ Every row of the specification and every row of the project's own, with its wors
 | short_low (own): reads after the minimum clock low of 0.6 ns at the pin, after a read and after a write of the complement, 1.40 V | 48 bits | 48 | sf, -40 C | macro, extracted array | met |
 | short_low_sae_wait (own): sense enable after the same read's block select | at least 0 ns | 1.99 ns | sf, -40 C | macro, extracted array | met |
 | write_pulse (own): write LWL width over the cell's flip time, 1.40 V | at least 2 | 5.33 | fs, 85 C | row slice, extracted array wire loads | met |
-| flop_inputs_model (own): read bits that the model gives as 0 or 1 where the macro reads otherwise, inputs from flip-flops on CLK, fast mode, 1.98 V | 0 bits | 0 (the macro read 32 of 40 bits wrong, the model gave X on all 40) | ff, 85 C | model against the macro, extracted array; `signoff sim` on 2e62319 | met |
+| flop_inputs_model (own): read bits that the model gives as 0 or 1 where the macro reads otherwise, inputs from flip-flops on CLK, fast mode, 1.98 V | 0 bits | 0 (the macro read 32 of 40 bits wrong, the model gave X on all 40) | ff, 85 C | model against the macro, extracted array; CI run on 099e811 | met |
 | retention_voltage (own, printed): lowest hold supply with mean - 3 sigma of the hold SNM above zero | at most 1.40 V | 0.36 V | sf, -40 C | bitcell schematic | met |
 | checkerboard_array: all 256 cells, both phases, 1.40 V | 512 bits | 512 | sf and fs, -40 and 85 C | extracted array alone | met |
 | DRC and LVS of the array | no error, match | no error, 1,728 devices and 52 ports match | | drawn array | met |
@@ -249,7 +249,7 @@ Read energy misses its limit. The design reads 4.59 pJ per access in the CI run 
 
 Standby leakage misses its stretch limit by a factor of 13 (12.6 uA at ff, 1.98 V, 85 C against 1 uA), in the stored pattern and in its complement alike. The macro has no standby mode, so all of its devices leak at full supply. No attempt to lower it has been made yet, and the row stands in signoff/pending under the project's own key stretch:standby_leakage.
 
-Eight planted faults of the macro and one of the array run in CI, and the CI run on b980b8a caught all of them: a cell pull-up at the pull-down's size by write_margin, the right block's sense enable held low and its read qualifier on the wrong block by short_low, the sense-enable flags left out by short_low_sae_wait, the keeper left out by clock_hold_rbl, the idle taps on RWL by reads_lv_high, the write delay left out by write_pulse, the right block's sense-enable pull-up at ten times its length by model_agreement, and the array's strap contact by LVS.
+Eight planted faults of the macro and one of the array run in CI, and the CI runs on b980b8a and 099e811 caught all of them: a cell pull-up at the pull-down's size by write_margin, the right block's sense enable held low and its read qualifier on the wrong block by short_low, the sense-enable flags left out by short_low_sae_wait, the keeper left out by clock_hold_rbl, the idle taps on RWL by reads_lv_high, the write delay left out by write_pulse, the right block's sense-enable pull-up at ten times its length by model_agreement, and the array's strap contact by LVS.
 
 ## Real-number model
 
