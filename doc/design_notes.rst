@@ -2127,12 +2127,13 @@ caught, and flop_inputs_model read 0 bits at ff.
      - 23.1
      - 22.1
 
-The benches that did not change took 19 CPU minutes more than on b980b8a, and most of it is
-the runs' own speed. The 21 access runs of this CI run took 63 to 134 s each for the same
-three reads, while the same deck (tt, -40 C, fast mode) took 67 s alone and 70 and 74 s as a
-pair on cores 0 and 1 outside CI, so the spread follows what ran beside each macro run on the
-machine's shared memory, not the deck. flop_inputs added 3.0 CPU minutes, about 1.5 minutes
-of wall time.
+The benches that did not change took 19 CPU minutes more than on b980b8a. The same run decks,
+taken from this CI run's folders and run again alone on core 0, were faster by up to a third:
+access at tt, 85 C, fast mode 93.8 s against 111.5 s in CI, and at fs, -40 C, low-voltage mode
+87.8 s against 133.8 s, while access at tt, -40 C, fast mode took 63.1 s in CI, 67 s alone
+and 70 and 74 s as a pair on cores 0 and 1. So a macro run's time follows what runs beside
+it on the machine's shared memory as much as its own deck. flop_inputs added 3.0 CPU minutes,
+about 1.5 minutes of wall time.
 
 .. list-table:: Attempts on ci_time
    :header-rows: 1
