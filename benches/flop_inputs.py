@@ -9,7 +9,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 from gen_benches import PINS, flop_inputs_sequence  # noqa: E402
-from model import ROOT, icarus  # noqa: E402
+from model import ROOT, icarus, period  # noqa: E402
 
 WAVES = "flop_inputs_pins.txt"
 # the columns that the deck writes, in order
@@ -112,7 +112,7 @@ def main():
         print(f"error: {error}")
         return 1
     cycles = flop_inputs_sequence()
-    samples = sample_times(cycles, 10e-9 * (1 + lvmode))
+    samples = sample_times(cycles, period(lvmode))
     if samples[-1][1] > time[-1]:
         print(f"error: the run ends at {time[-1] * 1e9:.3f} ns, before the last sample")
         return 1

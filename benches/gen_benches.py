@@ -53,12 +53,13 @@ def pwl(levels, start=0.5):
     return "pwl(" + " ".join(points) + ")"
 
 
-def clock(count):
-    """Rising edge of cycle k at (k+1) periods, 50% duty."""
+def clock(count, extra=None):
+    """Rising edge of cycle k at (k+1) periods, 50% duty, or high for `extra` past half a period."""
     points = ["0", "0"]
     for index in range(count):
-        rise, fall = index + 1, index + 1.5
-        points += [at(rise), "0", f"{{{rise:g}*per+{EDGE}}}", "{vdd}", at(fall), "{vdd}", f"{{{fall:g}*per+{EDGE}}}", "0"]
+        rise = index + 1
+        fall = f"{index + 1.5:g}*per" + (f"+{extra}" if extra else "")
+        points += [at(rise), "0", f"{{{rise:g}*per+{EDGE}}}", "{vdd}", f"{{{fall}}}", "{vdd}", f"{{{fall}+{EDGE}}}", "0"]
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -750,11 +751,8 @@ def flop_inputs():
         presets.append(f"v(xf{name}.{FLOP_STATE})={{{levels[0]}*vdd}}")
     # CLK stays high 50 ps past half the period at the source, so that its high at the pin, after
     # its buf_2 and the flip-flops' clock load, is no shorter than the 5 ns write high time
-    points = ["0", "0"]
-    for index in range(len(cycles)):
-        rise, fall = index + 1, f"{index + 1.5:g}*per+{FLOP_CLOCK_EXTRA}"
-        points += [at(rise), "0", f"{{{rise:g}*per+{EDGE}}}", "{vdd}", f"{{{fall}}}", "{vdd}", f"{{{fall}+{EDGE}}}", "0"]
-    lines = [line if not line.startswith("vclk ") else "vclk clk_in 0 pwl(" + " ".join(points) + ")" for line in lines]
+    lines = [line if not line.startswith("vclk ") else f"vclk clk_in 0 {clock(len(cycles), FLOP_CLOCK_EXTRA)}"
+             for line in lines]
     drivers = lines.index("* inputs through buf_2 drivers, 100 ps edges")
     lines[drivers] = "* inputs through buf_2 drivers and flip-flops on the CLK pin, 100 ps edges"
     lines[drivers:drivers] = [".ic " + " ".join(presets[start:start + 4]) for start in range(0, len(presets), 4)] + [""]
@@ -762,13 +760,13 @@ def flop_inputs():
     checks, terms = bit_checks(cycles, reads)
     pins = ["clk"] + [pin.lower() for pin in PINS] + [f"dout{bit}" for bit in range(8)]
     clocks = ["clk_ce", "gclk_a", "gclk_d"]
-    lines += ["", ".save " + " ".join(f"v({pin})" for pin in pins + [f"xdut.{clock}" for clock in clocks]), ""]
+    lines += ["", ".save " + " ".join(f"v({pin})" for pin in pins + [f"xdut.{name}" for name in clocks]), ""]
     lines += checks + summed("bits_ok", terms)
     # the flip-flops' clocks inside the macro after CLK at the pin, at the second edge (a write)
     lines += ["", "* the macro's own flip-flop clocks after CLK at the pin, second edge"]
-    for clock in clocks:
-        lines += [f".meas tran {clock}_delay trig v(clk) val={{vdd/2}} rise=2 targ v(xdut.{clock}) val={{vdd/2}} rise=2",
-                  f".meas tran {clock}_ns param='{clock}_delay*1e9'"]
+    for name in clocks:
+        lines += [f".meas tran {name}_delay trig v(clk) val={{vdd/2}} rise=2 targ v(xdut.{name}) val={{vdd/2}} rise=2",
+                  f".meas tran {name}_ns param='{name}_delay*1e9'"]
     # without the quit, batch mode runs the analysis a second time after the control block
     lines += ["", "* the pin waveforms for the model's run on the same stimulus",
               ".control", "run", "wrdata flop_inputs_pins.txt " + " ".join(f"v({pin})" for pin in pins), "quit", ".endc",
